@@ -1,0 +1,19 @@
+* antler-step application circuit
+
+* board DC blocks
+* 470 pF at RFIN keeps the bias start-up near 2.4 us through R_G1
+.subckt app_dc_in PORT PIN
+CB PORT PIN 470p
+.ends app_dc_in
+
+.subckt app_dc_out PORT PIN
+CB PORT PIN 10n
+.ends app_dc_out
+
+* output choke
+* 1 uH, 0.5 ohm series and 18.8 kohm parallel, a Q of 30 at 100 MHz
+.subckt app_choke SUPPLY PIN
+LCH SUPPLY X 1u
+RS X PIN 0.5
+RP SUPPLY PIN 18.8k
+.ends app_choke

@@ -1,0 +1,28 @@
+* antler-step range network
+
+.subckt range_net VDD VSS RANGE FBG FBD SRC
+
+* range buffer
+* RANGE high selects the high range
+XINP1 RANGEB RANGE VDD VDD sg13_lv_pmos w=4u l=0.13u
+XINN1 RANGEB RANGE VSS VSS sg13_lv_nmos w=2u l=0.13u
+XINP2 RANGEH RANGEB VDD VDD sg13_lv_pmos w=4u l=0.13u
+XINN2 RANGEH RANGEB VSS VSS sg13_lv_nmos w=2u l=0.13u
+
+* low-range R_F1 leg
+* 292 ohm in parallel with the fixed 130 ohm gives 90 ohm; the switch rests
+* at ground, about 8 ohm at 1.08 V
+XSF FBG RANGEB FSW VSS sg13_lv_nmos w=100u l=0.13u ng=10
+XRF FSW FBD VSS rsil w=2u l=80.8u
+
+* high-range R_i1 leg
+* 3.3 ohm with the fixed 10 ohm gives 2.5 ohm; the switch is about 2 ohm of it,
+* and the replica carries the same switch at 1/20, so it is held by the loop
+XSI SRC RANGEH ISW VSS sg13_lv_nmos w=400u l=0.13u ng=40
+XRI ISW VSS VSS rsil w=20u l=2.5u
+
+* wire loads
+XWF FSW VSS cparasitic c=20f
+XWI ISW VSS cparasitic c=30f
+
+.ends range_net

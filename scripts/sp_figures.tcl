@@ -1,0 +1,30 @@
+# S-parameter figures
+
+source [file join [file dirname [info script]] rf.tcl]
+
+proc main {arguments} {
+    if {[llength $arguments] != 1} {
+        error "usage: sp_figures.tcl FILE.s2p"
+    }
+    set path [rf::resolve_path [lindex $arguments 0]]
+    puts stderr "sp_figures: reading $path"
+    set data [rf::read_s2p $path]
+
+    # work out every figure before printing any
+    set figures [dict create]
+    dict set figures s21_db [rf::s21_db $data 100e6]
+    dict set figures bw_ghz [expr {[rf::bandwidth $data 100e6] / 1e9}]
+    dict set figures s11_db [rf::worst_match $data s11 100e6 2e9]
+    dict set figures s22_db [rf::worst_match $data s22 100e6 2e9]
+    dict set figures k_min [rf::k_min $data 10e6 30e9]
+    dict set figures mu_min [rf::mu_min $data 10e6 30e9]
+
+    dict for {name value} $figures {
+        puts [format "%s = %.8g" $name $value]
+    }
+}
+
+if {[catch {main $argv} message]} {
+    puts stderr "sp_figures: $message"
+    exit 1
+}

@@ -1,0 +1,61 @@
+# S-parameter figures
+
+# check single-pole response
+set pole [rf::read_s2p [file join $cases single_pole.s2p]]
+check "pole S21 at 100 MHz" {rf::s21_db $pole 1e8} 12.030356 1e-4
+check "pole bandwidth" {rf::bandwidth $pole 1e8} 2.00025e9 5e6
+check "pole worst S11" {rf::worst_match $pole s11 1e8 2e9} -20.0 1e-4
+check "pole worst S22" {rf::worst_match $pole s22 1e8 2e9} -16.478175 1e-4
+
+# check interpolated dB response
+set match [rf::read_s2p [file join $cases match_db.s2p]]
+check "S21 at data point" {rf::s21_db $match 1e8} 12.0 1e-9
+check "S21 between points" {rf::s21_db $match 2e9} 9.5 1e-9
+check "bandwidth between points" {rf::bandwidth $match 1e8} 2.5198421e9 1e3
+check "worst S11 inside band" {rf::worst_match $match s11 1e8 2e9} -12.0 1e-9
+check "worst S11 at band edge" {rf::worst_match $match s11 1.5e9 8e9} -13.7548875 1e-6
+check "worst S22 at band edge" {rf::worst_match $match s22 1e8 2e9} -15.0 1e-9
+
+# reject figures outside data
+check_error "S21 below data" {rf::s21_db $match 5e6}
+check_error "match band past data" {rf::worst_match $match s11 1e8 4e10}
+check_error "empty band" {rf::worst_match $match s11 2e9 1e9}
+set flat [dict create freq {1e7 1e10} s11 {{0.1 0} {0.1 0}} s21 {{2 0} {2 0}} \
+    s12 {{0.01 0} {0.01 0}} s22 {{0.1 0} {0.1 0}}]
+check_error "bandwidth never reached" {rf::bandwidth $flat 1e8}
+
+# run script on dB case
+set run [run_figures sp_figures.tcl [file join $cases match_db.s2p]]
+check "script figure names" {dict keys [figures $run]} {s21_db bw_ghz s11_db s22_db k_min mu_min}
+set values [figures $run]
+check "script s21_db" {dict get $values s21_db} 12.0 1e-6
+check "script bw_ghz" {dict get $values bw_ghz} 2.5198421 1e-6
+check "script s11_db" {dict get $values s11_db} -12.0 1e-6
+check "script s22_db" {dict get $values s22_db} -15.0 1e-6
+check "script k_min" {dict get $values k_min} 3.9631832 1e-6
+check "script mu_min" {dict get $values mu_min} 1.9567976 1e-6
+
+# run script on single-pole case
+set values [figures [run_figures sp_figures.tcl [file join $cases single_pole.s2p]]]
+check "pole script bw_ghz" {dict get $values bw_ghz} 2.00025 5e-3
+check "pole script k_min" {dict get $values k_min} 12.131713 1e-4
+check "pole script mu_min" {dict get $values mu_min} 5.365865 1e-4
+
+# resolve relative names
+set env(SIGNOFF_DIR) $cases
+check "name relative to SIGNOFF_DIR" {
+    dict get [figures [run_figures sp_figures.tcl match_db.s2p]] s22_db
+} -15.0 1e-6
+unset env(SIGNOFF_DIR)
+set here [pwd]
+cd $root
+check "name relative to current folder" {
+    dict get [figures [run_figures sp_figures.tcl tests/cases/match_db.s2p]] s22_db
+} -15.0 1e-6
+cd $here
+
+# reject bad runs
+foreach name {truncated truncated_number garbled short_band short_band_low missing} {
+    check_script_fails "script rejects $name.s2p" sp_figures.tcl [file join $cases $name.s2p]
+}
+check_script_fails "script rejects no argument" sp_figures.tcl
