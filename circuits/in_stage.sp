@@ -8,14 +8,23 @@ XM1 OUT IN SRC VSS sg13_lv_nmos w=360u l=0.13u ng=36
 
 * source degeneration, fixed leg
 * 10 ohm is the low-range R_i1 alone; the high-range leg is in range_net
-XRI SRC VSS VSS rsil w=20u l=27.3u
+XRI SRC VSS VSS rsil w=20u l=15.9u
+* 7.4 pF puts a zero near 2 GHz against the low-range 10 ohm, so Gm1 rises where
+* the drain node rolls off; its zero moves with rsil, as the poles do
+XCS SRC VSS cap_cmim w=70u l=70u
 
 * shunt feedback, fixed leg
-* R_F1 sits between two caps so that FBG and FBD rest at ground, where the
-* range switch in range_net is a plain NMOS with its full gate drive.
-XCFG IN FBG cap_cmim w=250u l=250u
-XRF FBG FBD VSS rsil w=2u l=36.0u
-XCFD FBD OUT cap_cmim w=250u l=250u
+* 123 ohm, coupled by one 79 pF cap with its plate on the drain
+XRF IN FB VSS rsil w=2u l=34.5u
+XCF FB OUT cap_cmim w=230u l=230u
+
+* low-range feedback coupling
+* The switched R_F1 leg gets its own caps so that FBG and FBD rest at ground,
+* where the range switch is a plain NMOS with full gate drive. The gate-side cap
+* is kept at 15 pF because its plate loads RFIN in both ranges.
+XCFG FBG IN cap_cmim w=100u l=100u
+XCFD FBD OUT cap_cmim w=230u l=230u
+XRFG FBG VSS VSS rppd w=0.5u l=38u
 XRFB FBD VSS VSS rppd w=0.5u l=38u
 
 * drain load
@@ -29,15 +38,17 @@ XMB OUT VB BS VDD sg13_lv_pmos w=600u l=0.26u ng=60
 XRB VDD BS VSS rsil w=20u l=30u
 
 * gate feed
-XRG VG IN VSS rppd w=1u l=19u
+XRG VG IN VSS rppd w=1u l=5.6u
 
 * wire loads and plate parasitics
-* bottom plates at 7 aF/um2 on Metal5, placed on FBG and on the drain
-XPG FBG VSS cparasitic c=440f
-XPD OUT VSS cparasitic c=440f
+* bottom plates at 7 aF/um2 on Metal5
+XPF OUT VSS cparasitic c=370f
+XPD OUT VSS cparasitic c=370f
+XPG IN VSS cparasitic c=70f
 XWI IN VSS cparasitic c=60f
 XWO OUT VSS cparasitic c=80f
 XWS SRC VSS cparasitic c=40f
+XWF FB VSS cparasitic c=30f
 XWG FBG VSS cparasitic c=30f
 XWD FBD VSS cparasitic c=30f
 

@@ -16,4 +16,8 @@ XLO OUT D VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2
 * seven reference units, about 200 uA, so OUT can source the gate feed at start-up
 XT1 T TAIL VSS VSS sg13_lv_nmos w=35u l=1u ng=7
 
+* wire loads
+XWD D VSS cparasitic c=10f
+XWT T VSS cparasitic c=10f
+
 .ends ota5

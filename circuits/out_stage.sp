@@ -9,18 +9,20 @@ XM2 OUT IN SRC VSS sg13_lv_nmos w=360u l=0.13u ng=36
 * source degeneration
 * 2.5 ohm, gm2 near 100 mS for Gm2 of 80 mS
 XRI SRC VSS VSS rsil w=20u l=5.9u
+* 21.6 pF lifts Gm2 above 2 GHz to offset the interstage pole
+XCS SRC VSS cap_cmim w=120u l=120u
 
 * shunt feedback
 * 150 ohm, matched at RFOUT with Gm2 of 80 mS
 XRF IN FB VSS rsil w=2u l=41.6u
 * C_F2 near C_C/4 so that their reactances cancel in S22, plate on RFOUT
-XCF FB OUT cap_cmim w=100u l=100u
+XCF FB OUT cap_cmim w=115u l=115u
 
 * gate feed
 XRG VG IN VSS rppd w=1u l=19u
 
 * wire loads and plate parasitics
-XPF OUT VSS cparasitic c=70f
+XPF OUT VSS cparasitic c=93f
 XWI IN VSS cparasitic c=60f
 XWO OUT VSS cparasitic c=100f
 XWS SRC VSS cparasitic c=40f

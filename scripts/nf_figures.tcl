@@ -6,6 +6,7 @@ proc main {arguments} {
     if {[llength $arguments] != 1} {
         error "usage: nf_figures.tcl FILE"
     }
+    rf::check_run
     set path [rf::resolve_path [lindex $arguments 0]]
     puts stderr "nf_figures: reading $path"
     set table [rf::read_table $path 4]

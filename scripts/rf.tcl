@@ -19,6 +19,41 @@ proc rf::resolve_path {path} {
     return $path
 }
 
+# check run deck against its corner
+# Kind models does not check that a run used its corner's models, so each post
+# step reads the deck that signoff wrote before it trusts the data.
+proc rf::check_run {} {
+    global env
+    if {![info exists env(SIGNOFF_DIR)] || $env(SIGNOFF_DIR) eq ""} {
+        return
+    }
+    foreach name {SIGNOFF_PROCESS SIGNOFF_TEMP SIGNOFF_VDD} {
+        if {![info exists env($name)]} {
+            error "$name is not set in a signoff run"
+        }
+    }
+    set deck [file join $env(SIGNOFF_DIR) run.sp]
+    set handle [open $deck]
+    set text [read $handle]
+    close $handle
+
+    set process $env(SIGNOFF_PROCESS)
+    if {![regexp -line "^\\.lib \\S*cornerMOSlv\\.lib mos_${process}(_mismatch)?\\s*\$" $text]} {
+        error "$deck does not load the $process MOS corner"
+    }
+    if {![regexp -line {^\.temp\s+(\S+)\s*$} $text -> temp] || ![is_number $temp]
+            || abs($temp - $env(SIGNOFF_TEMP)) > 1e-6} {
+        error "$deck does not run at $env(SIGNOFF_TEMP) C"
+    }
+    if {![regexp -line {^\.param vdd=(\S+)\s*$} $text -> vdd] || ![is_number $vdd]
+            || abs($vdd - $env(SIGNOFF_VDD)) > 1e-9} {
+        error "$deck does not run at $env(SIGNOFF_VDD) V"
+    }
+    if {![regexp -line {^\.include cells\.spice\s*$} $text]} {
+        error "$deck does not include the transistor cells"
+    }
+}
+
 # combine complex {re im} pairs
 proc rf::cadd {a b} {
     lassign $a ar ai

@@ -6,6 +6,7 @@ proc main {arguments} {
     if {[llength $arguments] != 1} {
         error "usage: sp_figures.tcl FILE.s2p"
     }
+    rf::check_run
     set path [rf::resolve_path [lindex $arguments 0]]
     puts stderr "sp_figures: reading $path"
     set data [rf::read_s2p $path]

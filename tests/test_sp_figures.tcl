@@ -42,11 +42,15 @@ check "pole script k_min" {dict get $values k_min} 12.131713 1e-4
 check "pole script mu_min" {dict get $values mu_min} 5.365865 1e-4
 
 # resolve relative names
-set env(SIGNOFF_DIR) $cases
+set relative_folder [file join $scratch relative]
+file mkdir $relative_folder
+file copy -force [file join $cases match_db.s2p] [file join $cases run_slow.sp] $relative_folder
+file rename -force [file join $relative_folder run_slow.sp] [file join $relative_folder run.sp]
+array set env [list SIGNOFF_DIR $relative_folder SIGNOFF_PROCESS ss SIGNOFF_TEMP 125 SIGNOFF_VDD 1.08]
 check "name relative to SIGNOFF_DIR" {
     dict get [figures [run_figures sp_figures.tcl match_db.s2p]] s22_db
 } -15.0 1e-6
-unset env(SIGNOFF_DIR)
+foreach name {SIGNOFF_DIR SIGNOFF_PROCESS SIGNOFF_TEMP SIGNOFF_VDD} { unset env($name) }
 set here [pwd]
 cd $root
 check "name relative to current folder" {

@@ -1,0 +1,44 @@
+* antler-step noise figure, high range
+
+.include "$ROOT/benches/application.inc"
+.include "$ROOT/circuits/servo_in.sp"
+.include "$ROOT/circuits/servo_out.sp"
+.include "$ROOT/circuits/replica_bias.sp"
+.include "$ROOT/circuits/antler_core.sp"
+.include "$ROOT/circuits/antler_step.sp"
+
+* supplies
+VDD VDD 0 {vdd}
+VRANGE RANGE 0 {vdd}
+
+* device and board
+XDUT VDD 0 RFIN RFOUT RANGE antler_step
+XBIN P1 RFIN app_dc_in
+XBOUT P2 RFOUT app_dc_out
+XCHOKE VDD RFOUT app_choke
+
+* ports
+* Both port resistors are noiseless because ngspice would give them the
+* circuit temperature. The source share is added at 290 K in the script.
+VSRC S 0 dc 0 ac 1
+RSRC S P1 50 noisy=0
+RLOAD P2 0 50 noisy=0
+
+.noise v(P2) VSRC dec 1 1e9 1e9
+
+.control
+set num_threads=1
+run
+
+* take output density
+setplot noise1
+let sout = onoise_spectrum^2
+
+* take gain from source EMF
+ac dec 1 1e9 1e9
+let gain = mag(v(P2))
+
+* write nf table
+echo "$&noise1.frequency $&noise1.sout $&gain 50" > noise.nf
+.endc
+.end

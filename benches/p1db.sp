@@ -1,0 +1,51 @@
+* antler-step output compression, high range
+
+.include "$ROOT/benches/application.inc"
+.include "$ROOT/circuits/servo_in.sp"
+.include "$ROOT/circuits/servo_out.sp"
+.include "$ROOT/circuits/replica_bias.sp"
+.include "$ROOT/circuits/antler_core.sp"
+.include "$ROOT/circuits/antler_step.sp"
+
+.param amplitude = 1m
+
+* supplies
+VDD VDD 0 {vdd}
+VRANGE RANGE 0 {vdd}
+
+* device and board
+XDUT VDD 0 RFIN RFOUT RANGE antler_step
+XBIN P1 RFIN app_dc_in
+XBOUT P2 RFOUT app_dc_out
+XCHOKE VDD RFOUT app_choke
+
+* ports
+VSRC S 0 dc 0 sin(0 {amplitude} 500e6)
+RSRC S P1 50
+RLOAD P2 0 50
+
+.control
+set num_threads=1
+save v(P2)
+echo "# pin_dbm pout_dbm" > p1db.txt
+
+* step the available input power
+let pin = -40
+while pin < -1.5
+  let emf = sqrt(400e-3 * 10^(pin/10))
+  alterparam amplitude = $&emf
+  reset
+
+  * settle four periods, then take two
+  tran 5p 12n 8n 5p
+  linearize v(P2)
+  let phase = 2*pi*500e6*time
+  let inphase = 2*mean(v(P2)*sin(phase))
+  let quadrature = 2*mean(v(P2)*cos(phase))
+  let pout = 10*log10((inphase^2 + quadrature^2)/100/1e-3)
+  echo "$&pin $&pout" >> p1db.txt
+  destroy
+  let pin = pin + 2
+end
+.endc
+.end

@@ -1,0 +1,64 @@
+Design review
+=============
+
+The plan of antler-step was reviewed before design work started, and again in a second round on the same plan. Each row below is a case that failed in the plan as written, worked through by hand or with a small nodal model, together with the fix that went into the plan and the run that covers it now. No limit was eased for any of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Bandwidth and match were budgeted at typical resistors without overlap Cgd or MIM bottom plates. At the slow corner every rsil is 1.49 times nominal, the loop lowers every Gm by the same factor, and the ideal chain with plate and wiring capacitance gives 1.5 to 2.4 GHz and an S11 of -6.6 to -9.4 dB at 2 GHz.
+     - Blocks bw and s11 rows
+     - Budget the bandwidth at the slow corner (about 3.8 GHz at tt). Keep coupling caps small and turn each plate onto the lower-impedance node. Hold M1 and M2 at L = 0.13 um. A DC-coupled interstage is the next step if the slow corner still misses.
+     - ``sp_high`` and ``sp_low`` at the slow corner, then at every corner
+   * - R2
+     - A 10 nF input DC block charges through the 5 kohm gate feed with a 50 us time constant, so M1 is still off 20 us after the ramp. A start-up row on supply current alone still passes.
+     - Blocks start-up and the function rows
+     - Use a 470 pF input block (2.4 us). Let the input-stage OTA source at least 120 uA. Judge settling on I_DD and on the RFIN level, in a chain bench that starts from a ramp at every corner, hot and cold.
+     - ``chain`` (settle_us, gain_high_db, gain_low_db)
+   * - R3
+     - A 30 mV replica step is only ten times the threshold mismatch of a 1/20 replica, which gives S21 a sigma of about 1 dB.
+     - Blocks the mismatch rows
+     - Step the replica halves by 100 mV, symmetric about VG, and take the main gate from the midpoint of R_T. Hold OTA offset and alpha mirror error under 1% of the sensed difference.
+     - ``sp_high`` and ``sp_low`` with 20 mismatch samples
+   * - R4
+     - At the fast corner C_C in series with the 14 ohm output of stage 1 turns the output impedance reactive, and S22 reaches -10.7 dB in the low range.
+     - Likely misses s22 rows
+     - Size C_F2 near C_C/4 so that the two reactances cancel in S22.
+     - ``sp_low`` and ``sp_high`` at the fast corner
+   * - R5
+     - With a stage-1 voltage gain of 1.16, R_F1 and the bleed PMOS push the noise figure to 6.5 to 7.5 dB at 125 C.
+     - Blocks nf_high
+     - Give the input stage the larger Gm·R_F and degenerate the bleed with an rsil source resistor.
+     - ``noise`` at every corner, -40 and 125 C
+   * - R6
+     - ngspice gives the port resistors the circuit temperature, so a noise figure taken from the source's share reads 1.1 dB low at 125 C.
+     - Can pass a design that misses
+     - Make both port resistors noiseless and add the source at 290 K in the script. A matched 3 dB pad must read 3.01 dB.
+     - The noise script's known-answer test, and ``noise``
+   * - R7
+     - With two instances in the chain bench, one supply reads about 47 mA (a false fail), while chokes on a separate board supply miss both output stages (a false pass). The bias was also nearer 3 mA than 2 mA.
+     - Blocks or hides idd
+     - Give each instance its own supply and choke sources, and take idd_ma from the high-range instance's supply plus choke. Budget the bias at 3 mA.
+     - ``chain`` at tt (idd)
+   * - R8
+     - With a 10 nF input block the chain bench needs over 250 us before its tone, 10 to 50 CPU-minutes a run.
+     - Breaks the CI time budget
+     - Fixed by the 470 pF block of R2, which lets the tone start about 20 us after the ramp.
+     - The CI run time, printed by ``.ci/run``
+   * - S1
+     - A replica driven into triode at high VG (after a supply dip, or a ramp that the loop cannot follow) delivers less I_B - I_A than alpha I_T, so the OTA holds VG high for good. M2 on its choke then draws several times its 10 mA. One 10 us ramp from zero does not show this state.
+     - Can latch the part
+     - Limit each servo's VG to the range where its replica stays saturated, and sweep each opened loop over its whole input range in both ranges and at every corner, which must show exactly one crossing.
+     - ``opened`` (crossings), at every corner
+   * - S2
+     - S21, bandwidth, match and model agreement must hold on the extracted netlist, but the configuration is of kind models and judges the schematic core. A drawn core with more wiring capacitance can miss the bandwidth while every row passes.
+     - Can pass a design that misses
+     - Add a configuration of kind analog for antler_core once it is drawn, and run the S21, bandwidth, match, K, mu and model rows there on the extracted core with the schematic replica bias. Until then the rows stay listed as open.
+     - Not built yet, listed in ``signoff/pending``
