@@ -32,6 +32,10 @@ foreach loop in_high in_low out
   let flips = abs(above[1,n-1] - above[0,n-2])
   let count = mean(flips) * (n - 1)
   echo "crossings_$loop = $&count"
+
+  * print where the first crossing sits
+  let difference = v($loop) - v(vg)
+  meas dc vg_$loop when difference=0 cross=1
 end
 .endc
 .end

@@ -7,9 +7,10 @@
 XM1 OUT IN SRC VSS sg13_lv_nmos w=360u l=0.13u ng=36
 
 * source degeneration, fixed leg
-* 10 ohm is the low-range R_i1 alone; the high-range leg is in range_net
+* 6 ohm is the low-range R_i1 alone; the high-range leg is in range_net.
+* Against 10 ohm, this holds M1 in saturation at 1.08 V and 125 C in the low range.
 XRI SRC VSS VSS rsil w=20u l=15.9u
-* 7.4 pF puts a zero near 2 GHz against the low-range 10 ohm, so Gm1 rises where
+* 7.4 pF puts a zero near 3.5 GHz against the low-range 6 ohm, so Gm1 rises where
 * the drain node rolls off; its zero moves with rsil, as the poles do
 XCS SRC VSS cap_cmim w=70u l=70u
 
@@ -38,6 +39,8 @@ XMB OUT VB BS VDD sg13_lv_pmos w=600u l=0.26u ng=60
 XRB VDD BS VSS rsil w=20u l=30u
 
 * gate feed
+* 1.5 kohm charges the 470 pF board block in about 1 us, so RFIN settles
+* within 20 us of the ramp at ss and -40 C; it costs about 0.15 dB of noise
 XRG VG IN VSS rppd w=1u l=5.6u
 
 * wire loads and plate parasitics

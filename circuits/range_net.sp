@@ -10,20 +10,20 @@ XINP2 RANGEH RANGEB VDD VDD sg13_lv_pmos w=4u l=0.13u
 XINN2 RANGEH RANGEB VSS VSS sg13_lv_nmos w=2u l=0.13u
 
 * low-range R_F1 leg
-* 415 ohm in parallel with the fixed 123 ohm gives 95 ohm; the switch rests
+* 190 ohm in parallel with the fixed 123 ohm gives 75 ohm; the switch rests
 * at ground, about 8 ohm at 1.08 V
 XSF FBG RANGEB FSW VSS sg13_lv_nmos w=100u l=0.13u ng=10
 XRF FSW FBD VSS rsil w=2u l=51u
 
 * high-range R_i1 leg
-* 3.3 ohm with the fixed 10 ohm gives 2.5 ohm; the switch is about 2 ohm of it,
+* 4.3 ohm with the fixed 6 ohm gives 2.5 ohm; the switch is about 2 ohm of it,
 * and the replica carries the same switch at 1/36, so it is held by the loop
 XSI SRC RANGEH ISW VSS sg13_lv_nmos w=400u l=0.13u ng=40
 XRI ISW VSS VSS rsil w=20u l=5.26u
 
 * high-range source peaking
 * 60 pF across R_i1 lifts Gm1 above 1 GHz in the high range only. A fixed cap
-* of this size would peak the low range, whose 10 ohm leg puts its zero near 250 MHz.
+* of this size would peak the low range, whose 6 ohm leg puts its zero near 400 MHz.
 * The 600 um switch keeps about 1.3 ohm in series; plate on the switch side.
 XCH SRC PK cap_cmim w=200u l=200u
 XSH PK RANGEH VSS VSS sg13_lv_nmos w=600u l=0.13u ng=60

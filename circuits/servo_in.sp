@@ -12,7 +12,7 @@ XPT GB PR VDD VDD sg13_lv_pmos w=80u l=1u ng=16
 XNT GA REF VSS VSS sg13_lv_nmos w=20u l=1u ng=4
 
 * R_T
-* four 450 ohm rsil segments, 200 mV across at I_T, which keeps the halves'
+* four 440 ohm rsil segments, 200 mV across at I_T, which keeps the halves'
 * threshold mismatch near 2% of the step; VG is the midpoint
 XT1 GB T1 VSS rsil w=1u l=61.8u
 XT2 T1 VG VSS rsil w=1u l=61.8u
