@@ -2,11 +2,6 @@
 
 antler-step is a 50-ohm broadband gain block for the IF and baseband strip of a wideband receiver on IHP SG13G2. It gives 12 dB (high range) or 6 dB (low range) from 100 MHz to beyond 2.5 GHz from one 1.08 to 1.32 V supply, untrimmed from -40 to 125 C. Two resistive shunt-series feedback stages carry the signal. A replica bias holds each stage's Gm·R constant against an rsil reference, so the gain follows resistor ratios rather than process, supply or temperature.
 
-```
-make sim     # run the whole chain at the typical corner and print its figures
-make test    # run the unit tests, then the sign-off on every configuration
-```
-
 ## Block diagram
 
 ```
@@ -29,6 +24,73 @@ The input stage (M1) is matched at RFIN and loaded by R_D and a bleed PMOS that 
 
 Each servo drives two halves of a 1/36 replica of its stage, whose gates sit 100 mV apart across an rsil R_T. A PMOS mirror compares I_B - I_A with alpha times the step current, and a five-transistor OTA moves the gate until they agree, which sets Gm·R_T = 36 alpha. The main gate takes VG from the midpoint of R_T through a 5 kohm feed.
 
+## Results
+
+Every figure below comes from the sign-off run of 2026-12-25 in a fresh clone (signoff 1.6c), whose verdict was SIGNOFF OPEN. All are schematic figures, with estimated wire loads and plate parasitics, because the core is not drawn yet. Each row is judged at the tt, slow and fast corners, and rows with a supply and temperature sweep also run -40, 27 and 125 C at 1.08, 1.2 and 1.32 V (or the ends only). Mismatch rows take 20 fixed-seed samples at tt. The last six rows are the project's own, and ask for exactly one operating point of each servo.
+
+| Row | Limit | Worst | Unit | Where | Range of values | Status |
+|---|---|---|---|---|---|---|
+| High-range S21 at 100 MHz | at least 10.5, at most 13.5 | 11.21 | dB | fast temp=-40 vdd=1.08 | 11.21 to 12.455 | met on the schematic |
+| Low-range S21 at 100 MHz | at least 4.5, at most 7.5 | 6.9512 | dB | fast temp=-40 vdd=1.32 | 5.6791 to 6.9512 | met on the schematic |
+| High-range S21 at 100 MHz, every mismatch sample | at least 10.5, at most 13.5 | 11.371 | dB | tt sample 13 | 11.371 to 12.39 | met on the schematic |
+| Low-range S21 at 100 MHz, every mismatch sample | at least 4.5, at most 7.5 | 6.8577 | dB | tt sample 11 | 5.7211 to 6.8577 | met on the schematic |
+| High-range -3 dB bandwidth | at least 2.5 | 3.1858 | GHz | slow temp=125 vdd=1.08 | 3.1858 to 6.7937 | met on the schematic |
+| Low-range -3 dB bandwidth | at least 2.5 | 4.0388 | GHz | slow temp=125 vdd=1.08 | 4.0388 to 5.9577 | met on the schematic |
+| High-range -3 dB bandwidth, stretch | at least 4 | 3.1858 | GHz | slow temp=125 vdd=1.08 | 3.1858 to 6.7937 | missed on the schematic (stretch) |
+| Low-range -3 dB bandwidth, stretch | at least 4 | 4.0388 | GHz | slow temp=125 vdd=1.08 | 4.0388 to 5.9577 | met on the schematic (stretch) |
+| High-range S11, 100 MHz to 2 GHz | at most -10 | -11.12 | dB | slow temp=125 vdd=1.08 | -18.907 to -11.12 | met on the schematic |
+| High-range S22, 100 MHz to 2 GHz | at most -10 | -13.739 | dB | slow temp=125 vdd=1.32 | -19.951 to -13.739 | met on the schematic |
+| Low-range S11, 100 MHz to 2 GHz | at most -10 | -10.842 | dB | fast temp=-40 vdd=1.32 | -16.404 to -10.842 | met on the schematic |
+| Low-range S22, 100 MHz to 2 GHz | at most -10 | -13.259 | dB | fast temp=-40 vdd=1.08 | -20.878 to -13.259 | met on the schematic |
+| High-range Rollett K, 10 MHz to 30 GHz | at least 1 | 3.3026 |  | slow temp=-40 vdd=1.32 | 3.3026 to 3.9903 | met on the schematic |
+| High-range mu, 10 MHz to 30 GHz | at least 1 | 1.0273 |  | slow temp=125 vdd=1.08 | 1.0273 to 1.0534 | met on the schematic |
+| Low-range Rollett K, 10 MHz to 30 GHz | at least 1 | 4.8983 |  | slow temp=-40 vdd=1.32 | 4.8983 to 5.728 | met on the schematic |
+| Low-range mu, 10 MHz to 30 GHz | at least 1 | 1.0345 |  | slow temp=125 vdd=1.08 | 1.0345 to 1.0612 | met on the schematic |
+| High-range noise figure at 1 GHz, from .noise | at most 6.5 | 5.7951 | dB | fast temp=125 vdd=1.08 | 4.0709 to 5.7951 | met on the schematic |
+| High-range output 1 dB compression at 500 MHz, from a transient | at least -8 | -0.13172 | dBm | slow temp=125 vdd=1.08 | -0.13172 to 3.7718 | met on the schematic |
+| Supply current at 1.2 V and 27 C | at most 30 | 29.376 | mA | tt | 29.376 to 29.376 | met on the schematic |
+| High-range gain of the whole circuit in a transient, typical corner | at least 10.5, at most 13.5 | 12.035 | dB | tt | 12.035 to 12.035 | met on the schematic |
+| Low-range gain of the whole circuit in a transient, typical corner | at least 4.5, at most 7.5 | 6.4554 | dB | tt | 6.4554 to 6.4554 | met on the schematic |
+| High-range gain of the whole circuit in a transient after a supply ramp | at least 10.5, at most 13.5 | 11.209 | dB | fast temp=-40 vdd=1.08 | 11.209 to 12.336 | met on the schematic |
+| Low-range gain of the whole circuit in a transient after a supply ramp | at least 4.5, at most 7.5 | 6.9503 | dB | fast temp=-40 vdd=1.32 | 5.6748 to 6.9503 | met on the schematic |
+| Bias settling after a 10 us supply ramp, on the supply current and the RFIN bias | at most 20 | 18.81 | us | slow temp=-40 vdd=1.08 | 10.75 to 18.81 | met on the schematic |
+| Phase margin of each replica servo loop | at least 60 | 78.683 | deg | slow temp=-40 vdd=1.32 | 78.683 to 103.69 | met on the schematic |
+| Model S21 at 100 MHz against the transistors, both ranges | at most 0.5 |  | dB |  |  | not measured |
+| Model OIP3, high range, stretch | at least 5 |  | dBm |  |  | not measured (stretch) |
+| Crossings of the opened input-stage servo, high range | at least 1, at most 1 | 1 |  | tt temp=-40 vdd=1.08 | 1 to 1 | met on the schematic |
+| Crossings of the opened input-stage servo, low range | at least 1, at most 1 | 1 |  | tt temp=-40 vdd=1.08 | 1 to 1 | met on the schematic |
+| Crossings of the opened output-stage servo | at least 1, at most 1 | 1 |  | tt temp=-40 vdd=1.08 | 1 to 1 | met on the schematic |
+| Crossings of the opened input-stage servo, high range, every mismatch sample | at least 1, at most 1 | 1 |  | tt sample 1 | 1 to 1 | met on the schematic |
+| Crossings of the opened input-stage servo, low range, every mismatch sample | at least 1, at most 1 | 1 |  | tt sample 1 | 1 to 1 | met on the schematic |
+| Crossings of the opened output-stage servo, every mismatch sample | at least 1, at most 1 | 1 |  | tt sample 1 | 1 to 1 | met on the schematic |
+
+The model rows are open because the Verilog-A model is not built yet. signoff/pending lists them with everything else that is not built.
+
+## Operating point
+
+The table gives the operating point at tt, 1.2 V and 27 C, from an operating-point analysis of the sp_high and sp_low run decks of the same sign-off run. The supply current includes the choke.
+
+| Quantity | High range | Low range |
+|---|---|---|
+| M1 drain current | 11.2 mA | 8.5 mA |
+| Bleed current | 7.1 mA | 5.3 mA |
+| M1 drain voltage | 0.66 V | 0.78 V |
+| M2 drain current | 14.6 mA | 14.6 mA |
+| VG1 | 0.630 V | 0.624 V |
+| VG2 | 0.651 V | 0.651 V |
+| Supply current | 29.4 mA | 26.2 mA |
+
+The servos hold Gm1 at 80 mS (high range) or 50 mS (low range) and Gm2 at 80 mS against R_T. M2 carries more current than its replica scale suggests because its drain sits at the supply, 0.55 V above the replica's, which leaves only 0.6 mA of margin on the 30 mA supply-current row.
+
+## Running
+
+```
+make sim     # run the whole chain at the typical corner and print its figures
+make test    # run the unit tests, then the sign-off on every configuration
+```
+
+`make sim` takes about 20 s and prints the chain bench's figures at tt over its supply and temperature sweep. `make test` runs the Tcl tests (they end with a line `N passed, N failed`) and then `signoff run` on every configuration in signoff/, about 5 minutes on 8 cores. `.ci/run` installs tcl, tcllib and make from Debian's packages, checks that ngspice and signoff are present and runs `make test`.
+
 ## Ports
 
 | Port | Direction | Description |
@@ -39,9 +101,22 @@ Each servo drives two halves of a 1/36 replica of its stage, whose gates sit 100
 | RFOUT | output | 50 ohm, DC-blocked by 10 nF, fed from the supply by a 1 uH choke |
 | RANGE | input | static CMOS level, high selects 12 dB, low selects 6 dB |
 
-## Results
+## Verification
 
-RESULTS_TABLE
+signoff runs these benches through signoff/antler_step.toml. Each deck is plain ngspice, takes its supply from {vdd} and its corner, temperature and cells from signoff, and includes the application circuit of benches/application.inc: 50-ohm ports, a 470 pF input block, a 10 nF output block and the 1 uH choke (0.5 ohm series, 18.8 kohm parallel).
+
+| Bench | Analysis | Figures |
+|---|---|---|
+| sp_high, sp_low | `.sp` from 10 MHz to 32 GHz, Touchstone file read by scripts/sp_figures.tcl | s21_db at 100 MHz, bw_ghz, worst s11_db and s22_db from 100 MHz to 2 GHz, k_min and mu_min from 10 MHz to 30 GHz |
+| noise | `.noise` at 1 GHz with noiseless port resistors, read by scripts/nf_figures.tcl at 290 K | nf_db |
+| p1db | transients at 500 MHz, input stepped by 2 dB, read by scripts/p1db_figures.tcl | op1db_dbm |
+| chain | two whole antler_step instances, each with its own supply and choke source, ramped in 10 us, then a 100 MHz tone at -30 dBm | gain_high_db, gain_low_db, settle_us, idd_ma (high-range instance, supply plus choke) |
+| loop | AC loop gain of each servo by double injection at the break between its OTA output and its gate line, loaded by the real core | pm_deg, ugf_mhz, dc_gain_db |
+| opened | DC sweep of each servo's gate line from 0 V to the supply with the loop opened | crossings (must be exactly one), vg at the crossing |
+
+Each post script first reads the deck that signoff wrote and fails unless it loads the corner's MOS models, runs at the corner's temperature and supply, and includes the transistor cells, because kind models does not check this itself. The netlist lint in tests/ refuses any element in circuits/ that is not a kit device or a project cell, any m= and any cell without an estimated wire load.
+
+One fault is planted by the sign-off: tests/faults/rt_segment_typo.patch types one R_T segment of the input-stage servo as 16.8 um instead of 61.8 um, and the s21_high row must then fail.
 
 ## Files
 
@@ -65,8 +140,8 @@ The project needs these tools, which are installed on the chip machine:
 | Tcl 8.6 and tcllib | measurement scripts and tests |
 | IHP SG13G2 PDK under PDK_ROOT | devices and corners |
 
-`.ci/run` installs tcl, tcllib and make from Debian's packages and checks that ngspice and signoff are present. It then runs `make test`.
 
 The specification asks for two of the kit's layout rules to be measured by a script of the project's own: the substrate-tie distance of N+ areas (LU.b) and the wide-metal spacing rules (M1.e, M1.f, Mn.e, Mn.f, TM2.bR). signoff's drc check runs the kit's KLayout decks, which contain exactly these rules, so the project writes no second script for them. The core is not drawn yet, so neither check has run on a layout.
 
 Note that ngspice 45 crashes on a `meas` statement after an `sp` analysis. The two-port benches therefore write a Touchstone file with `wrs2p` (which needs `let Rbase = 50` first), and scripts/sp_figures.tcl computes the figures from it.
+

@@ -2,6 +2,10 @@
 
 These notes record each design failure met while the first cut was built, with its cause and the fix that went in. Figures name the run that made them.
 
+## Slow-corner bandwidth of the first cut
+
+The first whole sign-off run of the first cut (schematic, with the estimated wire loads and plate parasitics) gave a high-range bandwidth of 2.14 GHz and an S11 of -7.8 dB at the slow corner (ss, 125 C, 1.08 V). The low range gave 1.98 GHz and -7.8 dB there. The fixes in the sections below raised the slow-corner high-range bandwidth to 3.19 GHz.
+
 ## Feedback caps too small for the 100 MHz row
 
 With 15 pF in series with R_F1 the chain gave 12.6 dB at 100 MHz but only 5 dB above 1 GHz, because the feedback only closed above a few hundred megahertz. The fix is a feedback capacitance of 25 to 50 pF, large against R_F1 at 100 MHz.
@@ -25,3 +29,47 @@ Before the current comparison, the sensed difference was only 1.4 mV for each 1%
 ## Two-port sweep end
 
 `sp dec 40 1e7 3e10` ends at 29.85 GHz, because the decade grid has no point at 30 GHz, and the K and mu band then lacked its upper edge. The benches now sweep to 32 GHz.
+
+## Two series caps put a plate on RFIN
+
+Placing the whole R_F1 between two caps put the gate-side cap's bottom plate (about 440 fF) at RFIN's AC potential and halved the series capacitance. S11 at 2 GHz worsened by 1.6 dB at the slow corner. The fixed 123 ohm leg now uses one 79 pF cap with its plate on the drain, and only the switched low-range leg keeps two caps (15 pF on the gate side, 79 pF on the drain side).
+
+## Low-frequency bump in the low range
+
+At the fast corner the low-range bandwidth read 0.25 GHz. The gain at 100 MHz sat 2 dB above mid-band because the feedback caps' reactance was large against the small low-range R_F1, so the response fell through -3 dB just above the reference. A larger series cap on the fixed leg removed the bump.
+
+## Source peaking over-peaked the low range
+
+A fixed cap across R_i1 that was sized for the high range put its zero near 250 MHz against the larger low-range R_i1, and the low range rose 3.3 dB by 2 GHz. The 60 pF peaking cap is now switched in with RANGEH, and only 7.4 pF stays across the fixed leg.
+
+## Slow-corner S11 set by input resistance
+
+At the slow corner every resistor is 1.49 times nominal and the loop lowers Gm by the same factor, so the input's parallel resistance reached about 91 ohm at 2 GHz. Gm1 peaking from the source caps and an R_F1 lowered to 123 ohm brought S11 there to -11.1 dB.
+
+## C_C plate on the wrong node
+
+C_C was netlisted with its bottom plate on the stage-2 gate while its parasitic was placed on the stage-1 drain. The pins are now swapped so that the bottom plate (MINUS) sits on the drain.
+
+## Near-latch of the servo at high VG
+
+The opened-loop sweep showed OUT - VG only 80 mV below zero near VG = VDD (slow, -40 C, 1.08 V, low range), and with a 100 mV step one tt mismatch sample latched at VG1 = 0.96 V with S21 at 0.5 dB. The clamp (XCL) conducts from DB to DA once GB rises a threshold above DA, where half B enters triode, so the OTA sees too much Gm and lowers VG. Its body effect makes it engage about 0.2 V late, which is why the step was also doubled to 200 mV (I_T of four units, alpha sinks doubled). Above the operating point OUT - VG now stays at -0.33 V or lower, and the mismatch spread of S21 about halved.
+
+## Phase margin after the larger step
+
+Doubling the step raised the loop gain and the phase margin fell to 60.5 degrees at -40 C and 1.32 V. The output cap XCO is now 34 pF, which gives at least 74.7 degrees.
+
+## Low-range Gm target
+
+The low-range alpha sink was four units against I_T of two units, which sets Gm1 at 40 mS rather than 50 mS. It is now ten fixed and six switched units against four.
+
+## Start-up settling
+
+The chain bench read 24 to 32 us of settling against 20 us. VG1 settled within 9 us, but RFIN crept up through the 5 kohm R_G1 into the 470 pF board block and the feedback caps (about 4.6 us at -40 C). R_G1 is now 1.5 kohm, which gives 18.7 us at ss, -40 C and 1.08 V and costs about 0.15 dB of noise figure.
+
+## M1 in triode in the low range
+
+With a 10 ohm fixed R_i1 leg the low range ran M1 at 11.7 mA with 0.15 V on its source. At 1.08 V and 125 C its drain fell to 0.40 V, M1 reached the edge of saturation (gds 13.6 mS) and low-range S21 fell to 4.5 dB at the fast corner, against 6.5 dB at 1.32 V. A 6 ohm fixed leg (with a 4.3 ohm switched leg for the same 2.5 ohm in the high range) lowers the low-range current and the source drop. The low-range S21 spread over corners, supply and temperature fell from 2.5 dB to 1.2 dB, and the low-range R_F1 leg was then reset to 190 ohm to centre the gain.
+
+## Bench faults
+
+Each of these was found and fixed in the benches, not in the circuits. In the loop bench, `alter @vi_$loop[acmag]` was read as an array index, and `alter NAME acmag = 1` works. The chain bench's tone amplitude first used 1/T in place of 2/T and read 6 dB low. A time-grid pulse with zero width gave no breakpoints, so it now has 0.2 ns edges and width.
