@@ -80,7 +80,7 @@ The table gives the operating point at tt, 1.2 V and 27 C, from an operating-poi
 | VG2 | 0.651 V | 0.651 V |
 | Supply current | 29.4 mA | 26.2 mA |
 
-The servos hold Gm1 at 80 mS (high range) or 50 mS (low range) and Gm2 at 80 mS against R_T. M2 carries more current than its replica scale suggests because its drain sits at the supply, 0.55 V above the replica's, which leaves only 0.6 mA of margin on the 30 mA supply-current row.
+The servos hold Gm1 at 80 mS (high range) or 50 mS (low range) and Gm2 at 80 mS against R_T. M2 carries more current than its 1/36 replica suggests, and its drain sits at the supply, 0.55 V above the replica's. The supply-current row therefore has only 0.6 mA of margin.
 
 ## Running
 
