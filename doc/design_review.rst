@@ -25,7 +25,7 @@ The plan of antler-step was reviewed before design work started, and again in a 
    * - R3
      - A 30 mV replica step is only ten times the threshold mismatch of a 1/20 replica, which gives S21 a sigma of about 1 dB.
      - Blocks the mismatch rows
-     - Step the replica halves by 100 mV, symmetric about VG, and take the main gate from the midpoint of R_T. Hold OTA offset and alpha mirror error under 1% of the sensed difference.
+     - Step the replica halves by 100 mV, symmetric about VG, and take the main gate from the midpoint of R_T. Hold OTA offset and alpha mirror error under 1% of the sensed difference. As built the step is 200 mV, which the saturation clamp also needed (see the design notes).
      - ``sp_high`` and ``sp_low`` with 20 mismatch samples
    * - R4
      - At the fast corner C_C in series with the 14 ohm output of stage 1 turns the output impedance reactive, and S22 reaches -10.7 dB in the low range.
@@ -35,7 +35,7 @@ The plan of antler-step was reviewed before design work started, and again in a 
    * - R5
      - With a stage-1 voltage gain of 1.16, R_F1 and the bleed PMOS push the noise figure to 6.5 to 7.5 dB at 125 C.
      - Blocks nf_high
-     - Give the input stage the larger Gm·R_F and degenerate the bleed with an rsil source resistor.
+     - Give the input stage the larger Gm·R_F and degenerate the bleed with an rsil source resistor. As built both stages run at 80 mS and R_F1 is 123 ohm against 150 ohm for R_F2, and the noise row is met at 5.8 dB (see the design notes).
      - ``noise`` at every corner, -40 and 125 C
    * - R6
      - ngspice gives the port resistors the circuit temperature, so a noise figure taken from the source's share reads 1.1 dB low at 125 C.

@@ -73,3 +73,7 @@ With a 10 ohm fixed R_i1 leg the low range ran M1 at 11.7 mA with 0.15 V on its 
 ## Bench faults
 
 Each of these was found and fixed in the benches, not in the circuits. In the loop bench, `alter @vi_$loop[acmag]` was read as an array index, and `alter NAME acmag = 1` works. The chain bench's tone amplitude first used 1/T in place of 2/T and read 6 dB low. A time-grid pulse with zero width gave no breakpoints, so it now has 0.2 ns edges and width.
+
+## Noise figure with equal stage Gm
+
+The plan gave the input stage the larger Gm·R_F so that its gain divides the noise of what follows. The nodal solution that the first cut was sized from puts both stages at 80 mS, with R_F1 at 123 ohm and R_F2 at 150 ohm, because the bleed and M1 output conductances load the interstage. The noise row is still met, with a worst figure of 5.8 dB at the fast corner, 125 C and 1.08 V in the sign-off run of 2026-12-25. R_F1, M1, the bleed and the 1.5 kohm R_G1 remain the largest terms, so any later change to them must be rerun on the noise bench.
