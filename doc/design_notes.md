@@ -76,4 +76,4 @@ Each of these was found and fixed in the benches, not in the circuits. In the lo
 
 ## Noise figure with equal stage Gm
 
-The plan gave the input stage the larger Gm·R_F so that its gain divides the noise of what follows. The nodal solution that the first cut was sized from puts both stages at 80 mS, with R_F1 at 123 ohm and R_F2 at 150 ohm, because the bleed and M1 output conductances load the interstage. The noise row is still met, with a worst figure of 5.8 dB at the fast corner, 125 C and 1.08 V in the sign-off run of 2026-12-25. R_F1, M1, the bleed and the 1.5 kohm R_G1 remain the largest terms, so any later change to them must be rerun on the noise bench.
+The plan gave the input stage the larger Gm·R_F so that its gain divides the noise of what follows. The nodal solution that the first cut was sized from puts both stages at 80 mS, with R_F1 at 123 ohm and R_F2 at 150 ohm, because the bleed and M1 output conductances load the interstage. The noise row is still met, with a worst figure of 5.8 dB at the fast corner, 125 C and 1.08 V in the sign-off run of 2026-12-25. The contributions of single devices were not broken down, so a later change to R_F1, M1, the bleed or R_G1 must be rerun on the noise bench.
