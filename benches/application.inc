@@ -1,7 +1,7 @@
 * antler-step application circuit
 
 * board DC blocks
-* 470 pF at RFIN keeps the bias start-up near 2.4 us through R_G1
+* 470 pF at RFIN keeps its time constant with R_G1 (1.5 kohm) under 1 us
 .subckt app_dc_in PORT PIN
 CB PORT PIN 470p
 .ends app_dc_in

@@ -3,12 +3,13 @@
 .subckt out_stage VSS IN OUT VG
 
 * gain device
-* same device as M1, about 11 mA
-XM2 OUT IN SRC VSS sg13_lv_nmos w=360u l=0.13u ng=36
+* 48 fingers of 10 um: its drain sits at the supply, above its replica's,
+* so it runs at a lower density than M1 to hold the supply current
+XM2 OUT IN SRC VSS sg13_lv_nmos w=480u l=0.13u ng=48
 
 * source degeneration
 * 2.5 ohm, gm2 near 100 mS for Gm2 of 80 mS
-XRI SRC VSS VSS rsil w=20u l=5.9u
+XRI SRC VSS VSS rsil w=24u l=7.3u
 * 21.6 pF lifts Gm2 above 2 GHz to offset the interstage pole
 XCS SRC VSS cap_cmim w=120u l=120u
 

@@ -15,19 +15,19 @@ XT3 VG T3 VSS rsil w=1u l=61.8u
 XT4 T3 GA VSS rsil w=1u l=61.8u
 
 * replica halves
-* M2 at 1/36 with its source leg scaled in width
+* M2 at 1/48 with its source leg scaled in width
 XMA DA GA SA VSS sg13_lv_nmos w=10u l=0.13u
-XRA SA VSS VSS rsil w=0.556u l=5.9u
+XRA SA VSS VSS rsil w=0.5u l=7.3u
 XMB DB GB SB VSS sg13_lv_nmos w=10u l=0.13u
-XRB SB VSS VSS rsil w=0.556u l=5.9u
+XRB SB VSS VSS rsil w=0.5u l=7.3u
 
 * current comparison
 XPA DA DA VDD VDD sg13_lv_pmos w=100u l=0.3u ng=10
 XPB DB DA VDD VDD sg13_lv_pmos w=100u l=0.3u ng=10
 
 * alpha sink
-* sixteen units against I_T of four
-XAL DA REF VSS VSS sg13_lv_nmos w=80u l=1u ng=16
+* twelve units against I_T of four, so Gm2 R_T = 48 x 3
+XAL DA REF VSS VSS sg13_lv_nmos w=60u l=1u ng=12
 
 * saturation clamp
 * conducts once GB rises a threshold above DA, where half B enters triode;

@@ -62,3 +62,40 @@ The plan of antler-step was reviewed before design work started, and again in a 
      - Can pass a design that misses
      - Add a configuration of kind analog for antler_core once it is drawn, and run the S21, bandwidth, match, K, mu and model rows there on the extracted core with the schematic replica bias. Until then the rows stay listed as open.
      - Not built yet, listed in ``signoff/pending``
+
+Review of the first cut
+-----------------------
+
+The first cut departs from the plan in its range network and its servos. It was reviewed in the same way, with simulations of the schematic on the sign-off's models and cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - At tt, 1.2 V and 27 C, five of 20 mismatch samples drew more than 30 mA (up to 31.5 mA), against a nominal 29.4 mA. The locked row judges the nominal netlist only.
+     - Can pass a design that misses
+     - M2 widened to 48 fingers with its replica at 1/48, so the same Gm2 takes less current. Nominal 27.4 mA.
+     - Own row ``idd_mismatch`` (20 samples at tt)
+   * - B2
+     - High-range S21 of mismatch sample 13 read 10.49 dB at fast, -40 C and 1.08 V. The locked mismatch rows run at tt alone.
+     - Can pass a design that misses
+     - The M2 change of B1 moved this sample to 10.53 dB. No further margin was taken.
+     - Own rows ``s21_high_mismatch_corners`` and ``s21_low_mismatch_corners`` (20 samples at every corner, -40 and 125 C, 1.08 and 1.32 V)
+   * - B3
+     - With 0 dBm available at RFIN in the high range, the off low-range R_F1 leg conducts through its DC-grounded nodes (down to -0.48 V) and carries 0.68 mA peak. After a 1 us burst the small-signal gain is off by up to 1 dB for about 2 us. Near output compression (-10 dBm in) the leg carries only 11 uA.
+     - Robustness
+     - None yet. No row covers overload, and the share of the leg against the re-settling gate nodes was not separated.
+     - Listed in ``signoff/pending``
+   * - B4
+     - The README, the application include and the design notes quoted the plan's leg values, step, gate feed and start-up time, not the built ones.
+     - Documentation
+     - Corrected.
+     - None
+
+The review found these sound: RANGE toggled while powered in both directions, supply dips to 0.3 V and back, ramps of 100 ns, 1 us and a quasi-static sweep, the opened loops under 20 mismatch samples at two corner crossings, the idle clamp (0.0006 dB at seven corners), the floating peaking node in the low range, low-range start-up and current, and S11 and S22 under mismatch.

@@ -20,9 +20,9 @@ RFIN --+-- M1 gate     M1 drain --+-- C_C --+-- M2 gate     M2 drain --+-- RFOUT
     replica_bias: reference, RANGE buffer, one Gm servo per stage -> VG1, VG2, VB
 ```
 
-The input stage (M1) is matched at RFIN and loaded by R_D and a bleed PMOS that takes most of its current. The output stage (M2) is matched at RFOUT and fed through the external choke, so its drain sits at the supply and swings both ways. R_F1 sits between two cap_cmim, so its ends rest at ground and the range switch is a plain NMOS. The range network switches parallel legs: a 292 ohm R_F1 leg for the low range and a 3.3 ohm R_i1 leg for the high range.
+The input stage (M1) is matched at RFIN and loaded by R_D and a bleed PMOS that takes most of its current. The output stage (M2) is matched at RFOUT and fed through the external choke, so its drain sits at the supply and swings both ways. R_F1 sits between two cap_cmim, so its ends rest at ground and the range switch is a plain NMOS. The range network switches parallel legs: a 190 ohm R_F1 leg for the low range and a 4.3 ohm R_i1 leg for the high range.
 
-Each servo drives two halves of a 1/36 replica of its stage, whose gates sit 100 mV apart across an rsil R_T. A PMOS mirror compares I_B - I_A with alpha times the step current, and a five-transistor OTA moves the gate until they agree, which sets Gm·R_T = 36 alpha. The main gate takes VG from the midpoint of R_T through a 5 kohm feed.
+Each servo drives two halves of a replica of its stage (1/36 of M1, 1/48 of M2), whose gates sit 200 mV apart across an rsil R_T. A PMOS mirror compares I_B - I_A with alpha times the step current, and a five-transistor OTA moves the gate until they agree, which sets Gm·R_T = N·alpha for a replica of scale 1/N. A clamp transistor makes the OTA see too much Gm once a replica half leaves saturation, so each servo has exactly one operating point. The main gate takes VG from the midpoint of R_T through a 1.5 kohm feed.
 
 ## Results
 

@@ -52,7 +52,7 @@ C_C was netlisted with its bottom plate on the stage-2 gate while its parasitic 
 
 ## Near-latch of the servo at high VG
 
-The opened-loop sweep showed OUT - VG only 80 mV below zero near VG = VDD (slow, -40 C, 1.08 V, low range), and with a 100 mV step one tt mismatch sample latched at VG1 = 0.96 V with S21 at 0.5 dB. The clamp (XCL) conducts from DB to DA once GB rises a threshold above DA, where half B enters triode, so the OTA sees too much Gm and lowers VG. Its body effect makes it engage about 0.2 V late, which is why the step was also doubled to 200 mV (I_T of four units, alpha sinks doubled). Above the operating point OUT - VG now stays at -0.33 V or lower, and the mismatch spread of S21 about halved.
+The opened-loop sweep showed OUT - VG only 80 mV below zero near VG = VDD (slow, -40 C, 1.08 V, low range), and with a 100 mV step one tt mismatch sample latched at VG1 = 0.96 V with S21 at 0.5 dB. The clamp (XCL) conducts from DB to DA once GB rises a threshold above DA, where half B enters triode, so the OTA sees too much Gm and lowers VG. Its body effect makes it engage about 0.2 V late, which is why the step was also doubled to 200 mV (I_T of four units, alpha sinks doubled). In a review run at ss, -40 C and 1.08 V, OUT - VG above the operating point stayed at -0.30 V or lower at nominal and at -0.13 V or lower over 20 mismatch samples, and the mismatch spread of S21 about halved.
 
 ## Phase margin after the larger step
 
@@ -77,3 +77,7 @@ Each of these was found and fixed in the benches, not in the circuits. In the lo
 ## Noise figure with equal stage Gm
 
 The plan gave the input stage the larger Gm·R_F so that its gain divides the noise of what follows. The nodal solution that the first cut was sized from puts both stages at 80 mS, with R_F1 at 123 ohm and R_F2 at 150 ohm, because the bleed and M1 output conductances load the interstage. The noise row is still met, with a worst figure of 5.8 dB at the fast corner, 125 C and 1.08 V in the sign-off run of 2026-12-25. The contributions of single devices were not broken down, so a later change to R_F1, M1, the bleed or R_G1 must be rerun on the noise bench.
+
+## Supply current under mismatch
+
+At tt, 1.2 V and 27 C the nominal supply current was 29.4 mA, and a review run of 20 mismatch samples found five above 30 mA (up to 31.5 mA), because the spread is about 1.2 mA sigma. M2 drew 14.6 mA, more than its replica scale suggests, since its drain sits at the supply above the replica's. M2 now has 48 fingers, with its replica at 1/48 and twelve alpha units, so it reaches the same Gm2 at a lower current density. The nominal supply current fell to 27.4 mA and the 20 samples of the project's own idd_mismatch row reach 29.4 mA at most. The slow-corner high-range bandwidth fell from 3.19 to 2.98 GHz for the larger Cgs.
