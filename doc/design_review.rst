@@ -88,7 +88,7 @@ The first cut departs from the plan in its range network and its servos. It was 
      - The M2 change of B1 moved this sample to 10.53 dB. No further margin was taken.
      - Own rows ``s21_high_mismatch_corners`` and ``s21_low_mismatch_corners`` (20 samples at every corner, -40 and 125 C, 1.08 and 1.32 V)
    * - B3
-     - With 0 dBm available at RFIN in the high range, the off low-range R_F1 leg conducts through its DC-grounded nodes (down to -0.48 V) and carries 0.68 mA peak. After a 1 us burst the small-signal gain is off by up to 1 dB for about 2 us. Near output compression (-10 dBm in) the leg carries only 11 uA.
+     - With 0 dBm available at RFIN in the high range, the off low-range R_F1 leg conducts through its DC-grounded nodes (down to -0.48 V) and carries 0.68 mA peak. After a 1 us burst the small-signal gain is 0.8 to 1.05 dB off 0.1 us later and 0.15 to 0.27 dB off 1.9 us later. Near output compression (-10 dBm in) the leg carries only 11 uA.
      - Robustness
      - None yet. No row covers overload, and the share of the leg against the re-settling gate nodes was not separated.
      - Listed in ``signoff/pending``
@@ -98,4 +98,4 @@ The first cut departs from the plan in its range network and its servos. It was 
      - Corrected.
      - None
 
-The review found these sound: RANGE toggled while powered in both directions, supply dips to 0.3 V and back, ramps of 100 ns, 1 us and a quasi-static sweep, the opened loops under 20 mismatch samples at two corner crossings, the idle clamp (0.0006 dB at seven corners), the floating peaking node in the low range, low-range start-up and current, and S11 and S22 under mismatch.
+The review found these sound: RANGE toggled while powered in both directions, supply dips to 0.3 V and back, ramps of 100 ns, 1 us and a quasi-static sweep, the opened loops under 20 mismatch samples at two corner crossings, the idle clamp (0.0006 dB at seven corners), the floating peaking node in the low range, low-range start-up and current, and S11 and S22 under mismatch. These runs were made before the M2 change of B1.
