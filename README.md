@@ -26,35 +26,35 @@ Each servo drives two halves of a replica of its stage (1/36 of M1, 1/48 of M2),
 
 ## Results
 
-Every figure below comes from the sign-off run of 2026-12-25 in a fresh clone (signoff 1.6c), whose verdict was SIGNOFF OPEN. All are schematic figures, with estimated wire loads and plate parasitics, because the core is not drawn yet. Each row is judged at the tt, slow and fast corners, and rows with a supply and temperature sweep also run -40, 27 and 125 C at 1.08, 1.2 and 1.32 V (or the ends only). Mismatch rows take 20 fixed-seed samples at tt. The last six rows are the project's own, and ask for exactly one operating point of each servo.
+Every figure below comes from the sign-off run that the CI script made on 2026-12-25 in a fresh clone, on the circuits and benches of this commit (signoff 1.6c). Its verdict was SIGNOFF OPEN. All are schematic figures, with estimated wire loads and plate parasitics, because the core is not drawn yet. Each row is judged at the tt, slow and fast corners, and rows with a supply and temperature sweep also run -40, 27 and 125 C at 1.08, 1.2 and 1.32 V (or the ends only). Mismatch rows take 20 fixed-seed samples at tt. The last nine rows are the project's own. Six ask for exactly one operating point of each servo, and three take the mismatch samples to every corner and to the supply current.
 
 | Row | Limit | Worst | Unit | Where | Range of values | Status |
 |---|---|---|---|---|---|---|
-| High-range S21 at 100 MHz | at least 10.5, at most 13.5 | 11.21 | dB | fast temp=-40 vdd=1.08 | 11.21 to 12.455 | met on the schematic |
-| Low-range S21 at 100 MHz | at least 4.5, at most 7.5 | 6.9512 | dB | fast temp=-40 vdd=1.32 | 5.6791 to 6.9512 | met on the schematic |
-| High-range S21 at 100 MHz, every mismatch sample | at least 10.5, at most 13.5 | 11.371 | dB | tt sample 13 | 11.371 to 12.39 | met on the schematic |
-| Low-range S21 at 100 MHz, every mismatch sample | at least 4.5, at most 7.5 | 6.8577 | dB | tt sample 11 | 5.7211 to 6.8577 | met on the schematic |
-| High-range -3 dB bandwidth | at least 2.5 | 3.1858 | GHz | slow temp=125 vdd=1.08 | 3.1858 to 6.7937 | met on the schematic |
-| Low-range -3 dB bandwidth | at least 2.5 | 4.0388 | GHz | slow temp=125 vdd=1.08 | 4.0388 to 5.9577 | met on the schematic |
-| High-range -3 dB bandwidth, stretch | at least 4 | 3.1858 | GHz | slow temp=125 vdd=1.08 | 3.1858 to 6.7937 | missed on the schematic (stretch) |
-| Low-range -3 dB bandwidth, stretch | at least 4 | 4.0388 | GHz | slow temp=125 vdd=1.08 | 4.0388 to 5.9577 | met on the schematic (stretch) |
-| High-range S11, 100 MHz to 2 GHz | at most -10 | -11.12 | dB | slow temp=125 vdd=1.08 | -18.907 to -11.12 | met on the schematic |
-| High-range S22, 100 MHz to 2 GHz | at most -10 | -13.739 | dB | slow temp=125 vdd=1.32 | -19.951 to -13.739 | met on the schematic |
-| Low-range S11, 100 MHz to 2 GHz | at most -10 | -10.842 | dB | fast temp=-40 vdd=1.32 | -16.404 to -10.842 | met on the schematic |
-| Low-range S22, 100 MHz to 2 GHz | at most -10 | -13.259 | dB | fast temp=-40 vdd=1.08 | -20.878 to -13.259 | met on the schematic |
-| High-range Rollett K, 10 MHz to 30 GHz | at least 1 | 3.3026 |  | slow temp=-40 vdd=1.32 | 3.3026 to 3.9903 | met on the schematic |
-| High-range mu, 10 MHz to 30 GHz | at least 1 | 1.0273 |  | slow temp=125 vdd=1.08 | 1.0273 to 1.0534 | met on the schematic |
-| Low-range Rollett K, 10 MHz to 30 GHz | at least 1 | 4.8983 |  | slow temp=-40 vdd=1.32 | 4.8983 to 5.728 | met on the schematic |
-| Low-range mu, 10 MHz to 30 GHz | at least 1 | 1.0345 |  | slow temp=125 vdd=1.08 | 1.0345 to 1.0612 | met on the schematic |
-| High-range noise figure at 1 GHz, from .noise | at most 6.5 | 5.7951 | dB | fast temp=125 vdd=1.08 | 4.0709 to 5.7951 | met on the schematic |
-| High-range output 1 dB compression at 500 MHz, from a transient | at least -8 | -0.13172 | dBm | slow temp=125 vdd=1.08 | -0.13172 to 3.7718 | met on the schematic |
-| Supply current at 1.2 V and 27 C | at most 30 | 29.376 | mA | tt | 29.376 to 29.376 | met on the schematic |
-| High-range gain of the whole circuit in a transient, typical corner | at least 10.5, at most 13.5 | 12.035 | dB | tt | 12.035 to 12.035 | met on the schematic |
-| Low-range gain of the whole circuit in a transient, typical corner | at least 4.5, at most 7.5 | 6.4554 | dB | tt | 6.4554 to 6.4554 | met on the schematic |
-| High-range gain of the whole circuit in a transient after a supply ramp | at least 10.5, at most 13.5 | 11.209 | dB | fast temp=-40 vdd=1.08 | 11.209 to 12.336 | met on the schematic |
-| Low-range gain of the whole circuit in a transient after a supply ramp | at least 4.5, at most 7.5 | 6.9503 | dB | fast temp=-40 vdd=1.32 | 5.6748 to 6.9503 | met on the schematic |
-| Bias settling after a 10 us supply ramp, on the supply current and the RFIN bias | at most 20 | 18.81 | us | slow temp=-40 vdd=1.08 | 10.75 to 18.81 | met on the schematic |
-| Phase margin of each replica servo loop | at least 60 | 78.683 | deg | slow temp=-40 vdd=1.32 | 78.683 to 103.69 | met on the schematic |
+| High-range S21 at 100 MHz | at least 10.5, at most 13.5 | 11.266 | dB | fast temp=-40 vdd=1.08 | 11.266 to 12.509 | met on the schematic |
+| Low-range S21 at 100 MHz | at least 4.5, at most 7.5 | 6.9924 | dB | fast temp=-40 vdd=1.32 | 5.7578 to 6.9924 | met on the schematic |
+| High-range S21 at 100 MHz, every mismatch sample | at least 10.5, at most 13.5 | 11.391 | dB | tt sample 13 | 11.391 to 12.478 | met on the schematic |
+| Low-range S21 at 100 MHz, every mismatch sample | at least 4.5, at most 7.5 | 6.943 | dB | tt sample 11 | 5.7398 to 6.943 | met on the schematic |
+| High-range -3 dB bandwidth | at least 2.5 | 2.9753 | GHz | slow temp=125 vdd=1.08 | 2.9753 to 6.2776 | met on the schematic |
+| Low-range -3 dB bandwidth | at least 2.5 | 3.6835 | GHz | slow temp=125 vdd=1.08 | 3.6835 to 5.2442 | met on the schematic |
+| High-range -3 dB bandwidth, stretch | at least 4 | 2.9753 | GHz | slow temp=125 vdd=1.08 | 2.9753 to 6.2776 | missed on the schematic (stretch) |
+| Low-range -3 dB bandwidth, stretch | at least 4 | 3.6835 | GHz | slow temp=125 vdd=1.08 | 3.6835 to 5.2442 | missed on the schematic (stretch) |
+| High-range S11, 100 MHz to 2 GHz | at most -10 | -10.819 | dB | slow temp=125 vdd=1.08 | -19.191 to -10.819 | met on the schematic |
+| High-range S22, 100 MHz to 2 GHz | at most -10 | -13.505 | dB | slow temp=125 vdd=1.32 | -17.764 to -13.505 | met on the schematic |
+| Low-range S11, 100 MHz to 2 GHz | at most -10 | -10.983 | dB | fast temp=-40 vdd=1.32 | -16.594 to -10.983 | met on the schematic |
+| Low-range S22, 100 MHz to 2 GHz | at most -10 | -13.006 | dB | fast temp=-40 vdd=1.08 | -18.425 to -13.006 | met on the schematic |
+| High-range Rollett K, 10 MHz to 30 GHz | at least 1 | 3.2951 |  | slow temp=-40 vdd=1.32 | 3.2951 to 4.0072 | met on the schematic |
+| High-range mu, 10 MHz to 30 GHz | at least 1 | 1.0265 |  | slow temp=125 vdd=1.08 | 1.0265 to 1.0512 | met on the schematic |
+| Low-range Rollett K, 10 MHz to 30 GHz | at least 1 | 4.8837 |  | slow temp=-40 vdd=1.32 | 4.8837 to 5.7474 | met on the schematic |
+| Low-range mu, 10 MHz to 30 GHz | at least 1 | 1.034 |  | slow temp=125 vdd=1.08 | 1.034 to 1.0597 | met on the schematic |
+| High-range noise figure at 1 GHz, from .noise | at most 6.5 | 5.7939 | dB | fast temp=125 vdd=1.08 | 4.0683 to 5.7939 | met on the schematic |
+| High-range output 1 dB compression at 500 MHz, from a transient | at least -8 | -0.40532 | dBm | slow temp=125 vdd=1.08 | -0.40532 to 3.2484 | met on the schematic |
+| Supply current at 1.2 V and 27 C | at most 30 | 27.371 | mA | tt | 27.371 to 27.371 | met on the schematic |
+| High-range gain of the whole circuit in a transient, typical corner | at least 10.5, at most 13.5 | 12.079 | dB | tt | 12.079 to 12.079 | met on the schematic |
+| Low-range gain of the whole circuit in a transient, typical corner | at least 4.5, at most 7.5 | 6.4979 | dB | tt | 6.4979 to 6.4979 | met on the schematic |
+| High-range gain of the whole circuit in a transient after a supply ramp | at least 10.5, at most 13.5 | 11.265 | dB | fast temp=-40 vdd=1.08 | 11.265 to 12.411 | met on the schematic |
+| Low-range gain of the whole circuit in a transient after a supply ramp | at least 4.5, at most 7.5 | 6.9916 | dB | fast temp=-40 vdd=1.32 | 5.7533 to 6.9916 | met on the schematic |
+| Bias settling after a 10 us supply ramp, on the supply current and the RFIN bias | at most 20 | 18.95 | us | slow temp=-40 vdd=1.08 | 10.77 to 18.95 | met on the schematic |
+| Phase margin of each replica servo loop | at least 60 | 72.91 | deg | slow temp=-40 vdd=1.32 | 72.91 to 103.69 | met on the schematic |
 | Model S21 at 100 MHz against the transistors, both ranges | at most 0.5 |  | dB |  |  | not measured |
 | Model OIP3, high range, stretch | at least 5 |  | dBm |  |  | not measured (stretch) |
 | Crossings of the opened input-stage servo, high range | at least 1, at most 1 | 1 |  | tt temp=-40 vdd=1.08 | 1 to 1 | met on the schematic |
@@ -63,6 +63,9 @@ Every figure below comes from the sign-off run of 2026-12-25 in a fresh clone (s
 | Crossings of the opened input-stage servo, high range, every mismatch sample | at least 1, at most 1 | 1 |  | tt sample 1 | 1 to 1 | met on the schematic |
 | Crossings of the opened input-stage servo, low range, every mismatch sample | at least 1, at most 1 | 1 |  | tt sample 1 | 1 to 1 | met on the schematic |
 | Crossings of the opened output-stage servo, every mismatch sample | at least 1, at most 1 | 1 |  | tt sample 1 | 1 to 1 | met on the schematic |
+| High-range S21 at 100 MHz, every mismatch sample at every corner | at least 10.5, at most 13.5 | 10.525 | dB | fast temp=-40 vdd=1.08 sample 13 | 10.525 to 12.863 | met on the schematic |
+| Low-range S21 at 100 MHz, every mismatch sample at every corner | at least 4.5, at most 7.5 | 7.4272 | dB | fast temp=-40 vdd=1.32 sample 11 | 5.0222 to 7.4272 | met on the schematic |
+| Supply current at 1.2 V and 27 C, every mismatch sample | at most 30 | 29.449 | mA | tt sample 11 | 24.517 to 29.449 | met on the schematic |
 
 The model rows are open because the Verilog-A model is not built yet. signoff/pending lists them with everything else that is not built.
 
@@ -75,12 +78,12 @@ The table gives the operating point at tt, 1.2 V and 27 C, from an operating-poi
 | M1 drain current | 11.2 mA | 8.5 mA |
 | Bleed current | 7.1 mA | 5.3 mA |
 | M1 drain voltage | 0.66 V | 0.78 V |
-| M2 drain current | 14.6 mA | 14.6 mA |
+| M2 drain current | 13.0 mA | 13.0 mA |
 | VG1 | 0.630 V | 0.624 V |
-| VG2 | 0.651 V | 0.651 V |
-| Supply current | 29.4 mA | 26.2 mA |
+| VG2 | 0.600 V | 0.600 V |
+| Supply current | 27.4 mA | 24.2 mA |
 
-The servos hold Gm1 at 80 mS (high range) or 50 mS (low range) and Gm2 at 80 mS against R_T. M2 carries more current than its 1/36 replica suggests, and its drain sits at the supply, 0.55 V above the replica's. The supply-current row therefore has only 0.6 mA of margin.
+The servos set Gm·R_T = N·alpha. With R_T at 1.75 kohm this is 82 mS for Gm1 in the high range, 51 mS in the low range and 82 mS for Gm2. M2 carries more current than its 1/48 replica suggests, and its drain sits at the supply, 0.55 V above the replica's. Under mismatch the supply current reaches 29.4 mA at tt (the idd_mismatch row).
 
 ## Running
 
@@ -89,7 +92,7 @@ make sim     # run the whole chain at the typical corner and print its figures
 make test    # run the unit tests, then the sign-off on every configuration
 ```
 
-`make sim` takes about 20 s and prints the chain bench's figures at tt over its supply and temperature sweep. `make test` runs the Tcl tests (they end with a line `N passed, N failed`) and then `signoff run` on every configuration in signoff/, about 5 minutes on 8 cores. `.ci/run` installs tcl, tcllib and make from Debian's packages, checks that ngspice and signoff are present and runs `make test`.
+`make sim` takes about 20 s and prints the chain bench's figures at tt over its supply and temperature sweep. `make test` runs the Tcl tests (they end with a line `N passed, N failed`) and then `signoff run` on every configuration in signoff/, about 2.5 minutes on 8 cores. `.ci/run` installs tcl, tcllib and make from Debian's packages, checks that ngspice and signoff are present and runs `make test`.
 
 ## Ports
 
