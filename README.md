@@ -92,7 +92,7 @@ make sim     # run the whole chain at the typical corner and print its figures
 make test    # run the unit tests, then the sign-off on every configuration
 ```
 
-`make sim` takes about 20 s and prints the chain bench's figures at tt over its supply and temperature sweep. `make test` runs the Tcl tests (they end with a line `N passed, N failed`) and then `signoff run` on every configuration in signoff/, about 2.5 minutes on 8 cores. `.ci/run` installs tcl, tcllib and make from Debian's packages, checks that ngspice and signoff are present and runs `make test`.
+`make sim` takes about a minute and prints the chain bench's figures at tt over its supply and temperature sweep and 20 mismatch samples. `make test` runs the Tcl tests (they end with a line `N passed, N failed`) and then `signoff run` on every configuration in signoff/, about 2.5 minutes on 8 cores. `.ci/run` installs tcl, tcllib and make from Debian's packages, checks that ngspice and signoff are present and runs `make test`.
 
 ## Ports
 
