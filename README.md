@@ -11,16 +11,17 @@ antler-step is a 50-ohm broadband gain block for the IF and baseband strip of a 
                |                                             |
 RFIN --+-- M1 gate     M1 drain --+-- C_C --+-- M2 gate     M2 drain --+-- RFOUT
        |                          |         |                          |
-       +-C_FG-+-[R_F1]-+-C_FD-----+         +--[R_F2]--[C_F2]----------+
-              |  range |                    |
-           FBG (0 V)  FBD (0 V)          R_G2 <- VG2
-       |
-    R_G1 <- VG1      M1 source: R_i1 (fixed leg, RANGE-switched leg)
+       +--[R_F1 123]--[C_F1]------+         +--[R_F2]--[C_F2]----------+
+       |                          |         |
+       +--C_FG--+--[switch, 190]--+--C_FD   R_G2 <- VG2
+       |      FBG (0 V)        FBD (0 V)
+    R_G1 <- VG1
 
+    M1 source: R_i1 fixed leg, RANGE-switched leg and peaking cap
     replica_bias: reference, RANGE buffer, one Gm servo per stage -> VG1, VG2, VB
 ```
 
-The input stage (M1) is matched at RFIN and loaded by R_D and a bleed PMOS that takes most of its current. The output stage (M2) is matched at RFOUT and fed through the external choke, so its drain sits at the supply and swings both ways. R_F1 sits between two cap_cmim, so its ends rest at ground and the range switch is a plain NMOS. The range network switches parallel legs: a 190 ohm R_F1 leg for the low range and a 4.3 ohm R_i1 leg for the high range.
+The input stage (M1) is matched at RFIN and loaded by R_D and a bleed PMOS that takes most of its current. The output stage (M2) is matched at RFOUT and fed through the external choke, so its drain sits at the supply and swings both ways. The fixed 123 ohm R_F1 is coupled to the drain by one 79 pF cap. The range network switches parallel legs: a 190 ohm R_F1 leg for the low range and a 4.3 ohm R_i1 leg (with a 60 pF peaking cap) for the high range. The R_F1 leg sits between its own two caps, so both of its ends rest at ground and its switch is a plain NMOS with the whole supply on its gate.
 
 Each servo drives two halves of a replica of its stage (1/36 of M1, 1/48 of M2), whose gates sit 200 mV apart across an rsil R_T. A PMOS mirror compares I_B - I_A with alpha times the step current, and a five-transistor OTA moves the gate until they agree, which sets Gm·R_T = N·alpha for a replica of scale 1/N. A clamp transistor makes the OTA see too much Gm once a replica half leaves saturation, so each servo has exactly one operating point. The main gate takes VG from the midpoint of R_T through a 1.5 kohm feed.
 

@@ -12,7 +12,7 @@ With 15 pF in series with R_F1 the chain gave 12.6 dB at 100 MHz but only 5 dB a
 
 ## Transmission gate at the gate level
 
-The low-range R_F1 leg was first switched by a transmission gate at the gate's DC level (about 0.6 V). At ss, -40 C and 1.08 V both devices sit near threshold, and a pair of 100 um devices measured 540 ohm, against a 292 ohm leg. R_F1 now sits between two cap_cmim, so both of its ends (FBG and FBD) rest at ground through an rppd. The range switch is then a plain NMOS with the whole supply on its gate (8 ohm for 100 um at the same corner). This adds the port FBD to in_stage and range_net, whose lists are now `VDD VSS IN OUT VG VB SRC FBG FBD` and `VDD VSS RANGE FBG FBD SRC`.
+The low-range R_F1 leg was first switched by a transmission gate at the gate's DC level (about 0.6 V). At ss, -40 C and 1.08 V both devices sit near threshold, and a pair of 100 um devices measured 540 ohm, against a 292 ohm leg. The switched leg now sits between two cap_cmim, so both of its ends (FBG and FBD) rest at ground through an rppd. The range switch is then a plain NMOS with the whole supply on its gate (8 ohm for 100 um at the same corner). This adds the port FBD to in_stage and range_net, whose lists are now `VDD VSS IN OUT VG VB SRC FBG FBD` and `VDD VSS RANGE FBG FBD SRC`.
 
 ## Bleed output resistance
 
@@ -81,3 +81,7 @@ The plan gave the input stage the larger Gm·R_F so that its gain divides the no
 ## Supply current under mismatch
 
 At tt, 1.2 V and 27 C the nominal supply current was 29.4 mA, and a review run of 20 mismatch samples found five above 30 mA (up to 31.5 mA), because the spread is about 1.2 mA sigma. M2 drew 14.6 mA, more than its replica scale suggests, since its drain sits at the supply above the replica's. M2 now has 48 fingers, with its replica at 1/48 and twelve alpha units, so it reaches the same Gm2 at a lower current density. The nominal supply current fell to 27.4 mA and the 20 samples of the project's own idd_mismatch row reach 29.4 mA at most. The slow-corner high-range bandwidth fell from 3.19 to 2.98 GHz for the larger Cgs.
+
+## Servo cells
+
+The replica bias was one cell in the first cut, so its loops could not be opened without an element inside the IP. Each loop is now its own cell (servo_in, servo_out) whose OTA output (OUT) and R_T midpoint (VG) are separate ports, and replica_bias ties them together beside the reference and range buffer (servo_ref). The loop and opened-loop benches break the loop at exactly that pair of ports. The replicas are one 10 um finger of the main device, which makes them 1/36 of M1 and 1/48 of M2 rather than 1/20.
