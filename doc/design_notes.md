@@ -1,10 +1,10 @@
 # Design notes
 
-These notes record each design failure met while the first cut was built, with its cause and the fix that went in. Figures name the run that made them.
+These notes record each design failure met while the first cut was built, with its cause and the fix that went in. A figure comes from a hand-run ngspice deck on the kit's models at the corner given, unless the section names a sign-off run or a review run.
 
 ## Slow-corner bandwidth of the first cut
 
-The first whole sign-off run of the first cut (schematic, with the estimated wire loads and plate parasitics) gave a high-range bandwidth of 2.14 GHz and an S11 of -7.8 dB at the slow corner (ss, 125 C, 1.08 V). The low range gave 1.98 GHz and -7.8 dB there. The fixes in the sections below raised the slow-corner high-range bandwidth to 3.19 GHz.
+The first whole sign-off run of the first cut (schematic, with the estimated wire loads and plate parasitics) gave a high-range bandwidth of 2.14 GHz and an S11 of -7.8 dB at the slow corner (ss, 125 C, 1.08 V). The low range gave 1.98 GHz and -7.8 dB there. The fixes in the sections below raised the slow-corner high-range bandwidth to 3.19 GHz, and the wider M2 of the last sections brought it to 2.98 GHz in the sign-off run of 2026-12-25.
 
 ## Feedback caps too small for the 100 MHz row
 
