@@ -29,18 +29,19 @@ XRFG FBG VSS VSS rppd w=0.5u l=38u
 XRFB FBD VSS VSS rppd w=0.5u l=38u
 
 * drain load
-* 130 ohm takes about 30% of I1
+* 130 ohm takes about 37% of I1 at tt
 XRD VDD OUT VSS rsil w=5u l=92.3u
 
 * bleed
-* takes the rest of I1 with 0.3 V across it; L = 0.26 um for a high output resistance
+* takes the rest of I1; L = 0.26 um for a high output resistance
 * and the source resistor lowers its noise current
 XMB OUT VB BS VDD sg13_lv_pmos w=600u l=0.26u ng=60
 XRB VDD BS VSS rsil w=20u l=30u
 
 * gate feed
-* 1.5 kohm charges the 470 pF board block in about 1 us, so RFIN settles
-* within 20 us of the ramp at ss and -40 C; it costs about 0.15 dB of noise
+* 1.5 kohm charges the 470 pF board block in under 1 us, so RFIN settles
+* within 20 us of the ramp at ss and -40 C; against the 50 ohm source it
+* adds an estimated 0.15 dB of noise figure
 XRG VG IN VSS rppd w=1u l=5.6u
 
 * wire loads and plate parasitics

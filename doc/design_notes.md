@@ -64,7 +64,7 @@ The low-range alpha sink was four units against I_T of two units, which sets Gm1
 
 ## Start-up settling
 
-The chain bench read 24 to 32 us of settling against 20 us. VG1 settled within 9 us, but RFIN crept up through the 5 kohm R_G1 into the 470 pF board block and the feedback caps (about 4.6 us at -40 C). R_G1 is now 1.5 kohm, which gives 18.7 us at ss, -40 C and 1.08 V and costs about 0.15 dB of noise figure.
+The chain bench read 24 to 32 us of settling against 20 us. VG1 settled within 9 us, but RFIN crept up through the 5 kohm R_G1 into the 470 pF board block and the feedback caps (about 4.6 us at -40 C). R_G1 is now 1.5 kohm, which gave 18.7 us at ss, -40 C and 1.08 V (18.95 us in the sign-off run of 2026-12-25, after the M2 change). Against the 50 ohm source it adds an estimated 0.15 dB of noise figure, which was not simulated on its own.
 
 ## M1 in triode in the low range
 
