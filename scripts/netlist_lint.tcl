@@ -50,12 +50,14 @@ proc lint::check {paths} {
     # collect subcircuits
     foreach path $paths {
         set current ""
+        set found 0
         foreach card [cards $path] {
             lassign $card number line
             set words [regexp -all -inline {\S+} $line]
             set keyword [string tolower [lindex $words 0]]
             if {$keyword eq ".subckt"} {
                 set current [string tolower [lindex $words 1]]
+                incr found
                 lappend own $current
                 dict set bodies $current [list $path $number {}]
             } elseif {$keyword eq ".ends"} {
@@ -67,6 +69,9 @@ proc lint::check {paths} {
             } else {
                 lappend problems "$path:$number: card outside a subcircuit"
             }
+        }
+        if {!$found} {
+            lappend problems "$path: no subcircuit"
         }
     }
 

@@ -17,6 +17,7 @@ foreach {name pattern} {
     lint_multiplier.sp "*m= on*"
     lint_unknown.sp "*neither a kit device*"
     lint_no_load.sp "*no wire load*"
+    lint_empty.sp "*no subcircuit*"
 } {
     check "refuse $name" {
         set found [lint::check [list [file join $cases $name]]]

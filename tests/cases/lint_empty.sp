@@ -1,0 +1,1 @@
+* Lint case: a file with no subcircuit, which must be refused

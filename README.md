@@ -118,7 +118,7 @@ signoff runs these benches through signoff/antler_step.toml. Each deck is plain 
 | loop | AC loop gain of each servo by double injection at the break between its OTA output and its gate line, loaded by the real core | pm_deg, ugf_mhz, dc_gain_db |
 | opened | DC sweep of each servo's gate line from 0 V to the supply with the loop opened | crossings (must be exactly one), vg at the crossing |
 
-Each post script first reads the deck that signoff wrote and fails unless it loads the corner's MOS models, runs at the corner's temperature and supply, and includes the transistor cells, because kind models does not check this itself. The netlist lint in tests/ refuses any element in circuits/ that is not a kit device or a project cell, any m= and any cell without an estimated wire load.
+Each post script first reads the deck that signoff wrote and fails unless it loads the corner's MOS models, runs at the corner's temperature and supply, and includes the transistor cells, because kind models does not check this itself. The netlist lint in tests/ refuses any element in circuits/ that is not a kit device or a project cell, any m=, any cell without an estimated wire load and any file without a subcircuit.
 
 One fault is planted by the sign-off: tests/faults/rt_segment_typo.patch types one R_T segment of the input-stage servo as 16.8 um instead of 61.8 um, and the s21_high row must then fail.
 
