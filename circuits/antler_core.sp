@@ -6,8 +6,66 @@ XS1 VDD VSS RFIN D1 VG1 VB SRC1 FBG FBD in_stage
 XRN VDD VSS RANGE FBG FBD SRC1 range_net
 
 * interstage coupling
-* 79 pF, plate on the stage-1 drain
-XCC IN2 D1 cap_cmim w=230u l=230u
+* 59 units (79.7 pF), plates on the stage-1 drain
+XCC1 IN2 D1 cap_cmim w=30u l=30u
+XCC2 IN2 D1 cap_cmim w=30u l=30u
+XCC3 IN2 D1 cap_cmim w=30u l=30u
+XCC4 IN2 D1 cap_cmim w=30u l=30u
+XCC5 IN2 D1 cap_cmim w=30u l=30u
+XCC6 IN2 D1 cap_cmim w=30u l=30u
+XCC7 IN2 D1 cap_cmim w=30u l=30u
+XCC8 IN2 D1 cap_cmim w=30u l=30u
+XCC9 IN2 D1 cap_cmim w=30u l=30u
+XCC10 IN2 D1 cap_cmim w=30u l=30u
+XCC11 IN2 D1 cap_cmim w=30u l=30u
+XCC12 IN2 D1 cap_cmim w=30u l=30u
+XCC13 IN2 D1 cap_cmim w=30u l=30u
+XCC14 IN2 D1 cap_cmim w=30u l=30u
+XCC15 IN2 D1 cap_cmim w=30u l=30u
+XCC16 IN2 D1 cap_cmim w=30u l=30u
+XCC17 IN2 D1 cap_cmim w=30u l=30u
+XCC18 IN2 D1 cap_cmim w=30u l=30u
+XCC19 IN2 D1 cap_cmim w=30u l=30u
+XCC20 IN2 D1 cap_cmim w=30u l=30u
+XCC21 IN2 D1 cap_cmim w=30u l=30u
+XCC22 IN2 D1 cap_cmim w=30u l=30u
+XCC23 IN2 D1 cap_cmim w=30u l=30u
+XCC24 IN2 D1 cap_cmim w=30u l=30u
+XCC25 IN2 D1 cap_cmim w=30u l=30u
+XCC26 IN2 D1 cap_cmim w=30u l=30u
+XCC27 IN2 D1 cap_cmim w=30u l=30u
+XCC28 IN2 D1 cap_cmim w=30u l=30u
+XCC29 IN2 D1 cap_cmim w=30u l=30u
+XCC30 IN2 D1 cap_cmim w=30u l=30u
+XCC31 IN2 D1 cap_cmim w=30u l=30u
+XCC32 IN2 D1 cap_cmim w=30u l=30u
+XCC33 IN2 D1 cap_cmim w=30u l=30u
+XCC34 IN2 D1 cap_cmim w=30u l=30u
+XCC35 IN2 D1 cap_cmim w=30u l=30u
+XCC36 IN2 D1 cap_cmim w=30u l=30u
+XCC37 IN2 D1 cap_cmim w=30u l=30u
+XCC38 IN2 D1 cap_cmim w=30u l=30u
+XCC39 IN2 D1 cap_cmim w=30u l=30u
+XCC40 IN2 D1 cap_cmim w=30u l=30u
+XCC41 IN2 D1 cap_cmim w=30u l=30u
+XCC42 IN2 D1 cap_cmim w=30u l=30u
+XCC43 IN2 D1 cap_cmim w=30u l=30u
+XCC44 IN2 D1 cap_cmim w=30u l=30u
+XCC45 IN2 D1 cap_cmim w=30u l=30u
+XCC46 IN2 D1 cap_cmim w=30u l=30u
+XCC47 IN2 D1 cap_cmim w=30u l=30u
+XCC48 IN2 D1 cap_cmim w=30u l=30u
+XCC49 IN2 D1 cap_cmim w=30u l=30u
+XCC50 IN2 D1 cap_cmim w=30u l=30u
+XCC51 IN2 D1 cap_cmim w=30u l=30u
+XCC52 IN2 D1 cap_cmim w=30u l=30u
+XCC53 IN2 D1 cap_cmim w=30u l=30u
+XCC54 IN2 D1 cap_cmim w=30u l=30u
+XCC55 IN2 D1 cap_cmim w=30u l=30u
+XCC56 IN2 D1 cap_cmim w=30u l=30u
+XCC57 IN2 D1 cap_cmim w=30u l=30u
+XCC58 IN2 D1 cap_cmim w=30u l=30u
+XCC59 IN2 D1 cap_cmim w=30u l=30u
 XPC D1 VSS cparasitic c=370f
 
 XS2 VSS IN2 RFOUT VG2 out_stage

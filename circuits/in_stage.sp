@@ -9,22 +9,162 @@ XM1 OUT IN SRC VSS sg13_lv_nmos w=360u l=0.13u ng=36
 * source degeneration, fixed leg
 * 6 ohm is the low-range R_i1 alone; the high-range leg is in range_net.
 * Against 10 ohm, this holds M1 in saturation at 1.08 V and 125 C in the low range.
-XRI SRC VSS VSS rsil w=20u l=15.9u
-* 7.4 pF puts a zero near 3.5 GHz against the low-range 6 ohm, so Gm1 rises where
+* Five 4 um segments in parallel, drawn in common-centroid with the other R_i legs.
+XRI1 SRC VSS VSS rsil w=4u l=15.9u
+XRI2 SRC VSS VSS rsil w=4u l=15.9u
+XRI3 SRC VSS VSS rsil w=4u l=15.9u
+XRI4 SRC VSS VSS rsil w=4u l=15.9u
+XRI5 SRC VSS VSS rsil w=4u l=15.9u
+
+* source peaking cap
+* 7.3 pF puts a zero near 3.5 GHz against the low-range 6 ohm, so Gm1 rises where
 * the drain node rolls off; its zero moves with rsil, as the poles do
-XCS SRC VSS cap_cmim w=70u l=70u
+XCS1 SRC VSS cap_cmim w=27u l=30u
+XCS2 SRC VSS cap_cmim w=27u l=30u
+XCS3 SRC VSS cap_cmim w=27u l=30u
+XCS4 SRC VSS cap_cmim w=27u l=30u
+XCS5 SRC VSS cap_cmim w=27u l=30u
+XCS6 SRC VSS cap_cmim w=27u l=30u
 
 * shunt feedback, fixed leg
-* 123 ohm, coupled by one 79 pF cap with its plate on the drain
-XRF IN FB VSS rsil w=2u l=34.5u
-XCF FB OUT cap_cmim w=230u l=230u
+* 123 ohm in two 1 um segments, coupled by 59 units (79.7 pF) with their
+* plates on the drain
+XRF1 IN FB VSS rsil w=1u l=34.5u
+XRF2 IN FB VSS rsil w=1u l=34.5u
+XCF1 FB OUT cap_cmim w=30u l=30u
+XCF2 FB OUT cap_cmim w=30u l=30u
+XCF3 FB OUT cap_cmim w=30u l=30u
+XCF4 FB OUT cap_cmim w=30u l=30u
+XCF5 FB OUT cap_cmim w=30u l=30u
+XCF6 FB OUT cap_cmim w=30u l=30u
+XCF7 FB OUT cap_cmim w=30u l=30u
+XCF8 FB OUT cap_cmim w=30u l=30u
+XCF9 FB OUT cap_cmim w=30u l=30u
+XCF10 FB OUT cap_cmim w=30u l=30u
+XCF11 FB OUT cap_cmim w=30u l=30u
+XCF12 FB OUT cap_cmim w=30u l=30u
+XCF13 FB OUT cap_cmim w=30u l=30u
+XCF14 FB OUT cap_cmim w=30u l=30u
+XCF15 FB OUT cap_cmim w=30u l=30u
+XCF16 FB OUT cap_cmim w=30u l=30u
+XCF17 FB OUT cap_cmim w=30u l=30u
+XCF18 FB OUT cap_cmim w=30u l=30u
+XCF19 FB OUT cap_cmim w=30u l=30u
+XCF20 FB OUT cap_cmim w=30u l=30u
+XCF21 FB OUT cap_cmim w=30u l=30u
+XCF22 FB OUT cap_cmim w=30u l=30u
+XCF23 FB OUT cap_cmim w=30u l=30u
+XCF24 FB OUT cap_cmim w=30u l=30u
+XCF25 FB OUT cap_cmim w=30u l=30u
+XCF26 FB OUT cap_cmim w=30u l=30u
+XCF27 FB OUT cap_cmim w=30u l=30u
+XCF28 FB OUT cap_cmim w=30u l=30u
+XCF29 FB OUT cap_cmim w=30u l=30u
+XCF30 FB OUT cap_cmim w=30u l=30u
+XCF31 FB OUT cap_cmim w=30u l=30u
+XCF32 FB OUT cap_cmim w=30u l=30u
+XCF33 FB OUT cap_cmim w=30u l=30u
+XCF34 FB OUT cap_cmim w=30u l=30u
+XCF35 FB OUT cap_cmim w=30u l=30u
+XCF36 FB OUT cap_cmim w=30u l=30u
+XCF37 FB OUT cap_cmim w=30u l=30u
+XCF38 FB OUT cap_cmim w=30u l=30u
+XCF39 FB OUT cap_cmim w=30u l=30u
+XCF40 FB OUT cap_cmim w=30u l=30u
+XCF41 FB OUT cap_cmim w=30u l=30u
+XCF42 FB OUT cap_cmim w=30u l=30u
+XCF43 FB OUT cap_cmim w=30u l=30u
+XCF44 FB OUT cap_cmim w=30u l=30u
+XCF45 FB OUT cap_cmim w=30u l=30u
+XCF46 FB OUT cap_cmim w=30u l=30u
+XCF47 FB OUT cap_cmim w=30u l=30u
+XCF48 FB OUT cap_cmim w=30u l=30u
+XCF49 FB OUT cap_cmim w=30u l=30u
+XCF50 FB OUT cap_cmim w=30u l=30u
+XCF51 FB OUT cap_cmim w=30u l=30u
+XCF52 FB OUT cap_cmim w=30u l=30u
+XCF53 FB OUT cap_cmim w=30u l=30u
+XCF54 FB OUT cap_cmim w=30u l=30u
+XCF55 FB OUT cap_cmim w=30u l=30u
+XCF56 FB OUT cap_cmim w=30u l=30u
+XCF57 FB OUT cap_cmim w=30u l=30u
+XCF58 FB OUT cap_cmim w=30u l=30u
+XCF59 FB OUT cap_cmim w=30u l=30u
 
 * low-range feedback coupling
 * The switched R_F1 leg gets its own caps so that FBG and FBD rest at ground,
 * where the range switch is a plain NMOS with full gate drive. The gate-side cap
-* is kept at 15 pF because its plate loads RFIN in both ranges.
-XCFG FBG IN cap_cmim w=100u l=100u
-XCFD FBD OUT cap_cmim w=230u l=230u
+* is kept at 11 units (14.9 pF) because its plate loads RFIN in both ranges.
+XCFG1 FBG IN cap_cmim w=30u l=30u
+XCFG2 FBG IN cap_cmim w=30u l=30u
+XCFG3 FBG IN cap_cmim w=30u l=30u
+XCFG4 FBG IN cap_cmim w=30u l=30u
+XCFG5 FBG IN cap_cmim w=30u l=30u
+XCFG6 FBG IN cap_cmim w=30u l=30u
+XCFG7 FBG IN cap_cmim w=30u l=30u
+XCFG8 FBG IN cap_cmim w=30u l=30u
+XCFG9 FBG IN cap_cmim w=30u l=30u
+XCFG10 FBG IN cap_cmim w=30u l=30u
+XCFG11 FBG IN cap_cmim w=30u l=30u
+XCFD1 FBD OUT cap_cmim w=30u l=30u
+XCFD2 FBD OUT cap_cmim w=30u l=30u
+XCFD3 FBD OUT cap_cmim w=30u l=30u
+XCFD4 FBD OUT cap_cmim w=30u l=30u
+XCFD5 FBD OUT cap_cmim w=30u l=30u
+XCFD6 FBD OUT cap_cmim w=30u l=30u
+XCFD7 FBD OUT cap_cmim w=30u l=30u
+XCFD8 FBD OUT cap_cmim w=30u l=30u
+XCFD9 FBD OUT cap_cmim w=30u l=30u
+XCFD10 FBD OUT cap_cmim w=30u l=30u
+XCFD11 FBD OUT cap_cmim w=30u l=30u
+XCFD12 FBD OUT cap_cmim w=30u l=30u
+XCFD13 FBD OUT cap_cmim w=30u l=30u
+XCFD14 FBD OUT cap_cmim w=30u l=30u
+XCFD15 FBD OUT cap_cmim w=30u l=30u
+XCFD16 FBD OUT cap_cmim w=30u l=30u
+XCFD17 FBD OUT cap_cmim w=30u l=30u
+XCFD18 FBD OUT cap_cmim w=30u l=30u
+XCFD19 FBD OUT cap_cmim w=30u l=30u
+XCFD20 FBD OUT cap_cmim w=30u l=30u
+XCFD21 FBD OUT cap_cmim w=30u l=30u
+XCFD22 FBD OUT cap_cmim w=30u l=30u
+XCFD23 FBD OUT cap_cmim w=30u l=30u
+XCFD24 FBD OUT cap_cmim w=30u l=30u
+XCFD25 FBD OUT cap_cmim w=30u l=30u
+XCFD26 FBD OUT cap_cmim w=30u l=30u
+XCFD27 FBD OUT cap_cmim w=30u l=30u
+XCFD28 FBD OUT cap_cmim w=30u l=30u
+XCFD29 FBD OUT cap_cmim w=30u l=30u
+XCFD30 FBD OUT cap_cmim w=30u l=30u
+XCFD31 FBD OUT cap_cmim w=30u l=30u
+XCFD32 FBD OUT cap_cmim w=30u l=30u
+XCFD33 FBD OUT cap_cmim w=30u l=30u
+XCFD34 FBD OUT cap_cmim w=30u l=30u
+XCFD35 FBD OUT cap_cmim w=30u l=30u
+XCFD36 FBD OUT cap_cmim w=30u l=30u
+XCFD37 FBD OUT cap_cmim w=30u l=30u
+XCFD38 FBD OUT cap_cmim w=30u l=30u
+XCFD39 FBD OUT cap_cmim w=30u l=30u
+XCFD40 FBD OUT cap_cmim w=30u l=30u
+XCFD41 FBD OUT cap_cmim w=30u l=30u
+XCFD42 FBD OUT cap_cmim w=30u l=30u
+XCFD43 FBD OUT cap_cmim w=30u l=30u
+XCFD44 FBD OUT cap_cmim w=30u l=30u
+XCFD45 FBD OUT cap_cmim w=30u l=30u
+XCFD46 FBD OUT cap_cmim w=30u l=30u
+XCFD47 FBD OUT cap_cmim w=30u l=30u
+XCFD48 FBD OUT cap_cmim w=30u l=30u
+XCFD49 FBD OUT cap_cmim w=30u l=30u
+XCFD50 FBD OUT cap_cmim w=30u l=30u
+XCFD51 FBD OUT cap_cmim w=30u l=30u
+XCFD52 FBD OUT cap_cmim w=30u l=30u
+XCFD53 FBD OUT cap_cmim w=30u l=30u
+XCFD54 FBD OUT cap_cmim w=30u l=30u
+XCFD55 FBD OUT cap_cmim w=30u l=30u
+XCFD56 FBD OUT cap_cmim w=30u l=30u
+XCFD57 FBD OUT cap_cmim w=30u l=30u
+XCFD58 FBD OUT cap_cmim w=30u l=30u
+XCFD59 FBD OUT cap_cmim w=30u l=30u
 XRFG FBG VSS VSS rppd w=0.5u l=38u
 XRFB FBD VSS VSS rppd w=0.5u l=38u
 

@@ -8,16 +8,52 @@
 XM2 OUT IN SRC VSS sg13_lv_nmos w=480u l=0.13u ng=48
 
 * source degeneration
-* 2.5 ohm, gm2 near 100 mS for Gm2 of 80 mS
-XRI SRC VSS VSS rsil w=24u l=7.3u
-* 21.6 pF lifts Gm2 above 2 GHz to offset the interstage pole
-XCS SRC VSS cap_cmim w=120u l=120u
+* 2.5 ohm, gm2 near 100 mS for Gm2 of 80 mS, in six 4 um segments
+XRI1 SRC VSS VSS rsil w=4u l=7.3u
+XRI2 SRC VSS VSS rsil w=4u l=7.3u
+XRI3 SRC VSS VSS rsil w=4u l=7.3u
+XRI4 SRC VSS VSS rsil w=4u l=7.3u
+XRI5 SRC VSS VSS rsil w=4u l=7.3u
+XRI6 SRC VSS VSS rsil w=4u l=7.3u
+* 16 units (21.6 pF) lift Gm2 above 2 GHz to offset the interstage pole
+XCS1 SRC VSS cap_cmim w=30u l=30u
+XCS2 SRC VSS cap_cmim w=30u l=30u
+XCS3 SRC VSS cap_cmim w=30u l=30u
+XCS4 SRC VSS cap_cmim w=30u l=30u
+XCS5 SRC VSS cap_cmim w=30u l=30u
+XCS6 SRC VSS cap_cmim w=30u l=30u
+XCS7 SRC VSS cap_cmim w=30u l=30u
+XCS8 SRC VSS cap_cmim w=30u l=30u
+XCS9 SRC VSS cap_cmim w=30u l=30u
+XCS10 SRC VSS cap_cmim w=30u l=30u
+XCS11 SRC VSS cap_cmim w=30u l=30u
+XCS12 SRC VSS cap_cmim w=30u l=30u
+XCS13 SRC VSS cap_cmim w=30u l=30u
+XCS14 SRC VSS cap_cmim w=30u l=30u
+XCS15 SRC VSS cap_cmim w=30u l=30u
+XCS16 SRC VSS cap_cmim w=30u l=30u
 
 * shunt feedback
 * 150 ohm, matched at RFOUT with Gm2 of 80 mS
-XRF IN FB VSS rsil w=2u l=41.6u
-* C_F2 near C_C/4 so that their reactances cancel in S22, plate on RFOUT
-XCF FB OUT cap_cmim w=115u l=115u
+XRF1 IN FB VSS rsil w=1u l=41.6u
+XRF2 IN FB VSS rsil w=1u l=41.6u
+* C_F2 near C_C/4 so that their reactances cancel in S22, plate on RFOUT;
+* 15 units (19.8 pF)
+XCF1 FB OUT cap_cmim w=29.4u l=30u
+XCF2 FB OUT cap_cmim w=29.4u l=30u
+XCF3 FB OUT cap_cmim w=29.4u l=30u
+XCF4 FB OUT cap_cmim w=29.4u l=30u
+XCF5 FB OUT cap_cmim w=29.4u l=30u
+XCF6 FB OUT cap_cmim w=29.4u l=30u
+XCF7 FB OUT cap_cmim w=29.4u l=30u
+XCF8 FB OUT cap_cmim w=29.4u l=30u
+XCF9 FB OUT cap_cmim w=29.4u l=30u
+XCF10 FB OUT cap_cmim w=29.4u l=30u
+XCF11 FB OUT cap_cmim w=29.4u l=30u
+XCF12 FB OUT cap_cmim w=29.4u l=30u
+XCF13 FB OUT cap_cmim w=29.4u l=30u
+XCF14 FB OUT cap_cmim w=29.4u l=30u
+XCF15 FB OUT cap_cmim w=29.4u l=30u
 
 * gate feed
 XRG VG IN VSS rppd w=1u l=19u
