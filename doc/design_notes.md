@@ -85,3 +85,22 @@ At tt, 1.2 V and 27 C the nominal supply current was 29.4 mA, and a review run o
 ## Servo cells
 
 The replica bias was one cell in the first cut, so its loops could not be opened without an element inside the IP. Each loop is now its own cell (servo_in, servo_out) whose OTA output (OUT) and R_T midpoint (VG) are separate ports, and replica_bias ties them together beside the reference and range buffer (servo_ref). The loop and opened-loop benches break the loop at exactly that pair of ports. The replicas are one 10 um finger of the main device, which makes them 1/36 of M1 and 1/48 of M2 rather than 1/20.
+
+## MIM units and resistor segments
+
+The kit allows at most 5625 um2 per MIM device (MIM.g), and Magic's cap_cmim generator draws no side above 30 um, so the first cut's caps of up to 230 x 230 um could not be drawn. Every cap_cmim is now an array of 30 x 30 um units (27 x 30 um for the 7.3 pF source cap of M1, 29.4 x 30 um for C_F2 and 26.7 x 30 um for the bleed bias cap), written as repeated instances because netgen merges parallel MIMs by area and by perimeter, each within 1%. The R_F legs are split into parallel 1 um segments and the R_i legs into parallel 4 um segments of the original length, which keeps each leg's value and lets the layout place them in common-centroid. In `signoff sim` runs of sp_high and sp_low on commit 7e23a3c, against the same runs on fbabca8, S21 moved by less than 0.08 dB and the slow-corner S11 (high range, 125 C, 1.08 V) from -10.82 to -10.91 dB.
+
+## Slow-corner S11 margin
+
+In the sign-off run of fbabca8 the high-range S11 at ss, 125 C and 1.08 V read -10.82 dB at 2 GHz, where the input is 72 - j29 ohm (83 ohm in parallel with 383 fF). At 100 MHz the input is 65 ohm at that corner and 29 ohm at ff, -40 C and 1.32 V, the geometric mean of the two being the 43.5 ohm of tt. The input resistance follows the square of the resistor scale, because the servo holds Gm·R_T and R_F scales with R_T, so the fast corner at 100 MHz (-11.4 dB) and the slow corner at 2 GHz (-10.8 dB) limit each other and a shift of the centre only trades one for the other. These `signoff sim` runs of sp_high at the slow corner (125 C, 1.08 V) looked for margin that costs no other row:
+
+| Change | S11, slow | Other effect |
+|---|---|---|
+| none | -10.82 dB | |
+| 130 fF less on RFIN (plate and wire estimates) | -11.53 dB | |
+| low-range gate-side leg removed | -11.49 dB | low range unusable |
+| peaking cap XCH 90 pF (from 60 pF) | -10.87 dB | |
+| peaking cap XCH 40 pF | -10.73 dB | |
+| M1 of 30 fingers, R_T scaled to hold Gm1 | -11.39 dB | supply current 30.3 mA at tt, over the specification's 30 mA |
+
+So the margin at the slow corner is set by M1's own input capacitance and the low-range leg's loading, and none of the changes tried wins the 2 dB that was looked for without breaking the supply current or the low range. The circuit was left as it is. The layout budgets the wiring on RFIN, the stage-1 drain and the stage-2 gate instead, and the rows are judged on the extracted core.
