@@ -2,8 +2,9 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF ?= signoff
+JOBS ?= 3
 
-.PHONY: sim test unit signoff
+.PHONY: sim test unit signoff crossings
 
 # run the whole chain at typical
 sim:
@@ -20,3 +21,7 @@ signoff:
 	  echo "signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
+
+# rerun the crossing corners record
+crossings:
+	JOBS=$(JOBS) SIGNOFF=$(SIGNOFF) tclsh records/crossings/crossings.tcl
