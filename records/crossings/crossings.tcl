@@ -194,19 +194,42 @@ proc cpu_seconds {} {
     return [expr {double($total) / $ticks}]
 }
 
+# read a figure as its least and greatest value
+# A bench that prints one figure several times shows as "least..greatest".
+proc bounds {value} {
+    if {[rf::is_number $value]} {
+        return [list $value $value]
+    }
+    if {[regexp {^([^.(]+(?:\.[0-9]+)?(?:[eE][+-]?[0-9]+)?)\.\.([^(]+)} $value -> least greatest]
+            && [rf::is_number $least] && [rf::is_number $greatest]} {
+        return [list $least $greatest]
+    }
+    return ""
+}
+
 # judge one value against its row
 proc margin {row value} {
-    if {![rf::is_number $value]} {
-        return ""
-    }
+    lassign [bounds $value] least greatest
     set margins {}
     if {[dict exists $row min]} {
-        lappend margins [expr {$value - [dict get $row min]}]
+        lappend margins [expr {$least - [dict get $row min]}]
     }
     if {[dict exists $row max]} {
-        lappend margins [expr {[dict get $row max] - $value}]
+        lappend margins [expr {[dict get $row max] - $greatest}]
     }
     return [tcl::mathfunc::min {*}$margins]
+}
+
+# pick the value that a one-sided row judges
+proc worst {row value} {
+    lassign [bounds $value] least greatest
+    if {![dict exists $row max]} {
+        return $least
+    }
+    if {![dict exists $row min]} {
+        return $greatest
+    }
+    return $value
 }
 
 proc limit_text {row} {
@@ -221,10 +244,15 @@ proc limit_text {row} {
 }
 
 proc number {value} {
-    if {![rf::is_number $value]} {
+    set range [bounds $value]
+    if {$range eq ""} {
         return $value
     }
-    return [format %.4g $value]
+    lassign $range least greatest
+    if {$least == $greatest} {
+        return [format %.4g $least]
+    }
+    return "[format %.4g $least] to [format %.4g $greatest]"
 }
 
 # read the 12 ns compression table
@@ -242,7 +270,7 @@ proc read_p1db_table {folder} {
 proc extrapolate {early middle late} {
     set first [expr {$middle - $early}]
     set second [expr {$late - $middle}]
-    if {abs($second) < 1e-4} {
+    if {abs($second) < 2e-3} {
         return [list $late ""]
     }
     set ratio [expr {$second / $first}]
@@ -252,6 +280,13 @@ proc extrapolate {early middle late} {
     set final [expr {$late + $second * $ratio / (1.0 - $ratio)}]
     set tau [expr {-0.5 / log($ratio)}]
     return [list $final $tau]
+}
+
+proc two_places {value} {
+    if {[rf::is_number $value]} {
+        return [format %.2f $value]
+    }
+    return $value
 }
 
 proc op1db_or_text {table} {
@@ -348,7 +383,7 @@ proc write_record {started cpu figures results} {
     append text "Each row of the specification and of the project whose bench runs here is judged at each crossing, at that corner's own temperature and supply. "
     append text "A value in bold misses its row.\n\n"
     set names [lmap {name process passives temp vdd} $crossings {set name}]
-    append text "| Row | Limit | Unit | [join $names { | }] |\n|---|---|---|[string repeat {---|} [llength $names]]\n"
+    append text "| Row | Limit | Unit | Least margin | [join $names { | }] |\n|---|---|---|---|[string repeat {---|} [llength $names]]\n"
     set misses {}
     set checks 0
     set met 0
@@ -363,31 +398,35 @@ proc write_record {started cpu figures results} {
         }
         set unit [expr {[dict exists $row unit] ? [dict get $row unit] : ""}]
         set cells {}
+        set least ""
         foreach {name process passives temp vdd} $crossings {
-            set key [list $row_name $name [point $temp $vdd]]
-            if {![dict exists $results $key]} {
+            set key [list [dict get $row figure] $name [point $temp $vdd]]
+            if {![dict exists $figures $key] || [bounds [dict get $figures $key]] eq ""} {
                 lappend cells "no value"
                 lappend misses [list $row_name $name "no value" [limit_text $row] "" $unit 2]
                 continue
             }
-            lassign [dict get $results $key] status value
+            set value [dict get $figures $key]
             set short [margin $row $value]
+            if {$least eq "" || $short < $least} {
+                set least $short
+            }
             if {![dict exists $row stretch]} {
                 incr checks
             }
-            if {[string match *missed* $status] || ($short ne "" && $short < 0)} {
-                lappend cells "**[number $value]**"
+            if {$short < 0} {
+                lappend cells "**[number [worst $row $value]]**"
                 lappend misses [list $row_name $name $value [limit_text $row] $short $unit [dict exists $row stretch]]
             } else {
-                lappend cells [number $value]
+                lappend cells [number [worst $row $value]]
                 if {![dict exists $row stretch]} {
                     incr met
                 }
             }
         }
-        append text "| $label | [limit_text $row] | $unit | [join $cells { | }] |\n"
+        append text "| $label | [limit_text $row] | $unit | [expr {$least eq "" ? "" : [number $least]}] | [join $cells { | }] |\n"
     }
-    append text "\nOwn rows are the project's, from the sign-off configuration. "
+    append text "\nOwn rows are the project's, from the sign-off configuration. The least margin is the distance to the nearer limit at the worst crossing, negative where a row missed. "
     set typical_names {}
     foreach row $typical_only {
         lappend typical_names [dict get $row name]
@@ -410,9 +449,32 @@ proc write_record {started cpu figures results} {
         }
         append text "\n"
     }
+    # compare with the verdicts of signoff sim
+    # signoff prints one line a row for each run, at that run's worst corner.
+    set disagree {}
+    foreach row $judged {
+        set row_name [dict get $row name]
+        set signoff_missed 0
+        dict for {key verdict} $results {
+            if {[lindex $key 0] eq $row_name && [string match *missed* [lindex $verdict 0]]} {
+                set signoff_missed 1
+            }
+        }
+        set record_missed [expr {[llength [lsearch -all -index 0 -exact $misses $row_name]] > 0}]
+        if {$signoff_missed != $record_missed} {
+            lappend disagree $row_name
+        }
+    }
+    if {[llength $disagree] == 0} {
+        append text "The verdicts that signoff sim printed for each run agree with this table.\n\n"
+    } else {
+        append text "The verdicts that signoff sim printed differ from this table for [join $disagree {, }].\n\n"
+    }
+
     if {[llength $stretch] > 0} {
         set pairs [lsort -unique [lmap miss $stretch {lindex $miss 0}]]
-        append text "The stretch rows [join $pairs {, }] missed at [llength $stretch] points, which gates nothing.\n\n"
+        set where [lsort -unique [lmap miss $stretch {lindex $miss 1}]]
+        append text "The stretch rows [join $pairs { and }] missed at [join $where { and }], which gates nothing.\n\n"
     }
 
     # duplicate points
@@ -432,7 +494,12 @@ proc write_record {started cpu figures results} {
     if {$largest eq "missing"} {
         append text "The chain figures of the three duplicate points could not all be compared with the slow and fast corners.\n\n"
     } else {
-        append text "The chain figures of ss_wcs_cold_low, ss_wcs_cold_high and ff_bcs_hot_low differ by at most [number $largest] from those of the slow and fast corners at the same temperature and supply, so the scratch corners load the same models as the locked ones.\n\n"
+        if {$largest == 0} {
+            set difference "are equal to"
+        } else {
+            set difference "differ by at most [number $largest] from"
+        }
+        append text "The chain figures of ss_wcs_cold_low, ss_wcs_cold_high and ff_bcs_hot_low $difference those of the slow and fast corners at the same temperature and supply, so the scratch corners load the same models as the locked ones.\n\n"
     }
 
     # supply current
@@ -483,6 +550,16 @@ proc write_record {started cpu figures results} {
     if {$cross_value ne ""} {
         append text "\nAt the crossings the largest is [format %.2f $cross_value] mA, at $cross_where.\n\n"
     }
+    set cold_keys [list [list chain.idd_ma ss_bcs_cold_high [point -40 1.32]] \
+        [list chain.idd_ma fast [point -40 1.32]] [list chain.idd_ma ff_wcs_cold_high [point -40 1.32]]]
+    if {[llength [lmap key $cold_keys {expr {[dict exists $figures $key] ? 1 : [continue]}}]] == 3} {
+        lassign [lmap key $cold_keys {format %.1f [dict get $figures $key]}] ss_bcs fast ff_wcs
+        append text "The current follows the resistors and the temperature far more than the transistors. "
+        append text "At -40 C and 1.32 V, ss_bcs_cold_high draws $ss_bcs mA and the fast corner $fast mA, while ff_wcs_cold_high draws $ff_wcs mA. "
+        append text "Each servo holds Gm·R_T constant, and rsil falls both at bcs (6.02 against 7.0 ohm a square) and in the cold (3100 ppm/K in the kit's model), "
+        append text "so at bcs and -40 C the servos ask for about 1.47 times the typical Gm. "
+        append text "The specification states supply current at tt, 1.2 V and 27 C alone, so none of these figures misses a row, but the board's supply has to deliver the largest.\n\n"
+    }
 
     # compression
     append text "## Compression with the bias settled\n\n"
@@ -501,6 +578,7 @@ proc write_record {started cpu figures results} {
     set folders {}
     append text "| Input (dBm) | 12 ns | After 1 us | After 1.5 us | After 2 us | Settled estimate | Time constant (us) |\n|---|---|---|---|---|---|---|\n"
     set complete 1
+    set taus {}
     foreach step $settled_steps {
         set key_point [normalize "pin_dbm=$step temp=125 vdd=1.08"]
         set values {}
@@ -527,6 +605,9 @@ proc write_record {started cpu figures results} {
             expr {$value eq "" ? "none" : [format %.3f $value]}
         }]
         append text "| $step | [join $cells { | }] | [expr {$tau eq "" ? "" : [format %.2f $tau]}] |\n"
+        if {$tau ne ""} {
+            lappend taus $tau
+        }
     }
     lappend folders {*}[lsort [glob -nocomplain -type d $build/p1db_settled/spec/p1db_settled/*]]
 
@@ -542,16 +623,29 @@ proc write_record {started cpu figures results} {
 
     append text "\nOutput powers are in dBm. The settled estimate fits one exponential through the three windows of each step, and is an estimate, not a run.\n\n"
     append text "| Run at the slow corner | op1db_dbm |\n|---|---|\n"
-    append text "| p1db bench, 12 ns | [number $short_figure] |\n"
+    append text "| p1db bench, 12 ns | [two_places $short_figure] |\n"
     append text "| p1db_settled, after 1 us | [op1db_or_text [dict get $tables early]] |\n"
     append text "| p1db_settled, after 1.5 us | [op1db_or_text [dict get $tables middle]] |\n"
-    append text "| p1db_settled, after 2 us | [number $settled] |\n"
+    append text "| p1db_settled, after 2 us | [two_places $settled] |\n"
     if {$complete} {
         append text "| Settled estimate | [op1db_or_text [dict get $tables final]] |\n"
     } else {
         append text "| Settled estimate | none, some steps do not settle as one exponential |\n"
     }
-    append text "\nThe row op1db_high asks for at least -8 dBm.\n"
+    set estimate [expr {$complete ? [op1db_or_text [dict get $tables final]] : ""}]
+    if {[llength $taus] > 0 && [rf::is_number $settled] && [rf::is_number $short_figure]} {
+        set taus [lsort -real $taus]
+        set tau [lindex $taus [expr {[llength $taus] / 2}]]
+        append text "\nNear the compression point the output still rises after 2 us, with a median time constant of [format %.2f $tau] us. "
+        append text "That is about what the 1.5 kohm gate feed gives with the 470 pF board block and the 79 pF C_F1 on RFIN (0.8 us), and far longer than the 12 ns of the p1db bench. "
+        append text "The figure after 2 us is [format %.2f [expr {$settled - $short_figure}]] dB above the 12 ns figure"
+        if {[rf::is_number $estimate]} {
+            append text ", and the settled estimate a further [format %.2f [expr {$estimate - $settled}]] dB"
+        }
+        append text ". The 12 ns bench therefore reads the compression low, on the safe side of the row op1db_high, which asks for at least -8 dBm.\n"
+    } else {
+        append text "\nThe row op1db_high asks for at least -8 dBm.\n"
+    }
 
     write_text $record $text
 }

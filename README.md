@@ -91,9 +91,10 @@ The servos set Gm·R_T = N·alpha. With R_T at 1.75 kohm this is 82 mS for Gm1 i
 ```
 make sim     # run the whole chain at the typical corner and print its figures
 make test    # run the unit tests, then the sign-off on every configuration
+make crossings   # rerun the crossing corners record outside CI
 ```
 
-`make sim` takes about a minute and prints the chain bench's figures at tt over its supply and temperature sweep and 20 mismatch samples. `make test` runs the Tcl tests (they end with a line `N passed, N failed`) and then `signoff run` on every configuration in signoff/, about 2.5 minutes on 8 cores. `.ci/run` installs tcl, tcllib and make from Debian's packages, checks that ngspice and signoff are present and runs `make test`.
+`make sim` takes about a minute and prints the chain bench's figures at tt over its supply and temperature sweep and 20 mismatch samples. `make test` runs the Tcl tests (they end with a line `N passed, N failed`) and then `signoff run` on every configuration in signoff/, about 2.5 minutes on 8 cores. `make crossings` runs each bench once at the crossings of the specification's ranges (slow and cold, fast and hot at low supply, and each MOS corner against the other passive corner), the chain bench's supply current at both supply and temperature ends of tt, slow and fast, and a compression run whose bias settles for 2 us at each input step. It rewrites records/crossings.md and takes about 12 minutes and 30 CPU-minutes on 3 cores. `.ci/run` installs tcl, tcllib and make from Debian's packages, checks that ngspice and signoff are present and runs `make test`.
 
 ## Ports
 
@@ -132,6 +133,7 @@ One fault is planted by the sign-off: tests/faults/rt_segment_typo.patch types o
 | tests/ | unit tests of the scripts and the netlist lint, with their cases |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review and design notes |
+| records/ | records made outside CI, with their scratch configuration and decks |
 
 ## Tools
 
