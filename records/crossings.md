@@ -2,7 +2,7 @@
 
 antler-step is signed off at three corners of process, supply and temperature. The slow corner puts ss transistors with wcs resistors, caps and HBTs at 125 C and 1.08 V, and the fast corner puts ff with bcs at -40 C and 1.32 V. The specification's ranges also allow the corners in between, and this record runs each bench once at those crossings, outside CI. Every figure is a schematic figure with the estimated wire loads, from `signoff sim` on a scratch configuration whose limits are the locked ones with the crossing corners added.
 
-The record was made on 2026-12-25 by `make crossings` on commit 00a289ad6e63 (signoff 1.6c), with uncommitted changes in records/crossings/crossings.tcl. records/crossings/crossings.tcl wrote this file, and its runs took 0 CPU-minutes.
+The record was made on 2026-12-25 by `make crossings` on commit 6cf2eb0b2c24 (signoff 1.6c). records/crossings/crossings.tcl wrote this file, and its runs took 29 CPU-minutes.
 
 ## Corners
 
@@ -33,14 +33,14 @@ make crossings          # JOBS=3 by default, one signoff sim at a time
 It runs these commands, whose output and run folders are kept under build/crossings/.
 
 ```
-(from build/crossings/crossings_1.log)
-(from build/crossings/crossings_2.log)
-(from build/crossings/crossings_3.log)
-(from build/crossings/crossings_4.log)
-(from build/crossings/p1db_settled.log)
-(from build/crossings/p1db_slow.log)
-(from build/crossings/supply_ends.log)
-(from build/crossings/supply_typical.log)
+signoff sim records/crossings/crossings.toml sp_high sp_low noise p1db loop opened chain --corner ss_wcs_cold_low,ss_bcs_cold_low,ff_wcs_cold_low --samples 0 --at temp=-40 --at vdd=1.08 --out build/crossings/crossings_1 -j 3
+signoff sim records/crossings/crossings.toml sp_high sp_low noise p1db loop opened chain --corner ss_wcs_cold_high,ss_bcs_cold_high,ff_wcs_cold_high --samples 0 --at temp=-40 --at vdd=1.32 --out build/crossings/crossings_2 -j 3
+signoff sim records/crossings/crossings.toml sp_high sp_low noise p1db loop opened chain --corner ff_bcs_hot_low,ss_bcs_hot_low,ff_wcs_hot_low --samples 0 --at temp=125 --at vdd=1.08 --out build/crossings/crossings_3 -j 3
+signoff sim records/crossings/crossings.toml sp_high sp_low noise p1db loop opened chain --corner ss_bcs_hot_high,ff_wcs_hot_high --samples 0 --at temp=125 --at vdd=1.32 --out build/crossings/crossings_4 -j 3
+signoff sim records/crossings/crossings.toml chain --corner tt,slow,fast --samples 0 --at temp=-40,125 --at vdd=1.08,1.32 --out build/crossings/supply_ends -j 3
+signoff sim records/crossings/crossings.toml chain --corner tt --samples 0 --at temp=27 --at vdd=1.2 --out build/crossings/supply_typical -j 3
+signoff sim records/crossings/crossings.toml p1db --corner slow --samples 0 --at temp=125 --at vdd=1.08 --out build/crossings/p1db_slow -j 3
+signoff sim records/crossings/crossings.toml p1db_settled --corner slow --samples 0 --at temp=125 --at vdd=1.08 --at pin_dbm=-40,-38,-16,-14,-12,-10,-8,-6,-4 --out build/crossings/p1db_settled -j 3
 ```
 
 ## Rows at the crossings
