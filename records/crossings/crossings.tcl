@@ -137,7 +137,7 @@ proc simulate {log arguments} {
     }
     close $out
     if {[catch {close $channel} message]} {
-        say "signoff sim ended with an error, see $log"
+        say "signoff sim exited with an error or a missed row, see $log"
     }
     return $lines
 }
@@ -642,7 +642,11 @@ proc write_record {started cpu figures results} {
         if {[rf::is_number $estimate]} {
             append text ", and the settled estimate a further [format %.2f [expr {$estimate - $settled}]] dB"
         }
-        append text ". The 12 ns bench therefore reads the compression low, on the safe side of the row op1db_high, which asks for at least -8 dBm.\n"
+        if {$settled > $short_figure} {
+            append text ". The 12 ns bench therefore reads the compression low, on the safe side of the row op1db_high, which asks for at least -8 dBm.\n"
+        } else {
+            append text ". The 12 ns bench therefore reads the compression high. The row op1db_high asks for at least -8 dBm.\n"
+        }
     } else {
         append text "\nThe row op1db_high asks for at least -8 dBm.\n"
     }
