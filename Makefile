@@ -3,7 +3,10 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF ?= signoff
 
-.PHONY: sim test unit signoff
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: sim test unit signoff layout
 
 # run the whole chain at typical
 sim:
@@ -15,7 +18,13 @@ test: unit signoff
 unit:
 	tclsh tests/run.tcl
 
-signoff:
+# draw the core, then add the rppd EXTBlock
+layout:
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/antler_core.tcl </dev/null
+	$(PYTHON_EXE) layout/rppd_extblock.py build/layout/antler_core.gds
+
+signoff: layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \

@@ -66,7 +66,6 @@ XCC56 IN2 D1 cap_cmim w=30u l=30u
 XCC57 IN2 D1 cap_cmim w=30u l=30u
 XCC58 IN2 D1 cap_cmim w=30u l=30u
 XCC59 IN2 D1 cap_cmim w=30u l=30u
-XPC D1 VSS cparasitic c=370f
 
 XS2 VSS IN2 RFOUT VG2 out_stage
 

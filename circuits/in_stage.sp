@@ -184,16 +184,4 @@ XRB VDD BS VSS rsil w=20u l=30u
 * adds an estimated 0.15 dB of noise figure
 XRG VG IN VSS rppd w=1u l=5.6u
 
-* wire loads and plate parasitics
-* bottom plates at 7 aF/um2 on Metal5
-XPF OUT VSS cparasitic c=370f
-XPD OUT VSS cparasitic c=370f
-XPG IN VSS cparasitic c=70f
-XWI IN VSS cparasitic c=60f
-XWO OUT VSS cparasitic c=80f
-XWS SRC VSS cparasitic c=40f
-XWF FB VSS cparasitic c=30f
-XWG FBG VSS cparasitic c=30f
-XWD FBD VSS cparasitic c=30f
-
 .ends in_stage

@@ -58,11 +58,4 @@ XCF15 FB OUT cap_cmim w=29.4u l=30u
 * gate feed
 XRG VG IN VSS rppd w=1u l=19u
 
-* wire loads and plate parasitics
-XPF OUT VSS cparasitic c=93f
-XWI IN VSS cparasitic c=60f
-XWO OUT VSS cparasitic c=100f
-XWS SRC VSS cparasitic c=40f
-XWF FB VSS cparasitic c=30f
-
 .ends out_stage

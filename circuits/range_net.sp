@@ -78,9 +78,4 @@ XCH43 SRC PK cap_cmim w=30u l=30u
 XCH44 SRC PK cap_cmim w=30u l=30u
 XSH PK RANGEH VSS VSS sg13_lv_nmos w=600u l=0.13u ng=60
 
-* wire loads
-XWF FSW VSS cparasitic c=20f
-XWI ISW VSS cparasitic c=30f
-XPK PK VSS cparasitic c=310f
-
 .ends range_net
