@@ -48,18 +48,18 @@ proc mos {cell name xc yc nf pitch w} {
     for {set i 0} {$i <= $nf} {incr i} {
         set x [expr {$xc + ($i - $nf / 2.0) * $pitch}]
         if {$i % 2 == 0} {
-            rect via2 [expr {$x - 0.1}] [expr {$yc + 0.3}] [expr {$x + 0.1}] [expr {$yc + $half - 0.4}]
+            rect via2 [expr {$x - 0.1}] [expr {$yc + 0.36}] [expr {$x + 0.1}] [expr {$yc + $half - 0.46}]
         } else {
-            rect via2 [expr {$x - 0.1}] [expr {$yc - $half + 0.4}] [expr {$x + 0.1}] [expr {$yc - 0.3}]
+            rect via2 [expr {$x - 0.1}] [expr {$yc - $half + 0.46}] [expr {$x + 0.1}] [expr {$yc - 0.36}]
         }
     }
     set left [expr {$xc - $nf * $pitch / 2.0}]
     set right [expr {$xc + $nf * $pitch / 2.0}]
-    rect metal3 [expr {$left - 0.1}] [expr {$yc + 0.3}] [expr {$right + 0.1}] [expr {$yc + $half - 0.4}]
+    rect metal3 [expr {$left - 0.16}] [expr {$yc + 0.3}] [expr {$right + 0.16}] [expr {$yc + $half - 0.4}]
     if {$nf > 1} {
-        rect metal3 [expr {$left + $pitch - 0.1}] [expr {$yc - $half + 0.4}] [expr {$right - $pitch + 0.1}] [expr {$yc - 0.3}]
+        rect metal3 [expr {$left + $pitch - 0.16}] [expr {$yc - $half + 0.4}] [expr {$right - $pitch + 0.16}] [expr {$yc - 0.3}]
     } else {
-        rect metal3 [expr {$right - 0.1}] [expr {$yc - $half + 0.4}] [expr {$right + 0.1}] [expr {$yc - 0.3}]
+        rect metal3 [expr {$right - 0.16}] [expr {$yc - $half + 0.4}] [expr {$right + 0.16}] [expr {$yc - 0.3}]
     }
     rect via2 [expr {$left + 0.1}] [expr {$yc + $half + 0.12}] [expr {$right - 0.1}] [expr {$yc + $half + 0.32}]
     rect metal3 $left [expr {$yc + $half + 0.075}] $right [expr {$yc + $half + 0.365}]
@@ -262,14 +262,16 @@ foreach {index xc input output} {1 30 RANGE RANGEB 2 40 RANGEB RANGEH} {
     set xs [expr {$xc + 0.255}]
     rect via2 [expr {$xd - 0.1}] 14.6 [expr {$xd + 0.1}] 17.4
     rect via2 [expr {$xd - 0.1}] 7.4 [expr {$xd + 0.1}] 8.6
-    rect metal3 [expr {$xd - 0.1}] 7.4 [expr {$xd + 0.1}] 17.4
+    rect metal3 [expr {$xd - 0.1}] 7.3 [expr {$xd + 0.1}] 17.5
     rect via2 [expr {$xs - 0.1}] 16.4 [expr {$xs + 0.1}] 17.6
-    rect metal3 [expr {$xs - 0.1}] 16.4 [expr {$xs + 0.1}] 21.5
+    rect metal3 [expr {$xs - 0.1}] 16.3 [expr {$xs + 0.1}] 21.5
     rect via2 [expr {$xs - 0.1}] 7.4 [expr {$xs + 0.1}] 8.6
-    rect metal3 [expr {$xs - 0.1}] 2.5 [expr {$xs + 0.1}] 8.6
-    rect metal1 [expr {$xc - 0.3}] 2.5 [expr {$xc + 0.3}] 6.5
+    rect metal3 [expr {$xs - 0.1}] 2.5 [expr {$xs + 0.1}] 8.7
+    rect metal2 [expr {$xc - 0.6}] 6.635 [expr {$xc + 0.6}] 6.925
+    rect metal2 [expr {$xc - 0.6}] 18.075 [expr {$xc + 0.6}] 18.365
+    rect metal1 [expr {$xc - 0.3}] 2.5 [expr {$xc + 0.3}] 6.45
     stack $xc 3.0 1 3
-    rect metal1 [expr {$xc - 0.3}] 18.5 [expr {$xc + 0.3}] 21.5
+    rect metal1 [expr {$xc - 0.3}] 18.55 [expr {$xc + 0.3}] 21.5
     stack $xc 21.0 1 3
 }
 rect metal3 16.5 2.5 41 3.5
@@ -550,7 +552,7 @@ for {set k 0} {$k < 4} {incr k} {
         rect metal1 [expr {$x - 0.4}] 485.4 [expr {$x + 0.4}] 499.8
     }
 }
-rect metal1 72 485.4 82 486.6
+rect metal1 72.45 485.45 82 486.6
 rect metal2 76.37 499.3 79.63 499.945
 via 2 78 499.6 0.2
 rect metal3 77.8 485.5 78.2 499.9
