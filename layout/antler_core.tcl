@@ -238,15 +238,11 @@ foreach key [array names slot] {
     }
 }
 
-# Stage-1 D1 trunk
-# Every left unit has its bottom plate on D1; a Metal5 trunk in the gap
-# collects them, and one Metal5 crossing at row 8 reaches the right array.
-rect metal5 -4.5 0.6 -1.5 550.2
-for {set r 0} {$r < 17} {incr r} {
-    set y [row_y $r]
-    rect metal5 -6.5 [expr {$y - 10}] -1.5 [expr {$y - 4}]
-}
-rect metal5 -4.5 270 106.5 280
+# Stage-1 D1 crossing
+# Every left unit has its bottom plate on D1 and the mesh joins them, so
+# each D1 exit lands on the nearest left plate; one Metal5 crossing at
+# row 8 reaches the right array.
+rect metal5 -6.5 272.5 106.5 277.5
 
 # Supply lanes
 rect metal4 12 20 14.5 279
@@ -342,6 +338,7 @@ rect metal3 55 75.4 88 79.7
 via 3 86 77.5
 rect metal3 -4 80.3 41 84.6
 stack -3 82.45 3 5
+rect metal5 -6.5 80.8 -2.5 84.1
 rect metal3 59 85.075 90.5 85.9
 via 3 90 85.5
 rect metal1 16.5 76.5 [ring_left 50 36 0.51] 77.5
@@ -453,6 +450,7 @@ puts "antler_core: drawing bleed and drain load"
 mos $pmos_mb XS1_XMB 50 170 60 0.64 10
 rect metal3 -4 170.3 31 174.6
 stack -3 172.45 3 5
+rect metal5 -6.5 170.8 -2.5 174.1
 rect metal3 68 175.075 82 175.6
 port_label VB metal3 81 175.075 82 175.6
 rect metal1 12.5 165.5 [ring_left 50 60 0.64] 166.5
@@ -470,6 +468,7 @@ segment $rsil_rd XS1_XRD 30 185.85 92.3
 rect via2 27.7 185.55 32.3 185.75
 rect metal3 -4 185.4 32.3 186.0
 stack -3 185.7 3 5
+rect metal5 -6.5 185.0 -2.5 186.4
 rect via2 27.7 278.25 32.3 278.45
 rect metal3 12.5 278.2 32.3 278.8
 via 3 13.25 278.5
