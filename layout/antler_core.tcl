@@ -42,16 +42,24 @@ proc stack {x y from to {s 0.4}} {
 
 # Place a MOS and strap it: drain bar in the upper half, source bar in the
 # lower half, both in Metal3; the upper gate bar gets a Metal3 bar too.
+# The cells come without Metal2 on their strips. Each strip gets Metal2 only
+# in its own half, which keeps drain and source Metal2 from running side by
+# side and halves the drain-source wiring capacitance.
 proc mos {cell name xc yc nf pitch w} {
     place $cell $name $xc $yc
     set half [expr {$w / 2.0}]
     for {set i 0} {$i <= $nf} {incr i} {
         set x [expr {$xc + ($i - $nf / 2.0) * $pitch}]
         if {$i % 2 == 0} {
-            rect via2 [expr {$x - 0.1}] [expr {$yc + 0.36}] [expr {$x + 0.1}] [expr {$yc + $half - 0.46}]
+            set y1 [expr {$yc + 0.3}]
+            set y2 [expr {$yc + $half - 0.4}]
         } else {
-            rect via2 [expr {$x - 0.1}] [expr {$yc - $half + 0.46}] [expr {$x + 0.1}] [expr {$yc - 0.36}]
+            set y1 [expr {$yc - $half + 0.4}]
+            set y2 [expr {$yc - 0.3}]
         }
+        rect metal2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
+        rect via1 [expr {$x - 0.1}] [expr {$y1 + 0.06}] [expr {$x + 0.1}] [expr {$y2 - 0.06}]
+        rect via2 [expr {$x - 0.1}] [expr {$y1 + 0.06}] [expr {$x + 0.1}] [expr {$y2 - 0.06}]
     }
     set left [expr {$xc - $nf * $pitch / 2.0}]
     set right [expr {$xc + $nf * $pitch / 2.0}]
@@ -93,12 +101,12 @@ proc island {x0 y0} {
 # Device cells
 
 puts "antler_core: generating devices"
-set nmos_m1 [magic::gencell_makecell sg13g2::sg13_lv_nmos w 10 l 0.13 nf 36 guard 1 conn_gates 1]
-set nmos_m2 [magic::gencell_makecell sg13g2::sg13_lv_nmos w 10 l 0.13 nf 48 guard 1 conn_gates 1]
-set nmos_sf [magic::gencell_makecell sg13g2::sg13_lv_nmos w 10 l 0.13 nf 10 guard 1 conn_gates 1]
-set nmos_si [magic::gencell_makecell sg13g2::sg13_lv_nmos w 10 l 0.13 nf 40 guard 1 conn_gates 1]
-set nmos_sh [magic::gencell_makecell sg13g2::sg13_lv_nmos w 10 l 0.13 nf 60 guard 1 conn_gates 1]
-set pmos_mb [magic::gencell_makecell sg13g2::sg13_lv_pmos w 10 l 0.26 nf 60 guard 1 conn_gates 1]
+set nmos_m1 [magic::gencell_makecell sg13g2::sg13_lv_nmos w 10 l 0.13 nf 36 guard 1 conn_gates 1 viasrc 0 viadrn 0]
+set nmos_m2 [magic::gencell_makecell sg13g2::sg13_lv_nmos w 10 l 0.13 nf 48 guard 1 conn_gates 1 viasrc 0 viadrn 0]
+set nmos_sf [magic::gencell_makecell sg13g2::sg13_lv_nmos w 10 l 0.13 nf 10 guard 1 conn_gates 1 viasrc 0 viadrn 0]
+set nmos_si [magic::gencell_makecell sg13g2::sg13_lv_nmos w 10 l 0.13 nf 40 guard 1 conn_gates 1 viasrc 0 viadrn 0]
+set nmos_sh [magic::gencell_makecell sg13g2::sg13_lv_nmos w 10 l 0.13 nf 60 guard 1 conn_gates 1 viasrc 0 viadrn 0]
+set pmos_mb [magic::gencell_makecell sg13g2::sg13_lv_pmos w 10 l 0.26 nf 60 guard 1 conn_gates 1 viasrc 0 viadrn 0]
 set pmos_inv [magic::gencell_makecell sg13g2::sg13_lv_pmos w 4 l 0.13 nf 1 guard 1 conn_gates 1]
 set nmos_inv [magic::gencell_makecell sg13g2::sg13_lv_nmos w 2 l 0.13 nf 1 guard 1 conn_gates 1]
 
