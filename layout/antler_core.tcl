@@ -1,8 +1,8 @@
 # antler_core layout
 
-set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout/antler_core.gds"}]
+set out build/layout/antler_core.gds
 
-# Drawing helpers
+# Define drawing helpers
 
 proc rect {layer x1 y1 x2 y2} {
     box values $x1 $y1 $x2 $y2
@@ -21,7 +21,7 @@ proc port_label {text layer x1 y1 x2 y2} {
     port make
 }
 
-# Paint one via area of size s with a pad of both metals around it.
+# Paint a via with both pads
 proc via {level x y {s 0.4} {sy ""}} {
     if {$sy eq ""} {set sy $s}
     set hx [expr {$s / 2.0}]
@@ -40,11 +40,10 @@ proc stack {x y from to {s 0.4}} {
     }
 }
 
-# Place a MOS and strap it: drain bar in the upper half, source bar in the
-# lower half, both in Metal3; the upper gate bar gets a Metal3 bar too.
+# Place and strap a MOS
 # The cells come without Metal2 on their strips. Each strip gets Metal2 only
-# in its own half, which keeps drain and source Metal2 from running side by
-# side and halves the drain-source wiring capacitance.
+# in its own half, drains above the centre and sources below, which halves
+# the drain-source wiring capacitance.
 proc mos {cell name xc yc nf pitch w} {
     place $cell $name $xc $yc
     set half [expr {$w / 2.0}]
@@ -73,11 +72,11 @@ proc mos {cell name xc yc nf pitch w} {
     rect metal3 $left [expr {$yc + $half + 0.075}] $right [expr {$yc + $half + 0.365}]
 }
 
-# Outer edges of a MOS guard ring
+# Find a guard ring's outer edge
 proc ring_left {xc nf pitch} { expr {$xc - $nf * $pitch / 2.0 - 0.59} }
 proc ring_right {xc nf pitch} { expr {$xc + $nf * $pitch / 2.0 + 0.59} }
 
-# Place a resistor segment with its body bottom at yb; returns the pad centres.
+# Place a segment on its body bottom
 proc segment {cell name x yb l {kind rsil}} {
     set yc [expr {$yb + $l / 2.0}]
     place $cell $name $x $yc
@@ -85,20 +84,20 @@ proc segment {cell name x yb l {kind rsil}} {
     return [list [expr {$yb - $off}] [expr {$yb + $l + $off}]]
 }
 
-# Tie both ends of a dummy segment together with Metal1 over its body.
+# Short a dummy with Metal1
 proc dummy_cover {x yb l w} {
     set hw [expr {$w / 2.0 - 0.02}]
     rect metal1 [expr {$x - $hw}] [expr {$yb - 0.345}] [expr {$x + $hw}] [expr {$yb + $l + 0.345}]
 }
 
-# Cap entry island: TopVia1 from a TopMetal1 stub down to Metal5, then Via4 to Metal4.
+# Drop a top plate to Metal4
 proc island {x0 y0} {
     rect metal5 [expr {$x0 - 1.1}] [expr {$y0 - 2.4}] [expr {$x0 + 1.1}] [expr {$y0 + 2.4}]
     via 5 $x0 [expr {$y0 + 1.2}] 2.0
     via 4 $x0 [expr {$y0 - 1.5}] 1.0
 }
 
-# Device cells
+# Generate the device cells
 
 puts "antler_core: generating devices"
 set nmos_m1 [magic::gencell_makecell sg13g2::sg13_lv_nmos w 10 l 0.13 nf 36 guard 1 conn_gates 1 viasrc 0 viadrn 0]
@@ -129,7 +128,7 @@ set cap_output [magic::gencell_makecell sg13g2::cap_cmim w 29.4 l 30]
 cellname create antler_core
 load antler_core
 
-# Floorplan
+# Set out the floorplan
 # The devices sit in a spine from x 0 to 100 um. Cap arrays frame it,
 # 7 columns on the left and 9 on the right, 17 rows at a 32.4 um pitch.
 
@@ -138,7 +137,7 @@ set left_x0 -21.6
 set right_x0 121.6
 proc row_y {r} { expr {16.2 + 32.4 * $r} }
 
-# Cap groups: cell, top net, bottom net
+# Map the cap groups
 array set group {
     A {unit IN2 D1}
     B {unit FB D1}
@@ -188,7 +187,7 @@ set left_rows {
     CCCCCC.
 }
 
-# Cap arrays
+# Place the cap arrays
 
 puts "antler_core: placing cap arrays"
 set counter [dict create]
@@ -213,8 +212,7 @@ foreach side {left right} {
     }
 }
 
-# Bridge neighbouring units: top plates in TopMetal1 above the centre line,
-# bottom plates in Metal5 below it, each where the nets agree.
+# Bridge neighbouring plates
 proc bridge {x1 y1 x2 y2 top bottom horizontal} {
     if {$horizontal} {
         if {$top} {rect metal6 $x1 [expr {$y1 + 6}] $x2 [expr {$y1 + 12}]}
@@ -246,19 +244,18 @@ foreach key [array names slot] {
     }
 }
 
-# Stage-1 D1 crossing
-# Every left unit has its bottom plate on D1 and the mesh joins them, so
-# each D1 exit lands on the nearest left plate; one Metal5 crossing at
-# row 8 reaches the right array.
+# Cross D1 to the right array
+# Every left bottom plate is on D1 and the bridges join them, so each D1
+# exit lands on the nearest left plate.
 rect metal5 -6.5 272.5 106.5 277.5
 
-# Supply lanes
+# Run the supply lanes
 rect metal4 12 20 14.5 279
 rect metal4 16 2 18 500
 
-# Range buffer
+# Draw the range buffer
 puts "antler_core: drawing range buffer"
-foreach {index xc input output} {1 30 RANGE RANGEB 2 40 RANGEB RANGEH} {
+foreach {index xc} {1 30 2 40} {
     place $pmos_inv XINP$index $xc 16
     place $nmos_inv XINN$index $xc 8
     rect metal2 [expr {$xc - 0.15}] 9.075 [expr {$xc + 0.15}] 13.925
@@ -282,22 +279,22 @@ rect metal3 16.5 2.5 41 3.5
 via 3 17 3.0
 rect metal3 12.5 20.5 41 21.5
 via 3 13.25 21.0
-# RANGEB to the second gate and its lane
+# Route RANGEB
 rect metal3 19.6 11.5 35.2 12.0
 rect metal2 34.8 11.5 40.15 11.8
 via 2 35 11.65 0.2
 via 3 20 11.75
 rect metal4 19.6 11.5 20.4 123.6
-# RANGEH lane
+# Route RANGEH
 via 3 39.745 15.2 0.2
 rect metal4 21.6 14.9 39.85 15.5
 rect metal4 21.6 14.9 22.4 233.6
 port_label RANGE metal2 29.85 9.1 30.15 11.3
 
-# Stage-1 R_i row
-# A is the fixed leg (SRC1), B the switched leg (ISW), D a dummy. The
-# bodies are bottom-aligned on a shared VSS bus, and the centre dummy gives
-# both groups the same centroid.
+# Draw the stage-1 R_i row
+# A is the fixed leg (SRC1), B the switched leg (ISW), D a dummy. Five
+# segments a group cannot share a centroid in one row, so a centre dummy
+# gives both groups the same one.
 puts "antler_core: drawing stage-1 R_i row"
 set yb 36
 set order {D A B B A A D B B A B A D}
@@ -327,7 +324,7 @@ rect metal3 28 41.3 72 42.3
 rect metal3 23 51.9 88 53.0
 via 3 86 52.45
 
-# Range switch XSI
+# Draw the range switch XSI
 puts "antler_core: drawing switches and M1"
 mos $nmos_si XRN_XSI 50 62 40 0.51 10
 via 3 50 58.5
@@ -340,7 +337,7 @@ via 3 22 67.3
 rect metal1 16.5 61.5 [ring_left 50 40 0.51] 62.5
 stack 17 62 1 4
 
-# Gain device M1
+# Draw M1
 mos $nmos_m1 XS1_XM1 50 80 36 0.51 10
 rect metal3 55 75.4 88 79.7
 via 3 86 77.5
@@ -353,7 +350,7 @@ rect metal1 16.5 76.5 [ring_left 50 36 0.51] 77.5
 stack 17 77 1 4
 rect metal4 84 44 88 80
 
-# Gate feed R_G1
+# Draw the gate feed R_G1
 segment $rppd_rg1 XS1_XRG 80 [expr {88.2 - 2.8}] 5.6 rppd
 rect metal2 79.57 84.9 80.43 85.9
 via 2 80 85.5 0.3
@@ -362,12 +359,12 @@ via 2 80 91.9 0.3
 rect metal3 79.6 91.6 80.4 93.0
 port_label VG1 metal3 79.6 92.2 80.4 93.0
 
-# RFIN lane and the D entry
+# Bring RFIN from the XCFG plates
 rect metal4 89.5 81 90.5 99
 rect metal5 89.4 81 106.5 84
 via 4 90 82.5 0.6
 
-# Stage-1 R_F row
+# Draw the stage-1 R_F row
 # A is the fixed leg (RFIN to FB), B the switched leg (FSW to FBD).
 puts "antler_core: drawing stage-1 R_F row"
 set yb 100
@@ -404,7 +401,7 @@ via 3 4 134.75
 rect metal3 7 151.0 51.6 151.5
 via 3 8 151.25
 
-# Low-range switch XSF
+# Draw the low-range switch XSF
 mos $nmos_sf XRN_XSF 70 118 10 0.51 10
 via 3 70 115.5
 rect metal4 69.6 96.8 70.4 117.7
@@ -416,7 +413,7 @@ via 3 20 123.3
 rect metal1 16.5 117.5 [ring_left 70 10 0.51] 118.5
 stack 17 118 1 4
 
-# Feedback bleed resistors XRFG and XRFB
+# Draw XRFG and XRFB
 segment $rppd_rf XS1_XRFB 26 111 38 rppd
 segment $rppd_rf XS1_XRFG 80 111 38 rppd
 foreach x {26 80} {
@@ -432,20 +429,20 @@ via 2 80 149.3 0.2
 rect metal3 79.6 149.0 98 149.6
 via 3 97.25 149.3
 
-# FBG lane and the D top entry
+# Bring FBG from the XCFG plates
 rect metal4 96.5 108.8 98 150
 island 97.25 111.0
 rect metal6 95.7 110.7 107.5 113.7
 
-# SRC1 entry from the E units
+# Bring SRC1 from the XCS plates
 island 86 46.5
 rect metal6 84.5 46.2 109 49.2
 
-# E bottom plates to VSS
+# Ground the XCS plates
 rect metal5 16.4 8 108 12
 via 4 17 10 0.6
 
-# FB and FBD lanes and entries
+# Bring FB and FBD from the left
 rect metal4 3 134.3 5 143.2
 island 4 144.0
 rect metal6 -8 143.7 5.5 146.7
@@ -453,7 +450,7 @@ rect metal4 7 151 9 305.2
 island 8 306.0
 rect metal6 -8 305.7 9.5 308.7
 
-# Bleed PMOS MB, its source resistor XRB and the drain load R_D
+# Draw the bleed, XRB and R_D
 puts "antler_core: drawing bleed and drain load"
 mos $pmos_mb XS1_XMB 50 170 60 0.64 10
 rect metal3 -4 170.3 31 174.6
@@ -482,7 +479,7 @@ rect metal3 12.5 278.2 32.3 278.8
 via 3 13.25 278.5
 port_label VDD metal4 12 260 14.5 262
 
-# High-range peaking switch XSH
+# Draw the peaking switch XSH
 mos $nmos_sh XRN_XSH 62 228 60 0.51 10
 rect metal3 16.5 223.4 48 227.7
 via 3 17 225.5
@@ -496,7 +493,7 @@ rect metal4 92 208 95 232.6
 rect metal5 92 208 106.5 212
 via 4 93.5 210 0.6
 
-# Stage-2 R_i row
+# Draw the stage-2 R_i row
 puts "antler_core: drawing stage 2"
 set yb 440
 set order {D A A A A A A D}
@@ -518,7 +515,7 @@ stack 17 439.4 2 4
 rect metal3 45 447.3 92.5 448.3
 via 3 91.5 447.8
 
-# Gain device M2
+# Draw M2
 mos $nmos_m2 XS2_XM2 60 480 48 0.51 10
 rect metal3 70 475.4 92.5 479.7
 via 3 91.5 477.5
@@ -529,7 +526,7 @@ via 3 86.5 485.5
 rect metal1 16.5 479.5 [ring_left 60 48 0.51] 480.5
 stack 17 480 1 4
 
-# IN2, SRC2 and RFOUT lanes with their entries
+# Bring IN2, SRC2 and RFOUT in
 rect metal4 85.5 432.3 87.5 486
 island 86.5 434.5
 rect metal6 85 434.2 107.5 437.2
@@ -543,7 +540,7 @@ rect metal5 96 522 106.8 527
 via 4 97 524.5 0.6
 port_label RFOUT metal4 96 505 98 507
 
-# Stage-2 R_F row
+# Draw the stage-2 R_F row
 set yb 500
 set order {D A A D}
 set count [dict create]
@@ -571,7 +568,7 @@ rect metal4 93.5 537.3 95.5 543
 island 94.5 539.5
 rect metal6 93 539.2 108 542.2
 
-# Gate feed R_G2
+# Draw the gate feed R_G2
 segment $rppd_rg2 XS2_XRG 70 502.5 19 rppd
 rect metal2 69.57 499.2 70.43 502.5
 via 2 70 499.55 0.2
@@ -581,11 +578,11 @@ via 2 70 522.6 0.2
 rect metal3 69.6 522.3 70.4 524.0
 port_label VG2 metal3 69.6 523.2 70.4 524.0
 
-# Remaining ports
+# Label the remaining ports
 port_label VSS metal4 16 300 18 302
 port_label RFIN metal4 89.5 91 90.5 92
 
-# Port order of the schematic
+# Number the ports
 set index 1
 foreach name {VDD VSS RFIN RFOUT VG1 VG2 VB RANGE} {
     port $name index $index
