@@ -2,6 +2,10 @@
 
 namespace eval lint {
     variable kit_cells {sg13_lv_nmos sg13_lv_pmos rsil rppd cap_cmim cparasitic}
+
+    # Drawn cells take their wire loads from the extraction, so an estimate
+    # there would count the same capacitance twice and break LVS.
+    variable drawn_cells {antler_core in_stage range_net out_stage}
 }
 
 # join continuation lines
@@ -41,8 +45,10 @@ proc lint::instance {line} {
 }
 
 # check a set of subcircuit files
-proc lint::check {paths} {
+proc lint::check {paths {drawn ""}} {
     variable kit_cells
+    variable drawn_cells
+    if {$drawn eq ""} { set drawn $drawn_cells }
     set problems {}
     set own {}
     set bodies {}
@@ -107,7 +113,11 @@ proc lint::check {paths} {
                 lappend problems "$path:$number: '$cell' is neither a kit device nor an own cell"
             }
         }
-        if {$kit_devices > 0 && $wire_loads == 0} {
+        if {$name in $drawn} {
+            if {$wire_loads > 0} {
+                lappend problems "$path:$start: $name is drawn but carries a wire load estimate"
+            }
+        } elseif {$kit_devices > 0 && $wire_loads == 0} {
             lappend problems "$path:$start: $name has devices but no wire load"
         }
     }

@@ -18,9 +18,15 @@ foreach {name pattern} {
     lint_unknown.sp "*neither a kit device*"
     lint_no_load.sp "*no wire load*"
     lint_empty.sp "*no subcircuit*"
+    lint_drawn_load.sp "*drawn but carries a wire load*"
 } {
     check "refuse $name" {
-        set found [lint::check [list [file join $cases $name]]]
+        set found [lint::check [list [file join $cases $name]] {lint_drawn_load lint_drawn}]
         expr {[llength $found] == 1 && [string match $pattern [lindex $found 0]]}
     } 1
 }
+
+# accept a drawn cell without estimates
+check "drawn cell without wire load passes" {
+    llength [lint::check [list [file join $cases lint_drawn.sp]] {lint_drawn}]
+} 0
