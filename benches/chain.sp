@@ -1,6 +1,8 @@
 * antler-step whole circuit from a supply ramp
 
 .include "$ROOT/benches/application.inc"
+.include "$ROOT/circuits/ota5.sp"
+.include "$ROOT/circuits/servo_ref.sp"
 .include "$ROOT/circuits/servo_in.sp"
 .include "$ROOT/circuits/servo_out.sp"
 .include "$ROOT/circuits/replica_bias.sp"
@@ -36,16 +38,18 @@ RSL SL P1L 50
 RLL P2L 0 50
 
 * time grid for the tone
-* A trapezoid with breakpoints every 0.2 ns holds the time step to at least
-* 50 points per tone period without shortening the steps of the bias settling.
-VGRID GRID 0 pulse(0 1 {tone_start} 0.2n 0.2n 0.2n 0.8n)
+* A trapezoid with breakpoints every 0.4 ns holds the time step to at least
+* 25 points per tone period without shortening the steps of the bias settling.
+* The tone costs most of the run on the extracted core, so only 0.1 us of it
+* is skipped before the 10 measured periods.
+VGRID GRID 0 pulse(0 1 {tone_start} 0.4n 0.4n 0.4n 1.6n)
 RGRID GRID 0 1k
 
 .save v(P2H) v(P2L) v(RFINH) i(VDDH) i(VCHH)
 
 .control
 set num_threads=1
-tran 20n 40.3u 0 20n
+tran 20n 40.2u 0 20n
 
 * settling of supply current and RFIN bias, before the tone
 let idd = -i(vddh) - i(vchh)
@@ -68,8 +72,8 @@ let sine = sin(2 * pi * 100e6 * (time - 40u))
 foreach range h l
   let in_phase = v(p2$range) * cosine
   let quadrature = v(p2$range) * sine
-  meas tran c_$range integ in_phase from=40.2u to=40.3u
-  meas tran s_$range integ quadrature from=40.2u to=40.3u
+  meas tran c_$range integ in_phase from=40.1u to=40.2u
+  meas tran s_$range integ quadrature from=40.1u to=40.2u
 end
 let gain_high_db = 20 * log10(sqrt(c_h^2 + s_h^2) / 0.05u / 10m)
 let gain_low_db = 20 * log10(sqrt(c_l^2 + s_l^2) / 0.05u / 10m)

@@ -1,6 +1,8 @@
 * antler-step servo loop gain
 
 .include "$ROOT/benches/application.inc"
+.include "$ROOT/circuits/ota5.sp"
+.include "$ROOT/circuits/servo_ref.sp"
 .include "$ROOT/circuits/servo_in.sp"
 .include "$ROOT/circuits/servo_out.sp"
 .include "$ROOT/circuits/antler_core.sp"

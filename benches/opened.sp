@@ -1,5 +1,7 @@
 * antler-step servo loops opened at the gate line
 
+.include "$ROOT/circuits/ota5.sp"
+.include "$ROOT/circuits/servo_ref.sp"
 .include "$ROOT/circuits/servo_in.sp"
 .include "$ROOT/circuits/servo_out.sp"
 

@@ -1,6 +1,8 @@
 * antler-step output compression, high range
 
 .include "$ROOT/benches/application.inc"
+.include "$ROOT/circuits/ota5.sp"
+.include "$ROOT/circuits/servo_ref.sp"
 .include "$ROOT/circuits/servo_in.sp"
 .include "$ROOT/circuits/servo_out.sp"
 .include "$ROOT/circuits/replica_bias.sp"
@@ -30,14 +32,17 @@ save v(P2)
 echo "# pin_dbm pout_dbm" > p1db.txt
 
 * step the available input power
-let pin = -40
-while pin < -1.5
+* Two small-signal levels give the reference gain, and the steps start again
+* at -20 dBm, well below compression, because each level is a transient of
+* the extracted core.
+foreach level -40 -38 -20 -18 -16 -14 -12 -10 -8 -6 -4 -2
+  let pin = $level
   let emf = sqrt(400e-3 * 10^(pin/10))
   alterparam amplitude = $&emf
   reset
 
   * settle four periods, then take two
-  tran 5p 12n 8n 5p
+  tran 20p 12n 8n 20p
   linearize v(P2)
   let phase = 2*pi*500e6*time
   let inphase = 2*mean(v(P2)*sin(phase))
@@ -45,7 +50,6 @@ while pin < -1.5
   let pout = 10*log10((inphase^2 + quadrature^2)/100/1e-3)
   echo "$&pin $&pout" >> p1db.txt
   destroy
-  let pin = pin + 2
 end
 .endc
 .end

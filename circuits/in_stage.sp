@@ -27,8 +27,9 @@ XCS5 SRC VSS cap_cmim w=27u l=30u
 XCS6 SRC VSS cap_cmim w=27u l=30u
 
 * shunt feedback, fixed leg
-* 123 ohm in two 1 um segments, coupled by 59 units (79.7 pF) with their
-* plates on the drain
+* 123 ohm in two 1 um segments, coupled by 30 units (40.5 pF) with their
+* plates on the drain. More units load the drain with their plates and cost
+* slow-corner bandwidth once drawn; fewer raise the low-range bump at 100 MHz.
 XRF1 IN FB VSS rsil w=1u l=34.5u
 XRF2 IN FB VSS rsil w=1u l=34.5u
 XCF1 FB OUT cap_cmim w=30u l=30u
@@ -61,40 +62,13 @@ XCF27 FB OUT cap_cmim w=30u l=30u
 XCF28 FB OUT cap_cmim w=30u l=30u
 XCF29 FB OUT cap_cmim w=30u l=30u
 XCF30 FB OUT cap_cmim w=30u l=30u
-XCF31 FB OUT cap_cmim w=30u l=30u
-XCF32 FB OUT cap_cmim w=30u l=30u
-XCF33 FB OUT cap_cmim w=30u l=30u
-XCF34 FB OUT cap_cmim w=30u l=30u
-XCF35 FB OUT cap_cmim w=30u l=30u
-XCF36 FB OUT cap_cmim w=30u l=30u
-XCF37 FB OUT cap_cmim w=30u l=30u
-XCF38 FB OUT cap_cmim w=30u l=30u
-XCF39 FB OUT cap_cmim w=30u l=30u
-XCF40 FB OUT cap_cmim w=30u l=30u
-XCF41 FB OUT cap_cmim w=30u l=30u
-XCF42 FB OUT cap_cmim w=30u l=30u
-XCF43 FB OUT cap_cmim w=30u l=30u
-XCF44 FB OUT cap_cmim w=30u l=30u
-XCF45 FB OUT cap_cmim w=30u l=30u
-XCF46 FB OUT cap_cmim w=30u l=30u
-XCF47 FB OUT cap_cmim w=30u l=30u
-XCF48 FB OUT cap_cmim w=30u l=30u
-XCF49 FB OUT cap_cmim w=30u l=30u
-XCF50 FB OUT cap_cmim w=30u l=30u
-XCF51 FB OUT cap_cmim w=30u l=30u
-XCF52 FB OUT cap_cmim w=30u l=30u
-XCF53 FB OUT cap_cmim w=30u l=30u
-XCF54 FB OUT cap_cmim w=30u l=30u
-XCF55 FB OUT cap_cmim w=30u l=30u
-XCF56 FB OUT cap_cmim w=30u l=30u
-XCF57 FB OUT cap_cmim w=30u l=30u
-XCF58 FB OUT cap_cmim w=30u l=30u
-XCF59 FB OUT cap_cmim w=30u l=30u
 
 * low-range feedback coupling
 * The switched R_F1 leg gets its own caps so that FBG and FBD rest at ground,
 * where the range switch is a plain NMOS with full gate drive. The gate-side cap
-* is kept at 11 units (14.9 pF) because its plate loads RFIN in both ranges.
+* is 16 units (21.6 pF) and the drain-side cap 28 units (37.8 pF). The pair sets
+* the low-range corner near 100 MHz at the fast corner, and the gate-side plate
+* loads RFIN in both ranges.
 XCFG1 FBG IN cap_cmim w=30u l=30u
 XCFG2 FBG IN cap_cmim w=30u l=30u
 XCFG3 FBG IN cap_cmim w=30u l=30u
@@ -106,6 +80,11 @@ XCFG8 FBG IN cap_cmim w=30u l=30u
 XCFG9 FBG IN cap_cmim w=30u l=30u
 XCFG10 FBG IN cap_cmim w=30u l=30u
 XCFG11 FBG IN cap_cmim w=30u l=30u
+XCFG12 FBG IN cap_cmim w=30u l=30u
+XCFG13 FBG IN cap_cmim w=30u l=30u
+XCFG14 FBG IN cap_cmim w=30u l=30u
+XCFG15 FBG IN cap_cmim w=30u l=30u
+XCFG16 FBG IN cap_cmim w=30u l=30u
 XCFD1 FBD OUT cap_cmim w=30u l=30u
 XCFD2 FBD OUT cap_cmim w=30u l=30u
 XCFD3 FBD OUT cap_cmim w=30u l=30u
@@ -134,37 +113,6 @@ XCFD25 FBD OUT cap_cmim w=30u l=30u
 XCFD26 FBD OUT cap_cmim w=30u l=30u
 XCFD27 FBD OUT cap_cmim w=30u l=30u
 XCFD28 FBD OUT cap_cmim w=30u l=30u
-XCFD29 FBD OUT cap_cmim w=30u l=30u
-XCFD30 FBD OUT cap_cmim w=30u l=30u
-XCFD31 FBD OUT cap_cmim w=30u l=30u
-XCFD32 FBD OUT cap_cmim w=30u l=30u
-XCFD33 FBD OUT cap_cmim w=30u l=30u
-XCFD34 FBD OUT cap_cmim w=30u l=30u
-XCFD35 FBD OUT cap_cmim w=30u l=30u
-XCFD36 FBD OUT cap_cmim w=30u l=30u
-XCFD37 FBD OUT cap_cmim w=30u l=30u
-XCFD38 FBD OUT cap_cmim w=30u l=30u
-XCFD39 FBD OUT cap_cmim w=30u l=30u
-XCFD40 FBD OUT cap_cmim w=30u l=30u
-XCFD41 FBD OUT cap_cmim w=30u l=30u
-XCFD42 FBD OUT cap_cmim w=30u l=30u
-XCFD43 FBD OUT cap_cmim w=30u l=30u
-XCFD44 FBD OUT cap_cmim w=30u l=30u
-XCFD45 FBD OUT cap_cmim w=30u l=30u
-XCFD46 FBD OUT cap_cmim w=30u l=30u
-XCFD47 FBD OUT cap_cmim w=30u l=30u
-XCFD48 FBD OUT cap_cmim w=30u l=30u
-XCFD49 FBD OUT cap_cmim w=30u l=30u
-XCFD50 FBD OUT cap_cmim w=30u l=30u
-XCFD51 FBD OUT cap_cmim w=30u l=30u
-XCFD52 FBD OUT cap_cmim w=30u l=30u
-XCFD53 FBD OUT cap_cmim w=30u l=30u
-XCFD54 FBD OUT cap_cmim w=30u l=30u
-XCFD55 FBD OUT cap_cmim w=30u l=30u
-XCFD56 FBD OUT cap_cmim w=30u l=30u
-XCFD57 FBD OUT cap_cmim w=30u l=30u
-XCFD58 FBD OUT cap_cmim w=30u l=30u
-XCFD59 FBD OUT cap_cmim w=30u l=30u
 XRFG FBG VSS VSS rppd w=0.5u l=38u
 XRFB FBD VSS VSS rppd w=0.5u l=38u
 

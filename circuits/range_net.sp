@@ -29,8 +29,8 @@ XRI4 ISW VSS VSS rsil w=4u l=5.26u
 XRI5 ISW VSS VSS rsil w=4u l=5.26u
 
 * high-range source peaking
-* 44 units (59.4 pF) across R_i1 lift Gm1 above 1 GHz in the high range only. A fixed cap
-* of this size would peak the low range, whose 6 ohm leg puts its zero near 400 MHz.
+* 25 units (33.8 pF) across R_i1 lift Gm1 above 2 GHz in the high range only. A fixed cap
+* of this size would peak the low range, whose 6 ohm leg puts its zero near 800 MHz.
 * The 600 um switch keeps about 1.3 ohm in series; plate on the switch side.
 XCH1 SRC PK cap_cmim w=30u l=30u
 XCH2 SRC PK cap_cmim w=30u l=30u
@@ -57,25 +57,6 @@ XCH22 SRC PK cap_cmim w=30u l=30u
 XCH23 SRC PK cap_cmim w=30u l=30u
 XCH24 SRC PK cap_cmim w=30u l=30u
 XCH25 SRC PK cap_cmim w=30u l=30u
-XCH26 SRC PK cap_cmim w=30u l=30u
-XCH27 SRC PK cap_cmim w=30u l=30u
-XCH28 SRC PK cap_cmim w=30u l=30u
-XCH29 SRC PK cap_cmim w=30u l=30u
-XCH30 SRC PK cap_cmim w=30u l=30u
-XCH31 SRC PK cap_cmim w=30u l=30u
-XCH32 SRC PK cap_cmim w=30u l=30u
-XCH33 SRC PK cap_cmim w=30u l=30u
-XCH34 SRC PK cap_cmim w=30u l=30u
-XCH35 SRC PK cap_cmim w=30u l=30u
-XCH36 SRC PK cap_cmim w=30u l=30u
-XCH37 SRC PK cap_cmim w=30u l=30u
-XCH38 SRC PK cap_cmim w=30u l=30u
-XCH39 SRC PK cap_cmim w=30u l=30u
-XCH40 SRC PK cap_cmim w=30u l=30u
-XCH41 SRC PK cap_cmim w=30u l=30u
-XCH42 SRC PK cap_cmim w=30u l=30u
-XCH43 SRC PK cap_cmim w=30u l=30u
-XCH44 SRC PK cap_cmim w=30u l=30u
 XSH PK RANGEH VSS VSS sg13_lv_nmos w=600u l=0.13u ng=60
 
 .ends range_net

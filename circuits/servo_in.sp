@@ -38,10 +38,11 @@ XPA DA DA VDD VDD sg13_lv_pmos w=100u l=0.3u ng=10
 XPB DB DA VDD VDD sg13_lv_pmos w=100u l=0.3u ng=10
 
 * alpha sink
-* ten units fixed and six switched in for the high range, against I_T of
-* four, so alpha follows Gm1 from 80 to 50 mS
-XAF DA REF VSS VSS sg13_lv_nmos w=50u l=1u ng=10
-XAS DA REF AS VSS sg13_lv_nmos w=30u l=1u ng=6
+* 9.5 units fixed and 6.5 switched in for the high range, against I_T of
+* four, so alpha follows Gm1 from 80 to 48 mS; the half units are narrower
+* fingers that centre the low range on the drawn core
+XAF DA REF VSS VSS sg13_lv_nmos w=47.5u l=1u ng=10
+XAS DA REF AS VSS sg13_lv_nmos w=32.5u l=1u ng=6
 XAW AS RANGEH VSS VSS sg13_lv_nmos w=8u l=0.13u
 
 * saturation clamp

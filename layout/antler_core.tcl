@@ -112,7 +112,8 @@ set nmos_inv [magic::gencell_makecell sg13g2::sg13_lv_nmos w 2 l 0.13 nf 1 guard
 set rsil_rd [magic::gencell_makecell sg13g2::rsil w 5 l 92.3 bar 0 guard 0]
 set rsil_rb [magic::gencell_makecell sg13g2::rsil w 20 l 30 bar 0 guard 0]
 set rsil_rf1 [magic::gencell_makecell sg13g2::rsil w 1 l 34.5 bar 0 guard 0]
-set rsil_rfr [magic::gencell_makecell sg13g2::rsil w 1 l 51 bar 0 guard 0]
+set rfr_length 51
+set rsil_rfr [magic::gencell_makecell sg13g2::rsil w 1 l $rfr_length bar 0 guard 0]
 set rsil_rf2 [magic::gencell_makecell sg13g2::rsil w 1 l 41.6 bar 0 guard 0]
 set rsil_ri1 [magic::gencell_makecell sg13g2::rsil w 4 l 15.9 bar 0 guard 0]
 set rsil_rir [magic::gencell_makecell sg13g2::rsil w 4 l 5.26 bar 0 guard 0]
@@ -130,7 +131,7 @@ load antler_core
 
 # Set out the floorplan
 # The devices sit in a spine from x 0 to 100 um. Cap arrays frame it,
-# 7 columns on the left and 9 on the right, 17 rows at a 32.4 um pitch.
+# 4 columns on the left and 9 on the right, at a 32.4 um pitch.
 
 set pitch 32.4
 set left_x0 -21.6
@@ -149,12 +150,12 @@ array set group {
     H {output FB2 RFOUT}
 }
 set right_rows {
-    EEEFFFFFF
-    EEEFFFFFF
+    EEEFFF...
+    EEEFFFF..
     DDDDDDFFF
     DDDDDFFFF
-    FFFFFFFFF
-    FFFFFFFFF
+    DDDDD.FF.
+    ......FF.
     FFFFFFFAA
     AAAAAAAAA
     AAAAAAAAA
@@ -168,23 +169,21 @@ set right_rows {
     HHHHHHH..
 }
 set left_rows {
-    BBBBBBB
-    BBBBBBB
-    BBBBBBB
-    BBBBBBB
-    BBBBBBB
-    BBBBBBB
-    BBBBBBB
-    BBBBBBB
-    BBBCCCC
-    CCCCCCC
-    CCCCCCC
-    CCCCCCC
-    CCCCCCC
-    CCCCCCC
-    CCCCCCC
-    CCCCCCC
-    CCCCCC.
+    BBBB
+    BBBB
+    BBBB
+    BBBB
+    BBBB
+    BBBB
+    BBBB
+    BBCC
+    CCCC
+    CCCC
+    CCCC
+    CCCC
+    CCCC
+    CCCC
+    CC..
 }
 
 # Place the cap arrays
@@ -382,10 +381,12 @@ for {set k 0} {$k < 6} {incr k} {
             rect via2 [expr {$x - 0.3}] 134.6 [expr {$x + 0.3}] 134.8
         }
         B {
-            segment $rsil_rfr XRN_XRF[dict get $count B] $x $yb 51
+            segment $rsil_rfr XRN_XRF[dict get $count B] $x $yb $rfr_length
             rect metal2 [expr {$x - 0.15}] 96.7 [expr {$x + 0.15}] 99.9
             rect via2 [expr {$x - 0.1}] 96.95 [expr {$x + 0.1}] 97.15
-            rect via2 [expr {$x - 0.3}] 151.1 [expr {$x + 0.3}] 151.3
+            set top [expr {$yb + $rfr_length}]
+            rect via2 [expr {$x - 0.3}] [expr {$top + 0.1}] [expr {$x + 0.3}] [expr {$top + 0.3}]
+            rect metal3 [expr {$x - 0.3}] $top [expr {$x + 0.3}] 151.5
         }
         D {
             segment $rsil_rf1 RF1_DUMMY[dict get $count D] $x $yb 34.5
