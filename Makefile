@@ -10,7 +10,7 @@ PYTHON_EXE ?= python3
 .PHONY: sim test unit signoff layout crossings
 
 # run the whole chain at typical
-sim:
+sim: layout
 	$(SIGNOFF) sim signoff/antler_step.toml chain --corner tt
 
 # run unit tests, then the sign-off
@@ -22,6 +22,7 @@ unit:
 # draw the core, then add the rppd EXTBlock
 layout:
 	mkdir -p build/layout
+	rm -f build/layout/antler_core.gds
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/antler_core.tcl </dev/null
 	$(PYTHON_EXE) layout/rppd_extblock.py build/layout/antler_core.gds
 

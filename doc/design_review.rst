@@ -99,3 +99,48 @@ The first cut departs from the plan in its range network and its servos. It was 
      - None
 
 The review found these sound: RANGE toggled while powered in both directions, supply dips to 0.3 V and back, ramps of 100 ns, 1 us and a quasi-static sweep, the opened loops under 20 mismatch samples at two corner crossings, the idle clamp (0.0006 dB at seven corners), the floating peaking node in the low range, low-range start-up and current, and S11 and S22 under mismatch. These runs were made before the M2 change of B1.
+
+Review before drawing the core
+------------------------------
+
+The first cut was reviewed again before its core was drawn, against the kit's layout rules and against the capacitance that a drawn core adds. The runs that cover each case are those of the sign-off and of ``make crossings`` (records/crossings.md).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Nine cap_cmim devices were larger than the kit allows per MIM device (MIM.g, 5625 um2), up to 230 x 230 um, and Magic's generator draws no side above 30 um. The core could not be drawn or pass DRC as netlisted.
+     - Blocks the drawn core
+     - Every cap is an array of 30 um units, written in the schematic as repeated instances equal to the drawn ones.
+     - signoff's drc (MIM.g) and lvs on antler_core
+   * - C2
+     - S11 high at the slow corner (-10.82 dB), the mismatch rows at every corner, the supply current under mismatch and the start-up time passed the schematic by little, and a drawn core adds capacitance on RFIN, the stage-1 drain and the stage-2 gate.
+     - Likely misses s11 and bw rows extracted
+     - No change found that wins 2 dB of S11 without breaking the supply current or the low range (design notes, slow-corner S11 margin). The drawn core did miss the slow-corner bandwidth (2.44 GHz), and the caps were cut as case D1 describes.
+     - Every row of signoff/antler_step.toml on the extracted core
+   * - C3
+     - The supply current was stated at typical only, while the servos raise Gm, and so the current, as the resistors fall.
+     - A user cannot size the supply
+     - The current is recorded at every corner, supply end and temperature end and at the crossings. No limit was added, since the specification states the current at typical.
+     - ``make crossings`` (supply current table)
+   * - C4
+     - The 12 ns compression transient leaves out the bias shift through the coupling caps.
+     - Can overstate op1db
+     - One run with each step held for 2 us at the slow corner. The settled figure lies above the 12 ns figure, so the bench reads low, on the safe side.
+     - ``make crossings`` (compression table)
+   * - C5
+     - A 0 dBm input in the high range turns on the off R_F1 leg, and the gain recovers within about 2 us.
+     - Robustness, no row
+     - None yet.
+     - Listed in ``signoff/pending``
+   * - D1
+     - The drawn core put 2.25 pF on the stage-1 drain, 1.23 pF of it the bottom plates of C_F1, C_FD and C_C, and the slow-corner bandwidth fell to 2.44 GHz. Its 269 units also held 241,290 um2 of MIM, above the kit's recommended 174,800 um2 (MIM.gR), which the kit's decks report as an error.
+     - Blocks bw_high and the drc check
+     - C_F1 cut to 30 units, C_FD to 28, XCH to 25, C_FG raised to 16 to keep the low range flat at 100 MHz, and the low-range alpha lowered to 9.5 units. MIM area 174,690 um2. The attempts are in the design notes.
+     - signoff's drc (MIM.gR) on antler_core and bw_high, bw_low on the extracted core

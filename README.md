@@ -21,7 +21,7 @@ RFIN --+-- M1 gate     M1 drain --+-- C_C --+-- M2 gate     M2 drain --+-- RFOUT
     replica_bias: reference, RANGE buffer, one Gm servo per stage -> VG1, VG2, VB
 ```
 
-The input stage (M1) is matched at RFIN and loaded by R_D and a bleed PMOS that takes most of its current. The output stage (M2) is matched at RFOUT and fed through the external choke, so its drain sits at the supply and swings both ways. The fixed 123 ohm R_F1 is coupled to the drain by one 79 pF cap. The range network switches parallel legs: a 190 ohm R_F1 leg for the low range and a 4.3 ohm R_i1 leg (with a 60 pF peaking cap) for the high range. The R_F1 leg sits between its own two caps, so both of its ends rest at ground and its switch is a plain NMOS with the whole supply on its gate.
+The input stage (M1) is matched at RFIN and loaded by R_D and a bleed PMOS that takes most of its current. The output stage (M2) is matched at RFOUT and fed through the external choke, so its drain sits at the supply and swings both ways. The fixed 123 ohm R_F1 is coupled to the drain by 40.5 pF. The range network switches parallel legs: a 190 ohm R_F1 leg for the low range and a 4.3 ohm R_i1 leg (with a 33.8 pF peaking cap) for the high range. The R_F1 leg sits between its own two caps, so both of its ends rest at ground and its switch is a plain NMOS with the whole supply on its gate.
 
 Each servo drives two halves of a replica of its stage (1/36 of M1, 1/48 of M2), whose gates sit 200 mV apart across an rsil R_T. A PMOS mirror compares I_B - I_A with alpha times the step current, and a five-transistor OTA moves the gate until they agree, which sets Gm·R_T = N·alpha for a replica of scale 1/N. A clamp transistor makes the OTA see too much Gm once a replica half leaves saturation, so each servo has exactly one operating point. The main gate takes VG from the midpoint of R_T through a 1.5 kohm feed.
 
@@ -70,27 +70,49 @@ Every figure below comes from the sign-off run that the CI script made on 2026-1
 
 The model rows are open because the Verilog-A model is not built yet. signoff/pending lists them with everything else that is not built.
 
+## Records outside CI
+
+`make crossings` runs each bench once at the crossings of the specification's ranges and writes records/crossings.md, which names its run. CROSSINGS_SUMMARY
+
 ## Operating point
 
-The table gives the operating point at tt, 1.2 V and 27 C, from an operating-point analysis of the sp_high and sp_low run decks of the same sign-off run. The supply current includes the choke.
+The table gives the operating point at tt, 1.2 V and 27 C, 30 us after a 10 us supply ramp, from a transient of the sp_high and sp_low run decks of `signoff sim --schematic` on commit f2f2f14, with 0 V sources added to a copy of the cells to read the device currents. The extracted core adds only capacitance, so its bias is the same. The supply current includes the choke.
 
 | Quantity | High range | Low range |
 |---|---|---|
-| M1 drain current | 11.2 mA | 8.5 mA |
-| Bleed current | 7.1 mA | 5.3 mA |
-| M1 drain voltage | 0.66 V | 0.78 V |
-| M2 drain current | 13.0 mA | 13.0 mA |
-| VG1 | 0.630 V | 0.624 V |
+| M1 drain current | 11.06 mA | 7.55 mA |
+| Bleed current | 6.96 mA | 4.60 mA |
+| M1 drain voltage | 0.665 V | 0.816 V |
+| M2 drain current | 12.98 mA | 12.98 mA |
+| VG1 | 0.628 V | 0.604 V |
 | VG2 | 0.600 V | 0.600 V |
-| Supply current | 27.4 mA | 24.2 mA |
+| Supply current | 27.2 mA | 23.2 mA |
 
-The servos set Gm·R_T = N·alpha. With R_T at 1.75 kohm this is 82 mS for Gm1 in the high range, 51 mS in the low range and 82 mS for Gm2. M2 carries more current than its 1/48 replica suggests, and its drain sits at the supply, 0.55 V above the replica's. Under mismatch the supply current reaches 29.4 mA at tt (the idd_mismatch row).
+The servos set Gm·R_T = N·alpha. With R_T at 1.75 kohm this is 82 mS for Gm1 in the high range, 49 mS in the low range and 82 mS for Gm2. M2 carries more current than its 1/48 replica suggests, and its drain sits at the supply, 0.55 V above the replica's.
+
+## Layout
+
+The core (both stages, the range network and C_C) is drawn by layout/antler_core.tcl, one Magic script that places the kit's device generators and wires them. `make layout` writes build/layout/antler_core.gds and then adds the EXTBlock layer over the rppd cells with KLayout's Python (layout/rppd_extblock.py), because Magic leaves it out. The replica bias stays a schematic. No layout file is committed.
+
+The transistors and resistors sit in a spine 100 um wide and 550 um tall, stage 1 in the lower half and stage 2 at the top. The 195 MIM units frame it, 4 columns on the left (C_F1 and C_FD, whose bottom plates are all on the stage-1 drain) and 9 on the right (the source caps, C_FG beside the M1 gate, C_C and the output-stage caps), at a 32.4 um pitch. Neighbouring units of one net are joined by bridges in TopMetal1 and Metal5, and each group enters the spine through one unit. The MOS generators' guard rings are the substrate ties of every NMOS and the well ties of every PMOS. CORE_AREA
+
+The R_F and R_i legs are drawn as equal-width segments in one common-centroid row for each stage, with dummies at both ends that are shorted with Metal1 and tied to VSS. The stages are 400 um apart, so each has its own rows.
+
+| Row | Order | A | B |
+|---|---|---|---|
+| stage-1 R_i | D A B B A A D B B A B A D | in_stage R_i1, 5 x 4 um x 15.9 um | range_net R_i1, 5 x 4 um x 5.26 um |
+| stage-1 R_F | D A B B A D | in_stage R_F1, 2 x 1 um x 34.5 um | range_net R_F1, 2 x 1 um x 51 um |
+| stage-2 R_i | D A A A A A A D | out_stage R_i2, 6 x 4 um x 7.3 um | |
+| stage-2 R_F | D A A D | out_stage R_F2, 2 x 1 um x 41.6 um | |
+
+Five segments a group cannot share a centroid in one row, so the stage-1 R_i row carries a third dummy in its centre.
 
 ## Running
 
 ```
-make sim     # run the whole chain at the typical corner and print its figures
-make test    # run the unit tests, then the sign-off on every configuration
+make sim         # draw the core, then run the whole chain at the typical corner
+make test        # run the unit tests, draw the core, then the sign-off on every configuration
+make layout      # draw the core only
 make crossings   # rerun the crossing corners record outside CI
 ```
 
@@ -108,30 +130,36 @@ make crossings   # rerun the crossing corners record outside CI
 
 ## Verification
 
-signoff runs these benches through signoff/antler_step.toml. Each deck is plain ngspice, takes its supply from {vdd} and its corner, temperature and cells from signoff, and includes the application circuit of benches/application.inc: 50-ohm ports, a 470 pF input block, a 10 nF output block and the 1 uH choke (0.5 ohm series, 18.8 kohm parallel).
+signoff runs these benches through signoff/antler_step.toml, in which the core is the netlist that Magic extracts from build/layout/antler_core.gds (capacitance only) and the replica bias (servo_in, servo_out, replica_bias, servo_ref, ota5) is its SPICE schematic. signoff/antler_core.toml, of kind analog, checks the drawn core itself: zero errors in the kit's KLayout decks, an LVS match against circuits/antler_core.sp and its children, the extraction, the row core_s21_high on the sp_high bench and the core's area. Each deck is plain ngspice, takes its supply from {vdd} and its corner, temperature and cells from signoff, and includes the application circuit of benches/application.inc: 50-ohm ports, a 470 pF input block, a 10 nF output block and the 1 uH choke (0.5 ohm series, 18.8 kohm parallel).
 
 | Bench | Analysis | Figures |
 |---|---|---|
 | sp_high, sp_low | `.sp` from 10 MHz to 32 GHz, Touchstone file read by scripts/sp_figures.tcl | s21_db at 100 MHz, bw_ghz, worst s11_db and s22_db from 100 MHz to 2 GHz, k_min and mu_min from 10 MHz to 30 GHz |
 | noise | `.noise` at 1 GHz with noiseless port resistors, read by scripts/nf_figures.tcl at 290 K | nf_db |
-| p1db | transients at 500 MHz, input stepped by 2 dB, read by scripts/p1db_figures.tcl | op1db_dbm |
+| p1db | transients at 500 MHz at -40 and -38 dBm and from -20 to -2 dBm in 2 dB steps, read by scripts/p1db_figures.tcl | op1db_dbm |
 | chain | two whole antler_step instances, each with its own supply and choke source, ramped in 10 us, then a 100 MHz tone at -30 dBm | gain_high_db, gain_low_db, settle_us, idd_ma (high-range instance, supply plus choke) |
 | loop | AC loop gain of each servo by double injection at the break between its OTA output and its gate line, loaded by the real core | pm_deg, ugf_mhz, dc_gain_db |
 | opened | DC sweep of each servo's gate line from 0 V to the supply with the loop opened | crossings (must be exactly one), vg at the crossing |
 
-Each post script first reads the deck that signoff wrote and fails unless it loads the corner's MOS models, runs at the corner's temperature and supply, and includes the transistor cells, because kind models does not check this itself. The netlist lint in tests/ refuses any element in circuits/ that is not a kit device or a project cell, any m=, any cell without an estimated wire load and any file without a subcircuit.
+Each post script first reads the deck that signoff wrote and fails unless it loads the corner's MOS models, runs at the corner's temperature and supply, and includes the transistor cells, because kind models does not check this itself. The netlist lint in tests/ refuses any element in circuits/ that is not a kit device or a project cell, any m=, any file without a subcircuit, any wire load estimate in the drawn cells (antler_core, in_stage, range_net, out_stage) and any other cell with devices but no estimated wire load.
 
-One fault is planted by the sign-off: tests/faults/rt_segment_typo.patch types one R_T segment of the input-stage servo as 16.8 um instead of 61.8 um, and the s21_high row must then fail.
+Two faults are planted by the sign-off, each a patch applied to a copy of the project:
+
+| Fault | Configuration | Slip | Must fail |
+|---|---|---|---|
+| tests/faults/rt_segment_typo.patch | antler_step | one R_T segment of the input-stage servo typed as 16.8 um instead of 61.8 um | row s21_high |
+| tests/faults/ri_segment_swap.patch | antler_core | one fixed-leg segment of the stage-1 R_i row drawn as a switched-leg segment | lvs |
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| circuits/ | one hand-written subcircuit a block |
+| circuits/ | one subcircuit a block, written by hand, with the MIM units and resistor segments as repeated instance lines |
+| layout/ | the Magic script that draws the core and the GDS post-step |
 | benches/ | ngspice decks that signoff runs, and the application circuit |
 | scripts/ | Tcl measurement scripts that the benches' post steps run |
 | tests/ | unit tests of the scripts and the netlist lint, with their cases |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
 | doc/ | design review and design notes |
 | records/ | records made outside CI, with their scratch configuration and decks |
 
@@ -144,10 +172,12 @@ The project needs these tools, which are installed on the chip machine:
 | signoff | the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on signoff/pending |
 | ngspice 45 | every simulation, with the kit's PSP and r3_cmc OSDI models |
 | Tcl 8.6 and tcllib | measurement scripts and tests |
-| IHP SG13G2 PDK under PDK_ROOT | devices and corners |
+| IHP SG13G2 PDK under PDK_ROOT | devices, corners, Magic generators and KLayout decks |
+| Magic 8.3 and Netgen | drawing the core, and the extraction and LVS that signoff runs |
+| KLayout with its Python module ($PYTHON_EXE) | the rppd post-step, and the DRC that signoff runs |
 
 
-The specification asks for two of the kit's layout rules to be measured by a script of the project's own: the substrate-tie distance of N+ areas (LU.b) and the wide-metal spacing rules (M1.e, M1.f, Mn.e, Mn.f, TM2.bR). signoff's drc check runs the kit's KLayout decks, which contain exactly these rules, so the project writes no second script for them. The core is not drawn yet, so neither check has run on a layout.
+The specification asks for two of the kit's layout rules to be measured by a script of the project's own: the substrate-tie distance of N+ areas (LU.b) and the wide-metal spacing rules (M1.e, M1.f, Mn.e, Mn.f, TM2.bR). signoff's drc check runs the kit's KLayout decks, which contain exactly these rules, so the project writes no second script for them. Both pass on the drawn core in the sign-off run below.
 
 Note that ngspice 45 crashes on a `meas` statement after an `sp` analysis. The two-port benches therefore write a Touchstone file with `wrs2p` (which needs `let Rbase = 50` first), and scripts/sp_figures.tcl computes the figures from it.
 

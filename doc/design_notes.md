@@ -104,3 +104,42 @@ In the sign-off run of fbabca8 the high-range S11 at ss, 125 C and 1.08 V read -
 | M1 of 30 fingers, R_T scaled to hold Gm1 | -11.39 dB | supply current 30.3 mA at tt, over the specification's 30 mA |
 
 So the margin at the slow corner is set by M1's own input capacitance and the low-range leg's loading, and none of the changes tried wins the 2 dB that was looked for without breaking the supply current or the low range. The circuit was left as it is. The layout budgets the wiring on RFIN, the stage-1 drain and the stage-2 gate instead, and the rows are judged on the extracted core.
+
+## Layout and extraction
+
+Each of these was met while antler_core was drawn by layout/antler_core.tcl and checked with `signoff run signoff/antler_core.toml` or `signoff extract`.
+
+- **VDD and VSS shorted through the substrate net.** The via stacks that tie the M1 and bleed guard rings to their lanes had Metal3 pads that abutted the drain bars leaving for D1, so D1 joined VSS and VDD. The ring ties now sit at heights where no bar runs.
+- **M1 source left open.** The source bar's exit to the SRC1 lane began 0.2 um past the end of the bar, because the source bar stops one strip short of the drain bar. The exit now starts inside the bar.
+- **Via2 at Metal3 bar ends (M3.c1).** The Via2 areas on the strips ran to the ends of the Metal3 bars. The bars now reach 0.06 um past the vias.
+- **Range buffer spacing (M2.d, M1.b, M2.b).** The unused second gate bar of each single-finger buffer device is an isolated Metal2 piece under the minimum area, and is widened sideways. The ring stubs of the buffer and the dummy tie beside M2 came within 0.18 um of the gate contact bars and were moved off.
+- **Drain-source wiring capacitance.** With Metal2 on the whole of every strip, the extraction found about 3 fF of drain-source capacitance a finger (114 fF between D1 and SRC1). Metal2 on each strip's own half only halved it and raised the slow-corner high-range bandwidth from 2.32 to 2.44 GHz.
+- **Plate fringe.** Filling the gaps between the D1 bottom plates with Metal5 changed D1 to VSS by less than 1% and added coupling to the top plates, so the units stay apart and are joined by bridges.
+- **rppd without EXTBlock.** Magic writes rppd without EXTBlock (111/0), and LVS then finds no device. layout/rppd_extblock.py covers each rppd cell's poly, grown by 0.18 um, with KLayout's Python, and drc stays clean.
+
+## Drawn core: bandwidth and MIM area
+
+The first drawing of the core, with the 269 units of the first cut, matched its schematic but failed two things. The kit's decks flagged MIM.gR, because the units held 241,290 um2 of MIM against the kit's recommended 174,800 um2. On the extracted core the high-range bandwidth at the slow corner (ss, 125 C, 1.08 V) was 2.44 GHz, under the 2.5 GHz of the specification, with S11 at -10.29 dB. The extraction put 2.25 pF on D1, of which the Metal5 bottom plates of the 177 units of C_F1, C_FD and C_C were about 1.23 pF. Flipping plates does not help, because the 40 to 80 pF caps join FB, FBD and IN2 to D1 at these frequencies.
+
+The cap counts were then changed in the schematic and the layout maps together, and each variant was extracted and run with `signoff sim` on sp_high and sp_low at tt, slow and fast (each at its own temperature and supply). The figures are the worst over the three corners.
+
+| Attempt | High range | Low range | Result |
+|---|---|---|---|
+| 1. XCH (60 pF peaking) removed | bw 1.99 GHz, S11 -9.54 dB | | the high-range peaking carries the bandwidth |
+| 2. C_C from 59 to 35 units | S21 9.87 dB, S22 -9.65 dB at fast | S22 -9.45 dB | C_C sets the 100 MHz gain against the low stage-2 input |
+| 3. C_F1 35, C_FD 33 units | bw 2.70 GHz, S11 -10.88 dB | S21 7.46 dB at fast | area still 196,290 um2 |
+| 4. C_F1 30, C_FD 28, XCH 30 units | bw 2.74 GHz | bw 2.32 GHz, S21 7.72 dB at fast | the low-range leg's series caps move its corner to about 100 MHz, so the gain at 100 MHz sits on a bump |
+| 5. as 4, C_FG 16, C_FD 23 | bw 2.74 GHz, S11 -10.69 dB | bw 3.17 GHz, S21 7.38 dB at fast | the larger gate-side cap flattens the low range |
+| 6. as 5, C_FD 28, XCH 25 units | bw 2.70 GHz, S11 -10.57 dB | bw 3.40 GHz, S21 5.67 to 7.24 dB | low range 0.45 dB above the centre of its window |
+
+The built core is attempt 6 with the low-range alpha sink lowered from 10 to 9.5 units and the switched sink raised from 6 to 6.5 units, which keeps the high-range alpha at 16 units. The low range then spans 5.27 to 6.92 dB in these runs, and the MIM area is 174,690 um2. C_F1 has 30 units, C_FD 28, C_FG 16, C_C 59, XCH 25, and the output stage keeps its 16 and 15 units. Lowering the switched R_F1 leg to 172 ohm to centre the low range was also tried and made the bump worse (low-range bandwidth 2.46 GHz at fast), so the leg stays at 190 ohm.
+
+Note that MIM.gR leaves only 110 um2 of room, so a unit more in any group fails drc.
+
+## Transient benches on the extracted core
+
+The extracted core holds every finger of M1, M2, the bleed and the switches as a device of its own, about 260 PSP devices against 10 in the schematic. The first sign-off run on it took 23.5 minutes on 8 cores. The chain bench took 160 s a run and the compression bench 500 s. In the chain bench the 100 MHz tone cost most of each run (0.3 us at a 0.2 ns grid, against 18 s for the 40 us of settling). The tone now skips 0.1 us before its 10 measured periods on a 0.4 ns grid, which halved the run. At tt, 1.2 V and 27 C the high-range gain moved from 12.139 to 12.134 dB and the low-range gain from 6.101 to 6.095 dB (hand runs of the sign-off's run deck). The compression bench now steps 12 input levels (two small-signal levels, then -20 to -2 dBm) with a 20 ps step in place of 20 levels at 5 ps. At the slow corner, 125 C and 1.08 V, op1db moved from -0.749 to -0.779 dBm (`signoff sim` on the extracted core).
+
+## Netlist lint for drawn cells
+
+Once the core was drawn, antler_core, in_stage, range_net and out_stage lost their cparasitic estimates, because the extraction brings the real wiring and an estimate would count it twice and break LVS. The netlist lint now refuses an estimate in those four cells and still requires one in every other cell with devices.
