@@ -351,7 +351,7 @@ proc write_record {started cpu figures results} {
     append text "The slow corner puts ss transistors with wcs resistors, caps and HBTs at 125 C and 1.08 V, "
     append text "and the fast corner puts ff with bcs at -40 C and 1.32 V. "
     append text "The specification's ranges also allow the corners in between, and this record runs each bench once at those crossings, outside CI. "
-    append text "Every figure is a schematic figure with the estimated wire loads, from `signoff sim` on a scratch configuration whose limits are the locked ones with the crossing corners added.\n\n"
+    append text "Every figure comes from the drawn core as Magic extracts it, with the replica bias as its schematic, from `signoff sim` on a scratch configuration whose limits are the locked ones with the crossing corners added.\n\n"
     append text "The record was made on $date by `make crossings` on commit $commit (signoff $version)"
     if {$changed ne ""} {
         append text ", with uncommitted changes in [join [lsort -unique [lmap line [split $changed \n] {lindex $line end}]] {, }]"
@@ -637,7 +637,7 @@ proc write_record {started cpu figures results} {
         set taus [lsort -real $taus]
         set tau [lindex $taus [expr {[llength $taus] / 2}]]
         append text "\nNear the compression point the output still rises after 2 us, with a median time constant of [format %.2f $tau] us. "
-        append text "That is about what the 1.5 kohm gate feed gives with the 470 pF board block and the 79 pF C_F1 on RFIN (0.8 us), and far longer than the 12 ns of the p1db bench. "
+        append text "That is about what the 1.5 kohm gate feed gives with the 470 pF board block and the 40.5 pF C_F1 on RFIN (0.77 us), and far longer than the 12 ns of the p1db bench. "
         append text "The figure after 2 us is [format %.2f [expr {$settled - $short_figure}]] dB above the 12 ns figure"
         if {[rf::is_number $estimate]} {
             append text ", and the settled estimate a further [format %.2f [expr {$estimate - $settled}]] dB"

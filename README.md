@@ -72,7 +72,7 @@ The model rows are open because the Verilog-A model is not built yet. signoff/pe
 
 ## Records outside CI
 
-`make crossings` runs each bench once at the crossings of the specification's ranges and writes records/crossings.md, which names its run. CROSSINGS_SUMMARY
+`make crossings` runs each bench once at the crossings of the specification's ranges and writes records/crossings.md, which names its run. In the record made on commit af00708, every binding row held at all eleven crossings (231 of 231 checks) on the extracted core. The largest supply current is 42.41 mA, at fast, -40 C and 1.32 V, against 27.2 mA at tt. The specification limits the current at tt alone, so the board supply must deliver about 43 mA. With each input step held for 2 us at the slow corner, op1db reads 1.42 dBm against -0.78 dBm from the 12 ns bench, so the bench reads the compression low. The -4 dBm step of that run did not finish within its time-out and has no value.
 
 ## Operating point
 
