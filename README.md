@@ -27,48 +27,53 @@ Each servo drives two halves of a replica of its stage (1/36 of M1, 1/48 of M2),
 
 ## Results
 
-Every figure below comes from the sign-off run that the CI script made on 2026-12-25 in a fresh clone, on the circuits and benches of this commit (signoff 1.6c). Its verdict was SIGNOFF OPEN. All are schematic figures, with estimated wire loads and plate parasitics, because the core is not drawn yet. Each row is judged at the tt, slow and fast corners, and rows with a supply and temperature sweep also run -40, 27 and 125 C at 1.08, 1.2 and 1.32 V (or the ends only). Mismatch rows take 20 fixed-seed samples at tt. The last nine rows are the project's own. Six ask for exactly one operating point of each servo, and three take the mismatch samples to every corner and to the supply current.
+Every figure below comes from the sign-off run that the CI script made on 2026-12-25 in a fresh clone with an empty HOME, on commit 7e520ba (signoff 1.6c), whose circuits, benches, layout script and configurations are those of this commit. `make test` took 787 s. The verdicts were SIGNOFF PASS for antler_core and SIGNOFF OPEN for antler_step, whose only failure is the model row on signoff/pending.
+
+In every run of every bench the core is the netlist that Magic extracts from the drawn layout (capacitance only), and the replica bias is its schematic. signoff words each status as "on the schematic" because the bias cells are simulated from SPICE, and its run notes name servo_ref and ota5 as the cells without a layout. The noise figure and the compression point, which the specification asks for on the schematic, are therefore also taken on the extracted core. Each row is judged at the tt, slow and fast corners, and rows with a supply and temperature sweep also run -40, 27 and 125 C at 1.08, 1.2 and 1.32 V (or the ends only). Mismatch rows take 20 fixed-seed samples at tt. The row of antler_core is judged in its own configuration. The last nine rows are the project's own. Six ask for exactly one operating point of each servo, and three take the mismatch samples to every corner and to the supply current.
 
 | Row | Limit | Worst | Unit | Where | Range of values | Status |
 |---|---|---|---|---|---|---|
-| High-range S21 at 100 MHz | at least 10.5, at most 13.5 | 11.266 | dB | fast temp=-40 vdd=1.08 | 11.266 to 12.509 | met on the schematic |
-| Low-range S21 at 100 MHz | at least 4.5, at most 7.5 | 6.9924 | dB | fast temp=-40 vdd=1.32 | 5.7578 to 6.9924 | met on the schematic |
-| High-range S21 at 100 MHz, every mismatch sample | at least 10.5, at most 13.5 | 11.391 | dB | tt sample 13 | 11.391 to 12.478 | met on the schematic |
-| Low-range S21 at 100 MHz, every mismatch sample | at least 4.5, at most 7.5 | 6.943 | dB | tt sample 11 | 5.7398 to 6.943 | met on the schematic |
-| High-range -3 dB bandwidth | at least 2.5 | 2.9753 | GHz | slow temp=125 vdd=1.08 | 2.9753 to 6.2776 | met on the schematic |
-| Low-range -3 dB bandwidth | at least 2.5 | 3.6835 | GHz | slow temp=125 vdd=1.08 | 3.6835 to 5.2442 | met on the schematic |
-| High-range -3 dB bandwidth, stretch | at least 4 | 2.9753 | GHz | slow temp=125 vdd=1.08 | 2.9753 to 6.2776 | missed on the schematic (stretch) |
-| Low-range -3 dB bandwidth, stretch | at least 4 | 3.6835 | GHz | slow temp=125 vdd=1.08 | 3.6835 to 5.2442 | missed on the schematic (stretch) |
-| High-range S11, 100 MHz to 2 GHz | at most -10 | -10.819 | dB | slow temp=125 vdd=1.08 | -19.191 to -10.819 | met on the schematic |
-| High-range S22, 100 MHz to 2 GHz | at most -10 | -13.505 | dB | slow temp=125 vdd=1.32 | -17.764 to -13.505 | met on the schematic |
-| Low-range S11, 100 MHz to 2 GHz | at most -10 | -10.983 | dB | fast temp=-40 vdd=1.32 | -16.594 to -10.983 | met on the schematic |
-| Low-range S22, 100 MHz to 2 GHz | at most -10 | -13.006 | dB | fast temp=-40 vdd=1.08 | -18.425 to -13.006 | met on the schematic |
-| High-range Rollett K, 10 MHz to 30 GHz | at least 1 | 3.2951 |  | slow temp=-40 vdd=1.32 | 3.2951 to 4.0072 | met on the schematic |
-| High-range mu, 10 MHz to 30 GHz | at least 1 | 1.0265 |  | slow temp=125 vdd=1.08 | 1.0265 to 1.0512 | met on the schematic |
-| Low-range Rollett K, 10 MHz to 30 GHz | at least 1 | 4.8837 |  | slow temp=-40 vdd=1.32 | 4.8837 to 5.7474 | met on the schematic |
-| Low-range mu, 10 MHz to 30 GHz | at least 1 | 1.034 |  | slow temp=125 vdd=1.08 | 1.034 to 1.0597 | met on the schematic |
-| High-range noise figure at 1 GHz, from .noise | at most 6.5 | 5.7939 | dB | fast temp=125 vdd=1.08 | 4.0683 to 5.7939 | met on the schematic |
-| High-range output 1 dB compression at 500 MHz, from a transient | at least -8 | -0.40532 | dBm | slow temp=125 vdd=1.08 | -0.40532 to 3.2484 | met on the schematic |
-| Supply current at 1.2 V and 27 C | at most 30 | 27.371 | mA | tt | 27.371 to 27.371 | met on the schematic |
-| High-range gain of the whole circuit in a transient, typical corner | at least 10.5, at most 13.5 | 12.079 | dB | tt | 12.079 to 12.079 | met on the schematic |
-| Low-range gain of the whole circuit in a transient, typical corner | at least 4.5, at most 7.5 | 6.4979 | dB | tt | 6.4979 to 6.4979 | met on the schematic |
-| High-range gain of the whole circuit in a transient after a supply ramp | at least 10.5, at most 13.5 | 11.265 | dB | fast temp=-40 vdd=1.08 | 11.265 to 12.411 | met on the schematic |
-| Low-range gain of the whole circuit in a transient after a supply ramp | at least 4.5, at most 7.5 | 6.9916 | dB | fast temp=-40 vdd=1.32 | 5.7533 to 6.9916 | met on the schematic |
-| Bias settling after a 10 us supply ramp, on the supply current and the RFIN bias | at most 20 | 18.95 | us | slow temp=-40 vdd=1.08 | 10.77 to 18.95 | met on the schematic |
-| Phase margin of each replica servo loop | at least 60 | 72.91 | deg | slow temp=-40 vdd=1.32 | 72.91 to 103.69 | met on the schematic |
+| High-range S21 at 100 MHz | at least 10.5, at most 13.5 | 11.516 | dB | fast temp=125 vdd=1.08 | 11.516 to 12.481 | met |
+| Low-range S21 at 100 MHz | at least 4.5, at most 7.5 | 6.9198 | dB | fast temp=-40 vdd=1.32 | 5.2713 to 6.9198 | met |
+| High-range S21 at 100 MHz, every mismatch sample | at least 10.5, at most 13.5 | 12.66 | dB | tt sample 17 | 11.827 to 12.66 | met |
+| Low-range S21 at 100 MHz, every mismatch sample | at least 4.5, at most 7.5 | 6.6781 | dB | tt sample 17 | 5.6879 to 6.6781 | met |
+| High-range -3 dB bandwidth | at least 2.5 | 2.6853 | GHz | slow temp=125 vdd=1.08 | 2.6853 to 4.7145 | met |
+| Low-range -3 dB bandwidth | at least 2.5 | 2.7689 | GHz | fast temp=-40 vdd=1.08 | 2.7689 to 4.3515 | met |
+| High-range -3 dB bandwidth, stretch | at least 4 | 2.6853 | GHz | slow temp=125 vdd=1.08 | 2.6853 to 4.7145 | missed (stretch) |
+| Low-range -3 dB bandwidth, stretch | at least 4 | 2.7689 | GHz | fast temp=-40 vdd=1.08 | 2.7689 to 4.3515 | missed (stretch) |
+| High-range S11, 100 MHz to 2 GHz | at most -10 | -10.51 | dB | slow temp=125 vdd=1.08 | -16.277 to -10.51 | met |
+| High-range S22, 100 MHz to 2 GHz | at most -10 | -12.771 | dB | slow temp=125 vdd=1.32 | -15.711 to -12.771 | met |
+| Low-range S11, 100 MHz to 2 GHz | at most -10 | -11.085 | dB | fast temp=-40 vdd=1.32 | -15.507 to -11.085 | met |
+| Low-range S22, 100 MHz to 2 GHz | at most -10 | -12.234 | dB | fast temp=-40 vdd=1.08 | -15.935 to -12.234 | met |
+| High-range Rollett K, 10 MHz to 30 GHz | at least 1 | 3.3283 |  | slow temp=-40 vdd=1.32 | 3.3283 to 4.0578 | met |
+| High-range mu, 10 MHz to 30 GHz | at least 1 | 1.0227 |  | slow temp=125 vdd=1.08 | 1.0227 to 1.0413 | met |
+| Low-range Rollett K, 10 MHz to 30 GHz | at least 1 | 5.0574 |  | slow temp=-40 vdd=1.32 | 5.0574 to 5.9292 | met |
+| Low-range mu, 10 MHz to 30 GHz | at least 1 | 1.0275 |  | slow temp=125 vdd=1.08 | 1.0275 to 1.0471 | met |
+| High-range noise figure at 1 GHz, from .noise | at most 6.5 | 6.0678 | dB | fast temp=125 vdd=1.08 | 4.2609 to 6.0678 | met |
+| High-range output 1 dB compression at 500 MHz, from a transient | at least -8 | -0.77967 | dBm | slow temp=125 vdd=1.08 | -0.77967 to 2.8726 | met |
+| Supply current at 1.2 V and 27 C | at most 30 | 27.199 | mA | tt | 27.199 to 27.199 | met |
+| High-range gain of the whole circuit in a transient, typical corner | at least 10.5, at most 13.5 | 12.134 | dB | tt | 12.134 to 12.134 | met |
+| Low-range gain of the whole circuit in a transient, typical corner | at least 4.5, at most 7.5 | 6.0949 | dB | tt | 6.0949 to 6.0949 | met |
+| High-range gain of the whole circuit in a transient after a supply ramp | at least 10.5, at most 13.5 | 11.509 | dB | fast temp=125 vdd=1.08 | 11.509 to 12.472 | met |
+| Low-range gain of the whole circuit in a transient after a supply ramp | at least 4.5, at most 7.5 | 6.9115 | dB | fast temp=-40 vdd=1.32 | 5.2622 to 6.9115 | met |
+| Bias settling after a 10 us supply ramp, on the supply current and the RFIN bias | at most 20 | 17.41 | us | slow temp=-40 vdd=1.08 | 10.79 to 17.41 | met |
+| Phase margin of each replica servo loop | at least 60 | 72.925 | deg | slow temp=-40 vdd=1.32 | 72.925 to 101.8 | met |
+| High-range S21 at 100 MHz, drawn core extracted (antler_core) | at least 10.5, at most 13.5 | 11.601 | dB | slow | 11.601 to 12.237 | met |
 | Model S21 at 100 MHz against the transistors, both ranges | at most 0.5 |  | dB |  |  | not measured |
 | Model OIP3, high range, stretch | at least 5 |  | dBm |  |  | not measured (stretch) |
-| Crossings of the opened input-stage servo, high range | at least 1, at most 1 | 1 |  | tt temp=-40 vdd=1.08 | 1 to 1 | met on the schematic |
-| Crossings of the opened input-stage servo, low range | at least 1, at most 1 | 1 |  | tt temp=-40 vdd=1.08 | 1 to 1 | met on the schematic |
-| Crossings of the opened output-stage servo | at least 1, at most 1 | 1 |  | tt temp=-40 vdd=1.08 | 1 to 1 | met on the schematic |
-| Crossings of the opened input-stage servo, high range, every mismatch sample | at least 1, at most 1 | 1 |  | tt sample 1 | 1 to 1 | met on the schematic |
-| Crossings of the opened input-stage servo, low range, every mismatch sample | at least 1, at most 1 | 1 |  | tt sample 1 | 1 to 1 | met on the schematic |
-| Crossings of the opened output-stage servo, every mismatch sample | at least 1, at most 1 | 1 |  | tt sample 1 | 1 to 1 | met on the schematic |
-| High-range S21 at 100 MHz, every mismatch sample at every corner | at least 10.5, at most 13.5 | 10.525 | dB | fast temp=-40 vdd=1.08 sample 13 | 10.525 to 12.863 | met on the schematic |
-| Low-range S21 at 100 MHz, every mismatch sample at every corner | at least 4.5, at most 7.5 | 7.4272 | dB | fast temp=-40 vdd=1.32 sample 11 | 5.0222 to 7.4272 | met on the schematic |
-| Supply current at 1.2 V and 27 C, every mismatch sample | at most 30 | 29.449 | mA | tt sample 11 | 24.517 to 29.449 | met on the schematic |
+| Crossings of the opened input-stage servo, high range | at least 1, at most 1 | 1 |  | tt temp=-40 vdd=1.08 | 1 to 1 | met |
+| Crossings of the opened input-stage servo, low range | at least 1, at most 1 | 1 |  | tt temp=-40 vdd=1.08 | 1 to 1 | met |
+| Crossings of the opened output-stage servo | at least 1, at most 1 | 1 |  | tt temp=-40 vdd=1.08 | 1 to 1 | met |
+| Crossings of the opened input-stage servo, high range, every mismatch sample | at least 1, at most 1 | 1 |  | tt sample 1 | 1 to 1 | met |
+| Crossings of the opened input-stage servo, low range, every mismatch sample | at least 1, at most 1 | 1 |  | tt sample 1 | 1 to 1 | met |
+| Crossings of the opened output-stage servo, every mismatch sample | at least 1, at most 1 | 1 |  | tt sample 1 | 1 to 1 | met |
+| High-range S21 at 100 MHz, every mismatch sample at every corner | at least 10.5, at most 13.5 | 13.06 | dB | slow temp=-40 vdd=1.32 sample 17 | 11.265 to 13.06 | met |
+| Low-range S21 at 100 MHz, every mismatch sample at every corner | at least 4.5, at most 7.5 | 7.431 | dB | fast temp=-40 vdd=1.32 sample 17 | 4.8836 to 7.431 | met |
+| Supply current at 1.2 V and 27 C, every mismatch sample | at most 30 | 29.827 | mA | tt sample 17 | 25.986 to 29.827 | met |
 
 The model rows are open because the Verilog-A model is not built yet. signoff/pending lists them with everything else that is not built.
+
+The thinnest margins are the low-range S21 of mismatch sample 17 at the fast corner (7.431 dB against 7.5 dB), the supply current of the same sample at tt (29.83 mA against 30 mA), the high-range S11 at the slow corner (-10.51 dB), the high-range bandwidth at the slow corner (2.69 GHz) and mu (1.023).
 
 ## Records outside CI
 
@@ -94,7 +99,7 @@ The servos set Gm·R_T = N·alpha. With R_T at 1.75 kohm this is 82 mS for Gm1 i
 
 The core (both stages, the range network and C_C) is drawn by layout/antler_core.tcl, one Magic script that places the kit's device generators and wires them. `make layout` writes build/layout/antler_core.gds and then adds the EXTBlock layer over the rppd cells with KLayout's Python (layout/rppd_extblock.py), because Magic leaves it out. The replica bias stays a schematic. No layout file is committed.
 
-The transistors and resistors sit in a spine 100 um wide and 550 um tall, stage 1 in the lower half and stage 2 at the top. The 195 MIM units frame it, 4 columns on the left (C_F1 and C_FD, whose bottom plates are all on the stage-1 drain) and 9 on the right (the source caps, C_FG beside the M1 gate, C_C and the output-stage caps), at a 32.4 um pitch. Neighbouring units of one net are joined by bridges in TopMetal1 and Metal5, and each group enters the spine through one unit. The MOS generators' guard rings are the substrate ties of every NMOS and the well ties of every PMOS. CORE_AREA
+The transistors and resistors sit in a spine 100 um wide and 550 um tall, stage 1 in the lower half and stage 2 at the top. The 195 MIM units frame it, 4 columns on the left (C_F1 and C_FD, whose bottom plates are all on the stage-1 drain) and 9 on the right (the source caps, C_FG beside the M1 gate, C_C and the output-stage caps), at a 32.4 um pitch. Neighbouring units of one net are joined by bridges in TopMetal1 and Metal5, and each group enters the spine through one unit. The MOS generators' guard rings are the substrate ties of every NMOS and the well ties of every PMOS. The core measures 530.8 x 549.6 um (291,730 um2 in the sign-off run), and its 195 units hold 174,690 um2 of MIM, inside the kit's recommended 174,800 um2 (MIM.gR). The sign-off's drc found no error in the kit's decks, LU.b and the wide-metal spacing rules among them, and its lvs matched every device and port.
 
 The R_F and R_i legs are drawn as equal-width segments in one common-centroid row for each stage, with dummies at both ends that are shorted with Metal1 and tied to VSS. The stages are 400 um apart, so each has its own rows.
 
@@ -116,7 +121,7 @@ make layout      # draw the core only
 make crossings   # rerun the crossing corners record outside CI
 ```
 
-`make sim` takes about a minute and prints the chain bench's figures at tt over its supply and temperature sweep and 20 mismatch samples. `make test` runs the Tcl tests (they end with a line `N passed, N failed`) and then `signoff run` on every configuration in signoff/, about 2.5 minutes on 8 cores. `make crossings` runs each bench once at the crossings of the specification's ranges (slow and cold, fast and hot at low supply, and each MOS corner against the other passive corner), the chain bench's supply current at both supply and temperature ends of tt, slow and fast, and a compression run whose bias settles for 2 us at each input step. It rewrites records/crossings.md and takes about 12 minutes and 30 CPU-minutes on 3 cores. `.ci/run` installs tcl, tcllib and make from Debian's packages, checks that ngspice and signoff are present and runs `make test`.
+`make sim` draws the core and prints the chain bench's figures at tt over its supply and temperature sweep and 20 mismatch samples, 25 runs that each took about 80 s on one thread in a hand run of the sign-off's tt deck. `make test` runs the Tcl tests (they end with a line `N passed, N failed`), draws the core and then runs `signoff run` on every configuration in signoff/, about 13 minutes on 8 cores. `make crossings` runs each bench once at the crossings of the specification's ranges (slow and cold, fast and hot at low supply, and each MOS corner against the other passive corner), the chain bench's supply current at both supply and temperature ends of tt, slow and fast, and a compression run whose bias settles for 2 us at each input step. It rewrites records/crossings.md and took 38 minutes and 142 CPU-minutes with JOBS=5. `.ci/run` installs tcl, tcllib and make from Debian's packages, checks that ngspice, signoff, Magic, Netgen and KLayout's Python module are present, runs `make test` and prints its time.
 
 ## Ports
 
