@@ -82,7 +82,8 @@ XCO24 OUT VSS cap_cmim w=30u l=30u
 XCO25 OUT VSS cap_cmim w=30u l=30u
 
 * bleed bias
-* a third M1 replica at VG feeds a diode whose mirror in in_stage carries 71% of I1
+* a third M1 replica at VG feeds a diode whose mirror in in_stage carries about
+* 63% of I1 at tt in the high range
 XMC VBD VG SC VSS sg13_lv_nmos w=10u l=0.13u
 XRCF SC VSS VSS rsil w=0.556u l=15.9u
 XSC SC RANGEH WC VSS sg13_lv_nmos w=11.1u l=0.13u
