@@ -27,7 +27,7 @@ Each servo drives two halves of a replica of its stage (1/36 of M1, 1/48 of M2),
 
 ## Results
 
-Every figure below comes from the sign-off run that the CI script made on 2026-12-25 in a fresh clone with an empty HOME, on commit c59a3a7 (signoff 1.6c), whose circuits, benches, layout script and configurations are those of this commit. `make test` took 854 s. An earlier CI run on commit 7e520ba, with the same sources but for documents, gave the same figures in 787 s. The verdicts were SIGNOFF PASS for antler_core and SIGNOFF OPEN for antler_step, whose only failure is the model row on signoff/pending.
+Every figure below comes from the sign-off run that the CI script made on 2026-12-25 in a fresh clone with an empty HOME, on commit f3261b8 (signoff 1.6c), whose circuits, benches, layout script and configurations are those of this commit. `make test` took 894 s. Earlier CI runs on commits 7e520ba and c59a3a7, whose circuits differ from f3261b8 only in a comment and whose layout flow lacks only the rppd post-step's stop on an empty layout, gave the same figures. The verdicts were SIGNOFF PASS for antler_core and SIGNOFF OPEN for antler_step, whose only failure is the model row on signoff/pending.
 
 In every run of every bench the core is the netlist that Magic extracts from the drawn layout (capacitance only), and the replica bias is its schematic. signoff words each status as "on the schematic" because the bias cells are simulated from SPICE, and its run notes name servo_ref and ota5 as the cells without a layout. The noise figure and the compression point, which the specification asks for on the schematic, are therefore also taken on the extracted core. Each row is judged at the tt, slow and fast corners, and rows with a supply and temperature sweep also run -40, 27 and 125 C at 1.08, 1.2 and 1.32 V (or the ends only). Mismatch rows take 20 fixed-seed samples at tt. The row of antler_core is judged in its own configuration. The last nine rows are the project's own. Six ask for exactly one operating point of each servo, and three take the mismatch samples to every corner and to the supply current.
 
