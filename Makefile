@@ -7,16 +7,16 @@ JOBS ?= 3
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: sim test unit signoff layout crossings
+.PHONY: sim test unit signoff layout model model-records crossings
 
 # run the whole chain at typical
-sim: layout
+sim: layout model
 	$(SIGNOFF) sim signoff/antler_step.toml chain --corner tt
 
 # run unit tests, then the sign-off
 test: unit signoff
 
-unit:
+unit: model
 	tclsh tests/run.tcl
 
 # draw the core, then add the rppd EXTBlock
@@ -26,11 +26,20 @@ layout:
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/antler_core.tcl </dev/null
 	$(PYTHON_EXE) layout/rppd_extblock.py build/layout/antler_core.gds
 
-signoff: layout
+# compile the Verilog-A model
+model:
+	mkdir -p build/model
+	openvaf model/antler_step.va -o build/model/antler_step.osdi
+
+signoff: layout model
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
+
+# rerun the model records
+model-records: layout model
+	SIGNOFF=$(SIGNOFF) tclsh records/model/model_records.tcl
 
 # rerun the crossing corners record
 crossings:

@@ -1,0 +1,169 @@
+# Model fit
+
+source [file join $root scripts model.tcl]
+
+set pi [expr {acos(-1)}]
+
+# make two-tone samples
+proc two_tone {shape step count} {
+    global pi
+    set samples {}
+    for {set i 0} {$i < $count} {incr i} {
+        set time [expr {$i * $step}]
+        set x [expr {sin(2 * $pi * 500e6 * $time) + sin(2 * $pi * 520e6 * $time)}]
+        lappend samples [list $time [apply $shape $x $time]]
+    }
+    return $samples
+}
+
+proc write_samples {path samples} {
+    set handle [open $path w]
+    foreach row $samples {
+        puts $handle [format "%.10e %.10e" {*}$row]
+    }
+    close $handle
+}
+
+# check cascade of matched pads
+set pad [dict create freq {1e8 2e8} s11 {{0 0} {0 0}} s21 {{0.5 0} {0.5 0}} \
+    s12 {{0.5 0} {0.5 0}} s22 {{0 0} {0 0}}]
+check "two 6 dB pads give 12 dB" {
+    rf::db [dict get [model::cascade 1e8 $pad $pad] s21]
+} [expr {20 * log10(0.25)}] 1e-9
+check "matched pads stay matched" {
+    rf::cabs [dict get [model::cascade 1e8 $pad $pad] s11]
+} 0.0 1e-12
+
+# check cascade with a series element
+# A series 50 ohm resistor between 50 ohm ports has S21 = 2/3.
+set series [dict create freq {1e8 2e8} s11 {{0.2 0} {0.2 0}} s21 {{0.8 0} {0.8 0}} \
+    s12 {{0.8 0} {0.8 0}} s22 {{0.2 0} {0.2 0}}]
+check "two 25 ohm series resistors make 50 ohm" {
+    rf::cabs [dict get [model::cascade 2e8 $series $series] s21]
+} [expr {2.0 / 3.0}] 1e-9
+check_error "cascade refuses a missing frequency" {model::cascade 3e8 $pad $pad}
+
+# check port resistance
+check "reflection of 1/3 is 100 ohm" {model::port_resistance {0.33333333333333 0}} 100.0 1e-9
+check "reflection of -1/3 is 25 ohm" {model::port_resistance {-0.33333333333333 0}} 25.0 1e-9
+
+# fit two real poles
+set freqs {}
+set magnitudes {}
+for {set k 0} {$k <= 40} {incr k} {
+    set freq [expr {1e8 * 10 ** ($k / 20.0)}]
+    lappend freqs $freq
+    lappend magnitudes [expr {4.0 / sqrt((1 + ($freq / 2e9) ** 2) * (1 + ($freq / 9e9) ** 2))}]
+}
+set fit [model::fit_poles $freqs $magnitudes 1e9 8e9]
+check "pole frequency of 2 and 9 GHz" {dict get $fit f_pole} [expr {sqrt(18.0) * 1e9}] 1e5
+check "pole Q of 2 and 9 GHz" {dict get $fit q_pole} [expr {sqrt(18.0) / 11.0}] 1e-5
+check "band gain of 2 and 9 GHz" {dict get $fit gain} 4.0 1e-6
+check "lower real pole" {lindex [model::real_poles {*}[dict values [dict remove $fit gain]]] 0} 2e9 1e5
+check "upper real pole" {lindex [model::real_poles {*}[dict values [dict remove $fit gain]]] 1} 9e9 1e5
+check "points in either order" {
+    dict get [model::fit_poles [lreverse $freqs] [lreverse $magnitudes] 1e9 8e9] f_pole
+} [expr {sqrt(18.0) * 1e9}] 1e5
+
+# fit a complex pair
+set magnitudes {}
+foreach freq $freqs {
+    lappend magnitudes [expr {3.0 * [model::pole_gain $freq 5e9 0.7]}]
+}
+set fit [model::fit_poles $freqs $magnitudes 1e9 8e9]
+check "complex pair frequency" {dict get $fit f_pole} 5e9 1e5
+check "complex pair Q" {dict get $fit q_pole} 0.7 1e-5
+check "complex pair has no real poles" {model::real_poles 5e9 0.7} {}
+
+# reject bad responses
+check_error "too few points in band" {model::fit_poles $freqs $magnitudes 1e9 1.2e9}
+check_error "garbled magnitude" {model::fit_poles {1e9 2e9} {0.5 x} 1e9 2e9}
+check_error "rising response" {
+    set rising {}
+    foreach freq $freqs {
+        lappend rising [expr {1.0 + $freq / 1e9}]
+    }
+    model::fit_poles $freqs $rising 1e9 8e9
+}
+
+# check open-circuit gain
+check "gain between matched ports" {model::open_circuit_gain 2.0 50 50 0 5e9 0.7} 4.0 1e-12
+check "gain with the pole response removed" {
+    model::open_circuit_gain [expr {2.0 * [model::pole_gain 3e9 5e9 0.7]}] 50 50 3e9 5e9 0.7
+} 4.0 1e-12
+
+# measure tone amplitudes
+set samples [two_tone {{x time} {
+    expr {0.3 * sin(2 * acos(-1) * 500e6 * $time + 0.4) + 0.1 * sin(2 * acos(-1) * 520e6 * $time)}
+}} 20e-12 2600]
+check "tone amplitude beside another tone" {model::tone_amplitude $samples 500e6 50e-9} 0.3 1e-9
+check "second tone amplitude" {model::tone_amplitude $samples 520e6 50e-9} 0.1 1e-9
+check "empty bin" {model::tone_amplitude $samples 480e6 50e-9} 0.0 1e-9
+check_error "window longer than the record" {model::tone_amplitude [lrange $samples 0 999] 500e6 50e-9}
+check_error "window off the time grid" {model::tone_amplitude $samples 500e6 50.01e-9}
+check_error "gap in the time grid" {model::tone_amplitude [lreplace $samples 5 5] 500e6 50e-9}
+
+# take intercept of a tanh stage
+# For v tanh(g x / v) each tone's intercept is at 2 v, whatever the gain.
+set limit 1.2
+set drive 0.004
+set samples [two_tone [list {x time} "expr {$limit * tanh(4.0 * $drive * \$x / $limit)}"] 20e-12 2600]
+set expected [expr {10 * log10((2 * $limit) ** 2 / 100.0 / 1e-3)}]
+check "tanh intercept" {dict get [model::intercept $samples 500e6 520e6 50e-9 50] oip3_dbm} $expected 0.05
+check "tanh limit from intercept" {model::saturation $expected 50 50} [expr {2 * $limit}] 1e-9
+check "tanh limit behind 25 ohm" {model::saturation $expected 25 50} [expr {1.5 * $limit}] 1e-9
+
+# pick larger product in both orders
+foreach {name lower upper} {"lower product larger" 2e-3 1e-3 "upper product larger" 1e-3 2e-3} {
+    set samples [two_tone [list {x time} "expr {0.1 * \$x + $lower * sin(2 * acos(-1) * 480e6 * \$time)
+        + $upper * sin(2 * acos(-1) * 540e6 * \$time)}"] 20e-12 2600]
+    check $name {dict get [model::intercept $samples 500e6 520e6 50e-9 50] oip3_dbm} \
+        [expr {10 * log10(0.01 / 100.0 / 1e-3) + 10 * log10(0.1 / 2e-3)}] 1e-6
+}
+check_error "products too close to the tones" {
+    model::intercept [two_tone {{x time} {expr {tanh(3.0 * $x)}}} 20e-12 2600] 500e6 520e6 50e-9 50
+}
+
+# read two-tone files
+write_samples [file join $scratch two_tone.txt] [two_tone {{x time} {expr {0.1 * $x}}} 20e-12 2600]
+check "two-tone file" {
+    model::tone_amplitude [rf::read_table [file join $scratch two_tone.txt] 2] 520e6 50e-9
+} 0.1 1e-9
+foreach name {garbled truncated short} {
+    check_error "two_tone_$name.txt" {
+        model::intercept [rf::read_table [file join $cases two_tone_$name.txt] 2] 500e6 520e6 50e-9 50
+    }
+}
+check_error "missing two-tone file" {rf::read_table [file join $cases two_tone_missing.txt] 2}
+
+# refuse a run outside signoff
+check_script_fails "model_fit outside signoff" model_fit.tcl
+
+# run compiled model
+# Low-frequency S21 follows the port divider, and at the pole frequency the
+# second-order section gives exactly Q.
+set osdi [file join $root build model antler_step.osdi]
+if {![file exists $osdi]} {
+    report 0 "compiled model" "$osdi is missing; run make model"
+} else {
+    set handle [open [file join $cases model_two_port.sp]]
+    set deck [string map [list @OSDI@ $osdi] [read $handle]]
+    close $handle
+    set handle [open [file join $scratch model_two_port.sp] w]
+    puts -nonewline $handle $deck
+    close $handle
+    if {[catch {run_ngspice [file join $scratch model_two_port.sp]} message]} {
+        report 0 "compiled model" $message
+    } else {
+        set high [rf::read_s2p [file join $scratch model_high.s2p]]
+        set low [rf::read_s2p [file join $scratch model_low.s2p]]
+        check "model high-range S21" {rf::cabs [lindex [dict get $high s21] 0]} \
+            [expr {2 * 6.0 * 100 / 150.0 * 50 / 75.0}] 1e-4
+        check "model high-range S11" {rf::cabs [lindex [dict get $high s11] 0]} [expr {1 / 3.0}] 1e-4
+        check "model high-range S22" {rf::cabs [lindex [dict get $high s22] 0]} [expr {1 / 3.0}] 1e-4
+        check "model high-range pole" {rf::cabs [lindex [dict get $high s21] end]} \
+            [expr {2 * 6.0 * 100 / 150.0 * 50 / 75.0 * 0.8}] 1e-4
+        check "model low-range S21" {rf::cabs [lindex [dict get $low s21] 0]} [expr {2 * 3.0 * 0.5 * 0.5}] 1e-4
+        check "model low-range pole" {rf::cabs [lindex [dict get $low s21] end]} [expr {2 * 3.0 * 0.5 * 0.5 * 0.4}] 1e-4
+    }
+}
