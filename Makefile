@@ -7,7 +7,7 @@ JOBS ?= 3
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: sim test unit signoff layout crossings
+.PHONY: sim test unit signoff layout crossings datasheet
 
 # run the whole chain at typical
 sim: layout
@@ -35,3 +35,12 @@ signoff: layout
 # rerun the crossing corners record
 crossings:
 	JOBS=$(JOBS) SIGNOFF=$(SIGNOFF) tclsh records/crossings/crossings.tcl
+
+# run the datasheet plots outside CI
+datasheet: layout
+	@if ! command -v gnuplot >/dev/null; then \
+	  echo "installing gnuplot-nox and fonts-liberation"; \
+	  apt-get update -q && DEBIAN_FRONTEND=noninteractive \
+	    apt-get install -y -q --no-install-recommends gnuplot-nox fonts-liberation; \
+	fi
+	SIGNOFF=$(SIGNOFF) PYTHON_EXE=$(PYTHON_EXE) tclsh scripts/datasheet_plots.tcl

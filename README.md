@@ -119,9 +119,12 @@ make sim         # draw the core, then run the whole chain at the typical corner
 make test        # run the unit tests, draw the core, then the sign-off on every configuration
 make layout      # draw the core only
 make crossings   # rerun the crossing corners record outside CI
+make datasheet   # rerun the datasheet plots outside CI
 ```
 
 `make sim` draws the core and prints the chain bench's figures at tt over its supply and temperature sweep and 20 mismatch samples, 25 runs that each took about 80 s on one thread in a hand run of the sign-off's tt deck. `make test` runs the Tcl tests (they end with a line `N passed, N failed`), draws the core and then runs `signoff run` on every configuration in signoff/, 13 to 15 minutes on 8 cores. `make crossings` runs each bench once at the crossings of the specification's ranges (slow and cold, fast and hot at low supply, and each MOS corner against the other passive corner), the chain bench's supply current at both supply and temperature ends of tt, slow and fast, and a compression run whose bias settles for 2 us at each input step. It rewrites records/crossings.md and took 38 minutes and 142 CPU-minutes with JOBS=5. `.ci/run` installs tcl, tcllib and make from Debian's packages, checks that ngspice, signoff, Magic, Netgen and KLayout's Python module are present, runs `make test` and prints its time.
+
+`make datasheet` draws the core, installs gnuplot-nox from Debian's packages where gnuplot is missing, and runs scripts/datasheet_plots.tcl. It runs the two-port, compression and swept noise benches (benches/noise_sweep.sp, a .noise from 100 MHz to 3.16 GHz at 20 points a decade) at tt, slow and fast, each at its own supply and temperature, through a scratch configuration that it writes to build/datasheet/datasheet.toml. It then writes doc/s21.png, doc/match.png, doc/compression.png, doc/noise.png and doc/layout.png, with doc/plots/captions.md, whose captions and titles name the run. `tclsh scripts/datasheet_table.tcl [FILE]` prints the least, typical (tt, 1.2 V, 27 C) and greatest value of each row in a sign-off run's spec/values.csv, by default build/signoff/antler_step/spec/values.csv.
 
 ## Ports
 
