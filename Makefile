@@ -7,7 +7,7 @@ JOBS ?= 3
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: sim test unit signoff layout crossings
+.PHONY: sim test unit signoff layout crossings overload
 
 # run the whole chain at typical
 sim: layout
@@ -35,3 +35,7 @@ signoff: layout
 # rerun the crossing corners record
 crossings:
 	JOBS=$(JOBS) SIGNOFF=$(SIGNOFF) tclsh records/crossings/crossings.tcl
+
+# rerun the overload recovery record on the drawn core
+overload: layout
+	SIGNOFF=$(SIGNOFF) tclsh records/overload/overload.tcl

@@ -404,3 +404,119 @@ proc rf::noise_figure {sout gain rs} {
     set factor [expr {1.0 + $sout / (4.0 * $boltzmann * $t0 * $rs * $gain ** 2)}]
     return [expr {10.0 * log10($factor)}]
 }
+
+# cut a window from a waveform table
+# Column 0 is time. The window's ends are interpolated, so the result starts
+# and stops exactly at START and STOP.
+proc rf::window {rows column start stop} {
+    if {$stop <= $start} {
+        error "window $start to $stop s is empty"
+    }
+    if {[llength $rows] < 2} {
+        error "waveform has fewer than 2 points"
+    }
+    set first [lindex $rows 0 0]
+    set last [lindex $rows end 0]
+    if {$first > $start || $last < $stop} {
+        error "waveform from $first to $last s does not cover the window $start to $stop s"
+    }
+
+    set times {}
+    set values {}
+    set previous_time ""
+    set previous_value ""
+    foreach row $rows {
+        set time [lindex $row 0]
+        set value [lindex $row $column]
+        if {$value eq ""} {
+            error "waveform row at $time s has no column $column"
+        }
+        if {$previous_time ne "" && $time < $previous_time} {
+            error "waveform time $time s goes backwards"
+        }
+        if {$time > $start && [llength $times] == 0} {
+            set fraction [expr {($start - $previous_time) / ($time - $previous_time)}]
+            lappend times $start
+            lappend values [expr {$previous_value + $fraction * ($value - $previous_value)}]
+        }
+        if {$time >= $stop} {
+            if {$time > $stop} {
+                set fraction [expr {($stop - $previous_time) / ($time - $previous_time)}]
+                set value [expr {$previous_value + $fraction * ($value - $previous_value)}]
+            }
+            lappend times $stop
+            lappend values $value
+            break
+        }
+        if {$time >= $start} {
+            lappend times $time
+            lappend values $value
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    return [list $times $values]
+}
+
+# find tone amplitude over whole periods
+# The products with a sine and a cosine are integrated by the trapezoid rule
+# on the simulator's own time points. Fewer than 16 points a period would
+# read the amplitude low, so such a window is refused.
+proc rf::tone_amplitude {rows column frequency start stop} {
+    set periods [expr {($stop - $start) * $frequency}]
+    if {$periods < 0.999 || abs($periods - round($periods)) > 1e-6} {
+        error "window $start to $stop s is not a whole number of periods at $frequency Hz"
+    }
+    lassign [window $rows $column $start $stop] times values
+    if {[llength $times] - 1 < 16 * round($periods)} {
+        error "window $start to $stop s has [expr {[llength $times] - 1}] steps for [expr {round($periods)}] periods"
+    }
+
+    set omega [expr {2.0 * acos(-1) * $frequency}]
+    set in_phase 0.0
+    set quadrature 0.0
+    set time_a ""
+    foreach time_b $times value_b $values {
+        set sine_b [expr {$value_b * sin($omega * ($time_b - $start))}]
+        set cosine_b [expr {$value_b * cos($omega * ($time_b - $start))}]
+        if {$time_a ne ""} {
+            set step [expr {$time_b - $time_a}]
+            set in_phase [expr {$in_phase + 0.5 * $step * ($sine_a + $sine_b)}]
+            set quadrature [expr {$quadrature + 0.5 * $step * ($cosine_a + $cosine_b)}]
+        }
+        set time_a $time_b
+        set sine_a $sine_b
+        set cosine_a $cosine_b
+    }
+    return [expr {2.0 / ($stop - $start) * hypot($in_phase, $quadrature)}]
+}
+
+# take gain of a tone between two columns
+proc rf::tone_gain_db {rows input output frequency start stop} {
+    set amplitude_in [tone_amplitude $rows $input $frequency $start $stop]
+    set amplitude_out [tone_amplitude $rows $output $frequency $start $stop]
+    if {$amplitude_in == 0 || $amplitude_out == 0} {
+        error "no tone in the window $start to $stop s"
+    }
+    return [expr {20.0 * log10($amplitude_out / $amplitude_in)}]
+}
+
+# average a column over a window
+proc rf::window_mean {rows column start stop} {
+    lassign [window $rows $column $start $stop] times values
+    set area 0.0
+    set time_a ""
+    foreach time_b $times value_b $values {
+        if {$time_a ne ""} {
+            set area [expr {$area + 0.5 * ($time_b - $time_a) * ($value_a + $value_b)}]
+        }
+        set time_a $time_b
+        set value_a $value_b
+    }
+    return [expr {$area / ($stop - $start)}]
+}
+
+proc rf::window_min {rows column start stop} {
+    lassign [window $rows $column $start $stop] times values
+    return [tcl::mathfunc::min {*}$values]
+}
