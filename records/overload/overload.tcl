@@ -166,7 +166,11 @@ proc cell {value {format %.3f}} {
     if {$value eq ""} {
         return "no value"
     }
-    return [format $format $value]
+    set text [format $format $value]
+    if {[regexp {^-0\.?0*$} $text]} {
+        set text [string range $text 1 end]
+    }
+    return $text
 }
 
 proc microseconds {nanoseconds} {
@@ -299,17 +303,17 @@ proc write_record {started cpu wall figures} {
     if {$passed eq "" && $stopped eq ""} {
         append text "No high-range run at tt has a value at 0.1 us, so there is no figure.\n\n"
     } elseif {$passed eq ""} {
-        append text "In the high range at tt, the gain is not within 0.1 dB of its reference 0.1 us after a burst at any level run ($stopped), so the largest input with that recovery is below -10 dBm.\n\n"
+        append text "In the high range at tt, the gain is not within 0.1 dB of its reference 0.1 us after a 100 ns burst at any level run ($stopped), so the largest input with that recovery is below -10 dBm.\n\n"
     } elseif {$stopped eq ""} {
-        append text "In the high range at tt, the gain is within 0.1 dB of its reference 0.1 us after a burst at every level run, up to $passed dBm.\n\n"
+        append text "In the high range at tt, the gain is within 0.1 dB of its reference 0.1 us after a 100 ns burst at every level run, up to $passed dBm.\n\n"
     } else {
-        append text "In the high range at tt, the gain is within 0.1 dB of its reference 0.1 us after a burst of up to **$passed dBm**, and not above it ($stopped). "
+        append text "In the high range at tt, the gain is within 0.1 dB of its reference 0.1 us after a 100 ns burst of up to **$passed dBm**, and not above it ($stopped). "
         append text "The levels were run in 5 dB steps, so the limit lies between the two.\n\n"
     }
 
     # recovery times
     append text "### Recovery time\n\n"
-    append text "The time after the burst from which every later window is within the bound. "
+    append text "The table gives the time after a 100 ns burst from which every later window is within the bound. "
     append text "Windows were taken only at the times of the table above, so a time here is the first window that met the bound, and the gain may have met it up to one window earlier.\n\n"
     append text "| Range | Corner | Burst (dBm) | Within 0.5 dB from | Within 0.1 dB from |\n|---|---|---|---|---|\n"
     foreach {name range corner level} $runs {
@@ -395,7 +399,8 @@ proc explain {figures} {
     if {$gate2_tau ne ""} {
         append text ", with a time constant of [about_us $gate2_tau] between 0.5 and 1 us"
     }
-    append text ", so a longer burst, which leaves C_C more charge, will give a larger error.\n\n"
+    append text ", so a longer burst, which leaves C_C more charge, will give a larger error. "
+    append text "This record runs 100 ns bursts only.\n\n"
 
     if {$fbg_burst_min_mv < -200 && $fsw_burst_min_mv < -200 && $fbg_100ns_mv < 0 && $fbd_100ns_mv > 0} {
         append text "FBG and FBD charge as well. "
@@ -432,7 +437,7 @@ proc explain {figures} {
         set rfin_shift [expr {$rfin_50ns_mv - $rfin_ref_mv}]
     }
     if {$drain_shift < 0 && $rfin_shift > 0 && $peak ne ""} {
-        append text "In the low range the RFIN bias is still [format %.1f $rfin_shift] mV high at 0.05 us, which raises the M1 current and holds the M1 drain [format %.0f [expr {-$drain_shift}]] mV low, and the gain is [format %.2f [dict get $low error_50ns_db]] dB off. "
+        append text "In the low range the RFIN bias is still [format %.1f $rfin_shift] mV high at 0.05 us, which raises the M1 current and holds the M1 drain [format %.0f [expr {-$drain_shift}]] mV low, and the gain is [format %.2f [expr {abs([dict get $low error_50ns_db])}]] dB [expr {[dict get $low error_50ns_db] < 0 ? "low" : "high"}]. "
         append text "RFIN recharges through the 1.5 kohm gate feed with the 470 pF board block, so the drain comes back more slowly than in the high range, and the M2 gate peaks later, [format %.1f [expr {[lindex $peak 1] - [dict get $low gate2_ref_mv]}]] mV above its bias at [microseconds [lindex $peak 0]] us.\n"
     }
     return $text
