@@ -7,7 +7,7 @@ JOBS ?= 3
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: sim test unit signoff layout model model-records crossings datasheet
+.PHONY: sim test unit signoff layout model model-records crossings overload datasheet
 
 # run the whole chain at typical
 sim: layout model
@@ -42,7 +42,7 @@ model-records: layout model
 	SIGNOFF=$(SIGNOFF) tclsh records/model/model_records.tcl
 
 # rerun the crossing corners record
-crossings:
+crossings: layout model
 	JOBS=$(JOBS) SIGNOFF=$(SIGNOFF) tclsh records/crossings/crossings.tcl
 
 # run the datasheet plots outside CI
@@ -53,3 +53,7 @@ datasheet: layout model
 	    apt-get install -y -q --no-install-recommends gnuplot-nox fonts-liberation; \
 	fi
 	SIGNOFF=$(SIGNOFF) PYTHON_EXE=$(PYTHON_EXE) tclsh scripts/datasheet_plots.tcl
+
+# rerun the overload recovery record on the drawn core
+overload: layout model
+	SIGNOFF=$(SIGNOFF) tclsh records/overload/overload.tcl
