@@ -199,49 +199,15 @@ proc model::open_circuit_gain {s21 r_in r_out freq f_pole q_pole} {
     return [expr {$s21 / $divider / [pole_gain $freq $f_pole $q_pole]}]
 }
 
-# measure a tone over whole periods
-proc model::tone_amplitude {samples freq window} {
-    variable pi
-    if {[llength $samples] < 16} {
-        error "fewer than 16 samples"
-    }
-    set start [lindex $samples 0 0]
-    set step [expr {[lindex $samples 1 0] - $start}]
-    if {$step <= 0} {
-        error "time does not increase"
-    }
-    set count [expr {int(round($window / $step))}]
-    if {abs($count * $step - $window) > 1e-3 * $step} {
-        error "window of $window s is not a whole number of $step s steps"
-    }
-    if {[llength $samples] < $count} {
-        error "record of [llength $samples] samples is shorter than the $window s window"
-    }
-
-    # project on sine and cosine
-    set inphase 0.0
-    set quadrature 0.0
-    for {set i 0} {$i < $count} {incr i} {
-        lassign [lindex $samples $i] time value
-        set expected [expr {$start + $i * $step}]
-        if {abs($time - $expected) > 1e-3 * $step} {
-            error "sample $i at $time s is off the $step s grid"
-        }
-        set phase [expr {2 * $pi * $freq * $time}]
-        set inphase [expr {$inphase + $value * sin($phase)}]
-        set quadrature [expr {$quadrature + $value * cos($phase)}]
-    }
-    return [expr {2.0 * hypot($inphase, $quadrature) / $count}]
-}
-
 # take third-order intercept from two tones
 # The larger of the two products sets the intercept.
 proc model::intercept {samples f1 f2 window load} {
     set lower [expr {2 * $f1 - $f2}]
     set upper [expr {2 * $f2 - $f1}]
+    set start [lindex $samples 0 0]
     set powers {}
     foreach freq [list $f1 $f2 $lower $upper] {
-        set amplitude [tone_amplitude $samples $freq $window]
+        set amplitude [rf::tone_amplitude $samples 1 $freq $start [expr {$start + $window}]]
         if {$amplitude <= 0} {
             error "no signal at $freq Hz"
         }

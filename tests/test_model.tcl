@@ -96,12 +96,11 @@ check "gain with the pole response removed" {
 set samples [two_tone {{x time} {
     expr {0.3 * sin(2 * acos(-1) * 500e6 * $time + 0.4) + 0.1 * sin(2 * acos(-1) * 520e6 * $time)}
 }} 20e-12 2600]
-check "tone amplitude beside another tone" {model::tone_amplitude $samples 500e6 50e-9} 0.3 1e-9
-check "second tone amplitude" {model::tone_amplitude $samples 520e6 50e-9} 0.1 1e-9
-check "empty bin" {model::tone_amplitude $samples 480e6 50e-9} 0.0 1e-9
-check_error "window longer than the record" {model::tone_amplitude [lrange $samples 0 999] 500e6 50e-9}
-check_error "window off the time grid" {model::tone_amplitude $samples 500e6 50.01e-9}
-check_error "gap in the time grid" {model::tone_amplitude [lreplace $samples 5 5] 500e6 50e-9}
+check "tone amplitude beside another tone" {rf::tone_amplitude $samples 1 500e6 0 50e-9} 0.3 1e-9
+check "second tone amplitude" {rf::tone_amplitude $samples 1 520e6 0 50e-9} 0.1 1e-9
+check "empty bin" {rf::tone_amplitude $samples 1 480e6 0 50e-9} 0.0 1e-9
+check_error "window longer than the record" {model::intercept [lrange $samples 0 999] 500e6 520e6 50e-9 50}
+check_error "window of no whole period" {model::intercept $samples 500e6 520e6 50.01e-9 50}
 
 # take intercept of a tanh stage
 # For v tanh(g x / v) each tone's intercept is at 2 v, whatever the gain.
@@ -127,7 +126,7 @@ check_error "products too close to the tones" {
 # read two-tone files
 write_samples [file join $scratch two_tone.txt] [two_tone {{x time} {expr {0.1 * $x}}} 20e-12 2600]
 check "two-tone file" {
-    model::tone_amplitude [rf::read_table [file join $scratch two_tone.txt] 2] 520e6 50e-9
+    rf::tone_amplitude [rf::read_table [file join $scratch two_tone.txt] 2] 1 520e6 0 50e-9
 } 0.1 1e-9
 foreach name {garbled truncated short} {
     check_error "two_tone_$name.txt" {

@@ -104,9 +104,10 @@ proc sweep {corner range} {
             continue
         }
         set samples [rf::read_table [file join $path two_tone.txt] 2]
+        set start [lindex $samples 0 0]
         set powers {}
         foreach freq {500e6 520e6 480e6 540e6} {
-            set amplitude [model::tone_amplitude $samples $freq 50e-9]
+            set amplitude [rf::tone_amplitude $samples 1 $freq $start [expr {$start + 50e-9}]]
             lappend powers [expr {$amplitude > 0 ? 10 * log10($amplitude ** 2 / 100.0 / 1e-3) : -999}]
         }
         lassign $powers tone1 tone2 product1 product2

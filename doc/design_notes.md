@@ -143,3 +143,15 @@ The extracted core holds every finger of M1, M2, the bleed and the switches as a
 ## Netlist lint for drawn cells
 
 Once the core was drawn, antler_core, in_stage, range_net and out_stage lost their cparasitic estimates, because the extraction brings the real wiring and an estimate would count it twice and break LVS. The netlist lint now refuses an estimate in those four cells and still requires one in every other cell with devices.
+
+## Model fit
+
+The model's gain and port resistances come from the block simulations at 100 MHz: the input stage with the range network, the output stage and the interstage units, each as a two-port between 50-ohm ports with the replica bias, cascaded as chain matrices. Leaving C_C out of the cascade (a short) put the assembled gain 1.2 dB above the whole chain in a run at tt, because its 20 ohm at 100 MHz works against the reactances of C_F2 and the stage-1 drain. The fit therefore takes the interstage units from the core's schematic as a block of their own. With them the model lies within 0.09 dB of the extracted chain at 100 MHz at every corner.
+
+The response above 1 GHz does not fall as two real poles. A fit of 1/|S21|^2 as a quadratic in f^2 gives a pole pair with a Q of 0.56 to 0.59 at every corner, so the two poles are written as one second-order section (a pole frequency and its Q).
+
+The model holds its 100 MHz gain up to its poles, and the transistors do not. Below 100 MHz the feedback caps open and the gain rises, to 18.6 dB at 10 MHz in the high range at tt. In the low range the switched R_F1 leg's coupling corner lies near 100 MHz, so the chain falls by 0.4 dB (slow) to 1.9 dB (fast) between 100 and 300 MHz while the model does not. doc/model_records.md lists both from 10 MHz to 10 GHz. No row covers the model away from 100 MHz, and the datasheet states the range in which the model holds.
+
+## Circuit fault for the model
+
+The model compares block fits with the whole chain, so its planted fault has to reach one and not the other. A dropped C_C unit, the first candidate, changes C_C by 1.7% and the 100 MHz gain by about 0.02 dB, and in the sign-off C_C is drawn, so such a slip would be a layout fault. Two slips in the top level, which the whole chain sees and the block fits do not, were tried at tt on the extracted chain. VG1 and VG2 swapped at the core moved the high-range S21 by 0.20 dB, and the bias's RANGE pin tied to VDD moved the low-range S21 by 0.06 dB, because each stage's feedback holds its gain against Gm. A drain load R_D typed as 29.3 um instead of 92.3 um in the input stage's schematic (not in the drawing) moved the model by 2.4 dB (high range) and 2.7 dB (low range) at tt, and in the sign-off's fault run model_s21 failed at every corner (2.65 to 2.88 dB). That slip is the planted fault. The same slip would also fail the core's lvs.
