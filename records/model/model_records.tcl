@@ -235,7 +235,8 @@ proc main {} {
     foreach range {high low} {
         append text "\n## Two tones at 500 and 520 MHz, $range range, model\n\n"
         append text "Input is the available power of each tone, and output the power of each tone in the 50 ohm load. "
-        append text "IM3 is the larger product at 480 or 540 MHz, and OIP3 is extrapolated from each level.\n\n"
+        append text "IM3 is the larger product at 480 or 540 MHz, and OIP3 is extrapolated from each level. "
+        append text "Products below about -85 dBm lie near the floor of the simulation, so the OIP3 of the lowest levels reads low.\n\n"
         append text "| Input (dBm) | [join [lmap corner $corners {string cat "$corner output / IM3 / OIP3 (dBm)"}] { | }] |\n"
         append text "|---|[string repeat ---| [llength $corners]]\n"
         set columns {}
