@@ -111,7 +111,16 @@ proc interstage_subckt {} {
     set handle [open $path]
     set text [read $handle]
     close $handle
-    set units [regexp -all -inline -line {^XCC\d+ IN2 D1 cap_cmim w=\S+ l=\S+$} $text]
+    set units {}
+    foreach line [split $text \n] {
+        if {![string match XCC* $line]} {
+            continue
+        }
+        if {![regexp {^XCC\d+ IN2 D1 cap_cmim w=\S+ l=\S+$} $line]} {
+            error "$path: interstage line \"$line\" is not a unit between IN2 and D1"
+        }
+        lappend units $line
+    }
     if {[llength $units] == 0} {
         error "$path has no interstage units (XCC between IN2 and D1)"
     }
