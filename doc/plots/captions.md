@@ -6,23 +6,23 @@ You can copy each caption below with the plot named in its heading. Every curve 
 
 ## doc/s21.png
 
-|S21| from 10 MHz to 10 GHz in the high range (solid) and the low range (dashed) at the tt, slow and fast corners, from `signoff sim` (signoff 1.6c), run of 2026-12-25 on commit 8153627, on the core that Magic extracts from the drawn layout with the replica bias as its schematic. The -3 dB bandwidth against S21 at 100 MHz is 3.67 GHz at tt, 2.69 GHz at slow and 4.71 GHz at fast in the high range, and 3.85 GHz at tt, 3.30 GHz at slow and 3.03 GHz at fast in the low range. Below 100 MHz the gain rises, to 21.28 dB at 10 MHz in the high range at fast.
+|S21| from 10 MHz to 10 GHz in the high range (solid) and the low range (dashed) at the tt, slow and fast corners, from `signoff sim` (signoff 1.6c), run of 2026-12-25 on commit bc30646, on the core that Magic extracts from the drawn layout with the replica bias as its schematic. The -3 dB bandwidth against S21 at 100 MHz is 3.67 GHz at tt, 2.69 GHz at slow and 4.71 GHz at fast in the high range, and 3.85 GHz at tt, 3.30 GHz at slow and 3.03 GHz at fast in the low range. Below 100 MHz the gain rises, to 21.28 dB at 10 MHz in the high range at fast.
 
 ## doc/match.png
 
-|S11| (top) and |S22| (bottom) from 10 MHz to 10 GHz in both ranges at the tt, slow and fast corners, from `signoff sim` (signoff 1.6c), run of 2026-12-25 on commit 8153627, on the core that Magic extracts from the drawn layout with the replica bias as its schematic. The dotted line marks the -10 dB limit from 100 MHz to 2 GHz. Over that band the worst |S11| is -10.51 dB and the worst |S22| -12.45 dB.
+|S11| (top) and |S22| (bottom) from 10 MHz to 10 GHz in both ranges at the tt, slow and fast corners, from `signoff sim` (signoff 1.6c), run of 2026-12-25 on commit bc30646, on the core that Magic extracts from the drawn layout with the replica bias as its schematic. The dotted line marks the -10 dB limit from 100 MHz to 2 GHz. Over that band the worst |S11| is -10.51 dB and the worst |S22| -12.45 dB.
 
 ## doc/compression.png
 
-Output power against available input power at 500 MHz in the high range at the tt, slow and fast corners, from `signoff sim` (signoff 1.6c), run of 2026-12-25 on commit 8153627, on the core that Magic extracts from the drawn layout with the replica bias as its schematic. Each level is a 12 ns transient measured over its last two periods, and the circles mark the output 1 dB compression points: 1.21 dBm at tt, -0.78 dBm at slow and 3.54 dBm at fast. The bias has not settled after 12 ns, so the bench reads the compression point low.
+Output power against available input power at 500 MHz in the high range at the tt, slow and fast corners, from `signoff sim` (signoff 1.6c), run of 2026-12-25 on commit bc30646, on the core that Magic extracts from the drawn layout with the replica bias as its schematic. Each level is a 12 ns transient measured over its last two periods, and the circles mark the output 1 dB compression points: 1.21 dBm at tt, -0.78 dBm at slow and 3.54 dBm at fast. The bias has not settled after 12 ns, so the bench reads the compression point low.
 
 ## doc/noise.png
 
-Noise figure from 100 MHz to 3 GHz in the high range at the tt, slow and fast corners, from `signoff sim` (signoff 1.6c), run of 2026-12-25 on commit 8153627, on the core that Magic extracts from the drawn layout with the replica bias as its schematic. The port resistors are noiseless in the simulation, and the source's share is added at 290 K. At 1 GHz the noise figure is 5.03 dB at tt, 5.90 dB at slow and 4.56 dB at fast, and from 100 MHz to 3 GHz it stays between 4.51 and 6.74 dB.
+Noise figure from 100 MHz to 3 GHz in the high range at the tt, slow and fast corners, from `signoff sim` (signoff 1.6c), run of 2026-12-25 on commit bc30646, on the core that Magic extracts from the drawn layout with the replica bias as its schematic. The port resistors are noiseless in the simulation, and the source's share is added at 290 K. At 1 GHz the noise figure is 5.03 dB at tt, 5.90 dB at slow and 4.56 dB at fast, and from 100 MHz to 3 GHz it stays between 4.51 and 6.74 dB.
 
 ## doc/layout.png
 
-The drawn core (both stages, the range network and C_C), as layout/antler_core.tcl draws it through make layout, run of 2026-12-25 on commit 8153627. The 195 MIM units frame the spine of transistors and resistors. Vias, contacts and implants are not shown.
+The drawn core (both stages, the range network and C_C), as layout/antler_core.tcl draws it through make layout, run of 2026-12-25 on commit bc30646. The 195 MIM units frame the spine of transistors and resistors. Vias, contacts and implants are not shown.
 
 ## Figures
 
