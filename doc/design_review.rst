@@ -90,8 +90,8 @@ The first cut departs from the plan in its range network and its servos. It was 
    * - B3
      - With 0 dBm available at RFIN in the high range, the off low-range R_F1 leg conducts through its DC-grounded nodes (down to -0.48 V) and carries 0.68 mA peak. After a 1 us burst the small-signal gain is 0.8 to 1.05 dB off 0.1 us later and 0.15 to 0.27 dB off 1.9 us later. Near output compression (-10 dBm in) the leg carries only 11 uA.
      - Robustness
-     - None yet. No row covers overload, and the share of the leg against the re-settling gate nodes was not separated.
-     - Listed in ``signoff/pending``
+     - No circuit change. On the drawn core the leg was separated from the gate nodes (case C5), and the datasheet states the largest input and the recovery.
+     - ``make overload`` (records/overload.md) and the datasheet's operating limits
    * - B4
      - The README, the application include and the design notes quoted the plan's leg values, step, gate feed and start-up time, not the built ones.
      - Documentation
@@ -127,8 +127,8 @@ The first cut was reviewed again before its core was drawn, against the kit's la
    * - C3
      - The supply current was stated at typical only, while the servos raise Gm, and so the current, as the resistors fall.
      - A user cannot size the supply
-     - The current is recorded at every corner, supply end and temperature end and at the crossings. No limit was added, since the specification states the current at typical.
-     - ``make crossings`` (supply current table)
+     - The current is recorded at every corner, supply end and temperature end and at the crossings, and the datasheet gives it with the largest current. No limit was added, since the specification states the current at typical.
+     - chain at every corner, ``make crossings`` (supply current table) and the datasheet
    * - C4
      - The 12 ns compression transient leaves out the bias shift through the coupling caps.
      - Can overstate op1db
@@ -137,8 +137,8 @@ The first cut was reviewed again before its core was drawn, against the kit's la
    * - C5
      - A 0 dBm input in the high range turns on the off R_F1 leg, and the gain recovers within about 2 us.
      - Robustness, no row
-     - None yet.
-     - Listed in ``signoff/pending``
+     - No circuit change. ``make overload`` measured the recovery on the drawn core at three corners, in both ranges and for several burst levels and lengths. The leg conducts in the burst, but most of the error is charge that C_C leaves on the M2 gate, which drains through R_G2. Removing the switch from the extracted netlist changed the error 0.1 us after a 0 dBm, 100 ns burst only from 0.32 to 0.27 dB (a hand run on a copy of the record's run deck on 2026-12-25). The datasheet states the largest input and the recovery by burst length.
+     - ``make overload`` (records/overload.md) and the datasheet's operating limits
    * - D1
      - The drawn core put 2.25 pF on the stage-1 drain, 1.23 pF of it the bottom plates of C_F1, C_FD and C_C, and the slow-corner bandwidth fell to 2.44 GHz. Its 269 units also held 241,290 um2 of MIM, above the kit's recommended 174,800 um2 (MIM.gR), which the kit's decks report as an error.
      - Blocks bw_high and the drc check

@@ -2,6 +2,8 @@
 
 antler-step is a 50-ohm broadband gain block for the IF and baseband strip of a wideband receiver on IHP SG13G2. It gives 12 dB (high range) or 6 dB (low range) from 100 MHz to beyond 2.5 GHz from one 1.08 to 1.32 V supply, untrimmed from -40 to 125 C. Two resistive shunt-series feedback stages carry the signal. A replica bias holds each stage's Gm·R constant against an rsil reference, so the gain follows resistor ratios rather than process, supply or temperature.
 
+The datasheet (doc/datasheet.md) gives the application circuit, the pins, the electrical characteristics over corners, the typical curves, the drawn core and the Verilog-A model with its parameters at each corner.
+
 ## Block diagram
 
 ```
@@ -27,7 +29,7 @@ Each servo drives two halves of a replica of its stage (1/36 of M1, 1/48 of M2),
 
 ## Results
 
-Every figure below comes from the sign-off run that the CI script made on 2026-12-25 in a fresh clone with an empty HOME, on commit f3261b8 (signoff 1.6c), whose circuits, benches, layout script and configurations are those of this commit. `make test` took 894 s. Earlier CI runs on commits 7e520ba and c59a3a7, whose circuits differ from f3261b8 only in a comment and whose layout flow lacks only the rppd post-step's stop on an empty layout, gave the same figures. The verdicts were SIGNOFF PASS for antler_core and SIGNOFF OPEN for antler_step, whose only failure is the model row on signoff/pending.
+Every figure below comes from the sign-off run that the CI script made on 2026-12-25 in a fresh clone with an empty HOME, on commit af003db (signoff 1.6c). The commits after it change only documents and records outside CI, so its circuits, benches, layout script, model and configurations are those of this commit. `make test` took 871 s, and the verdicts were SIGNOFF PASS for antler_core and for antler_step. Every row but the two model rows gave the same figure as the earlier CI run on commit f3261b8, before the model existed.
 
 In every run of every bench the core is the netlist that Magic extracts from the drawn layout (capacitance only), and the replica bias is its schematic. signoff words each status as "on the schematic" because the bias cells are simulated from SPICE, and its run notes name servo_ref and ota5 as the cells without a layout. The noise figure and the compression point, which the specification asks for on the schematic, are therefore also taken on the extracted core. Each row is judged at the tt, slow and fast corners, and rows with a supply and temperature sweep also run -40, 27 and 125 C at 1.08, 1.2 and 1.32 V (or the ends only). Mismatch rows take 20 fixed-seed samples at tt. The row of antler_core is judged in its own configuration. The last nine rows are the project's own. Six ask for exactly one operating point of each servo, and three take the mismatch samples to every corner and to the supply current.
 
@@ -59,8 +61,8 @@ In every run of every bench the core is the netlist that Magic extracts from the
 | Bias settling after a 10 us supply ramp, on the supply current and the RFIN bias | at most 20 | 17.41 | us | slow temp=-40 vdd=1.08 | 10.79 to 17.41 | met |
 | Phase margin of each replica servo loop | at least 60 | 72.925 | deg | slow temp=-40 vdd=1.32 | 72.925 to 101.8 | met |
 | High-range S21 at 100 MHz, drawn core extracted (antler_core) | at least 10.5, at most 13.5 | 11.601 | dB | slow | 11.601 to 12.237 | met |
-| Model S21 at 100 MHz against the transistors, both ranges | at most 0.5 |  | dB |  |  | not measured |
-| Model OIP3, high range, stretch | at least 5 |  | dBm |  |  | not measured (stretch) |
+| Model S21 at 100 MHz against the transistors, both ranges | at most 0.5 | 0.082506 | dB | fast | 0.070781 to 0.082506 | met |
+| Model OIP3, high range, stretch | at least 5 | 10.156 | dBm | slow | 10.156 to 13.725 | met (stretch) |
 | Crossings of the opened input-stage servo, high range | at least 1, at most 1 | 1 |  | tt temp=-40 vdd=1.08 | 1 to 1 | met |
 | Crossings of the opened input-stage servo, low range | at least 1, at most 1 | 1 |  | tt temp=-40 vdd=1.08 | 1 to 1 | met |
 | Crossings of the opened output-stage servo | at least 1, at most 1 | 1 |  | tt temp=-40 vdd=1.08 | 1 to 1 | met |
@@ -71,7 +73,7 @@ In every run of every bench the core is the netlist that Magic extracts from the
 | Low-range S21 at 100 MHz, every mismatch sample at every corner | at least 4.5, at most 7.5 | 7.431 | dB | fast temp=-40 vdd=1.32 sample 17 | 4.8836 to 7.431 | met |
 | Supply current at 1.2 V and 27 C, every mismatch sample | at most 30 | 29.827 | mA | tt sample 17 | 25.986 to 29.827 | met |
 
-The model rows are open because the Verilog-A model is not built yet. signoff/pending lists them with everything else that is not built.
+Every binding row is met, and signoff/pending holds no row. The two bandwidth stretch rows are missed (2.685 and 2.769 GHz against 4 GHz), and the model's intercept stretch row is met. The model row compares the Verilog-A model, fitted at each corner from the blocks and the chain's response above 1 GHz, with the extracted chain at 100 MHz, and the datasheet gives the fitted parameters.
 
 The thinnest margins are the low-range S21 of mismatch sample 17 at the fast corner (7.431 dB against 7.5 dB), the supply current of the same sample at tt (29.83 mA against 30 mA), the high-range S11 at the slow corner (-10.51 dB), the high-range bandwidth at the slow corner (2.69 GHz) and mu (1.023).
 
@@ -80,6 +82,8 @@ The thinnest margins are the low-range S21 of mismatch sample 17 at the fast cor
 `make crossings` runs each bench once at the crossings of the specification's ranges and writes records/crossings.md, which names its run. In the record made on commit af00708, every binding row held at all eleven crossings (231 of 231 checks) on the extracted core. The largest supply current is 42.41 mA, at fast, -40 C and 1.32 V, against 27.2 mA at tt. The specification limits the current at tt alone, so the board supply must deliver about 43 mA. With each input step held for 2 us at the slow corner, op1db reads 1.42 dBm against -0.78 dBm from the 12 ns bench, so the bench reads the compression low. The -4 dBm step of that run did not finish within its time-out and has no value.
 
 `make overload` applies a 100 ns burst at 500 MHz to the whole circuit on the drawn core, measures the gain of a -30 dBm probe tone at set times from 0.05 to 5 us after it and writes records/overload.md, which names its run. In the record made on commit 4d83f4d, the high-range gain at tt is within 0.1 dB of its reference 0.1 us after a -10 dBm burst (0.04 dB) and not after a -5 dBm burst (0.18 dB). After a 0 dBm burst it is 0.32 dB high at 0.1 us at tt, 0.19 dB at slow and 0.23 dB at fast, and within 0.1 dB from 1 us on at all three corners, and from 2 us on in the low range. Most of the error is charge that the burst leaves on C_C at the M2 gate, which discharges through R_G2. The low-range R_F1 leg conducts in the burst, but it is off again once the burst has ended.
+
+`make model-records` fits the Verilog-A model at tt, slow and fast with the sign-off's model bench and writes doc/model_records.md, which names its run. In the record made on commit 8272e5e the model lies within 0.09 dB of the extracted chain at 100 MHz in both ranges, and its intercept within 0.15 dB of the transistors'. In the high range it follows the chain within 0.7 dB from 100 MHz to 10 GHz. Below 100 MHz the chain's gain rises as the feedback caps open (18.6 dB at 10 MHz in the high range at tt), and in the low range it falls by up to 1.9 dB from 100 to 300 MHz. The model shows neither, so it serves from 100 MHz up in the high range and at 100 MHz in the low range.
 
 ## Operating point
 
@@ -121,11 +125,13 @@ make sim         # draw the core, then run the whole chain at the typical corner
 make test        # run the unit tests, draw the core, then the sign-off on every configuration
 make layout      # draw the core only
 make crossings   # rerun the crossing corners record outside CI
+make model       # compile the Verilog-A model
+make model-records  # rerun the model records outside CI
 make overload    # rerun the overload recovery record outside CI
 make datasheet   # rerun the datasheet plots outside CI
 ```
 
-`make sim` draws the core and prints the chain bench's figures at tt over its supply and temperature sweep and 20 mismatch samples, 25 runs that each took about 80 s on one thread in a hand run of the sign-off's tt deck. `make test` runs the Tcl tests (they end with a line `N passed, N failed`), draws the core and then runs `signoff run` on every configuration in signoff/, 13 to 15 minutes on 8 cores. `make crossings` runs each bench once at the crossings of the specification's ranges (slow and cold, fast and hot at low supply, and each MOS corner against the other passive corner), the chain bench's supply current at both supply and temperature ends of tt, slow and fast, and a compression run whose bias settles for 2 us at each input step. It rewrites records/crossings.md and took 38 minutes and 142 CPU-minutes with JOBS=5. `make overload` draws the core, runs eight transients of the whole circuit, two at a time, and rewrites records/overload.md. It took 7.4 minutes and 11.5 CPU-minutes. `.ci/run` installs tcl, tcllib and make from Debian's packages, checks that ngspice, signoff, Magic, Netgen and KLayout's Python module are present, runs `make test` and prints its time.
+`make sim` draws the core and prints the chain bench's figures at tt over its supply and temperature sweep and 20 mismatch samples, 25 runs that each took about 80 s on one thread in a hand run of the sign-off's tt deck. `make test` runs the Tcl tests (they end with a line `N passed, N failed`), draws the core and then runs `signoff run` on every configuration in signoff/, 15 to 18 minutes on 8 cores. `make crossings` runs each bench once at the crossings of the specification's ranges (slow and cold, fast and hot at low supply, and each MOS corner against the other passive corner), the chain bench's supply current at both supply and temperature ends of tt, slow and fast, and a compression run whose bias settles for 2 us at each input step. It rewrites records/crossings.md and took 38 minutes and 142 CPU-minutes with JOBS=5. `make overload` draws the core, runs eight transients of the whole circuit, two at a time, and rewrites records/overload.md. It took 7.4 minutes and 11.5 CPU-minutes. `make model-records` fits the model at tt, slow and fast with the sign-off's model bench, runs the model's two-tone sweep from -30 to +6 dBm in both ranges and rewrites doc/model_records.md, in about 3 minutes. `.ci/run` installs tcl, tcllib and make from Debian's packages, checks that ngspice, signoff, Magic, Netgen, OpenVAF and KLayout's Python module are present, runs `make test`, prints its time and then prints signoff/pending.
 
 `make datasheet` draws the core, installs gnuplot-nox from Debian's packages where gnuplot is missing, and runs scripts/datasheet_plots.tcl. It runs the two-port, compression and swept noise benches (benches/noise_sweep.sp, a .noise from 100 MHz to 3.16 GHz at 20 points a decade) at tt, slow and fast, each at its own supply and temperature, through a scratch configuration that it writes to build/datasheet/datasheet.toml. It then writes doc/s21.png, doc/match.png, doc/compression.png, doc/noise.png and doc/layout.png, with doc/plots/captions.md, whose captions and titles name the run. `tclsh scripts/datasheet_table.tcl [FILE]` prints the least, typical (tt, 1.2 V, 27 C) and greatest value of each row in a sign-off run's spec/values.csv, by default build/signoff/antler_step/spec/values.csv.
 
@@ -151,15 +157,17 @@ signoff runs these benches through signoff/antler_step.toml, in which the core i
 | chain | two whole antler_step instances, each with its own supply and choke source, ramped in 10 us, then a 100 MHz tone at -30 dBm | gain_high_db, gain_low_db, settle_us, idd_ma (high-range instance, supply plus choke) |
 | loop | AC loop gain of each servo by double injection at the break between its OTA output and its gate line, loaded by the real core | pm_deg, ugf_mhz, dc_gain_db |
 | opened | DC sweep of each servo's gate line from 0 V to the supply with the loop opened | crossings (must be exactly one), vg at the crossing |
+| model | command bench (scripts/model_fit.tcl, decks in benches/model/): two-ports of the input stage, the interstage units and the output stage, the whole chain's two-port and a 60 ns two-tone transient at 500 and 520 MHz, then the fitted model in the same two-port and two-tone decks | s21_error_db (the larger range's model minus transistors at 100 MHz), oip3_dbm (model), transistor_oip3_dbm and the fitted parameters |
 
-Each post script first reads the deck that signoff wrote and fails unless it loads the corner's MOS models, runs at the corner's temperature and supply, and includes the transistor cells, because kind models does not check this itself. The netlist lint in tests/ refuses any element in circuits/ that is not a kit device or a project cell, any m=, any file without a subcircuit, any wire load estimate in the drawn cells (antler_core, in_stage, range_net, out_stage) and any other cell with devices but no estimated wire load.
+Each post script first reads the deck that signoff wrote and fails unless it loads the corner's MOS models, runs at the corner's temperature and supply, and includes the transistor cells, because kind models does not check this itself. The model bench checks the header that signoff writes for it in the same way. The netlist lint in tests/ refuses any element in circuits/ that is not a kit device or a project cell, any m=, any file without a subcircuit, any wire load estimate in the drawn cells (antler_core, in_stage, range_net, out_stage) and any other cell with devices but no estimated wire load.
 
-Two faults are planted by the sign-off, each a patch applied to a copy of the project:
+Three faults are planted by the sign-off, each a patch applied to a copy of the project:
 
 | Fault | Configuration | Slip | Must fail |
 |---|---|---|---|
 | tests/faults/rt_segment_typo.patch | antler_step | one R_T segment of the input-stage servo typed as 16.8 um instead of 61.8 um | row s21_high |
 | tests/faults/ri_segment_swap.patch | antler_core | one fixed-leg segment of the stage-1 R_i row drawn as a switched-leg segment | lvs |
+| tests/faults/rd_digit_swap.patch | antler_step | the input stage's R_D typed as 29.3 um instead of 92.3 um in the schematic alone, which the model's stage fit sees and the drawn core does not | row model_s21 |
 
 ## Files
 
@@ -167,11 +175,12 @@ Two faults are planted by the sign-off, each a patch applied to a copy of the pr
 |---|---|
 | circuits/ | one subcircuit a block, written by hand, with the MIM units and resistor segments as repeated instance lines |
 | layout/ | the Magic script that draws the core and the GDS post-step |
-| benches/ | ngspice decks that signoff runs, and the application circuit |
-| scripts/ | Tcl measurement scripts that the benches' post steps run |
+| model/ | the Verilog-A model |
+| benches/ | ngspice decks that signoff runs, the model bench's decks and the application circuit |
+| scripts/ | Tcl measurement scripts that the benches' post steps run, the model fit and the datasheet scripts |
 | tests/ | unit tests of the scripts and the netlist lint, with their cases |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| doc/ | design review and design notes |
+| doc/ | datasheet with its plots, model records, design review and design notes |
 | records/ | records made outside CI, with their scratch configuration and decks |
 
 ## Tools
@@ -185,10 +194,12 @@ The project needs these tools, which are installed on the chip machine:
 | Tcl 8.6 and tcllib | measurement scripts and tests |
 | IHP SG13G2 PDK under PDK_ROOT | devices, corners, Magic generators and KLayout decks |
 | Magic 8.3 and Netgen | drawing the core, and the extraction and LVS that signoff runs |
-| KLayout with its Python module ($PYTHON_EXE) | the rppd post-step, and the DRC that signoff runs |
+| KLayout with its Python module ($PYTHON_EXE) | the rppd post-step, the DRC that signoff runs and the layout plot |
+| OpenVAF | compiling the Verilog-A model |
+| gnuplot (gnuplot-nox, installed by `make datasheet`) | the datasheet's curves |
 
 
-The specification asks for two of the kit's layout rules to be measured by a script of the project's own: the substrate-tie distance of N+ areas (LU.b) and the wide-metal spacing rules (M1.e, M1.f, Mn.e, Mn.f, TM2.bR). signoff's drc check runs the kit's KLayout decks, which contain exactly these rules, so the project writes no second script for them. Both pass on the drawn core in the sign-off run below.
+The specification asks for two of the kit's layout rules to be measured by a script of the project's own: the substrate-tie distance of N+ areas (LU.b) and the wide-metal spacing rules (M1.e, M1.f, Mn.e, Mn.f, TM2.bR). signoff's drc check runs the kit's KLayout decks, which contain exactly these rules, so the project writes no second script for them. Both pass on the drawn core in the sign-off run of the Results section.
 
 Note that ngspice 45 crashes on a `meas` statement after an `sp` analysis. The two-port benches therefore write a Touchstone file with `wrs2p` (which needs `let Rbase = 50` first), and scripts/sp_figures.tcl computes the figures from it.
 

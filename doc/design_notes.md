@@ -146,7 +146,7 @@ Once the core was drawn, antler_core, in_stage, range_net and out_stage lost the
 
 ## Model fit
 
-The model's gain and port resistances come from the block simulations at 100 MHz: the input stage with the range network, the output stage and the interstage units, each as a two-port between 50-ohm ports with the replica bias, cascaded as chain matrices. Leaving C_C out of the cascade (a short) put the assembled gain 1.2 dB above the whole chain in a run at tt, because its 20 ohm at 100 MHz works against the reactances of C_F2 and the stage-1 drain. The fit therefore takes the interstage units from the core's schematic as a block of their own. With them the model lies within 0.09 dB of the extracted chain at 100 MHz at every corner.
+The model's gain and port resistances come from the block simulations at 100 MHz: the input stage with the range network, the output stage and the interstage units, each as a two-port between 50-ohm ports with the replica bias, cascaded as chain matrices. Leaving C_C out of the cascade (a short) put the assembled gain 1.2 dB above the whole chain in a run at tt, because its 20 ohm at 100 MHz works against the reactances of C_F2 and the stage-1 drain. The fit therefore takes the interstage units from the core's schematic as a block of their own. With them the model lies within 0.09 dB of the extracted chain at 100 MHz at every corner (sign-off run on af003db).
 
 The response above 1 GHz does not fall as two real poles. A fit of 1/|S21|^2 as a quadratic in f^2 gives a pole pair with a Q of 0.56 to 0.59 at every corner, so the two poles are written as one second-order section (a pole frequency and its Q).
 
@@ -154,4 +154,8 @@ The model holds its 100 MHz gain up to its poles, and the transistors do not. Be
 
 ## Circuit fault for the model
 
-The model compares block fits with the whole chain, so its planted fault has to reach one and not the other. A dropped C_C unit, the first candidate, changes C_C by 1.7% and the 100 MHz gain by about 0.02 dB, and in the sign-off C_C is drawn, so such a slip would be a layout fault. Two slips in the top level, which the whole chain sees and the block fits do not, were tried at tt on the extracted chain. VG1 and VG2 swapped at the core moved the high-range S21 by 0.20 dB, and the bias's RANGE pin tied to VDD moved the low-range S21 by 0.06 dB, because each stage's feedback holds its gain against Gm. A drain load R_D typed as 29.3 um instead of 92.3 um in the input stage's schematic (not in the drawing) moved the model by 2.4 dB (high range) and 2.7 dB (low range) at tt, and in the sign-off's fault run model_s21 failed at every corner (2.65 to 2.88 dB). That slip is the planted fault. The same slip would also fail the core's lvs.
+The model compares block fits with the whole chain, so its planted fault has to reach one and not the other. A dropped C_C unit, the first candidate, changes C_C by 1.7% and the 100 MHz gain by about 0.02 dB, and in the sign-off C_C is drawn, so such a slip would be a layout fault. Two slips in the top level, which the whole chain sees and the block fits do not, were tried at tt on the extracted chain, in hand runs of the fit's two-port deck. VG1 and VG2 swapped at the core moved the high-range S21 by 0.20 dB, and the bias's RANGE pin tied to VDD moved the low-range S21 by 0.06 dB, because each stage's feedback holds its gain against Gm. A drain load R_D typed as 29.3 um instead of 92.3 um in the input stage's schematic (not in the drawing) moved the model by 2.4 dB (high range) and 2.7 dB (low range) at tt, and in the fault run of the sign-off on af003db model_s21 failed at every corner (2.65 to 2.88 dB). That slip is the planted fault. The same slip would also fail the core's lvs.
+
+## Intercept against compression
+
+A tanh stage has its output intercept about 10.6 dB above its output 1 dB compression point. The transistors' intercept from the model bench's two-tone run on af003db (12.02, 10.25 and 13.87 dBm at tt, slow and fast, each at its own supply and temperature) lies 10.3 to 11.0 dB above the compression point of the 12 ns bench at the same corners (1.21, -0.78 and 3.54 dBm in the `make datasheet` run on bc30646), so the tanh fit agrees with the compression row. With each compression step held for 2 us, the slow corner reads +1.42 dBm (records/crossings.md), 8.8 dB under the intercept. The coupling caps charge under a large tone and shift the bias, which moves the compression point and not the small-signal intercept. The model's tanh is set by the intercept, so it compresses about 1.9 dB earlier than the settled transistors at the slow corner.

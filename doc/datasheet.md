@@ -1,0 +1,225 @@
+# antler-step datasheet
+
+antler-step is a 50-ohm broadband gain block for the IF and baseband strip of a wideband receiver on IHP SG13G2. It gives 12 dB or 6 dB, set by a static pin, from 100 MHz to beyond 2.5 GHz. Two resistive shunt-series feedback stages carry the signal, and a replica bias holds each stage's Gm·R against an rsil reference, so the gain and the port match hold untrimmed over a 1.08 to 1.32 V supply and from -40 to 125 C.
+
+## Features
+
+- 12.1 dB (high range) or 6.1 dB (low range) at 100 MHz, typical
+- -3 dB bandwidth of at least 2.68 GHz in both ranges at every corner
+- S11 and S22 at most -10.5 dB from 100 MHz to 2 GHz
+- Noise figure of 5.0 dB at 1 GHz, typical
+- Output 1 dB compression of +1.2 dBm at 500 MHz, typical
+- 27.2 mA from 1.2 V at 27 C, choke-fed output stage included
+- Unconditionally stable (K and mu above 1) from 10 MHz to 30 GHz
+- Drawn core of 530.8 x 549.6 um
+- Verilog-A model for system simulation
+
+## Block diagram
+
+```
+              VDD                                       board supply
+               |                                             |
+      R_D (rsil) || bleed PMOS (VB)                    1 uH choke, Q 30
+               |                                             |
+RFIN --+-- M1 gate     M1 drain --+-- C_C --+-- M2 gate     M2 drain --+-- RFOUT
+       |                          |         |                          |
+       +--[R_F1 123]--[C_F1]------+         +--[R_F2]--[C_F2]----------+
+       |                          |         |
+       +--C_FG--+--[switch, 190]--+--C_FD   R_G2 <- VG2
+       |      FBG (0 V)        FBD (0 V)
+    R_G1 <- VG1
+
+    M1 source: R_i1 fixed leg, RANGE-switched leg and peaking cap
+    replica_bias: reference, RANGE buffer, one Gm servo per stage -> VG1, VG2, VB
+```
+
+The input stage (M1) is matched at RFIN, and the output stage (M2) at RFOUT. RANGE switches a second R_F1 leg in for the low range and a second R_i1 leg in for the high range. Each servo of the replica bias drives two halves of a scaled replica of its stage and moves their gate until Gm·R_T equals a fixed ratio, and the stage's gate takes the same voltage through its gate feed.
+
+## Application circuit
+
+```
+                     board supply, 1.08 to 1.32 V
+                       |                    |
+                      VDD               1 uH choke
+                       |                    |
+ 50 ohm source --||-- RFIN  antler-step  RFOUT --+--||-- 50 ohm load
+                470 pF         |   |                  10 nF
+                             RANGE VSS
+```
+
+| Part | Value | Purpose |
+|---|---|---|
+| Input DC block | 470 pF | keeps the RFIN bias; with the 1.5 kohm gate feed it settles within 1 us |
+| Output DC block | 10 nF | |
+| Output choke | 1 uH, 0.5 ohm series, Q of 30 at 100 MHz | feeds the output stage, whose drain sits at the supply |
+
+The benches of this datasheet use exactly these parts. A larger input block slows the start-up, because RFIN charges through the gate feed. Tie RANGE to VDD or VSS. It is a static input, and the gain is not specified while it changes.
+
+## Pins
+
+| Pin | Type | Description |
+|---|---|---|
+| VDD | supply | 1.08 to 1.32 V |
+| VSS | ground | |
+| RFIN | RF input | 50 ohm, DC at about 0.63 V (high range), block on the board |
+| RFOUT | RF output | 50 ohm, DC at the supply through the choke, block on the board |
+| RANGE | static input | VDD selects 12 dB, VSS selects 6 dB |
+
+## Operating limits
+
+| Limit | Value | Run |
+|---|---|---|
+| Supply | 1.08 to 1.32 V. No run covers a higher supply. | |
+| Temperature | -40 to 125 C | |
+| Largest supply current | 42.41 mA (fast, -40 C, 1.32 V, high range) | S, C |
+| Largest burst after which the gain is within 0.1 dB 0.1 us later | -10 dBm available for 100 ns (high range, tt). A 1 us burst at -10 dBm leaves 0.36 dB. | O |
+| Recovery after a 0 dBm burst of 100 ns | within 0.5 dB from 0.05 us, within 0.1 dB from 1 us (high range) and 2 us (low range) | O |
+| Recovery after a 0 dBm burst of 1 us | up to 1.44 dB (high range) and 1.69 dB (low range) high at 0.1 to 0.2 us, within 0.5 dB from 2 us and within 0.1 dB from 5 us (1 us and 2 us at fast) | O |
+
+Size your supply for the largest current, not the typical one. The replica loop raises Gm to hold Gm·R when the resistors come out low, so the current follows the resistor corner and the temperature.
+
+A large input drives both stages off their bias, and the AC-coupled nodes keep part of that shift after the input has gone. Most of the error comes from the charge that C_C leaves on the M2 gate, which drains through its gate feed R_G2. Longer bursts leave a larger error, because the M2 gate recharges through R_G2 for longer while the stage-1 drain sits low, and the drain's return then lifts it further. If your system must hold its gain within 0.1 dB right after a blocker, keep the input below -10 dBm or allow 5 us after a 1 us burst at 0 dBm. records/overload.md lists the error against time for each run.
+
+### Supply current at every corner
+
+Current of one instance in the high range, VDD plus the choke, 30 us after a 10 us supply ramp (run S). The low range draws less (23.2 mA at tt, 1.2 V, 27 C).
+
+| Corner | -40 C, 1.08 V | -40 C, 1.32 V | 27 C, 1.2 V | 125 C, 1.08 V | 125 C, 1.32 V |
+|---|---|---|---|---|---|
+| tt | 32.34 mA | 34.35 mA | 27.20 mA | 22.57 mA | 23.87 mA |
+| slow | 26.02 mA | 27.85 mA | | 18.52 mA | 19.58 mA |
+| fast | 40.21 mA | 42.41 mA | | 27.61 mA | 29.74 mA |
+
+The corners are those of the sign-off. The slow corner combines ss transistors with worst-case resistors and caps, and the fast corner ff transistors with best-case ones.
+
+## Electrical characteristics
+
+Minimum, typical and maximum over the tt, slow and fast corners, each at -40, 27 and 125 C and 1.08, 1.2 and 1.32 V unless the conditions say otherwise. Typical is tt at 1.2 V and 27 C. Every transistor figure comes from the core as Magic extracts it from the drawn layout, with the replica bias as its schematic. The run letters are listed under Runs.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Run |
+|---|---|---|---|---|---|---|
+| Gain, high range | S21 at 100 MHz | 11.52 | 12.14 | 12.48 | dB | S |
+| Gain, low range | S21 at 100 MHz | 5.27 | 6.10 | 6.92 | dB | S |
+| Gain, high range, mismatch | 20 samples, tt, 1.2 V, 27 C | 11.83 | | 12.66 | dB | S |
+| Gain, low range, mismatch | 20 samples, tt, 1.2 V, 27 C | 5.69 | | 6.68 | dB | S |
+| Gain, high range, mismatch | 20 samples at every corner, temperature and supply end | 11.26 | | 13.06 | dB | S |
+| Gain, low range, mismatch | 20 samples at every corner, temperature and supply end | 4.88 | | 7.43 | dB | S |
+| -3 dB bandwidth, high range | from S21 at 100 MHz | 2.685 | 3.674 | 4.715 | GHz | S |
+| -3 dB bandwidth, low range | from S21 at 100 MHz | 2.769 | 3.849 | 4.352 | GHz | S |
+| S11, high range | worst from 100 MHz to 2 GHz | -16.28 | -15.79 | -10.51 | dB | S |
+| S22, high range | worst from 100 MHz to 2 GHz | -15.71 | -15.58 | -12.77 | dB | S |
+| S11, low range | worst from 100 MHz to 2 GHz | -15.51 | -15.12 | -11.09 | dB | S |
+| S22, low range | worst from 100 MHz to 2 GHz | -15.93 | -15.80 | -12.23 | dB | S |
+| Rollett K, high range | least from 10 MHz to 30 GHz | 3.33 | 3.61 | 4.06 | | S |
+| mu, high range | least from 10 MHz to 30 GHz | 1.023 | 1.031 | 1.041 | | S |
+| Rollett K, low range | least from 10 MHz to 30 GHz | 5.06 | 5.41 | 5.93 | | S |
+| mu, low range | least from 10 MHz to 30 GHz | 1.028 | 1.036 | 1.047 | | S |
+| Noise figure, high range | 1 GHz, -40 and 125 C, 1.08 and 1.32 V | 4.26 | | 6.07 | dB | S |
+| Noise figure, high range | 1 GHz, tt, 1.2 V, 27 C | | 5.03 | | dB | D |
+| Output 1 dB compression, high range | 500 MHz, -40 and 125 C, 1.08 V | -0.78 | | 2.87 | dBm | S |
+| Output 1 dB compression, high range | 500 MHz, tt, 1.2 V, 27 C | | 1.21 | | dBm | D |
+| Output third-order intercept, high range | 500 and 520 MHz at -25 dBm each, each corner at its own supply and temperature | 10.25 | 12.02 | 13.87 | dBm | S |
+| Supply current | tt, 1.2 V, 27 C, high range | | 27.20 | | mA | S |
+| Supply current, mismatch | 20 samples, tt, 1.2 V, 27 C | 25.99 | | 29.83 | mA | S |
+| Gain in a transient, high range | 100 MHz tone after a supply ramp, -40 and 125 C, 1.08 and 1.32 V | 11.51 | 12.13 | 12.47 | dB | S |
+| Gain in a transient, low range | as above | 5.26 | 6.09 | 6.91 | dB | S |
+| Bias settling | after a 10 us supply ramp, -40 and 125 C, 1.08 and 1.32 V | 10.79 | 13.95 | 17.41 | us | S |
+| Servo phase margin | each servo, -40 and 125 C, 1.08 and 1.32 V | 72.9 | | 101.8 | deg | S |
+
+The compression bench holds each input level for 12 ns, while the coupling caps charge through the gate feeds in about 0.1 us. With each level held for 2 us, the slow corner reads +1.42 dBm in place of -0.78 dBm (run C), so the figures above are low. The third-order intercept comes from a 60 ns two-tone transient at tt, slow and fast, each at its own supply and temperature. It lies 10.3 to 11.0 dB above the 12 ns compression point at the same corner (run D), close to the 10.6 dB of a tanh stage.
+
+Below 100 MHz the feedback caps open and the gain rises, to 18.6 dB at 10 MHz in the high range at tt and 21.3 dB at fast (runs D and M). The stability factors hold there too. If your system passes signals below 100 MHz, filter them ahead of antler-step.
+
+### Rows not met
+
+Two stretch rows of the specification are missed, and nothing else is open.
+
+| Row | Target | Worst | Where |
+|---|---|---|---|
+| -3 dB bandwidth, high range, stretch | at least 4 GHz | 2.685 GHz | slow, 125 C, 1.08 V |
+| -3 dB bandwidth, low range, stretch | at least 4 GHz | 2.769 GHz | fast, -40 C, 1.08 V |
+
+The stretch row on the model's intercept (at least +5 dBm) is met, with +10.16 dBm at the slow corner.
+
+## Typical curves
+
+![S21 against frequency](s21.png)
+
+|S21| from 10 MHz to 10 GHz in the high range (solid) and the low range (dashed) at the tt, slow and fast corners, each at its own supply and temperature (run D).
+
+![S11 and S22 against frequency](match.png)
+
+|S11| (top) and |S22| (bottom) from 10 MHz to 10 GHz in both ranges at the three corners (run D). The dotted line marks -10 dB from 100 MHz to 2 GHz.
+
+![Compression at 500 MHz](compression.png)
+
+Output power against available input power at 500 MHz in the high range at the three corners, each level a 12 ns transient (run D). The circles mark the 1 dB compression points.
+
+![Noise figure](noise.png)
+
+Noise figure from 100 MHz to 3 GHz in the high range at the three corners, from a .noise sweep with noiseless port resistors and the source's share added at 290 K (run D).
+
+## Layout
+
+![Drawn core](layout.png)
+
+The core (both stages, the range network and C_C) is drawn by a Magic script from the kit's device generators and measures 530.8 x 549.6 um, an area of 291,730 um² (run S). Its 195 MIM units of 30 x 30 um hold 174,690 um² of MIM and frame a spine of transistors and resistors. The R_F and R_i legs are common-centroid rows of equal segments with dummies. The replica bias is not drawn yet and adds to this area. The plot is from run D.
+
+## Verilog-A model
+
+model/antler_step.va is a behavioural two-port for system simulation. You compile it with OpenVAF (`make model` writes build/model/antler_step.osdi). Its input is a resistance r_in from RFIN to VSS. The voltage at RFIN passes a second-order low pass with pole frequency f_pole and quality factor q_pole, and drives a Thevenin source v_sat·tanh(gain·v/v_sat) behind r_out between RFOUT and VDD. RANGE above half the supply selects the high-range parameters. The model draws no supply current and makes no noise.
+
+### Parameters at each corner
+
+Fitted by the model bench of run S at each corner, at the corner's own supply and temperature. The gain and the port resistances come from simulations of the stages and of the interstage units, cascaded at 100 MHz. The poles come from the whole chain's response from 1 to 8 GHz, and v_sat from the transistors' third-order intercept.
+
+| Parameter | Unit | tt | slow | fast |
+|---|---|---|---|---|
+| r_in_high | ohm | 44.83 | 65.64 | 30.75 |
+| r_out_high | ohm | 44.86 | 61.92 | 32.18 |
+| gain_high | V/V | 8.202 | 7.580 | 8.921 |
+| f_pole_high | GHz | 4.716 | 3.602 | 6.212 |
+| q_pole_high | | 0.572 | 0.562 | 0.590 |
+| r_in_low | ohm | 42.08 | 59.72 | 30.07 |
+| r_out_low | ohm | 43.86 | 61.27 | 31.40 |
+| gain_low | V/V | 4.194 | 3.793 | 4.865 |
+| f_pole_low | GHz | 5.896 | 4.414 | 8.066 |
+| q_pole_low | | 0.593 | 0.593 | 0.569 |
+| v_sat | V | 1.197 | 1.152 | 1.283 |
+| S21 error against the transistors at 100 MHz, worse range | dB | 0.074 | 0.071 | 0.083 |
+| Model OIP3, high range | dBm | 11.92 | 10.16 | 13.72 |
+
+### Using the model
+
+Load the compiled model and give the instance the pins of the circuit:
+
+```
+.control
+pre_osdi build/model/antler_step.osdi
+.endc
+
+NAMP VDD VSS RFIN RFOUT RANGE antler_tt
+.model antler_tt antler_step_model r_in_high=44.83 r_out_high=44.86 gain_high=8.202
++ f_pole_high=4.716e9 q_pole_high=0.572 r_in_low=42.08 r_out_low=43.86 gain_low=4.194
++ f_pole_low=5.896e9 q_pole_low=0.593 v_sat=1.197
+```
+
+Keep the board's DC blocks and choke around the model as in the application circuit, because RFOUT returns its current to VDD.
+
+### Accuracy
+
+The model meets the transistors within 0.09 dB at 100 MHz in both ranges at every corner, and its intercept lies within 0.15 dB of theirs. In the high range it follows the transistors within 0.7 dB from 100 MHz to 10 GHz. It holds its 100 MHz gain flat below its poles, so it does not show the rise below 100 MHz. In the low range the transistors fall by 0.4 dB (slow) to 1.9 dB (fast) from 100 to 300 MHz, and the model reads 0.5 to 2.5 dB high from 300 MHz to 10 GHz. doc/model_records.md lists S21 of both from 10 MHz to 10 GHz and the model's two-tone sweeps (run M).
+
+## Runs
+
+Every figure above names one of these runs. All of them simulate the core as Magic extracts it from the drawn layout (capacitance only), with the replica bias as its schematic, in ngspice 45 with the kit's models.
+
+| Run | What | Date | Commit |
+|---|---|---|---|
+| S | `signoff run` on both configurations, by the CI script in a fresh clone | 2026-12-25 | af003db |
+| D | `make datasheet`: two-port, compression and swept noise benches at tt, slow and fast, and the layout plot | 2026-12-25 | bc30646 |
+| C | `make crossings` (records/crossings.md) | 2026-12-25 | af00708 |
+| O | `make overload` (records/overload.md) | 2026-12-25 | 4c662da |
+| M | `make model-records` (doc/model_records.md) | 2026-12-25 | 8272e5e |
+
+The circuits, benches and layout script of these commits are those of the commit that holds this datasheet. Run S was rerun on that commit by the CI script and gave the same figures.
