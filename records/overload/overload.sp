@@ -9,10 +9,12 @@
 .include "$ROOT/circuits/antler_core.sp"
 .include "$ROOT/circuits/antler_step.sp"
 
-* burst level and range, one of each a run
+* burst level, length and range, one of each a run
 .param burst_dbm = 0
+.param burst_ns = 100
 .param high_range = 1
 .param burst_level = {burst_dbm}
+.param burst_nanoseconds = {burst_ns}
 .param range_select = {high_range}
 
 * tones, as source EMF amplitudes
@@ -31,7 +33,7 @@
 .param gate = {settle + span}
 .param reference = 28n
 .param burst_start = 100n
-.param burst_length = 100n
+.param burst_length = {burst_nanoseconds * 1e-9}
 .param burst_end = {burst_start + burst_length + 2 * edge}
 .param after1 = 50n
 .param after2 = 100n

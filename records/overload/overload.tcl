@@ -15,26 +15,35 @@ set record records/overload.md
 set commands {}
 
 # runs
-# Each is named, and gives its range (1 high, 0 low), corner and burst level
-# in dBm. The -40 dBm burst leaves the amplifier linear, so its errors show
-# the floor of the measurement.
+# Each is named, and gives its range (1 high, 0 low), corner, burst level in
+# dBm and burst length in ns. The -40 dBm burst leaves the amplifier linear, so
+# its errors show the floor of the measurement.
 set runs {
-    high_tt_m40  1 tt   -40
-    high_tt_m10  1 tt   -10
-    high_tt_m5   1 tt   -5
-    high_tt_0    1 tt   0
-    high_tt_p5   1 tt   5
-    high_slow_0  1 slow 0
-    high_fast_0  1 fast 0
-    low_tt_0     0 tt   0
+    high_tt_m40       1 tt   -40 100
+    high_tt_m10       1 tt   -10 100
+    high_tt_m5        1 tt   -5  100
+    high_tt_0         1 tt   0   100
+    high_tt_p5        1 tt   5   100
+    high_slow_0       1 slow 0   100
+    high_fast_0       1 fast 0   100
+    low_tt_0          0 tt   0   100
+    long_high_tt_m10  1 tt   -10 1000
+    long_high_tt_0    1 tt   0   1000
+    long_high_slow_0  1 slow 0   1000
+    long_high_fast_0  1 fast 0   1000
+    long_low_tt_0     0 tt   0   1000
 }
 
 # signoff sim calls, one a group of runs
 set groups {
-    high_tt   {--corner tt --at high_range=1 --at burst_dbm=-40,-10,-5,0,5}
-    high_ends {--corner slow,fast --at high_range=1 --at burst_dbm=0}
-    low_tt    {--corner tt --at high_range=0 --at burst_dbm=0}
+    high_tt        {--corner tt --at high_range=1 --at burst_ns=100 --at burst_dbm=-40,-10,-5,0,5}
+    high_ends      {--corner slow,fast --at high_range=1 --at burst_ns=100 --at burst_dbm=0}
+    low_tt         {--corner tt --at high_range=0 --at burst_ns=100 --at burst_dbm=0}
+    long_high_tt   {--corner tt --at high_range=1 --at burst_ns=1000 --at burst_dbm=-10,0}
+    long_high_ends {--corner slow,fast --at high_range=1 --at burst_ns=1000 --at burst_dbm=0}
+    long_low_tt    {--corner tt --at high_range=0 --at burst_ns=1000 --at burst_dbm=0}
 }
+set lengths {100 1000}
 
 # probe windows after the burst, as printed by scripts/overload_figures.tcl
 set afters {50 100 200 500 1000 2000 5000}
@@ -68,7 +77,8 @@ proc write_text {path text} {
 
 # write scratch configuration
 # It is the sign-off configuration with the overload bench added, written
-# again on every run so that the record follows the project as it is.
+# again on every run so that the record follows the project as it is. A 1 us
+# burst run took 8.3 minutes on one core at tt, so the bench may take 30.
 proc write_configuration {} {
     global config
     set text "# Scratch configuration of the overload record\n"
@@ -77,7 +87,7 @@ proc write_configuration {} {
     append text "\n\[\[bench\]\]\nname = \"overload\"\n"
     append text "deck = \"records/overload/overload.sp\"\n"
     append text "post = \"tclsh scripts/overload_figures.tcl overload.txt windows.txt\"\n"
-    append text "minutes = 15\n"
+    append text "minutes = 30\n"
     write_text $config $text
 }
 
@@ -104,8 +114,8 @@ proc simulate {log arguments} {
 # read the figures of each run of a group
 # signoff prints only the first figures of a run, so they are read from the
 # post step's log in each run folder. The run is identified by the last
-# burst_dbm and high_range that its deck sets and by the folder's corner,
-# which must match the deck's MOS models.
+# burst_dbm, burst_ns and high_range that its deck sets and by the folder's
+# corner, which must match the deck's MOS models.
 proc read_runs {group} {
     global build
     set models {tt mos_tt slow mos_ss fast mos_ff}
@@ -114,9 +124,10 @@ proc read_runs {group} {
         set folder [file dirname $deck]
         set text [read_text $deck]
         set levels [regexp -all -inline -line {^\.param burst_dbm=(\S+)\s*$} $text]
+        set lengths [regexp -all -inline -line {^\.param burst_ns=(\S+)\s*$} $text]
         set ranges [regexp -all -inline -line {^\.param high_range=(\S+)\s*$} $text]
         if {![regexp {^([a-z]+)_} [file tail $folder] -> corner] || ![dict exists $models $corner]
-                || [llength $levels] == 0 || [llength $ranges] == 0} {
+                || [llength $levels] == 0 || [llength $lengths] == 0 || [llength $ranges] == 0} {
             say "$folder is not a run of this record"
             continue
         }
@@ -124,7 +135,7 @@ proc read_runs {group} {
             say "$folder does not load the models of $corner"
             continue
         }
-        set key [list [expr {round([lindex $ranges end])}] $corner [format %g [lindex $levels end]]]
+        set key [list [expr {round([lindex $ranges end])}] $corner [format %g [lindex $levels end]] [expr {round([lindex $lengths end])}]]
         dict set figures $key {}
         set log [file join $folder post.log]
         if {![file exists $log]} {
@@ -209,8 +220,56 @@ proc recovery_text {from} {
     return "[microseconds $from] us"
 }
 
+# find largest high-range level at tt that recovers by 0.1 us
+# Levels are taken in rising order up to the first that misses 0.1 dB, and the
+# -40 dBm floor run is left out.
+proc largest_input {errors_by_run length} {
+    global runs afters
+    set passed ""
+    set stopped ""
+    set lowest ""
+    foreach {name range corner level run_length} $runs {
+        if {$range != 1 || $corner ne "tt" || $run_length != $length || $level <= -40} {
+            continue
+        }
+        if {$lowest eq ""} {
+            set lowest $level
+        }
+        set error [lindex [dict get $errors_by_run $name] [lsearch $afters 100]]
+        if {$error eq ""} {
+            set stopped "no value"
+            set step ""
+            break
+        }
+        if {abs($error) > 0.1} {
+            set stopped "[format %.2f $error] dB at $level dBm"
+            set step [expr {$passed eq "" ? "" : $level - $passed}]
+            break
+        }
+        set passed $level
+    }
+    set burst "a [expr {$length < 1000 ? "$length ns" : "[microseconds $length] us"}] burst"
+    if {$lowest eq ""} {
+        return "No high-range run at tt has $burst, so there is no figure for it."
+    }
+    if {$stopped eq "no value"} {
+        return "In the high range at tt, the $level dBm run of $burst has no value at 0.1 us, so there is no figure for it."
+    }
+    if {$passed eq ""} {
+        return "In the high range at tt, none of the levels run leaves the gain within 0.1 dB of its reference 0.1 us after $burst ($stopped), so the largest input with that recovery lies below $lowest dBm and is not given here."
+    }
+    if {$stopped eq ""} {
+        return "In the high range at tt, the gain is within 0.1 dB of its reference 0.1 us after $burst at every level run, up to $passed dBm."
+    }
+    set text "In the high range at tt, the gain is within 0.1 dB of its reference 0.1 us after $burst of up to **$passed dBm**, and not above it ($stopped)."
+    if {$step ne ""} {
+        append text " The levels were run in [format %g $step] dB steps, so the limit lies between the two."
+    }
+    return $text
+}
+
 proc write_record {started cpu wall figures} {
-    global record runs afters nodes build config signoff commands groups
+    global record runs lengths afters nodes build config signoff commands groups
 
     set commit [exec git rev-parse --short=12 HEAD]
     set changed [exec git status --porcelain -- circuits benches scripts signoff records/overload]
@@ -223,7 +282,7 @@ proc write_record {started cpu wall figures} {
         append text ", with uncommitted changes in [join [lsort -unique [lmap line [split $changed \n] {lindex $line end}]] {, }]"
     }
     append text " (signoff $version). Do not edit it by hand. "
-    append text "Its [expr {[llength $runs] / 4}] runs took [format %.1f [expr {$cpu / 60.0}]] CPU-minutes and [format %.1f [expr {$wall / 60.0}]] minutes.\n\n"
+    append text "Its [expr {[llength $runs] / 5}] runs took [format %.1f [expr {$cpu / 60.0}]] CPU-minutes and [format %.1f [expr {$wall / 60.0}]] minutes.\n\n"
 
     append text "A large input drives both stages of antler-step far from their small-signal bias, and the AC-coupled nodes of the core (RFIN, the M2 gate, FBG and FBD) keep part of that shift after the input has gone. "
     append text "Until they have discharged, the gain differs from its small-signal value. "
@@ -232,7 +291,7 @@ proc write_record {started cpu wall figures} {
     # bench
     append text "## Testbench\n\n"
     append text "The deck records/overload/overload.sp holds the whole circuit (antler_step with the application circuit, a 50 ohm source and a 50 ohm load) and starts from its operating point. "
-    append text "A 500 MHz burst is applied for 100 ns with 1 ns edges. "
+    append text "A 500 MHz burst is applied for 100 ns or 1 us (the deck's burst_ns parameter) with 1 ns edges. "
     append text "A -30 dBm probe tone at 500 MHz is then switched on for one window at a time, 7 ns ahead of the window and off at its end, and its gain is taken over the window's four periods. "
     append text "A window at time t starts t after the end of the burst's falling edge, and the reference window ends 64 ns before the burst starts. "
     append text "Levels are the available power of the 50 ohm source.\n\n"
@@ -254,8 +313,8 @@ proc write_record {started cpu wall figures} {
     append text "## Gain after the burst\n\n"
     append text "Each column gives the gain error in dB at a time after the burst. "
     append text "The corners are those of the sign-off (tt at 27 C and 1.2 V, slow at 125 C and 1.08 V, fast at -40 C and 1.32 V).\n\n"
-    set header "| Range | Corner | Burst (dBm) | Reference gain (dB) |"
-    set rule "|---|---|---|---|"
+    set header "| Range | Corner | Burst (dBm) | Burst length (us) | Reference gain (dB) |"
+    set rule "|---|---|---|---|---|"
     foreach after $afters {
         append header " [microseconds $after] us |"
         append rule "---|"
@@ -264,12 +323,12 @@ proc write_record {started cpu wall figures} {
     append rule "---|---|---|"
     append text "$header\n$rule\n"
     set errors_by_run {}
-    foreach {name range corner level} $runs {
-        set key [list $range $corner [format %g $level]]
+    foreach {name range corner level length} $runs {
+        set key [list $range $corner [format %g $level] $length]
         set errors [lmap after $afters {figure $figures $key error_${after}ns_db}]
         dict set errors_by_run $name $errors
         set seconds [figure $figures $key analysis_s]
-        append text "| [expr {$range ? "high" : "low"}] | $corner | $level | [cell [figure $figures $key gain_ref_db]] |"
+        append text "| [expr {$range ? "high" : "low"}] | $corner | $level | [microseconds $length] | [cell [figure $figures $key gain_ref_db]] |"
         foreach error $errors {
             append text " [cell $error] |"
         }
@@ -282,55 +341,36 @@ proc write_record {started cpu wall figures} {
     append text "\"no value\" marks a run that failed or timed out, whose log under $build/ says why.\n\n"
 
     # largest level
-    set passed ""
-    set stopped ""
-    foreach {name range corner level} $runs {
-        if {$range != 1 || $corner ne "tt" || $level <= -40} {
-            continue
-        }
-        set error [lindex [dict get $errors_by_run $name] [lsearch $afters 100]]
-        if {$error eq ""} {
-            set stopped "no value at $level dBm"
-            break
-        }
-        if {abs($error) > 0.1} {
-            set stopped "[format %.2f $error] dB at $level dBm"
-            break
-        }
-        set passed $level
-    }
     append text "### Largest input\n\n"
-    if {$passed eq "" && $stopped eq ""} {
-        append text "No high-range run at tt has a value at 0.1 us, so there is no figure.\n\n"
-    } elseif {$passed eq ""} {
-        append text "In the high range at tt, the gain is not within 0.1 dB of its reference 0.1 us after a 100 ns burst at any level run ($stopped), so the largest input with that recovery is below -10 dBm.\n\n"
-    } elseif {$stopped eq ""} {
-        append text "In the high range at tt, the gain is within 0.1 dB of its reference 0.1 us after a 100 ns burst at every level run, up to $passed dBm.\n\n"
-    } else {
-        append text "In the high range at tt, the gain is within 0.1 dB of its reference 0.1 us after a 100 ns burst of up to **$passed dBm**, and not above it ($stopped). "
-        append text "The levels were run in 5 dB steps, so the limit lies between the two.\n\n"
+    foreach length $lengths {
+        append text "[largest_input $errors_by_run $length]\n\n"
     }
 
     # recovery times
     append text "### Recovery time\n\n"
-    append text "The table gives the time after a 100 ns burst from which every later window is within the bound. "
+    append text "The table gives the time after the burst from which every later window is within the bound. "
     append text "Windows were taken only at the times of the table above, so a time here is the first window that met the bound, and the gain may have met it up to one window earlier.\n\n"
-    append text "| Range | Corner | Burst (dBm) | Within 0.5 dB from | Within 0.1 dB from |\n|---|---|---|---|---|\n"
-    foreach {name range corner level} $runs {
+    append text "| Range | Corner | Burst (dBm) | Burst length (us) | Within 0.5 dB from | Within 0.1 dB from |\n|---|---|---|---|---|---|\n"
+    foreach {name range corner level length} $runs {
         if {$level != 0} {
             continue
         }
         set errors [dict get $errors_by_run $name]
-        append text "| [expr {$range ? "high" : "low"}] | $corner | $level | [recovery_text [recovery $errors 0.5]] | [recovery_text [recovery $errors 0.1]] |\n"
+        append text "| [expr {$range ? "high" : "low"}] | $corner | $level | [microseconds $length] | [recovery_text [recovery $errors 0.5]] | [recovery_text [recovery $errors 0.1]] |\n"
     }
     append text "\n"
 
     # bias nodes
     append text "## Why it recovers slowly\n\n"
-    append text "The tables give the DC level of the inner nodes in the two 0 dBm runs at tt, in mV. "
+    append text "The tables give the DC level of the inner nodes in the 0 dBm runs at tt, in mV. "
     append text "Each is averaged over whole periods before the burst (the reference window), over the last 50 ns of the burst and in each window after it.\n\n"
-    foreach {range title} {1 "High range, 0 dBm, tt" 0 "Low range, 0 dBm, tt"} {
-        set key [list $range tt 0]
+    foreach {range length title} {
+        1 100  "High range, 0 dBm for 0.1 us, tt"
+        1 1000 "High range, 0 dBm for 1 us, tt"
+        0 100  "Low range, 0 dBm for 0.1 us, tt"
+        0 1000 "Low range, 0 dBm for 1 us, tt"
+    } {
+        set key [list $range tt 0 $length]
         set header "| $title | Before | In burst |"
         set rule "|---|---|---|"
         foreach after $afters {
@@ -365,6 +405,50 @@ proc about_us {tau} {
     return [expr {$tau eq "" ? "" : "about [format %.2f $tau] us"}]
 }
 
+# explain the longer burst from the 0 dBm high-range runs at tt
+# Takes the 100 ns run's M2 gate drop and rise, its error at 0.1 us and its
+# M2 gate time constant, to compare.
+proc explain_long {figures short_drop short_rise short_error short_tau} {
+    set names {drain_ref_mv drain_burst_mv drain_100ns_mv gate2_ref_mv gate2_burst_mv
+        gate2_100ns_mv gate2_500ns_mv gate2_1000ns_mv rfin_ref_mv rfin_100ns_mv
+        rfin_500ns_mv rfin_1000ns_mv error_100ns_db}
+    foreach name $names {
+        set value [figure $figures {1 tt 0 1000} $name]
+        if {$value eq ""} {
+            return "The 0 dBm high-range run of 1 us at tt has no value, so its recovery is not explained here.\n\n"
+        }
+        set $name $value
+    }
+    set drain_drop [expr {$drain_ref_mv - $drain_burst_mv}]
+    set gate2_drop [expr {$gate2_ref_mv - $gate2_burst_mv}]
+    set gate2_rise [expr {$gate2_100ns_mv - $gate2_ref_mv}]
+    if {$drain_drop <= 0 || $gate2_drop <= 0 || $gate2_drop >= $short_drop || $gate2_rise <= $short_rise || $error_100ns_db <= 0} {
+        return "The 0 dBm high-range run of 1 us at tt does not show the M2 gate recharging further in the burst and rising higher after it than in 100 ns, so its recovery is not explained here.\n\n"
+    }
+    set text "A 1 us burst leaves C_C more charge, because the M2 gate has longer to recharge while the M1 drain is down. "
+    append text "The drain falls by [format %.0f $drain_drop] mV, and by the end of the burst the M2 gate is back within [format %.0f $gate2_drop] mV of its bias ([format %.0f $short_drop] mV after 100 ns). "
+    append text "The drain's return then lifts the M2 gate [format %.1f $gate2_rise] mV above its bias at 0.1 us, where the gain is [format %.2f $error_100ns_db] dB high. "
+    set short_slope [expr {$short_error / $short_rise}]
+    set long_slope [expr {$error_100ns_db / $gate2_rise}]
+    if {$long_slope > 0.8 * $short_slope && $long_slope < 1.25 * $short_slope} {
+        append text "At 0.1 us the error per mV on the M2 gate is about the same for both lengths "
+    } else {
+        append text "At 0.1 us the error per mV on the M2 gate differs between the lengths "
+    }
+    append text "([format %.3f $short_slope] dB/mV after 100 ns and [format %.3f $long_slope] dB/mV after 1 us).\n\n"
+
+    set rfin_shift [expr {$rfin_100ns_mv - $rfin_ref_mv}]
+    set drain_shift [expr {$drain_100ns_mv - $drain_ref_mv}]
+    set rfin_tau [time_constant [expr {$rfin_500ns_mv - $rfin_ref_mv}] [expr {$rfin_1000ns_mv - $rfin_ref_mv}] 0.5]
+    set gate2_tau [time_constant [expr {$gate2_500ns_mv - $gate2_ref_mv}] [expr {$gate2_1000ns_mv - $gate2_ref_mv}] 0.5]
+    if {$rfin_shift > 1 && $drain_shift < 0 && $rfin_tau ne "" && $gate2_tau ne "" && $short_tau ne "" && $gate2_tau > $short_tau} {
+        append text "The 1 us burst also leaves RFIN [format %.1f $rfin_shift] mV high at 0.1 us, which holds the M1 drain [format %.0f [expr {-$drain_shift}]] mV low. "
+        append text "RFIN recovers with a time constant of [about_us $rfin_tau] between 0.5 and 1 us, and the drain is still coming back while the M2 gate discharges, "
+        append text "so the M2 gate decays with a time constant of [about_us $gate2_tau] against [about_us $short_tau] after 100 ns.\n\n"
+    }
+    return $text
+}
+
 # explain the recovery from the 0 dBm runs
 # Every number is read from the runs. The wording assumes the signs seen on
 # the drawn core, so each part is written only when its run shows them.
@@ -374,7 +458,7 @@ proc explain {figures} {
         fbg_1000ns_mv fbd_1000ns_mv rfin_ref_mv rfin_100ns_mv error_100ns_db
         fbg_burst_min_mv fsw_burst_min_mv}
     foreach name $names {
-        set value [figure $figures {1 tt 0} $name]
+        set value [figure $figures {1 tt 0 100} $name]
         if {$value eq ""} {
             return "The 0 dBm high-range run at tt has no value, so the recovery is not explained here.\n"
         }
@@ -392,15 +476,14 @@ proc explain {figures} {
     set fbd_tau [time_constant $fbd_500ns_mv $fbd_1000ns_mv 0.5]
 
     set text "In the high range the gain error follows the M2 gate. "
-    append text "In the burst M1 rectifies, its mean drain current rises, and the M1 drain falls by [format %.0f $drain_drop] mV. "
+    append text "In a 100 ns burst M1 rectifies, its mean drain current rises, and the M1 drain falls by [format %.0f $drain_drop] mV. "
     append text "C_C (79.7 pF) carries that step to the M2 gate, which falls by [format %.0f $gate2_drop] mV and recharges towards VG2 through the gate feed R_G2 while the burst lasts. "
     append text "When the burst ends, the drain comes back and lifts the M2 gate above its bias by the charge gained, [format %.1f $gate2_rise] mV at 0.1 us, where the gain is [format %.2f $error_100ns_db] dB high. "
     append text "That charge leaves through R_G2 again"
     if {$gate2_tau ne ""} {
         append text ", with a time constant of [about_us $gate2_tau] between 0.5 and 1 us"
     }
-    append text ", so a longer burst, which leaves C_C more charge, will give a larger error. "
-    append text "This record runs 100 ns bursts only.\n\n"
+    append text ".\n\n"
 
     if {$fbg_burst_min_mv < -200 && $fsw_burst_min_mv < -200 && $fbg_100ns_mv < 0 && $fbd_100ns_mv > 0} {
         append text "FBG and FBD charge as well. "
@@ -413,12 +496,13 @@ proc explain {figures} {
         append text ". "
         append text "At those levels the switch is off again, so in the high range the leg is open after the burst, and the gain error follows the M2 gate rather than FBG and FBD. "
     }
-    append text "The RFIN bias is [format %.1f $rfin_shift] mV off its reference at 0.1 us.\n\n"
+    append text "After a 100 ns burst the RFIN bias is [format %.1f $rfin_shift] mV off its reference at 0.1 us.\n\n"
+    append text [explain_long $figures $gate2_drop $gate2_rise $error_100ns_db $gate2_tau]
 
     # low range
     set low {}
     foreach name {drain_ref_mv drain_50ns_mv rfin_ref_mv rfin_50ns_mv gate2_ref_mv error_50ns_db} {
-        set value [figure $figures {0 tt 0} $name]
+        set value [figure $figures {0 tt 0 100} $name]
         if {$value eq ""} {
             return $text
         }
@@ -427,7 +511,7 @@ proc explain {figures} {
     set peak ""
     global afters
     foreach after $afters {
-        set value [figure $figures {0 tt 0} gate2_${after}ns_mv]
+        set value [figure $figures {0 tt 0 100} gate2_${after}ns_mv]
         if {$value ne "" && ($peak eq "" || $value > [lindex $peak 1])} {
             set peak [list $after $value]
         }
@@ -437,7 +521,7 @@ proc explain {figures} {
         set rfin_shift [expr {$rfin_50ns_mv - $rfin_ref_mv}]
     }
     if {$drain_shift < 0 && $rfin_shift > 0 && $peak ne ""} {
-        append text "In the low range the RFIN bias is still [format %.1f $rfin_shift] mV high at 0.05 us, which raises the M1 current and holds the M1 drain [format %.0f [expr {-$drain_shift}]] mV low, and the gain is [format %.2f [expr {abs([dict get $low error_50ns_db])}]] dB [expr {[dict get $low error_50ns_db] < 0 ? "low" : "high"}]. "
+        append text "In the low range after a 100 ns burst, the RFIN bias is still [format %.1f $rfin_shift] mV high at 0.05 us, which raises the M1 current and holds the M1 drain [format %.0f [expr {-$drain_shift}]] mV low, and the gain is [format %.2f [expr {abs([dict get $low error_50ns_db])}]] dB [expr {[dict get $low error_50ns_db] < 0 ? "low" : "high"}]. "
         append text "RFIN recharges through the 1.5 kohm gate feed with the 470 pF board block, so the drain comes back more slowly than in the high range, and the M2 gate peaks later, [format %.1f [expr {[lindex $peak 1] - [dict get $low gate2_ref_mv]}]] mV above its bias at [microseconds [lindex $peak 0]] us.\n"
     }
     return $text
