@@ -79,7 +79,7 @@ The thinnest margins are the low-range S21 of mismatch sample 17 at the fast cor
 
 `make crossings` runs each bench once at the crossings of the specification's ranges and writes records/crossings.md, which names its run. In the record made on commit af00708, every binding row held at all eleven crossings (231 of 231 checks) on the extracted core. The largest supply current is 42.41 mA, at fast, -40 C and 1.32 V, against 27.2 mA at tt. The specification limits the current at tt alone, so the board supply must deliver about 43 mA. With each input step held for 2 us at the slow corner, op1db reads 1.42 dBm against -0.78 dBm from the 12 ns bench, so the bench reads the compression low. The -4 dBm step of that run did not finish within its time-out and has no value.
 
-`make overload` applies a 100 ns burst at 500 MHz to the whole circuit on the drawn core, measures the gain of a -30 dBm probe tone at set times from 0.05 to 5 us after it and writes records/overload.md, which names its run. In the record made on commit 4d83f4d, the high-range gain at tt is within 0.1 dB of its reference 0.1 us after a -10 dBm burst (0.04 dB) and not after a -5 dBm burst (0.18 dB). After a 0 dBm burst it is 0.32 dB high at 0.1 us at tt, 0.19 dB at slow and 0.23 dB at fast, and within 0.1 dB from 1 us on at all three corners, and from 2 us on in the low range. Most of the error is charge that the burst leaves on C_C at the M2 gate, which discharges through R_G2. The low-range R_F1 leg conducts in the burst, but it is off again once the burst has ended.
+`make overload` applies a 500 MHz burst, 100 ns or 1 us long, to the whole circuit on the drawn core, measures the gain of a -30 dBm probe tone at set times from 0.05 to 5 us after it and writes records/overload.md, which names its run. In the record made on commit 4c662da, the high-range gain at tt is within 0.1 dB of its reference 0.1 us after a 100 ns burst of -10 dBm (0.04 dB) and not after one of -5 dBm (0.18 dB). After a 1 us burst it is not within 0.1 dB at 0.1 us at either level run (0.36 dB at -10 dBm and 1.44 dB at 0 dBm), so the record gives no input level for that recovery. After a 100 ns burst of 0 dBm the gain is 0.32 dB high at 0.1 us at tt, 0.19 dB at slow and 0.23 dB at fast, and within 0.1 dB from 1 us on at all three corners, and from 2 us on in the low range. After a 1 us burst of 0 dBm it is 1.44 dB high at 0.1 us at tt, 1.22 dB at slow, 1.12 dB at fast and 1.50 dB in the low range, and within 0.1 dB from 5 us on (from 2 us on at fast). Most of the error is charge that the burst leaves on C_C at the M2 gate, which discharges through R_G2, and a 1 us burst also leaves RFIN charged (7.1 mV high at 0.1 us in the high range). The low-range R_F1 leg conducts in the burst, but it is off again once the burst has ended.
 
 ## Operating point
 
@@ -125,7 +125,7 @@ make overload    # rerun the overload recovery record outside CI
 make datasheet   # rerun the datasheet plots outside CI
 ```
 
-`make sim` draws the core and prints the chain bench's figures at tt over its supply and temperature sweep and 20 mismatch samples, 25 runs that each took about 80 s on one thread in a hand run of the sign-off's tt deck. `make test` runs the Tcl tests (they end with a line `N passed, N failed`), draws the core and then runs `signoff run` on every configuration in signoff/, 13 to 15 minutes on 8 cores. `make crossings` runs each bench once at the crossings of the specification's ranges (slow and cold, fast and hot at low supply, and each MOS corner against the other passive corner), the chain bench's supply current at both supply and temperature ends of tt, slow and fast, and a compression run whose bias settles for 2 us at each input step. It rewrites records/crossings.md and took 38 minutes and 142 CPU-minutes with JOBS=5. `make overload` draws the core, runs eight transients of the whole circuit, two at a time, and rewrites records/overload.md. It took 7.4 minutes and 11.5 CPU-minutes. `.ci/run` installs tcl, tcllib and make from Debian's packages, checks that ngspice, signoff, Magic, Netgen and KLayout's Python module are present, runs `make test` and prints its time.
+`make sim` draws the core and prints the chain bench's figures at tt over its supply and temperature sweep and 20 mismatch samples, 25 runs that each took about 80 s on one thread in a hand run of the sign-off's tt deck. `make test` runs the Tcl tests (they end with a line `N passed, N failed`), draws the core and then runs `signoff run` on every configuration in signoff/, 13 to 15 minutes on 8 cores. `make crossings` runs each bench once at the crossings of the specification's ranges (slow and cold, fast and hot at low supply, and each MOS corner against the other passive corner), the chain bench's supply current at both supply and temperature ends of tt, slow and fast, and a compression run whose bias settles for 2 us at each input step. It rewrites records/crossings.md and took 38 minutes and 142 CPU-minutes with JOBS=5. `make overload` draws the core, runs 13 transients of the whole circuit, two at a time, and rewrites records/overload.md. It took 28.6 minutes and 43.0 CPU-minutes. `.ci/run` installs tcl, tcllib and make from Debian's packages, checks that ngspice, signoff, Magic, Netgen and KLayout's Python module are present, runs `make test` and prints its time.
 
 `make datasheet` draws the core, installs gnuplot-nox from Debian's packages where gnuplot is missing, and runs scripts/datasheet_plots.tcl. It runs the two-port, compression and swept noise benches (benches/noise_sweep.sp, a .noise from 100 MHz to 3.16 GHz at 20 points a decade) at tt, slow and fast, each at its own supply and temperature, through a scratch configuration that it writes to build/datasheet/datasheet.toml. It then writes doc/s21.png, doc/match.png, doc/compression.png, doc/noise.png and doc/layout.png, with doc/plots/captions.md, whose captions and titles name the run. `tclsh scripts/datasheet_table.tcl [FILE]` prints the least, typical (tt, 1.2 V, 27 C) and greatest value of each row in a sign-off run's spec/values.csv, by default build/signoff/antler_step/spec/values.csv.
 
