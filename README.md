@@ -29,7 +29,7 @@ Each servo drives two halves of a replica of its stage (1/36 of M1, 1/48 of M2),
 
 ## Results
 
-Every figure below comes from the sign-off run that the CI script made on 2026-12-25 in a fresh clone with an empty HOME, on commit af003db (signoff 1.6c). The commits after it change only documents and records outside CI, so its circuits, benches, layout script, model and configurations are those of this commit. `make test` took 871 s, and the verdicts were SIGNOFF PASS for antler_core and for antler_step. Every row but the two model rows gave the same figure as the earlier CI run on commit f3261b8, before the model existed.
+Every figure below comes from the sign-off run that the CI script made on 2026-12-25 in a fresh clone with an empty HOME, on commit 5f93530 (signoff 1.6c), whose circuits, benches, layout script, model and configurations are those of this commit. `make test` took 876 s, the verdicts were SIGNOFF PASS for antler_core and for antler_step, and the script printed an empty signoff/pending. An earlier CI run on commit af003db, whose model fit lacked only its check of the interstage lines, gave the same figures, and every row but the two model rows also equals the CI run on commit f3261b8, made before the model existed.
 
 In every run of every bench the core is the netlist that Magic extracts from the drawn layout (capacitance only), and the replica bias is its schematic. signoff words each status as "on the schematic" because the bias cells are simulated from SPICE, and its run notes name servo_ref and ota5 as the cells without a layout. The noise figure and the compression point, which the specification asks for on the schematic, are therefore also taken on the extracted core. Each row is judged at the tt, slow and fast corners, and rows with a supply and temperature sweep also run -40, 27 and 125 C at 1.08, 1.2 and 1.32 V (or the ends only). Mismatch rows take 20 fixed-seed samples at tt. The row of antler_core is judged in its own configuration. The last nine rows are the project's own. Six ask for exactly one operating point of each servo, and three take the mismatch samples to every corner and to the supply current.
 

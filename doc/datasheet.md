@@ -216,10 +216,10 @@ Every figure above names one of these runs. All of them simulate the core as Mag
 
 | Run | What | Date | Commit |
 |---|---|---|---|
-| S | `signoff run` on both configurations, by the CI script in a fresh clone | 2026-12-25 | af003db |
+| S | `signoff run` on both configurations, by the CI script in a fresh clone | 2026-12-25 | 5f93530 |
 | D | `make datasheet`: two-port, compression and swept noise benches at tt, slow and fast, and the layout plot | 2026-12-25 | bc30646 |
 | C | `make crossings` (records/crossings.md) | 2026-12-25 | af00708 |
 | O | `make overload` (records/overload.md) | 2026-12-25 | 4c662da |
 | M | `make model-records` (doc/model_records.md) | 2026-12-25 | 8272e5e |
 
-The circuits, benches and layout script of these commits are those of the commit that holds this datasheet. Run S was rerun on that commit by the CI script and gave the same figures.
+The circuits and the layout script of all these commits are those of the commit that holds this datasheet. Run C is older than two small changes: a comment in the input-stage servo and a stop of the rppd post-step on a layout without rppd.
