@@ -3,6 +3,8 @@
 .include "setup.inc"
 
 * supplies
+* RANGE reaches only the input-stage servo, so one run in the high range
+* serves both ranges.
 VDD VDD 0 {vdd}
 VRANGE RANGE 0 {vdd}
 

@@ -29,7 +29,7 @@ Each servo drives two halves of a replica of its stage (1/36 of M1, 1/48 of M2),
 
 ## Results
 
-Every figure below comes from the sign-off run that the CI script made on 2026-12-25 in a fresh clone with an empty HOME, on commit 5f93530 (signoff 1.6c), whose circuits, benches, layout script, model and configurations are those of this commit. `make test` took 876 s, the verdicts were SIGNOFF PASS for antler_core and for antler_step, and the script printed an empty signoff/pending. An earlier CI run on commit af003db, whose model fit lacked only its check of the interstage lines, gave the same figures, and every row but the two model rows also equals the CI run on commit f3261b8, made before the model existed.
+Every figure below comes from the sign-off run that the CI script made on 2026-12-25 in a fresh clone with an empty HOME, on commit 5f93530 (signoff 1.6c), whose circuits, layout script, model, scripts and configurations are those of this commit, and whose benches differ from it by one comment in benches/model/stage2.sp. `make test` took 876 s, the verdicts were SIGNOFF PASS for antler_core and for antler_step, and the script printed an empty signoff/pending. An earlier CI run on commit af003db, whose model fit lacked only its check of the interstage lines, gave the same figures, and every row but the two model rows also equals the CI run on commit f3261b8, made before the model existed.
 
 In every run of every bench the core is the netlist that Magic extracts from the drawn layout (capacitance only), and the replica bias is its schematic. signoff words each status as "on the schematic" because the bias cells are simulated from SPICE, and its run notes name servo_ref and ota5 as the cells without a layout. The noise figure and the compression point, which the specification asks for on the schematic, are therefore also taken on the extracted core. Each row is judged at the tt, slow and fast corners, and rows with a supply and temperature sweep also run -40, 27 and 125 C at 1.08, 1.2 and 1.32 V (or the ends only). Mismatch rows take 20 fixed-seed samples at tt. The row of antler_core is judged in its own configuration. The last nine rows are the project's own. Six ask for exactly one operating point of each servo, and three take the mismatch samples to every corner and to the supply current.
 
@@ -157,7 +157,7 @@ signoff runs these benches through signoff/antler_step.toml, in which the core i
 | chain | two whole antler_step instances, each with its own supply and choke source, ramped in 10 us, then a 100 MHz tone at -30 dBm | gain_high_db, gain_low_db, settle_us, idd_ma (high-range instance, supply plus choke) |
 | loop | AC loop gain of each servo by double injection at the break between its OTA output and its gate line, loaded by the real core | pm_deg, ugf_mhz, dc_gain_db |
 | opened | DC sweep of each servo's gate line from 0 V to the supply with the loop opened | crossings (must be exactly one), vg at the crossing |
-| model | command bench (scripts/model_fit.tcl, decks in benches/model/): two-ports of the input stage, the interstage units and the output stage, the whole chain's two-port and a 60 ns two-tone transient at 500 and 520 MHz, then the fitted model in the same two-port and two-tone decks | s21_error_db (the larger range's model minus transistors at 100 MHz), oip3_dbm (model), transistor_oip3_dbm and the fitted parameters |
+| model | command bench (scripts/model_fit.tcl, decks in benches/model/): two-ports of the input stage, the interstage units and the output stage (their schematics, between ideal DC blocks), the whole chain's two-port and a 60 ns two-tone transient at 500 and 520 MHz, then the fitted model in the same two-port and two-tone decks | s21_error_db (the larger range's model minus transistors at 100 MHz), oip3_dbm (model), transistor_oip3_dbm and the fitted parameters |
 
 Each post script first reads the deck that signoff wrote and fails unless it loads the corner's MOS models, runs at the corner's temperature and supply, and includes the transistor cells, because kind models does not check this itself. The model bench checks the header that signoff writes for it in the same way. The netlist lint in tests/ refuses any element in circuits/ that is not a kit device or a project cell, any m=, any file without a subcircuit, any wire load estimate in the drawn cells (antler_core, in_stage, range_net, out_stage) and any other cell with devices but no estimated wire load.
 

@@ -4,14 +4,14 @@ antler-step is a 50-ohm broadband gain block for the IF and baseband strip of a 
 
 ## Features
 
-- 12.1 dB (high range) or 6.1 dB (low range) at 100 MHz, typical
-- -3 dB bandwidth of at least 2.68 GHz in both ranges at every corner
-- S11 and S22 at most -10.5 dB from 100 MHz to 2 GHz
-- Noise figure of 5.0 dB at 1 GHz, typical
-- Output 1 dB compression of +1.2 dBm at 500 MHz, typical
-- 27.2 mA from 1.2 V at 27 C, choke-fed output stage included
-- Unconditionally stable (K and mu above 1) from 10 MHz to 30 GHz
-- Drawn core of 530.8 x 549.6 um
+- 12.1 dB (high range) or 6.1 dB (low range) at 100 MHz, typical (run S)
+- -3 dB bandwidth of at least 2.68 GHz in both ranges at every corner (run S)
+- S11 and S22 at most -10.5 dB from 100 MHz to 2 GHz (run S)
+- Noise figure of 5.0 dB at 1 GHz, typical (run D)
+- Output 1 dB compression of +1.2 dBm at 500 MHz, typical (run D)
+- 27.2 mA from 1.2 V at 27 C, choke-fed output stage included (run S)
+- Unconditionally stable (K and mu above 1) from 10 MHz to 30 GHz (run S)
+- Drawn core of 530.8 x 549.6 um (run S)
 - Verilog-A model for system simulation
 
 ## Block diagram
@@ -61,7 +61,7 @@ The benches of this datasheet use exactly these parts. A larger input block slow
 |---|---|---|
 | VDD | supply | 1.08 to 1.32 V |
 | VSS | ground | |
-| RFIN | RF input | 50 ohm, DC at about 0.63 V (high range), block on the board |
+| RFIN | RF input | 50 ohm, DC at about 0.63 V in the high range and 0.60 V in the low range, block on the board |
 | RFOUT | RF output | 50 ohm, DC at the supply through the choke, block on the board |
 | RANGE | static input | VDD selects 12 dB, VSS selects 6 dB |
 
@@ -82,7 +82,7 @@ A large input drives both stages off their bias, and the AC-coupled nodes keep p
 
 ### Supply current at every corner
 
-Current of one instance in the high range, VDD plus the choke, 30 us after a 10 us supply ramp (run S). The low range draws less (23.2 mA at tt, 1.2 V, 27 C).
+Current of one instance in the high range, VDD plus the choke, 30 us after a 10 us supply ramp (run S). The low range draws less (23.2 mA at tt, 1.2 V and 27 C, in the operating-point run on the schematic of commit f2f2f14 that the README's operating-point table gives, which also gives the RFIN levels of the pin table).
 
 | Corner | -40 C, 1.08 V | -40 C, 1.32 V | 27 C, 1.2 V | 125 C, 1.08 V | 125 C, 1.32 V |
 |---|---|---|---|---|---|
@@ -171,7 +171,7 @@ model/antler_step.va is a behavioural two-port for system simulation. You compil
 
 ### Parameters at each corner
 
-Fitted by the model bench of run S at each corner, at the corner's own supply and temperature. The gain and the port resistances come from simulations of the stages and of the interstage units, cascaded at 100 MHz. The poles come from the whole chain's response from 1 to 8 GHz, and v_sat from the transistors' third-order intercept.
+Fitted by the model bench of run S at each corner, at the corner's own supply and temperature. The gain and the port resistances come from simulations of the stages and of the interstage units, cascaded at 100 MHz. Those block runs take the stages' schematics, which carry no wire load because the core is drawn, so the wiring of the core reaches the model only through the poles. The poles come from the whole chain's response from 1 to 8 GHz, and v_sat from the transistors' third-order intercept.
 
 | Parameter | Unit | tt | slow | fast |
 |---|---|---|---|---|

@@ -146,7 +146,7 @@ Once the core was drawn, antler_core, in_stage, range_net and out_stage lost the
 
 ## Model fit
 
-The model's gain and port resistances come from the block simulations at 100 MHz: the input stage with the range network, the output stage and the interstage units, each as a two-port between 50-ohm ports with the replica bias, cascaded as chain matrices. Leaving C_C out of the cascade (a short) put the assembled gain 1.2 dB above the whole chain in a run at tt, because its 20 ohm at 100 MHz works against the reactances of C_F2 and the stage-1 drain. The fit therefore takes the interstage units from the core's schematic as a block of their own. With them the model lies within 0.09 dB of the extracted chain at 100 MHz at every corner (sign-off run on af003db).
+The model's gain and port resistances come from the block simulations at 100 MHz, on the stages' schematics, which carry no wire load since the core is drawn: the input stage with the range network, the output stage and the interstage units, each as a two-port between 50-ohm ports with the replica bias, cascaded as chain matrices. Leaving C_C out of the cascade (a short) put the assembled gain 1.2 dB above the whole chain in a hand run of the fit's decks at tt on the circuits of a5e6738, because its 20 ohm at 100 MHz works against the reactances of C_F2 and the stage-1 drain. The fit therefore takes the interstage units from the core's schematic as a block of their own. With them the model lies within 0.09 dB of the extracted chain at 100 MHz at every corner (sign-off run on af003db).
 
 The response above 1 GHz does not fall as two real poles. A fit of 1/|S21|^2 as a quadratic in f^2 gives a pole pair with a Q of 0.56 to 0.59 at every corner, so the two poles are written as one second-order section (a pole frequency and its Q).
 
