@@ -457,11 +457,11 @@ for {set k 0} {$k < [llength $order]} {incr k} {
 # One plate from Metal1 to TopMetal1 under the whole row, labelled VSS
 set foot_cuts [head_cuts foot1 17.8 82.2 $yb -1 4.0]
 rect metal2 17.8 30.6 82.2 [expr {$yb - 0.055}]
-set n2 [cuts vss1_via2 2 17.9 30.7 82.1 35.8 fixed]
-set n3 [cuts vss1_via3 3 17.9 30.7 82.1 35.8 fixed]
-set n4 [cuts vss1_via4 4 17.9 30.7 82.1 35.8 fixed]
+set n2 [cuts vss1_via2 2 17.9 30.7 82.1 35.8 m1]
+set n3 [cuts vss1_via3 3 17.9 30.7 82.1 35.8 m1]
+set n4 [cuts vss1_via4 4 17.9 30.7 82.1 35.8 m1]
 rect metal5 17.8 30.6 82.2 35.9
-set n5 [cuts vss1_topvia1 5 18.3 30.7 81.7 35.4 fixed]
+set n5 [cuts vss1_topvia1 5 18.3 30.7 81.7 35.4 m1]
 rect metal5 84.0 8.0 108.5 29.0
 cuts vss1_cap_topvia1 5 84.5 8.5 99.5 28.5
 strap vss1_plate metal6 2.0 8.0 100.0 36.3 y
@@ -1097,12 +1097,14 @@ rect metal7 1.0 165.0 25.5 252.0
 rect metal7 88.0 189.6 98.0 252.0
 mesh_strips 252.0 438.0 {1.0 30.0 35.0 64.0 69.0 98.0}
 mesh_strips 438.0 461.0 {1.0 30.0 35.0 64.0 69.0 76.8}
+# Check the narrowest mesh section, which carries stage 2's return
+em_check vss_mesh_column metal7 17.5 um m2 $current(m2)
 set label_y 50.0
 port_label VSS metal7 40.0 [expr {$label_y - 2}] 59.0 [expr {$label_y + 2}]
 set mesh_width 87.0
 set vss1_tv2 0
 foreach {x1 x2} {2.05 29.95 35.05 63.95 69.05 97.95} {
-    incr vss1_tv2 [cuts vss1_topvia2 6 $x1 8.05 $x2 36.25 fixed]
+    incr vss1_tv2 [cuts vss1_topvia2 6 $x1 8.05 $x2 36.25 m1]
 }
 set sh_tv2 [cuts xsh_vss_topvia2 6 88.1 190.1 97.9 199.97]
 set vss2_tv2 0
