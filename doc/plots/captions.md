@@ -6,37 +6,37 @@ You can copy each caption below with the plot named in its heading. Every curve 
 
 ## doc/s21.png
 
-|S21| from 10 MHz to 10 GHz in the high range (solid) and the low range (dashed) at the tt, slow and fast corners, from `signoff sim` (signoff 1.6c), run of 2026-12-25 on commit bc30646, on the core that Magic extracts from the drawn layout with the replica bias as its schematic. The -3 dB bandwidth against S21 at 100 MHz is 3.67 GHz at tt, 2.69 GHz at slow and 4.71 GHz at fast in the high range, and 3.85 GHz at tt, 3.30 GHz at slow and 3.03 GHz at fast in the low range. Below 100 MHz the gain rises, to 21.28 dB at 10 MHz in the high range at fast.
+|S21| from 10 MHz to 10 GHz in the high range (solid) and the low range (dashed) at the tt, slow and fast corners, from `signoff sim` (signoff 1.6c), run of 2026-12-25 on commit 72e55d6, on the core that Magic extracts from the drawn layout with its wiring resistance, with the replica bias as its schematic. The -3 dB bandwidth against S21 at 100 MHz is 3.41 GHz at tt, 2.53 GHz at slow and 4.25 GHz at fast in the high range, and 3.74 GHz at tt, 3.14 GHz at slow and 3.26 GHz at fast in the low range. Below 100 MHz the gain rises, to 20.44 dB at 10 MHz in the high range at fast.
 
 ## doc/match.png
 
-|S11| (top) and |S22| (bottom) from 10 MHz to 10 GHz in both ranges at the tt, slow and fast corners, from `signoff sim` (signoff 1.6c), run of 2026-12-25 on commit bc30646, on the core that Magic extracts from the drawn layout with the replica bias as its schematic. The dotted line marks the -10 dB limit from 100 MHz to 2 GHz. Over that band the worst |S11| is -10.51 dB and the worst |S22| -12.45 dB.
+|S11| (top) and |S22| (bottom) from 10 MHz to 10 GHz in both ranges at the tt, slow and fast corners, from `signoff sim` (signoff 1.6c), run of 2026-12-25 on commit 72e55d6, on the core that Magic extracts from the drawn layout with its wiring resistance, with the replica bias as its schematic. The dotted line marks the -10 dB limit from 100 MHz to 2 GHz. Over that band the worst |S11| is -10.19 dB and the worst |S22| -12.53 dB.
 
 ## doc/compression.png
 
-Output power against available input power at 500 MHz in the high range at the tt, slow and fast corners, from `signoff sim` (signoff 1.6c), run of 2026-12-25 on commit bc30646, on the core that Magic extracts from the drawn layout with the replica bias as its schematic. Each level is a 12 ns transient measured over its last two periods, and the circles mark the output 1 dB compression points: 1.21 dBm at tt, -0.78 dBm at slow and 3.54 dBm at fast. The bias has not settled after 12 ns, so the bench reads the compression point low.
+Output power against available input power at 500 MHz in the high range at the tt, slow and fast corners, from `signoff sim` (signoff 1.6c), run of 2026-12-25 on commit 72e55d6, on the core that Magic extracts from the drawn layout with its wiring resistance, with the replica bias as its schematic. Each level is a 12 ns transient measured over its last two periods, and the circles mark the output 1 dB compression points: 0.74 dBm at tt, -1.08 dBm at slow and 2.93 dBm at fast. The bias has not settled after 12 ns, so the bench reads the compression point low.
 
 ## doc/noise.png
 
-Noise figure from 100 MHz to 3 GHz in the high range at the tt, slow and fast corners, from `signoff sim` (signoff 1.6c), run of 2026-12-25 on commit bc30646, on the core that Magic extracts from the drawn layout with the replica bias as its schematic. The port resistors are noiseless in the simulation, and the source's share is added at 290 K. At 1 GHz the noise figure is 5.03 dB at tt, 5.90 dB at slow and 4.56 dB at fast, and from 100 MHz to 3 GHz it stays between 4.51 and 6.74 dB.
+Noise figure from 100 MHz to 3 GHz in the high range at the tt, slow and fast corners, from `signoff sim` (signoff 1.6c), run of 2026-12-25 on commit 72e55d6, on the core that Magic extracts from the drawn layout with its wiring resistance, with the replica bias as its schematic. The port resistors are noiseless in the simulation, and the source's share is added at 290 K. At 1 GHz the noise figure is 5.40 dB at tt, 6.24 dB at slow and 4.97 dB at fast, and from 100 MHz to 3 GHz it stays between 4.92 and 7.35 dB.
 
 ## doc/layout.png
 
-The drawn core (both stages, the range network and C_C), as layout/antler_core.tcl draws it through make layout, run of 2026-12-25 on commit bc30646. The 195 MIM units frame the spine of transistors and resistors. Vias, contacts and implants are not shown.
+The drawn core (both stages, the range network and C_C), as layout/antler_core.tcl draws it through make layout, run of 2026-12-25 on commit 72e55d6. The 195 MIM units frame the spine of transistors and resistors. Vias, contacts and implants are not shown.
 
 ## Figures
 
 | Figure | Unit | tt | slow | fast |
 |---|---|---|---|---|
-| High-range S21 at 100 MHz | dB | 12.14 | 11.60 | 12.24 |
-| Low-range S21 at 100 MHz | dB | 6.10 | 5.27 | 6.92 |
-| High-range -3 dB bandwidth | GHz | 3.67 | 2.69 | 4.71 |
-| Low-range -3 dB bandwidth | GHz | 3.85 | 3.30 | 3.03 |
-| High-range worst S11, 100 MHz to 2 GHz | dB | -15.79 | -10.51 | -12.11 |
-| High-range worst S22, 100 MHz to 2 GHz | dB | -15.58 | -12.82 | -13.01 |
-| Low-range worst S11, 100 MHz to 2 GHz | dB | -15.12 | -12.72 | -11.09 |
-| Low-range worst S22, 100 MHz to 2 GHz | dB | -15.80 | -13.20 | -12.45 |
-| Noise figure at 1 GHz | dB | 5.03 | 5.90 | 4.56 |
-| Least noise figure, 100 MHz to 3 GHz | dB | 4.99 | 5.90 | 4.51 |
-| Greatest noise figure, 100 MHz to 3 GHz | dB | 5.72 | 6.74 | 5.59 |
-| Output 1 dB compression at 500 MHz | dBm | 1.21 | -0.78 | 3.54 |
+| High-range S21 at 100 MHz | dB | 11.46 | 11.11 | 11.43 |
+| Low-range S21 at 100 MHz | dB | 5.63 | 4.97 | 6.28 |
+| High-range -3 dB bandwidth | GHz | 3.41 | 2.53 | 4.25 |
+| Low-range -3 dB bandwidth | GHz | 3.74 | 3.14 | 3.26 |
+| High-range worst S11, 100 MHz to 2 GHz | dB | -15.47 | -10.19 | -13.38 |
+| High-range worst S22, 100 MHz to 2 GHz | dB | -15.38 | -12.71 | -12.77 |
+| Low-range worst S11, 100 MHz to 2 GHz | dB | -15.30 | -12.52 | -11.62 |
+| Low-range worst S22, 100 MHz to 2 GHz | dB | -15.60 | -12.96 | -12.53 |
+| Noise figure at 1 GHz | dB | 5.40 | 6.24 | 4.97 |
+| Least noise figure, 100 MHz to 3 GHz | dB | 5.38 | 6.24 | 4.92 |
+| Greatest noise figure, 100 MHz to 3 GHz | dB | 6.13 | 7.35 | 6.06 |
+| Output 1 dB compression at 500 MHz | dBm | 0.74 | -1.08 | 2.93 |
