@@ -122,7 +122,7 @@ The first cut was reviewed again before its core was drawn, against the kit's la
    * - C2
      - S11 high at the slow corner (-10.82 dB), the mismatch rows at every corner, the supply current under mismatch and the start-up time passed the schematic by little, and a drawn core adds capacitance on RFIN, the stage-1 drain and the stage-2 gate.
      - Likely misses s11 and bw rows extracted
-     - No change found that wins 2 dB of S11 without breaking the supply current or the low range (design notes, slow-corner S11 margin). The drawn core did miss the slow-corner bandwidth (2.44 GHz), and the caps were cut as case D1 describes.
+     - No change found that wins 2 dB of S11 without breaking the supply current or the low range (design notes, slow-corner S11 margin). The drawn core did miss the slow-corner bandwidth (2.44 GHz), and the caps were cut as case C6 describes.
      - Every row of signoff/antler_step.toml on the extracted core
    * - C3
      - The supply current was stated at typical only, while the servos raise Gm, and so the current, as the resistors fall.
@@ -139,8 +139,44 @@ The first cut was reviewed again before its core was drawn, against the kit's la
      - Robustness, no row
      - No circuit change. ``make overload`` measured the recovery on the drawn core at three corners, in both ranges and for several burst levels and lengths. The leg conducts in the burst, but most of the error is charge that C_C leaves on the M2 gate, which drains through R_G2. Removing the switch from the extracted netlist changed the error 0.1 us after a 0 dBm, 100 ns burst only from 0.32 to 0.27 dB (a hand run on a copy of the record's run deck on 2026-12-25). The datasheet states the largest input and the recovery by burst length.
      - ``make overload`` (records/overload.md) and the datasheet's operating limits
-   * - D1
+   * - C6
      - The drawn core put 2.25 pF on the stage-1 drain, 1.23 pF of it the bottom plates of C_F1, C_FD and C_C, and the slow-corner bandwidth fell to 2.44 GHz. Its 269 units also held 241,290 um2 of MIM, above the kit's recommended 174,800 um2 (MIM.gR), which the kit's decks report as an error.
      - Blocks bw_high and the drc check
      - C_F1 cut to 30 units, C_FD to 28, XCH to 25, C_FG raised to 16 to keep the low range flat at 100 MHz, and the low-range alpha lowered to 9.5 units. MIM area 174,690 um2. The attempts are in the design notes.
      - signoff's drc (MIM.gR) on antler_core and bw_high, bw_low on the extracted core
+
+Review of the drawn core
+------------------------
+
+The drawn core, the model and the datasheet, signed off on a capacitance-only extraction, were read as netlists, layout script, extracted netlists and sign-off logs. The core was then extracted with resistance and simulated, and the resistance from each gain device's source to VSS was solved from that netlist. These are the cases on the wiring. The runs that cover them are those of signoff/antler_core.toml, which extracts resistance, and of ``make rc-records`` (records/rc_extraction.md).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Every via was one 0.4 um square, one 9 ohm cut. M1's source saw 60 ohm to VSS against 6.0 ohm of rsil and M2's 53 ohm against 2.3 ohm, which the replica cannot correct. On the resistance extraction at tt the high-range S21 was -16.6 dB and S11 -6.7 dB, and the low-range S21 -28.4 dB.
+     - Blocks every row
+     - Via arrays and wide straps on every path that carries current or sets gain, sized by the layout script against a resistance budget for each (0.25 ohm from each source to VSS), and the core's configuration on the resistance extraction. The extraction now gives 0.86 ohm (M1) and 0.79 ohm (M2) above the rsil bodies, of which the resistor cells' contacts are 0.55 and 0.46 ohm.
+     - ``core_s21_high`` and the core's own rows on both ranges, the planted fault tests/faults/source_via_single_cut.patch, and the design notes
+   * - D2
+     - Currents of 11 to 13 mA at tt passed single Via3 cuts rated 0.4 mA, a 2 um Metal4 lane rated 4 mA carried both stages, and 0.6 to 0.8 um bars carried 4 to 7 mA (SG13G2 Process Specification, section 2.15).
+     - Blocks the layout (electromigration)
+     - A table of branch currents at the largest-current corner (fast, -40 C, 1.32 V) in the layout script, which sizes every strap and array to half its limit for 125 C and refuses a layout below that. The smallest margin is 2.1.
+     - ``make layout``, which prints the table, and the design notes
+   * - D3
+     - Each R_F segment end had one Via2 cut and 36 to 49 um of 0.5 um Metal3 with single Via3 cuts, so R_F1 was about 172 ohm against 123 ohm.
+     - Blocks the gain and match rows
+     - Short, wide ends with via arrays, budgeted at 1% of each leg (fixed R_F1 0.73 of 1.23 ohm, switched R_F1 1.85 of 1.90 ohm, R_F2 1.07 of 1.50 ohm). The R_F1 row is ordered D B A A B D so that the switched leg meets its switch on Metal3.
+     - The core's own rows, and records/rc_extraction.md
+   * - D4
+     - The high-range peaking cap reached its switch and ground through single cuts, about 33 ohm against the 1.3 ohm of the design.
+     - Blocks the bandwidth and S11 rows
+     - Via arrays, a Metal5 strap through the empty array slots that feeds eight peaking units directly, and the switch widened to 1200 um, since the array's own plates add about 0.7 ohm that the switch is not sized for. The high-range bandwidth at the slow corner is 2.531 GHz on the resistance extraction.
+     - ``core_bw_high`` and ``core_s11_high``, and the design notes
+

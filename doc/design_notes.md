@@ -136,6 +136,96 @@ The built core is attempt 6 with the low-range alpha sink lowered from 10 to 9.5
 
 Note that MIM.gR leaves only 110 um2 of room, so a unit more in any group fails drc.
 
+## Wiring resistance of the drawn core
+
+The first drawing of the core passed every row on a capacitance-only extraction, and failed once its wiring resistance was extracted. Every via of that layout script was one 0.4 um square, which Magic writes as one cut of 9 ohm (Via1 to Via4), and the stage sources reached their R_i rows through single Via3 cuts and 1 um bars. Solved from the resistance extraction of commit eb7fdf9, M1's source saw 60 ohm to VSS against 6.0 ohm of rsil and M2's 53 ohm against 2.3 ohm, and the high-range S21 at tt was -16.6 dB. The replica carries none of this wiring, so the servos could not correct it, and single cuts carried up to 13 mA against 0.4 mA a cut.
+
+The wiring was redrawn from a table of branch currents, and the core's configuration now extracts resistance (`parasitics = "rc"`). The sections below give the currents, the budgets, the failures met on the way and the records that the sign-off does not print.
+
+## Branch currents
+
+The layout script sizes every strap and via array from the largest DC current of its branch. The currents come from the chain bench on the schematic with 0 V sources added to a copy of the cells, averaged from 39.5 to 39.9 us, at fast, tt and slow at their own supply and temperature and at fast, 125 C and 1.32 V, in both ranges (hand runs of `signoff sim --schematic` on commit eb7fdf9). The branches satisfy Kirchhoff's current law at every node within 1e-5, and the unmodified chain bench gives the same supply current to six digits. A 27-point sweep of the main branches found each at its largest at fast and -40 C, R_D at 1.08 V (6.36 mA) and the others at 1.32 V.
+
+| Branch | tt, 1.2 V, 27 C | Largest | Where |
+|---|---|---|---|
+| M1 drain and source | 11.1 mA | 17.8 mA | high range |
+| Fixed R_i1 leg | 7.55 mA | 11.9 mA | low range |
+| Switched R_i1 leg and XSI | 6.76 mA | 10.5 mA | high range |
+| Bleed and R_B | 6.96 mA | 11.4 mA | high range |
+| R_D | 4.10 mA | 6.36 mA | high range, 1.08 V |
+| M2, R_i2 and RFOUT | 13.0 mA | 20.0 mA | both ranges |
+| Core VSS | 24.0 mA | 37.8 mA | high range |
+
+Every path carries at most half of its limit in the SG13G2 Process Specification, section 2.15 (11 years at 105 C), because the specification runs to 125 C, where the same life allows about half the current (Black's equation with 0.9 eV and a current exponent of 2). TopMetal2 and TopVia2 take TopMetal1's and TopVia1's figures, which their thickness and cut size only make safer. The smallest margin, limit over current, is 2.1, on the D1 trunk and M1's drain strips. `make layout` prints the whole table.
+
+## Wiring budgets
+
+The script also sums each budgeted path from its own drawn squares and cuts with the extraction tech's figures (9 ohm a Via1 to Via4 cut, 2.2 ohm a TopVia1 cut, 1.1 ohm a TopVia2 cut, 110 mOhm/sq for Metal1, 88 for Metal2 to Metal5, 18 for TopMetal1 and 11 for TopMetal2) and refuses to write the layout when a path is over its budget. MOS straps count as wiring. The Via1 cuts that the script adds beside each rsil head are in parallel with the cell's own row, so they are counted with the resistor ends and printed apart.
+
+| Path | Budget | Drawn |
+|---|---|---|
+| M1 source to VSS, low range | 0.25 ohm | 0.196 ohm |
+| M1 source to VSS, high range | 0.25 ohm | 0.239 ohm |
+| M2 source to VSS | 0.25 ohm | 0.222 ohm |
+| Fixed R_F1 leg | 1.23 ohm (1%) | 0.731 ohm |
+| Switched R_F1 leg, XSF's straps included | 1.90 ohm (1%) | 1.850 ohm |
+| R_F2 | 1.50 ohm (1%) | 1.067 ohm |
+
+In the high range the fixed R_i1 leg (6.0 ohm) is in parallel with the switched leg and its switch (4.3 ohm), so wiring in one leg alone reaches M1's source scaled by the square of the other leg's share. The script sums common, fixed-only and switched-only wiring and weights them so.
+
+## Layout failures while redrawing
+
+Each of these was met while the wiring was redrawn and checked with `signoff run signoff/antler_core.toml`.
+
+- **VSS labels joined only through the substrate.** The first redraw gave each stage and the peaking switch a VSS plate with a label of its own, listed in the cell's `joined`. LVS took them as joined, but the resistance extraction makes one label the port and reaches the other pieces only through the substrate, so M1's source saw 1,890 ohm to the port and S21 was -11 dB. The plates are now joined by a TopMetal2 mesh that carries the one VSS label.
+- **Slits (Slt.c).** Metal5 and TopMetal1 plates wider than 30 um in both directions need slits. Every plate stays under 30 um in one direction, and the mesh is three 29 um strips with cross-bars.
+- **C_F2 plates left open (LVS).** The FB2 bar ended 0.1 um short of the C_F2 top plates, whose 29.4 um units have narrower top plates than the 30 um ones. The bars now run 3 um into each plate.
+- **IN2 shorted to VSS (LVS).** The Metal4 pads of the VSS2 Via3 array reached 0.06 um past the array into the IN2 lane. The array now stops 2 um short of the lane.
+- **Stage-2 source caps floating (LVS).** Moving the IN2 lane cut the C_S2 bottom plates off the mesh, and the slow-corner bandwidth fell to 2.03 GHz without their peaking. A TopMetal1 bridge over the IN2 lane joins them to the VSS2 plate.
+- **Metal1 beside the bleed's gate bar (M1.e).** Widening the bleed's well ring put a line wider than 0.15 um 0.185 um from the gate's Metal1 bar. Short stubs under 1 um wide now join the ring to a bar 0.57 um away.
+- **Top bridges past the 27 um units (TM1.b).** The wider array bridges overhung the narrower top plates of the C_S1 units by 0.2 um. The top bridges now end 0.8 um inside the narrowest plate.
+- **Budget misses.** The switched R_F1 leg came to 3.0 ohm with its segments inside the fixed ones, because the left foot reached XSF through two more via levels. The row is now ordered D B A A B D, equally common-centroid, so that the right foot meets XSF on Metal3, and the leg is 1.85 ohm.
+
+## Bandwidth on the resistance extraction
+
+The slow corner (ss, 125 C, 1.08 V) decides the high-range bandwidth. It was 2.685 GHz on the capacitance-only extraction of the old layout. The first redraw that met every wiring budget gave 2.35 GHz on the resistance extraction and 2.52 GHz on capacitance only, so both the added metal and the wiring resistance cost bandwidth. Shorting the wiring of one net at a time in a copy of the extracted netlist (hand runs of the sign-off's sp_high deck at slow) showed where it went: the peaking branch through XSH, the bleed's well tie, IN2, RFIN and FB. Each step below was extracted and run with `signoff run signoff/antler_core.toml`; the figures are the high range at the slow corner.
+
+| Step | Bandwidth | S11 |
+|---|---|---|
+| Wiring budgets met, D1 on TopMetal1 beside RFIN, XSF strapped along whole strips | 2.352 GHz | -9.87 dB |
+| D1 trunk on Metal4 and Metal5 at the left of the spine, mesh kept off D1, RFIN, FBG and IN2 | 2.369 GHz | -10.03 dB |
+| XSF strapped in halves again (its drain-source capacitance couples RFIN to D1 through the off leg), FSW 1.5 um from RFIN, RFIN bar and IN2 lane on two layers | 2.423 GHz | -9.99 dB |
+| RFIN bar starting at the gate, narrower D1 trunk and C_C entry | 2.428 GHz | -10.08 dB |
+| Bleed well ring tied to VDD on Metal1 and Metal2 with via arrays, array bridges 12 um wide | 2.465 GHz | -10.08 dB |
+| XSH returning down a mesh column over RFIN and FBG (kept out) | 2.458 GHz | -10.02 dB |
+| RFIN and RFOUT pins at M1's gate and M2's drain | 2.462 GHz | -10.10 dB |
+| XSH of 900 um | 2.495 GHz | -10.14 dB |
+| Metal5 strap in the empty row 5 slots feeding six peaking units, and a branch down the empty row 4 slot | 2.513 GHz | -10.17 dB |
+| IN2 lane 12.7 um wide (kept out) | 2.509 GHz | -10.16 dB |
+| XSH of 1200 um | 2.531 GHz | -10.19 dB |
+
+The peaking branch is the largest lever. Its 25 units are a chain across the right array. Before the strap, the extraction put 0.76 ohm between their bottom plates and XSH's fingers, against the 1.3 ohm of the 600 um switch. The strap through the empty slots feeds eight units directly, and XSH was widened to 1200 um (about 0.65 ohm), so that switch and plates together come near the 1.3 ohm of the design. XSH is not in the replica, so its size sets no gain. On capacitance only the same layout gives 2.671 GHz and -10.43 dB.
+
+## Resistor ends and the extraction's source paths
+
+With `parasitics = "rc"` signoff gives every rsil `postsim=1`, so the kit's model drops its end resistance and the extraction supplies the ends from its own count: 15 ohm for each contact and 9 ohm for each Via1 cut of the cell. These hand runs of the sign-off's sp_high and sp_low decks at tt (1.2 V, 27 C) on commit 7740a95 separate that share from the wiring. The middle column is the capacitance-only netlist of the same layout with every rsil on `postsim=1` and each head given 15 ohm per contact and 9 ohm per Via1 cut of the cell, so that every wire outside the resistor cells is ideal.
+
+| Range | Capacitance only | With the extraction's resistor ends | Resistance extraction |
+|---|---|---|---|
+| High | 12.142 dB | 11.962 dB | 11.462 dB |
+| Low | 6.102 dB | 5.815 dB | 5.629 dB |
+
+The resistor ends take 0.18 dB (high) and 0.29 dB (low) and the wiring 0.50 and 0.19 dB.
+
+The extraction's resistance from each gain device's source to the VSS port, solved from the sp_high netlist at tt with the rsil bodies at 7.55 ohm/sq (`source_path.py` of the review's tools, run by hand), agrees with the script's count:
+
+| Source | Extraction | rsil bodies alone | Cell contacts | Script's Via1 ends and wiring | Rest |
+|---|---|---|---|---|---|
+| M1, fixed leg | 6.859 ohm | 6.002 ohm | 0.545 ohm | 0.233 ohm | 0.079 ohm |
+| M2 | 3.088 ohm | 2.297 ohm | 0.455 ohm | 0.251 ohm | 0.085 ohm |
+
+The cell contacts are 15 ohm over 11 contacts at each end of every segment. The rest is the MOS cells' own contacts and strips, which the script does not count.
+
 ## Transient benches on the extracted core
 
 The extracted core holds every finger of M1, M2, the bleed and the switches as a device of its own, about 260 PSP devices against 10 in the schematic. The first sign-off run on it took 23.5 minutes on 8 cores. The chain bench took 160 s a run and the compression bench 500 s. In the chain bench the 100 MHz tone cost most of each run (0.3 us at a 0.2 ns grid, against 18 s for the 40 us of settling). The tone now skips 0.1 us before its 10 measured periods on a 0.4 ns grid, which halved the run. At tt, 1.2 V and 27 C the high-range gain moved from 12.139 to 12.134 dB and the low-range gain from 6.101 to 6.095 dB (hand runs of the sign-off's run deck). The compression bench now steps 12 input levels (two small-signal levels, then -20 to -2 dBm) with a 20 ps step in place of 20 levels at 5 ps. At the slow corner, 125 C and 1.08 V, op1db moved from -0.749 to -0.779 dBm (`signoff sim` on the extracted core).
