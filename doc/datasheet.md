@@ -4,14 +4,14 @@ antler-step is a 50-ohm broadband gain block for the IF and baseband strip of a 
 
 ## Features
 
-- 12.1 dB (high range) or 6.1 dB (low range) at 100 MHz, typical (run S)
-- -3 dB bandwidth of at least 2.68 GHz in both ranges at every corner (run S)
-- S11 and S22 at most -10.5 dB from 100 MHz to 2 GHz (run S)
-- Noise figure of 5.0 dB at 1 GHz, typical (run D)
-- Output 1 dB compression of +1.2 dBm at 500 MHz, typical (run D)
-- 27.2 mA from 1.2 V at 27 C, choke-fed output stage included (run S)
-- Unconditionally stable (K and mu above 1) from 10 MHz to 30 GHz (run S)
-- Drawn core of 530.8 x 549.6 um (run S)
+- 11.5 dB (high range) or 5.6 dB (low range) at 100 MHz, typical, on the drawn core with its wiring resistance (run R)
+- -3 dB bandwidth of at least 2.53 GHz in both ranges at every corner (run R)
+- S11 and S22 at most -10.1 dB from 100 MHz to 2 GHz (run R)
+- Noise figure of 5.40 dB at 1 GHz, typical (run P)
+- Output 1 dB compression of +0.74 dBm at 500 MHz, typical (run P)
+- 26.3 mA from 1.2 V at 27 C, choke-fed output stage included (run R)
+- Unconditionally stable (K and mu above 1) from 10 MHz to 30 GHz (run R)
+- Drawn core of 530.8 x 549.6 um, the replica bias not yet drawn (run S)
 - Verilog-A model for system simulation
 
 ## Block diagram
@@ -71,7 +71,7 @@ The benches of this datasheet use exactly these parts. A larger input block slow
 |---|---|---|
 | Supply | 1.08 to 1.32 V. No run covers a higher supply. | |
 | Temperature | -40 to 125 C | |
-| Largest supply current | 42.41 mA (fast, -40 C, 1.32 V, high range) | S, C |
+| Largest supply current | 40.07 mA (fast, -40 C, 1.32 V, high range) | R |
 | Largest burst after which the gain is within 0.1 dB 0.1 us later | -10 dBm available for 100 ns (high range, tt). A 1 us burst at -10 dBm leaves 0.36 dB. | O |
 | Recovery after a 0 dBm burst of 100 ns | within 0.5 dB from 0.05 us, within 0.1 dB from 1 us (high range) and 2 us (low range) | O |
 | Recovery after a 0 dBm burst of 1 us | up to 1.44 dB (high range) and 1.69 dB (low range) high at 0.1 to 0.2 us, within 0.5 dB from 2 us and within 0.1 dB from 5 us (1 us and 2 us at fast) | O |
@@ -82,88 +82,99 @@ A large input drives both stages off their bias, and the AC-coupled nodes keep p
 
 ### Supply current at every corner
 
-Current of one instance in the high range, VDD plus the choke, 30 us after a 10 us supply ramp (run S). The low range draws less (23.2 mA at tt, 1.2 V and 27 C, in the operating-point run on the schematic of commit f2f2f14 that the README's operating-point table gives, which also gives the RFIN levels of the pin table).
+Current of one instance in the high range, VDD plus the choke, 30 us after a 10 us supply ramp, from the chain runs of run R. The low range draws less (23.2 mA at tt, 1.2 V and 27 C, in the operating-point run on the schematic of commit f2f2f14 that the README's operating-point table gives, which also gives the RFIN levels of the pin table).
 
 | Corner | -40 C, 1.08 V | -40 C, 1.32 V | 27 C, 1.2 V | 125 C, 1.08 V | 125 C, 1.32 V |
 |---|---|---|---|---|---|
-| tt | 32.34 mA | 34.35 mA | 27.20 mA | 22.57 mA | 23.87 mA |
-| slow | 26.02 mA | 27.85 mA | | 18.52 mA | 19.58 mA |
-| fast | 40.21 mA | 42.41 mA | | 27.61 mA | 29.74 mA |
+| tt | 30.79 mA | 32.68 mA | 26.27 mA | 22.10 mA | 23.37 mA |
+| slow | 24.91 mA | 26.64 mA | | 18.18 mA | 19.22 mA |
+| fast | 38.02 mA | 40.07 mA | | 26.96 mA | 29.03 mA |
 
 The corners are those of the sign-off. The slow corner combines ss transistors with worst-case resistors and caps, and the fast corner ff transistors with best-case ones.
 
 ## Electrical characteristics
 
-Minimum, typical and maximum over the tt, slow and fast corners, each at -40, 27 and 125 C and 1.08, 1.2 and 1.32 V unless the conditions say otherwise. Typical is tt at 1.2 V and 27 C. Every transistor figure comes from the core as Magic extracts it from the drawn layout, with the replica bias as its schematic. The run letters are listed under Runs.
+Minimum, typical and maximum over the tt, slow and fast corners, each at -40, 27 and 125 C and 1.08, 1.2 and 1.32 V unless the conditions say otherwise. Typical is tt at 1.2 V and 27 C. Every transistor figure comes from the core as Magic extracts it from the drawn layout with its wiring resistance, with the replica bias as its schematic. The run letters are listed under Runs. The sign-off in CI judges these rows on the capacitance-only extraction, which reads 0.5 to 0.7 dB more gain and 5 to 7% more bandwidth, and the README gives its figures.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
-| Gain, high range | S21 at 100 MHz | 11.52 | 12.14 | 12.48 | dB | S |
-| Gain, low range | S21 at 100 MHz | 5.27 | 6.10 | 6.92 | dB | S |
-| Gain, high range, mismatch | 20 samples, tt, 1.2 V, 27 C | 11.83 | | 12.66 | dB | S |
-| Gain, low range, mismatch | 20 samples, tt, 1.2 V, 27 C | 5.69 | | 6.68 | dB | S |
-| Gain, high range, mismatch | 20 samples at every corner, temperature and supply end | 11.26 | | 13.06 | dB | S |
-| Gain, low range, mismatch | 20 samples at every corner, temperature and supply end | 4.88 | | 7.43 | dB | S |
-| -3 dB bandwidth, high range | from S21 at 100 MHz | 2.685 | 3.674 | 4.715 | GHz | S |
-| -3 dB bandwidth, low range | from S21 at 100 MHz | 2.769 | 3.849 | 4.352 | GHz | S |
-| S11, high range | worst from 100 MHz to 2 GHz | -16.28 | -15.79 | -10.51 | dB | S |
-| S22, high range | worst from 100 MHz to 2 GHz | -15.71 | -15.58 | -12.77 | dB | S |
-| S11, low range | worst from 100 MHz to 2 GHz | -15.51 | -15.12 | -11.09 | dB | S |
-| S22, low range | worst from 100 MHz to 2 GHz | -15.93 | -15.80 | -12.23 | dB | S |
-| Rollett K, high range | least from 10 MHz to 30 GHz | 3.33 | 3.61 | 4.06 | | S |
-| mu, high range | least from 10 MHz to 30 GHz | 1.023 | 1.031 | 1.041 | | S |
-| Rollett K, low range | least from 10 MHz to 30 GHz | 5.06 | 5.41 | 5.93 | | S |
-| mu, low range | least from 10 MHz to 30 GHz | 1.028 | 1.036 | 1.047 | | S |
-| Noise figure, high range | 1 GHz, -40 and 125 C, 1.08 and 1.32 V | 4.26 | | 6.07 | dB | S |
-| Noise figure, high range | 1 GHz, tt, 1.2 V, 27 C | | 5.03 | | dB | D |
-| Output 1 dB compression, high range | 500 MHz, -40 and 125 C, 1.08 V | -0.78 | | 2.87 | dBm | S |
-| Output 1 dB compression, high range | 500 MHz, tt, 1.2 V, 27 C | | 1.21 | | dBm | D |
-| Output third-order intercept, high range | 500 and 520 MHz at -25 dBm each, each corner at its own supply and temperature | 10.25 | 12.02 | 13.87 | dBm | S |
-| Supply current | tt, 1.2 V, 27 C, high range | | 27.20 | | mA | S |
-| Supply current, mismatch | 20 samples, tt, 1.2 V, 27 C | 25.99 | | 29.83 | mA | S |
-| Gain in a transient, high range | 100 MHz tone after a supply ramp, -40 and 125 C, 1.08 and 1.32 V | 11.51 | 12.13 | 12.47 | dB | S |
-| Gain in a transient, low range | as above | 5.26 | 6.09 | 6.91 | dB | S |
-| Bias settling | after a 10 us supply ramp, -40 and 125 C, 1.08 and 1.32 V | 10.79 | 13.95 | 17.41 | us | S |
-| Servo phase margin | each servo, -40 and 125 C, 1.08 and 1.32 V | 72.9 | | 101.8 | deg | S |
+| Gain, high range | S21 at 100 MHz | 10.94 | 11.46 | 11.83 | dB | R |
+| Gain, low range | S21 at 100 MHz | 4.97 | 5.63 | 6.28 | dB | R |
+| Gain, high range, mismatch | 20 samples, tt, 1.2 V, 27 C | 11.18 | | 11.97 | dB | R |
+| Gain, low range, mismatch | 20 samples, tt, 1.2 V, 27 C | 5.26 | | 6.19 | dB | R |
+| Gain, high range, mismatch | 20 samples at every corner, temperature and supply end | 10.64 | | 12.30 | dB | R |
+| Gain, low range, mismatch | 20 samples at every corner, temperature and supply end | 4.64 | | 6.79 | dB | R |
+| -3 dB bandwidth, high range | from S21 at 100 MHz | 2.530 | 3.411 | 4.253 | GHz | R |
+| -3 dB bandwidth, low range | from S21 at 100 MHz | 3.024 | 3.738 | 4.202 | GHz | R |
+| S11, high range | worst from 100 MHz to 2 GHz | -16.36 | -15.47 | -10.19 | dB | R |
+| S22, high range | worst from 100 MHz to 2 GHz | -15.51 | -15.38 | -12.59 | dB | R |
+| S11, low range | worst from 100 MHz to 2 GHz | -15.47 | -15.30 | -11.62 | dB | R |
+| S22, low range | worst from 100 MHz to 2 GHz | -15.72 | -15.60 | -12.32 | dB | R |
+| Rollett K, high range | least from 10 MHz to 30 GHz | 3.64 | 3.91 | 4.34 | | R |
+| mu, high range | least from 10 MHz to 30 GHz | 1.059 | 1.067 | 1.077 | | R |
+| Rollett K, low range | least from 10 MHz to 30 GHz | 5.46 | 5.79 | 6.27 | | R |
+| mu, low range | least from 10 MHz to 30 GHz | 1.064 | 1.072 | 1.083 | | R |
+| Noise figure, high range | 1 GHz, -40 and 125 C, 1.08 and 1.32 V | 4.60 | | 6.46 | dB | R |
+| Noise figure, high range | 1 GHz, tt, 1.2 V, 27 C | | 5.40 | | dB | P |
+| Output 1 dB compression, high range | 500 MHz, -40 and 125 C, 1.08 V | -1.08 | | 2.24 | dBm | R |
+| Output 1 dB compression, high range | 500 MHz, tt, 1.2 V, 27 C | | 0.74 | | dBm | P |
+| Supply current | tt, 1.2 V, 27 C, high range | | 26.27 | | mA | R |
+| Supply current, mismatch | 20 samples, tt, 1.2 V, 27 C | 25.20 | | 28.73 | mA | R |
+| Gain in a transient, high range | 100 MHz tone after a supply ramp, -40 and 125 C, 1.08 and 1.32 V | 10.94 | 11.45 | 11.73 | dB | R |
+| Gain in a transient, low range | as above | 4.96 | 5.62 | 6.28 | dB | R |
+| Bias settling | after a 10 us supply ramp, -40 and 125 C, 1.08 and 1.32 V | 10.81 | | 17.35 | us | R |
+| Servo phase margin | each servo, -40 and 125 C, 1.08 and 1.32 V | 72.9 | | 101.5 | deg | R |
 
-The compression bench holds each input level for 12 ns, while the coupling caps charge through the gate feeds in about 0.1 us. With each level held for 2 us, the slow corner reads +1.42 dBm in place of -0.78 dBm (run C), so the figures above are low. The third-order intercept comes from a 60 ns two-tone transient at tt, slow and fast, each at its own supply and temperature. It lies 10.3 to 11.0 dB above the 12 ns compression point at the same corner (run D), close to the 10.6 dB of a tanh stage.
+The compression bench holds each input level for 12 ns, while the coupling caps charge through the gate feeds in about 0.1 us. With each level held for 2 us, the slow corner read +1.42 dBm in place of -0.78 dBm on the layout before its wiring was redrawn (run C), so the figures above are low. The third-order intercept comes from a 60 ns two-tone transient at tt, slow and fast, each at its own supply and temperature (11.57, 9.95 and 13.14 dBm, run R). It lies 10.2 to 11.0 dB above the 12 ns compression point at the same corner (+0.74, -1.08 and +2.93 dBm, run P), close to the 10.6 dB of a tanh stage.
 
-Below 100 MHz the feedback caps open and the gain rises, to 18.6 dB at 10 MHz in the high range at tt and 21.3 dB at fast (runs D and M). The stability factors hold there too. If your system passes signals below 100 MHz, filter them ahead of antler-step.
+Below 100 MHz the feedback caps open and the gain rises, to 20.4 dB at 10 MHz in the high range at fast (run P). The stability factors hold there too. If your system passes signals below 100 MHz, filter them ahead of antler-step.
 
 ### Rows not met
 
-Two stretch rows of the specification are missed, and nothing else is open.
+On the resistance extraction (run R) two stretch rows of the specification are missed, and the locked row on the model's agreement is missed.
 
 | Row | Target | Worst | Where |
 |---|---|---|---|
-| -3 dB bandwidth, high range, stretch | at least 4 GHz | 2.685 GHz | slow, 125 C, 1.08 V |
-| -3 dB bandwidth, low range, stretch | at least 4 GHz | 2.769 GHz | fast, -40 C, 1.08 V |
+| -3 dB bandwidth, high range, stretch | at least 4 GHz | 2.530 GHz | slow, 125 C, 1.2 V |
+| -3 dB bandwidth, low range, stretch | at least 4 GHz | 3.024 GHz | fast, -40 C, 1.08 V |
+| Model S21 at 100 MHz against the transistors | at most 0.5 dB | 0.871 dB | fast |
 
-The stretch row on the model's intercept (at least +5 dBm) is met, with +10.16 dBm at the slow corner.
+The model's gain comes from block fits on the stages' schematics, which carry none of the wiring, so on the resistance extraction it reads 0.55 to 0.87 dB above the transistors. On the capacitance-only extraction, which the sign-off in CI judges, it is met. The stretch row on the model's intercept (at least +5 dBm) is met, with +9.86 dBm at the slow corner.
 
 ## Typical curves
 
 ![S21 against frequency](s21.png)
 
-|S21| from 10 MHz to 10 GHz in the high range (solid) and the low range (dashed) at the tt, slow and fast corners, each at its own supply and temperature (run D).
+|S21| from 10 MHz to 10 GHz in the high range (solid) and the low range (dashed) at the tt, slow and fast corners, each at its own supply and temperature (run P), on the core with its wiring resistance.
 
 ![S11 and S22 against frequency](match.png)
 
-|S11| (top) and |S22| (bottom) from 10 MHz to 10 GHz in both ranges at the three corners (run D). The dotted line marks -10 dB from 100 MHz to 2 GHz.
+|S11| (top) and |S22| (bottom) from 10 MHz to 10 GHz in both ranges at the three corners (run P), on the core with its wiring resistance. The dotted line marks -10 dB from 100 MHz to 2 GHz.
 
 ![Compression at 500 MHz](compression.png)
 
-Output power against available input power at 500 MHz in the high range at the three corners, each level a 12 ns transient (run D). The circles mark the 1 dB compression points.
+Output power against available input power at 500 MHz in the high range at the three corners, each level a 12 ns transient (run P), on the core with its wiring resistance. The circles mark the 1 dB compression points.
 
 ![Noise figure](noise.png)
 
-Noise figure from 100 MHz to 3 GHz in the high range at the three corners, from a .noise sweep with noiseless port resistors and the source's share added at 290 K (run D).
+Noise figure from 100 MHz to 3 GHz in the high range at the three corners, from a .noise sweep with noiseless port resistors and the source's share added at 290 K (run P), on the core with its wiring resistance.
 
 ## Layout
 
 ![Drawn core](layout.png)
 
-The core (both stages, the range network and C_C) is drawn by a Magic script from the kit's device generators and measures 530.8 x 549.6 um, an area of 291,730 um² (run S). Its 195 MIM units of 30 x 30 um hold 174,690 um² of MIM and frame a spine of transistors and resistors. The R_F and R_i legs are common-centroid rows of equal segments with dummies. The replica bias is not drawn yet and adds to this area. The plot is from run D.
+The core (both stages, the range network and C_C) is drawn by a Magic script from the kit's device generators and measures 530.8 x 549.6 um, an area of 291,730 um² (run S). Its 195 MIM units of 30 x 30 um hold 174,690 um² of MIM and frame a spine of transistors and resistors. The R_F and R_i legs are common-centroid rows of equal segments with dummies. The replica bias is not drawn yet and adds to this area. The plot is from run P.
+
+Every path that carries current or sets gain is a strap or a via array sized by its largest current (fast, -40 C, 1.32 V) at half the kit's limit for 11 years at 105 C, which covers 125 C, and the wiring from each gain device's source to VSS is at most 0.25 ohm. Connect the pins as follows.
+
+| Pin | Layer and place | Note |
+|---|---|---|
+| VSS | TopMetal2 mesh over the spine, labelled near stage 1 | Both stages and the peaking switch return through the mesh. Join it to your ground over its whole length, since the figures assume the ground at the label. |
+| VDD | TopMetal1 plate over the drain load | carries up to 17.8 mA |
+| RFIN | Metal5 at M1's gate | |
+| RFOUT | TopMetal1 at M2's drain | carries the choke current, up to 20.0 mA |
+| VG1, VG2, VB | Metal3 | from the replica bias |
+| RANGE | Metal2 | |
 
 ## Verilog-A model
 
@@ -171,23 +182,27 @@ model/antler_step.va is a behavioural two-port for system simulation. You compil
 
 ### Parameters at each corner
 
-Fitted by the model bench of run S at each corner, at the corner's own supply and temperature. The gain and the port resistances come from simulations of the stages and of the interstage units, cascaded at 100 MHz. Those block runs take the stages' schematics, which carry no wire load because the core is drawn, so the wiring of the core reaches the model only through the poles. The poles come from the whole chain's response from 1 to 8 GHz, and v_sat from the transistors' third-order intercept.
+Fitted by the model bench of run R at each corner, at the corner's own supply and temperature. The gain and the port resistances come from simulations of the stages and of the interstage units, cascaded at 100 MHz. Those block runs take the stages' schematics, which carry no wire load because the core is drawn, so the wiring of the core reaches the model only through the poles. The poles come from the whole chain's response from 1 to 8 GHz, and v_sat from the transistors' third-order intercept.
 
 | Parameter | Unit | tt | slow | fast |
 |---|---|---|---|---|
-| r_in_high | ohm | 44.83 | 65.64 | 30.75 |
-| r_out_high | ohm | 44.86 | 61.92 | 32.18 |
-| gain_high | V/V | 8.202 | 7.580 | 8.921 |
-| f_pole_high | GHz | 4.716 | 3.602 | 6.212 |
-| q_pole_high | | 0.572 | 0.562 | 0.590 |
-| r_in_low | ohm | 42.08 | 59.72 | 30.07 |
+| r_in_high | ohm | 44.83 | 65.66 | 30.75 |
+| r_out_high | ohm | 44.85 | 61.91 | 32.18 |
+| gain_high | V/V | 8.202 | 7.577 | 8.921 |
+| f_pole_high | GHz | 4.256 | 3.351 | 5.491 |
+| q_pole_high | | 0.585 | 0.580 | 0.602 |
+| r_in_low | ohm | 42.07 | 59.71 | 30.07 |
 | r_out_low | ohm | 43.86 | 61.27 | 31.40 |
-| gain_low | V/V | 4.194 | 3.793 | 4.865 |
-| f_pole_low | GHz | 5.896 | 4.414 | 8.066 |
-| q_pole_low | | 0.593 | 0.593 | 0.569 |
-| v_sat | V | 1.197 | 1.152 | 1.283 |
-| S21 error against the transistors at 100 MHz, worse range | dB | 0.074 | 0.071 | 0.083 |
-| Model OIP3, high range | dBm | 11.92 | 10.16 | 13.72 |
+| gain_low | V/V | 4.194 | 3.794 | 4.865 |
+| f_pole_low | GHz | 5.309 | 4.071 | 6.919 |
+| q_pole_low | | 0.612 | 0.604 | 0.615 |
+| v_sat | V | 1.136 | 1.113 | 1.180 |
+| Model S21 at 100 MHz, high range | dB | 12.20 | 11.67 | 12.30 |
+| Transistor S21 at 100 MHz, high range | dB | 11.46 | 11.11 | 11.43 |
+| Model S21 at 100 MHz, low range | dB | 6.18 | 5.34 | 7.00 |
+| Transistor S21 at 100 MHz, low range | dB | 5.63 | 4.97 | 6.28 |
+| Model OIP3, high range | dBm | 11.47 | 9.86 | 13.02 |
+| Transistor OIP3, high range | dBm | 11.57 | 9.95 | 13.14 |
 
 ### Using the model
 
@@ -199,27 +214,28 @@ pre_osdi build/model/antler_step.osdi
 .endc
 
 NAMP VDD VSS RFIN RFOUT RANGE antler_tt
-.model antler_tt antler_step_model r_in_high=44.83 r_out_high=44.86 gain_high=8.202
-+ f_pole_high=4.716e9 q_pole_high=0.572 r_in_low=42.08 r_out_low=43.86 gain_low=4.194
-+ f_pole_low=5.896e9 q_pole_low=0.593 v_sat=1.197
+.model antler_tt antler_step_model r_in_high=44.83 r_out_high=44.85 gain_high=8.202
++ f_pole_high=4.256e9 q_pole_high=0.585 r_in_low=42.07 r_out_low=43.86 gain_low=4.194
++ f_pole_low=5.309e9 q_pole_low=0.612 v_sat=1.136
 ```
 
 Keep the board's DC blocks and choke around the model as in the application circuit, because RFOUT returns its current to VDD.
 
 ### Accuracy
 
-The model meets the transistors within 0.09 dB at 100 MHz in both ranges at every corner, and its intercept lies within 0.15 dB of theirs. In the high range it follows the transistors within 0.7 dB from 100 MHz to 10 GHz. It holds its 100 MHz gain flat below its poles, so it does not show the rise below 100 MHz. In the low range the transistors fall by 0.4 dB (slow) to 1.9 dB (fast) from 100 to 300 MHz, and the model reads 0.5 to 2.5 dB high from 300 MHz to 10 GHz. doc/model_records.md lists S21 of both from 10 MHz to 10 GHz and the model's two-tone sweeps (run M).
+On the core with its wiring resistance (run R) the model reads 0.55 to 0.87 dB above the transistors at 100 MHz, because its gain comes from the stages' schematics, and its intercept lies within 0.13 dB of theirs. On the capacitance-only extraction that the sign-off in CI judges, it meets the transistors within 0.5 dB. If you need the drawn core's gain in a system simulation, scale gain_high and gain_low down by the difference in the table. The rest of this section comes from run M, on the layout before its wiring was redrawn. In the high range the model followed the transistors within 0.7 dB from 100 MHz to 10 GHz. It holds its 100 MHz gain flat below its poles, so it does not show the rise below 100 MHz. In the low range the transistors fall by 0.4 dB (slow) to 1.9 dB (fast) from 100 to 300 MHz, and the model reads 0.5 to 2.5 dB high from 300 MHz to 10 GHz. doc/model_records.md lists S21 of both from 10 MHz to 10 GHz and the model's two-tone sweeps (run M).
 
 ## Runs
 
-Every figure above names one of these runs. All of them simulate the core as Magic extracts it from the drawn layout (capacitance only), with the replica bias as its schematic, in ngspice 45 with the kit's models.
+Every figure above names one of these runs. They simulate the core as Magic extracts it from the drawn layout, with the replica bias as its schematic, in ngspice 45 with the kit's models.
 
-| Run | What | Date | Commit |
-|---|---|---|---|
-| S | `signoff run` on both configurations, by the CI script in a fresh clone | 2026-12-25 | 5f93530 |
-| D | `make datasheet`: two-port, compression and swept noise benches at tt, slow and fast, and the layout plot | 2026-12-25 | bc30646 |
-| C | `make crossings` (records/crossings.md) | 2026-12-25 | af00708 |
-| O | `make overload` (records/overload.md) | 2026-12-25 | 4c662da |
-| M | `make model-records` (doc/model_records.md) | 2026-12-25 | 8272e5e |
+| Run | What | Extraction | Date | Commit |
+|---|---|---|---|---|
+| R | `make rc-records`: `signoff run` of antler_step on the resistance extraction (records/rc_extraction.md) | resistance | 2026-12-25 | 8cae827 |
+| P | `make datasheet`: two-port, compression and swept noise benches at tt, slow and fast, and the layout plot | resistance | 2026-12-25 | 72e55d6 |
+| S | `signoff run` on both configurations, by the CI script in a fresh clone | resistance for antler_core, capacitance for antler_step | 2026-12-25 | 58ac575 |
+| C | `make crossings` (records/crossings.md) | capacitance | 2026-12-25 | af00708 |
+| O | `make overload` (records/overload.md) | capacitance | 2026-12-25 | 4c662da |
+| M | `make model-records` (doc/model_records.md) | capacitance | 2026-12-25 | 8272e5e |
 
-The circuits and the layout script of all these commits are those of the commit that holds this datasheet. Run C is older than two small changes: a comment in the input-stage servo and a stop of the rppd post-step on a layout without rppd.
+Runs R, P and S were made on the circuits and layout script of the commit that holds this datasheet. Runs C, O and M were made before commit 7740a95 redrew the core's wiring and widened the peaking switch, and have not been rerun since.
