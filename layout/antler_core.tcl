@@ -520,6 +520,7 @@ rect metal4 40.15 59.4 62.4 63.7
 set xsi_v3 [cuts xsi_isw_via3 3 40.25 59.5 59.75 63.6 switched]
 set xsi_full [strip_cuts 59.4 68.6]
 set xsi_strips [strip_cuts 59.4 63.7]
+em_check xsi_strips via2 [expr {20 * $xsi_strips}] cuts switched $current(switched)
 term m1_switched "XSI straps, Via1 along the strip and Via2 (20 strips)" [expr {[cut_resistance 1 $xsi_full] + [cut_resistance 2 $xsi_strips]}] 20
 term m1_switched "XSI to the ISW lane, Via3" [cut_resistance 3 $xsi_v3]
 rect metal4 39.64 64.3 60.36 68.6

@@ -188,7 +188,7 @@ Each of these was met while the wiring was redrawn and checked with `signoff run
 
 ## Bandwidth on the resistance extraction
 
-The slow corner (ss, 125 C, 1.08 V) decides the high-range bandwidth. It was 2.685 GHz on the capacitance-only extraction of the old layout. The first redraw that met every wiring budget gave 2.35 GHz on the resistance extraction and 2.52 GHz on capacitance only, so both the added metal and the wiring resistance cost bandwidth. Shorting the wiring of one net at a time in a copy of the extracted netlist (hand runs of the sign-off's sp_high deck at slow) showed where it went: the peaking branch through XSH, the bleed's well tie, IN2, RFIN and FB. Each step below was extracted and run with `signoff run signoff/antler_core.toml`; the figures are the high range at the slow corner.
+The slow corner (ss, 125 C, 1.08 V) decides the high-range bandwidth. It was 2.685 GHz on the capacitance-only extraction of the old layout. The first redraw that met every wiring budget gave 2.35 GHz on the resistance extraction, and its next state 2.52 GHz on capacitance only, so both the added metal and the wiring resistance cost bandwidth. Shorting the wiring of one net at a time in a copy of the extracted netlist (hand runs of the sign-off's sp_high deck at slow) showed where it went: the peaking branch through XSH, the bleed's well tie, IN2, RFIN and FB. Each step below was extracted and run with `signoff run signoff/antler_core.toml` on the working tree between commits eb7fdf9 and 7740a95, whose intermediate states were not committed. The figures are the high range at the slow corner, and the last step is commit 7740a95.
 
 | Step | Bandwidth | S11 |
 |---|---|---|
