@@ -464,7 +464,7 @@ rect metal5 17.8 30.6 82.2 35.9
 set n5 [cuts vss1_topvia1 5 18.3 30.7 81.7 35.4 m1]
 rect metal5 84.0 8.0 108.5 29.0
 cuts vss1_cap_topvia1 5 84.5 8.5 99.5 28.5
-strap vss1_plate metal6 2.0 8.0 100.0 36.3 y
+strap vss1_plate metal6 2.0 8.0 100.0 36.3 y m1
 set ri1_feet [expr {[llength $columns_a] * 9}]
 end_term m1_common "R_i1 feet, Via1 beside the cells' own, five thirteenths of the row" [cut_resistance 1 [expr {$foot_cuts * 5.0 / 13 + 45}]]
 term m1_common "R_i1 feet, Via2 to Via4 under the row" [expr {[cut_resistance 2 $n2] + [cut_resistance 3 $n3] + [cut_resistance 4 $n4]}] 
@@ -568,12 +568,12 @@ strap d1_lane {metal5 metal4} 20.0 82.6 29.5 168.0 y m1
 set d1_v4_low [cuts d1_lane_via4 4 20.1 82.7 32.4 84.5 m1]
 set d1_v4_high [cuts d1_lane_via4 4 20.1 160.1 29.4 167.9 m1]
 set d1_tv_high [cuts d1_lane_topvia1 5 20.1 164.5 32.4 167.9 m1]
-rect metal6 19.68 164.0 35.0 170.02
+strap d1_landing metal6 19.68 164.0 35.0 170.02 y m1
 
 # Join D1 to the left array
 # The C_F1 and C_FD bottom plates take D1 from the lane on Metal5.
 rect metal5 -6.5 126.0 20.0 133.0
-rect metal6 30.96 165.08 71.0 170.02
+strap d1_bleed metal6 30.96 165.08 71.0 170.02 x bleed
 term d1 "D1, TopMetal1 from M1's drain to the trunk (20 um by 2.7 um)" [squares metal6 20 2.72]
 term d1 "D1 trunk, TopVia1 and Via4 at both ends" [expr {[cut_resistance 5 $d1_tv_low] + [cut_resistance 5 $d1_tv_high] + [cut_resistance 4 $d1_v4_low] / 2 + [cut_resistance 4 $d1_v4_high] / 2}]
 term d1 "D1 trunk, Metal4 and Metal5 (83 um by 9.5 um)" [expr {[squares metal5 83 9.5] / 2}]
@@ -993,7 +993,7 @@ cuts m2_drain_via3 3 47.7 482.7 72.3 484.5 m2
 cuts m2_drain_via4 4 47.7 482.7 72.3 484.5 m2
 rect metal5 47.6 482.6 72.4 484.8
 cuts m2_drain_topvia1 5 47.7 482.7 72.3 484.7 m2
-rect metal6 47.18 482.28 72.82 485.12
+strap m2_drain_piece metal6 47.18 482.28 72.82 485.12 x m2
 strap rfout_arm metal6 66.0 482.28 72.82 516.0 y m2
 strap rfout_run metal6 66.0 510.0 104.5 516.0 x m2
 strap rfout_drop metal6 96.0 510.0 104.5 527.6 y m2

@@ -114,7 +114,7 @@ The servos set Gm·R_T = N·alpha. With R_T at 1.75 kohm this is 82 mS for Gm1 i
 
 The core (both stages, the range network and C_C) is drawn by layout/antler_core.tcl, one Magic script that places the kit's device generators and wires them. `make layout` writes build/layout/antler_core.gds and then adds the EXTBlock layer over the rppd cells with KLayout's Python (layout/rppd_extblock.py), because Magic leaves it out. The replica bias stays a schematic. No layout file is committed.
 
-The transistors and resistors sit in a spine 100 um wide and 550 um tall, stage 1 in the lower half and stage 2 at the top. The 195 MIM units frame it, 4 columns on the left (C_F1 and C_FD, whose bottom plates are all on the stage-1 drain) and 9 on the right (the source caps, C_FG, the peaking caps, C_C and the output-stage caps), at a 32.4 um pitch. Neighbouring units of one net are joined by 12 um bridges in TopMetal1 and Metal5. The core measures 530.8 x 549.6 um (291,730 um2), and its units hold 174,690 um2 of MIM, inside the kit's recommended 174,800 um2 (MIM.gR).
+The transistors and resistors sit in a spine 100 um wide and 550 um tall, stage 1 in the lower half and stage 2 at the top. The 195 MIM units frame it, 4 columns on the left (C_F1 and C_FD, whose bottom plates are all on the stage-1 drain) and 9 on the right (the source caps, C_FG, the peaking caps, C_C and the output-stage caps), at a 32.4 um pitch. Neighbouring units of one net are joined by 12 um bridges in TopMetal1 and Metal5. The core measures 530.8 x 549.6 um (291,730 um2 in the sign-off run of the Results section), and its units hold 174,690 um2 of MIM, inside the kit's recommended 174,800 um2 (MIM.gR).
 
 The wiring is sized by current. The script holds the largest DC current of each branch (fast, -40 C, 1.32 V, from the schematic chain bench), gives every strap and via array at least twice the current that the SG13G2 Process Specification allows for 11 years at 105 C, which covers 125 C, and refuses to draw a path below that. It also sums the wiring of each budgeted path from its drawn squares and cuts and refuses a path over its budget: 0.25 ohm from each gain device's source to VSS and 1% of each R_F leg. `make layout` prints the current table and the budgets, and doc/design_notes.md gives them with the resistor ends that the extraction adds.
 
