@@ -29,7 +29,7 @@ Each servo drives two halves of a replica of its stage (1/36 of M1, 1/48 of M2),
 
 ## Results
 
-Every figure below comes from the sign-off run that the CI script made on 2026-12-25 in a fresh clone with an empty HOME, on commit 0ecf73b (signoff 1.6c), whose circuits, layout script, model, benches, scripts and configurations are those of this commit. `make test` took 421 s, the verdicts were SIGNOFF PASS for antler_core and for antler_step, and the script printed signoff/pending with its one row.
+Every figure below comes from the sign-off run that the CI script made on 2026-12-25 in a fresh clone with an empty HOME, on commit 9e3e9f3 (signoff 1.6c), whose circuits, layout script, model, benches, scripts and configurations are those of this commit. `make test` took 388 s, the verdicts were SIGNOFF PASS for antler_core and for antler_step, and the script printed signoff/pending with its one row.
 
 The drawn core is judged in two ways. signoff/antler_core.toml extracts it with its wiring resistance and judges the rows on the core alone (the last eight rows) at tt, slow and fast. signoff/antler_step.toml runs every row of the specification on the whole circuit with the core extracted with capacitance only, because the chain bench does not fit CI's time on the resistance netlist, and the replica bias as its schematic. Those rows read 0.5 to 0.7 dB more gain and 5 to 7% more bandwidth than the same rows on the resistance extraction, which `make rc-records` runs outside CI (below). signoff words each status of antler_step as "on the schematic" because the bias cells are simulated from SPICE. Rows with a supply and temperature sweep also run -40, 27 and 125 C at 1.08, 1.2 and 1.32 V (or the ends only). Mismatch rows take 20 fixed-seed samples at tt. Nine rows of antler_step are the project's own: six ask for exactly one operating point of each servo, and three take the mismatch samples to every corner and to the supply current.
 
@@ -73,12 +73,12 @@ The drawn core is judged in two ways. signoff/antler_core.toml extracts it with 
 | Supply current at 1.2 V and 27 C, every mismatch sample | at most 30 | 29.808 | mA | tt sample 17 | 26.072 to 29.808 | met |
 | High-range S21 at 100 MHz, drawn core extracted | at least 10.5, at most 13.5 | 11.114 | dB | slow | 11.114 to 11.462 | met |
 | Low-range S21 at 100 MHz, drawn core extracted with wiring resistance | at least 4.5, at most 7.5 | 4.9703 | dB | slow | 4.9703 to 6.284 | met |
-| High-range -3 dB bandwidth, drawn core extracted with wiring resistance | at least 2.5 | 2.5308 | GHz | slow | 2.5308 to 4.2526 | met |
-| Low-range -3 dB bandwidth, drawn core extracted with wiring resistance | at least 2.5 | 3.1421 | GHz | slow | 3.1421 to 3.7376 | met |
+| High-range -3 dB bandwidth, drawn core extracted with wiring resistance | at least 2.5 | 2.5308 | GHz | slow | 2.5308 to 4.2523 | met |
+| Low-range -3 dB bandwidth, drawn core extracted with wiring resistance | at least 2.5 | 3.1421 | GHz | slow | 3.1421 to 3.7375 | met |
 | High-range S11, 100 MHz to 2 GHz, drawn core extracted with wiring resistance | at most -10 | -10.187 | dB | slow | -15.465 to -10.187 | met |
-| Low-range S11, 100 MHz to 2 GHz, drawn core extracted with wiring resistance | at most -10 | -11.623 | dB | fast | -15.298 to -11.623 | met |
-| High-range S22, 100 MHz to 2 GHz, drawn core extracted with wiring resistance | at most -10 | -12.714 | dB | slow | -15.384 to -12.714 | met |
-| Low-range S22, 100 MHz to 2 GHz, drawn core extracted with wiring resistance | at most -10 | -12.533 | dB | fast | -15.604 to -12.533 | met |
+| Low-range S11, 100 MHz to 2 GHz, drawn core extracted with wiring resistance | at most -10 | -11.623 | dB | fast | -15.299 to -11.623 | met |
+| High-range S22, 100 MHz to 2 GHz, drawn core extracted with wiring resistance | at most -10 | -12.712 | dB | slow | -15.379 to -12.712 | met |
+| Low-range S22, 100 MHz to 2 GHz, drawn core extracted with wiring resistance | at most -10 | -12.531 | dB | fast | -15.599 to -12.531 | met |
 
 Every binding row is met in CI. The two bandwidth stretch rows are missed (2.666 and 2.875 GHz on capacitance, 2.530 and 3.024 GHz on resistance, against 4 GHz), and the model's intercept stretch row is met. On the drawn core with its wiring the thinnest margins are the high-range bandwidth at the slow corner (2.531 GHz) and S11 there (-10.19 dB). On the capacitance-only extraction they are the low-range S21 of mismatch sample 17 at the fast corner (7.432 dB against 7.5 dB) and the supply current of the same sample at tt (29.81 mA against 30 mA).
 
@@ -145,7 +145,7 @@ make datasheet   # rerun the datasheet plots outside CI
 make rc-records  # run antler_step on the resistance extraction outside CI
 ```
 
-`make sim` draws the core and prints the chain bench's figures at tt over its supply and temperature sweep and 20 mismatch samples, 25 runs that each took about 80 s on one thread in a hand run of the sign-off's tt deck. `make test` runs the Tcl tests (they end with a line `N passed, N failed`), draws the core and then runs `signoff run` on every configuration in signoff/, 7.0 minutes on 8 cores in the run of the Results section. `make crossings` runs each bench once at the crossings of the specification's ranges (slow and cold, fast and hot at low supply, and each MOS corner against the other passive corner), the chain bench's supply current at both supply and temperature ends of tt, slow and fast, and a compression run whose bias settles for 2 us at each input step. It rewrites records/crossings.md and took 38 minutes and 142 CPU-minutes with JOBS=5. `make overload` draws the core, runs 13 transients of the whole circuit, two at a time, and rewrites records/overload.md. It took 28.6 minutes and 43.0 CPU-minutes. `make model-records` fits the model at tt, slow and fast with the sign-off's model bench, runs the model's two-tone sweep from -30 to +6 dBm in both ranges and rewrites doc/model_records.md, in about 3 minutes. `make rc-records` writes records/rc/antler_step_rc.toml, runs `signoff run` on it and rewrites records/rc_extraction.md from signoff's report, in 69 minutes on 8 cores on commit 8cae827. `.ci/run` installs tcl, tcllib and make from Debian's packages, checks that ngspice, signoff, Magic, Netgen, OpenVAF and KLayout's Python module are present, runs `make test`, prints its time and then prints signoff/pending.
+`make sim` draws the core and prints the chain bench's figures at tt over its supply and temperature sweep and 20 mismatch samples, 25 runs that each took about 80 s on one thread in a hand run of the sign-off's tt deck. `make test` runs the Tcl tests (they end with a line `N passed, N failed`), draws the core and then runs `signoff run` on every configuration in signoff/, 6.5 minutes on 8 cores in the run of the Results section. `make crossings` runs each bench once at the crossings of the specification's ranges (slow and cold, fast and hot at low supply, and each MOS corner against the other passive corner), the chain bench's supply current at both supply and temperature ends of tt, slow and fast, and a compression run whose bias settles for 2 us at each input step. It rewrites records/crossings.md and took 38 minutes and 142 CPU-minutes with JOBS=5. `make overload` draws the core, runs 13 transients of the whole circuit, two at a time, and rewrites records/overload.md. It took 28.6 minutes and 43.0 CPU-minutes. `make model-records` fits the model at tt, slow and fast with the sign-off's model bench, runs the model's two-tone sweep from -30 to +6 dBm in both ranges and rewrites doc/model_records.md, in about 3 minutes. `make rc-records` writes records/rc/antler_step_rc.toml, runs `signoff run` on it and rewrites records/rc_extraction.md from signoff's report, in 69 minutes on 8 cores on commit 8cae827. `.ci/run` installs tcl, tcllib and make from Debian's packages, checks that ngspice, signoff, Magic, Netgen, OpenVAF and KLayout's Python module are present, runs `make test`, prints its time and then prints signoff/pending.
 
 `make datasheet` draws the core, installs gnuplot-nox from Debian's packages where gnuplot is missing, and runs scripts/datasheet_plots.tcl. It runs the two-port, compression and swept noise benches (benches/noise_sweep.sp, a .noise from 100 MHz to 3.16 GHz at 20 points a decade) at tt, slow and fast, each at its own supply and temperature, on the core extracted with its wiring resistance, through a scratch configuration that it writes to build/datasheet/datasheet.toml. It took 19 minutes on commit 72e55d6. It then writes doc/s21.png, doc/match.png, doc/compression.png, doc/noise.png and doc/layout.png, with doc/plots/captions.md, whose captions and titles name the run. `tclsh scripts/datasheet_table.tcl [FILE]` prints the least, typical (tt, 1.2 V, 27 C) and greatest value of each row in a sign-off run's spec/values.csv, by default build/signoff/antler_step/spec/values.csv.
 

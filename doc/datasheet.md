@@ -233,7 +233,7 @@ Every figure above names one of these runs. They simulate the core as Magic extr
 |---|---|---|---|---|
 | R | `make rc-records`: `signoff run` of antler_step on the resistance extraction (records/rc_extraction.md) | resistance | 2026-12-25 | 8cae827 |
 | P | `make datasheet`: two-port, compression and swept noise benches at tt, slow and fast, and the layout plot | resistance | 2026-12-25 | 72e55d6 |
-| S | `signoff run` on both configurations, by the CI script in a fresh clone | resistance for antler_core, capacitance for antler_step | 2026-12-25 | 0ecf73b |
+| S | `signoff run` on both configurations, by the CI script in a fresh clone | resistance for antler_core, capacitance for antler_step | 2026-12-25 | 9e3e9f3 |
 | C | `make crossings` (records/crossings.md) | capacitance | 2026-12-25 | af00708 |
 | O | `make overload` (records/overload.md) | capacitance | 2026-12-25 | 4c662da |
 | M | `make model-records` (doc/model_records.md) | capacitance | 2026-12-25 | 8272e5e |
