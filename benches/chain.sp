@@ -57,6 +57,7 @@ let rfin = v(rfinh)
 let quiet = time lt 40u
 meas tran idd_final avg idd from=39.5u to=40u
 meas tran rfin_final avg rfin from=39.5u to=40u
+meas tran choke_final avg i(vchh) from=39.5u to=40u
 let idd_out = abs(idd - idd_final) gt 0.01 * abs(idd_final)
 let rfin_out = abs(rfin - rfin_final) gt 0.01 * abs(rfin_final)
 let late = vecmax(((idd_out + rfin_out) gt 0) * quiet * time)
@@ -64,6 +65,8 @@ let settle_us = late / 1u
 let idd_ma = idd_final / 1m
 echo "settle_us = $&settle_us"
 echo "idd_ma = $&idd_ma"
+let choke_ma = -choke_final / 1m
+echo "choke_ma = $&choke_ma"
 
 * tone amplitude over 10 whole periods against the 10 mV available
 * The amplitude is 2/T times the magnitude of the two integrals, T = 0.1 us.

@@ -228,6 +228,8 @@ proc main {} {
     # print figures
     puts [format "s21_error_db = %.6g" $error]
     puts [format "oip3_dbm = %.6g" [dict get $modelled oip3_dbm]]
+    puts [format "oip3_error_db = %.6g" \
+        [expr {abs([dict get $modelled oip3_dbm] - [dict get $measured oip3_dbm])}]]
     dict for {name value} $figures {
         puts [format "%s = %.6g" $name $value]
     }

@@ -14,6 +14,7 @@ proc main {arguments} {
     # work out every figure before printing any
     set figures [dict create]
     dict set figures s21_db [rf::s21_db $data 100e6]
+    dict set figures s21_1ghz_db [rf::s21_db $data 1e9]
     dict set figures bw_ghz [expr {[rf::bandwidth $data 100e6] / 1e9}]
     dict set figures s11_db [rf::worst_match $data s11 100e6 2e9]
     dict set figures s22_db [rf::worst_match $data s22 100e6 2e9]

@@ -88,6 +88,8 @@ check_error "rising response" {
 
 # check open-circuit gain
 check "gain between matched ports" {model::open_circuit_gain 2.0 50 50 0 5e9 0.7} 4.0 1e-12
+check "gain between unequal ports" {model::open_circuit_gain 1.0 100 25 0 5e9 0.7} 1.125 1e-12
+check "gain between unequal ports, reversed" {model::open_circuit_gain 1.0 25 100 0 5e9 0.7} 4.5 1e-12
 check "gain with the pole response removed" {
     model::open_circuit_gain [expr {2.0 * [model::pole_gain 3e9 5e9 0.7]}] 50 50 3e9 5e9 0.7
 } 4.0 1e-12
@@ -142,27 +144,47 @@ check_script_fails "model_fit outside signoff" model_fit.tcl
 # Low-frequency S21 follows the port divider, and at the pole frequency the
 # second-order section gives exactly Q.
 set osdi [file join $root build model antler_step.osdi]
-if {![file exists $osdi]} {
-    report 0 "compiled model" "$osdi is missing; run make model"
-} else {
-    set handle [open [file join $cases model_two_port.sp]]
+
+proc compiled_deck {name} {
+    global cases scratch osdi
+    set handle [open [file join $cases $name]]
     set deck [string map [list @OSDI@ $osdi] [read $handle]]
     close $handle
-    set handle [open [file join $scratch model_two_port.sp] w]
+    set path [file join $scratch $name]
+    set handle [open $path w]
     puts -nonewline $handle $deck
     close $handle
-    if {[catch {run_ngspice [file join $scratch model_two_port.sp]} message]} {
-        report 0 "compiled model" $message
-    } else {
-        set high [rf::read_s2p [file join $scratch model_high.s2p]]
-        set low [rf::read_s2p [file join $scratch model_low.s2p]]
-        check "model high-range S21" {rf::cabs [lindex [dict get $high s21] 0]} \
-            [expr {2 * 6.0 * 100 / 150.0 * 50 / 75.0}] 1e-4
-        check "model high-range S11" {rf::cabs [lindex [dict get $high s11] 0]} [expr {1 / 3.0}] 1e-4
-        check "model high-range S22" {rf::cabs [lindex [dict get $high s22] 0]} [expr {1 / 3.0}] 1e-4
-        check "model high-range pole" {rf::cabs [lindex [dict get $high s21] end]} \
-            [expr {2 * 6.0 * 100 / 150.0 * 50 / 75.0 * 0.8}] 1e-4
-        check "model low-range S21" {rf::cabs [lindex [dict get $low s21] 0]} [expr {2 * 3.0 * 0.5 * 0.5}] 1e-4
-        check "model low-range pole" {rf::cabs [lindex [dict get $low s21] end]} [expr {2 * 3.0 * 0.5 * 0.5 * 0.4}] 1e-4
-    }
+    return [run_ngspice $path]
+}
+
+if {![file exists $osdi]} {
+    report 0 "compiled model" "$osdi is missing; run make model"
+} elseif {[catch {compiled_deck model_two_port.sp} message]} {
+    report 0 "compiled model" $message
+} else {
+    set high [rf::read_s2p [file join $scratch model_high.s2p]]
+    set low [rf::read_s2p [file join $scratch model_low.s2p]]
+    check "model high-range S21" {rf::cabs [lindex [dict get $high s21] 0]} \
+        [expr {2 * 6.0 * 100 / 150.0 * 50 / 75.0}] 1e-4
+    check "model high-range S11" {rf::cabs [lindex [dict get $high s11] 0]} [expr {1 / 3.0}] 1e-4
+    check "model high-range S22" {rf::cabs [lindex [dict get $high s22] 0]} [expr {1 / 3.0}] 1e-4
+    check "model high-range pole" {rf::cabs [lindex [dict get $high s21] end]} \
+        [expr {2 * 6.0 * 100 / 150.0 * 50 / 75.0 * 0.8}] 1e-4
+    check "model low-range S21" {rf::cabs [lindex [dict get $low s21] 0]} [expr {2 * 3.0 * 0.5 * 0.5}] 1e-4
+    check "model low-range pole" {rf::cabs [lindex [dict get $low s21] end]} [expr {2 * 3.0 * 0.5 * 0.5 * 0.4}] 1e-4
+}
+
+# drive compiled model into its limit
+# The output settles at v_sat across the divider of r_out and the 50 ohm load.
+if {![file exists $osdi]} {
+    report 0 "compiled model, large drive" "$osdi is missing; run make model"
+} elseif {[catch {compiled_deck model_large_signal.sp} output]} {
+    report 0 "compiled model, large drive" $output
+} else {
+    check "model output limit" {
+        if {![regexp -line {^settled\s*=\s*(\S+)} $output -> settled]} {
+            error "no settled output in the ngspice log"
+        }
+        set settled
+    } [expr {0.8 * 50 / 75.0}] 1e-4
 }
