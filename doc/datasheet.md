@@ -1,6 +1,6 @@
 # antler-step datasheet
 
-antler-step is a 50-ohm broadband gain block for the IF and baseband strip of a wideband receiver on IHP SG13G2. It gives 12 dB or 6 dB, set by a static pin, from 100 MHz to beyond 2.5 GHz. Two resistive shunt-series feedback stages carry the signal, and a replica bias holds each stage's Gm·R against an rsil reference, so the gain and the port match hold untrimmed over a 1.08 to 1.32 V supply and from -40 to 125 C.
+antler-step is a 50-ohm broadband gain block for the IF and baseband strip of a wideband receiver on IHP SG13G2. It gives 12 dB or 6 dB, set by a static pin, from 100 MHz to beyond 2.5 GHz. Two resistive shunt-series feedback stages carry the signal, and a replica bias holds each stage's Gm·R against an rsil reference, so the gain and the port match hold untrimmed over a 1.08 to 1.32 V supply and from -40 to 125 C. The core is drawn and every transistor figure below comes from its extracted netlist. The replica bias is not drawn yet and is simulated as its schematic.
 
 ## Features
 
@@ -51,9 +51,9 @@ The input stage (M1) is matched at RFIN, and the output stage (M2) at RFOUT. RAN
 |---|---|---|
 | Input DC block | 470 pF | keeps the RFIN bias; with the 1.5 kohm gate feed it settles within 1 us |
 | Output DC block | 10 nF | |
-| Output choke | 1 uH, 0.5 ohm series, Q of 30 at 100 MHz | feeds the output stage, whose drain sits at the supply |
+| Output choke | 1 uH, 0.5 ohm series, Q of 30 at 100 MHz, rated for M2's DC current (CHOKE_TT mA typical, CHOKE_MAX mA at most) | feeds the output stage, whose drain sits at the supply |
 
-The benches of this datasheet use exactly these parts. A larger input block slows the start-up, because RFIN charges through the gate feed. Tie RANGE to VDD or VSS. It is a static input, and the gain is not specified while it changes.
+The benches of this datasheet use exactly these parts. Their choke is an ideal 1 uH inductor with a series and a parallel resistor, so it has no self-resonance. A real choke turns capacitive above its self-resonant frequency and then loads RFOUT, so choose one whose impedance stays well above 50 ohm over the band you use and check it in your own simulation with the choke's measured model. A larger input block slows the start-up, because RFIN charges through the gate feed. Tie RANGE to VDD or VSS. It is a static input, and the gain is not specified while it changes.
 
 ## Pins
 
@@ -82,7 +82,7 @@ A large input drives both stages off their bias, and the AC-coupled nodes keep p
 
 ### Supply current at every corner
 
-Current of one instance in the high range, VDD plus the choke, 30 us after a 10 us supply ramp, from the chain runs of run R. The low range draws less (23.2 mA at tt, 1.2 V and 27 C, in the operating-point run on the schematic of commit f2f2f14 that the README's operating-point table gives, which also gives the RFIN levels of the pin table).
+Current of one instance in the high range, VDD plus the choke, 30 us after a 10 us supply ramp, from the chain runs of run R. The low range draws less (23.2 mA at tt, 1.2 V and 27 C, in the operating-point run on the schematic of commit f2f2f14, whose table below also gives the RFIN levels of the pin table).
 
 | Corner | -40 C, 1.08 V | -40 C, 1.32 V | 27 C, 1.2 V | 125 C, 1.08 V | 125 C, 1.32 V |
 |---|---|---|---|---|---|
@@ -91,6 +91,22 @@ Current of one instance in the high range, VDD plus the choke, 30 us after a 10 
 | fast | 38.02 mA | 40.07 mA | | 26.96 mA | 29.03 mA |
 
 The corners are those of the sign-off. The slow corner combines ss transistors with worst-case resistors and caps, and the fast corner ff transistors with best-case ones.
+
+## Operating point
+
+The table gives the operating point at tt, 1.2 V and 27 C, 30 us after a 10 us supply ramp, from a transient of the sp_high and sp_low run decks of `signoff sim --schematic` on commit f2f2f14, with 0 V sources added to a copy of the cells to read the device currents. These are schematic figures. The wiring of the drawn core lowers the supply current at tt to 26.3 mA (the chain bench on the resistance extraction, a hand run of `signoff sim` on commit 7740a95).
+
+| Quantity | High range | Low range |
+|---|---|---|
+| M1 drain current | 11.06 mA | 7.55 mA |
+| Bleed current | 6.96 mA | 4.60 mA |
+| M1 drain voltage | 0.665 V | 0.816 V |
+| M2 drain current | 12.98 mA | 12.98 mA |
+| VG1 | 0.628 V | 0.604 V |
+| VG2 | 0.600 V | 0.600 V |
+| Supply current | 27.2 mA | 23.2 mA |
+
+The servos set Gm·R_T = N·alpha. With R_T at 1.75 kohm this is 82 mS for Gm1 in the high range, 49 mS in the low range and 82 mS for Gm2. M2 carries more current than its 1/48 replica suggests, and its drain sits at the supply, 0.55 V above the replica's.
 
 ## Electrical characteristics
 
@@ -164,6 +180,8 @@ Noise figure from 100 MHz to 3 GHz in the high range at the three corners, from 
 ![Drawn core](layout.png)
 
 The core (both stages, the range network and C_C) is drawn by a Magic script from the kit's device generators and measures 530.8 x 549.6 um, an area of 291,730 um² (run S). Its 195 MIM units of 30 x 30 um hold 174,690 um² of MIM and frame a spine of transistors and resistors. The R_F and R_i legs are common-centroid rows of equal segments with dummies. The replica bias is not drawn yet and adds to this area. The plot is from run P.
+
+The netlist that the sign-off simulates is the core as Magic extracts it from build/layout/antler_core.gds, flat, with the schematic's port order. A sign-off run writes it to build/signoff/antler_step/netlists/antler_core.spice (and build/signoff/antler_core/netlists/antler_core.spice for the core's own configuration). To regenerate it without the whole sign-off, run `make layout model` and then one bench, for example `signoff sim signoff/antler_step.toml sp_high --corner tt`, which writes it to build/signoff/antler_step.sim.sp_high/netlists/antler_core.spice. The extraction carries the wiring's resistance and capacitance wherever the configuration sets `parasitics = "rc"` on the core, and capacitance alone otherwise.
 
 Every path that carries current or sets gain is a strap or a via array sized by its largest current (fast, -40 C, 1.32 V) at half the kit's limit for 11 years at 105 C, which covers 125 C, and the wiring from each gain device's source to VSS is at most 0.25 ohm. Connect the pins as follows.
 

@@ -4,7 +4,7 @@ These notes record each design failure met while the first cut was built, with i
 
 ## Slow-corner bandwidth of the first cut
 
-The first whole sign-off run of the first cut (schematic, with the estimated wire loads and plate parasitics) gave a high-range bandwidth of 2.14 GHz and an S11 of -7.8 dB at the slow corner (ss, 125 C, 1.08 V). The low range gave 1.98 GHz and -7.8 dB there. The fixes in the sections below raised the slow-corner high-range bandwidth to 3.19 GHz, and the wider M2 of the last sections brought it to 2.98 GHz in the sign-off run of 2026-12-25.
+The first whole sign-off run of the first cut (schematic, with the estimated wire loads and plate parasitics) gave a high-range bandwidth of 2.14 GHz and an S11 of -7.8 dB at the slow corner (ss, 125 C, 1.08 V). The low range gave 1.98 GHz and -7.8 dB there. The fixes in the sections below raised the slow-corner high-range bandwidth to 3.19 GHz, and the wider M2 of the last sections brought it to 2.98 GHz in the schematic sign-off run on commit 0360ac5.
 
 ## Feedback caps too small for the 100 MHz row
 
@@ -64,7 +64,7 @@ The low-range alpha sink was four units against I_T of two units, which sets Gm1
 
 ## Start-up settling
 
-The chain bench read 24 to 32 us of settling against 20 us. VG1 settled within 9 us, but RFIN crept up through the 5 kohm R_G1 into the 470 pF board block and the feedback caps (about 4.6 us at -40 C). R_G1 is now 1.5 kohm, which gave 18.7 us at ss, -40 C and 1.08 V (18.95 us in the sign-off run of 2026-12-25, after the M2 change). Against the 50 ohm source it adds an estimated 0.15 dB of noise figure, which was not simulated on its own.
+The chain bench read 24 to 32 us of settling against 20 us. VG1 settled within 9 us, but RFIN crept up through the 5 kohm R_G1 into the 470 pF board block and the feedback caps (about 4.6 us at -40 C). R_G1 is now 1.5 kohm, which gave 18.7 us at ss, -40 C and 1.08 V (18.95 us in the schematic sign-off run on commit 0360ac5, after the M2 change). Against the 50 ohm source it adds an estimated 0.15 dB of noise figure, which was not simulated on its own.
 
 ## M1 in triode in the low range
 
@@ -76,11 +76,11 @@ Each of these was found and fixed in the benches, not in the circuits. In the lo
 
 ## Noise figure with equal stage Gm
 
-The plan gave the input stage the larger Gm·R_F so that its gain divides the noise of what follows. The nodal solution that the first cut was sized from puts both stages at 80 mS, with R_F1 at 123 ohm and R_F2 at 150 ohm, because the bleed and M1 output conductances load the interstage. The noise row is still met, with a worst figure of 5.8 dB at the fast corner, 125 C and 1.08 V in the sign-off run of 2026-12-25. The contributions of single devices were not broken down, so a later change to R_F1, M1, the bleed or R_G1 must be rerun on the noise bench.
+The plan gave the input stage the larger Gm·R_F so that its gain divides the noise of what follows. The nodal solution that the first cut was sized from puts both stages at 80 mS, with R_F1 at 123 ohm and R_F2 at 150 ohm, because the bleed and M1 output conductances load the interstage. The noise row is still met, with a worst figure of 5.8 dB at the fast corner, 125 C and 1.08 V in the schematic sign-off run on commit 0360ac5. The contributions of single devices were not broken down, so a later change to R_F1, M1, the bleed or R_G1 must be rerun on the noise bench.
 
 ## Supply current under mismatch
 
-At tt, 1.2 V and 27 C the nominal supply current was 29.4 mA, and a review run of 20 mismatch samples found five above 30 mA (up to 31.5 mA), because the spread is about 1.2 mA sigma. M2 drew 14.6 mA, more than its replica scale suggests, since its drain sits at the supply above the replica's. M2 now has 48 fingers, with its replica at 1/48 and twelve alpha units, so it reaches the same Gm2 at a lower current density. The nominal supply current fell to 27.4 mA and the 20 samples of the project's own idd_mismatch row reach 29.4 mA at most. The slow-corner high-range bandwidth fell from 3.19 to 2.98 GHz for the larger Cgs.
+At tt, 1.2 V and 27 C the nominal supply current of the schematic was 29.4 mA, and a review run of 20 mismatch samples found five above 30 mA (up to 31.5 mA), because the spread is about 1.2 mA sigma. M2 drew 14.6 mA, more than its replica scale suggests, since its drain sits at the supply above the replica's. M2 now has 48 fingers, with its replica at 1/48 and twelve alpha units, so it reaches the same Gm2 at a lower current density. The nominal supply current fell to 27.4 mA and the 20 samples of the project's own idd_mismatch row reached 29.4 mA at most, both on the schematic in the sign-off run on commit 0360ac5. The slow-corner high-range bandwidth fell from 3.19 to 2.98 GHz for the larger Cgs.
 
 ## Servo cells
 
@@ -248,4 +248,68 @@ The model compares block fits with the whole chain, so its planted fault has to 
 
 ## Intercept against compression
 
-A tanh stage has its output intercept about 10.6 dB above its output 1 dB compression point. The transistors' intercept from the model bench's two-tone run on af003db (12.02, 10.25 and 13.87 dBm at tt, slow and fast, each at its own supply and temperature) lies 10.3 to 11.0 dB above the compression point of the 12 ns bench at the same corners (1.21, -0.78 and 3.54 dBm in the `make datasheet` run on bc30646), so the tanh fit agrees with the compression row. With each compression step held for 2 us, the slow corner reads +1.42 dBm (records/crossings.md), 8.8 dB under the intercept. The coupling caps charge under a large tone and shift the bias, which moves the compression point and not the small-signal intercept. The model's tanh is set by the intercept, so it compresses about 1.9 dB earlier than the settled transistors at the slow corner.
+A tanh stage has its output intercept about 10 dB above its output 1 dB compression point (10.6 dB is the figure of a cubic). The transistors' intercept from the model bench's two-tone run on af003db (12.02, 10.25 and 13.87 dBm at tt, slow and fast, each at its own supply and temperature) lies 10.3 to 11.0 dB above the compression point of the 12 ns bench at the same corners (1.21, -0.78 and 3.54 dBm in the `make datasheet` run on bc30646), so the tanh fit agrees with the compression row. With each compression step held for 2 us, the slow corner reads +1.42 dBm (records/crossings.md), 8.8 dB under the intercept. The coupling caps charge under a large tone and shift the bias, which moves the compression point and not the small-signal intercept. The model's tanh is set by the intercept, so it compresses about 1.9 dB earlier than the settled transistors at the slow corner.
+
+## Replica resistor width
+
+The replica's R_i legs (servo_in) are drawn from 0.556 um rsil segments, while the core's R_i legs are 4 um segments of the same length, so the replica is 36 times the core's leg by drawn geometry. The kit's rsil model adds a width offset (0.01 um in weff and 0.01 um in the r3_cmc model's xw), which matters at 0.556 um and hardly at 4 um. In a hand run of the kit's model at res_typ, one 0.556 x 15.9 um segment read 209.4 ohm and one 4 x 15.9 um segment 29.94 ohm, a ratio of 6.995 against the 7.194 of the widths, so the replica's leg is 2.8% low against the core's. The heads differ too, since a narrow segment holds fewer contacts than a 4 um one. When the bias is drawn, draw the replica's R_i and R_T legs at the core's segment width beside the core's R_i rows, or correct the ratio by length and check it on the extraction.
+
+## Verification
+
+The benches are plain ngspice decks that take their supply from {vdd} and their corner, temperature and cells from signoff. Each includes the application circuit of benches/application.inc.
+
+| Bench | Analysis | Figures |
+|---|---|---|
+| sp_high, sp_low | `.sp` from 10 MHz to 32 GHz, Touchstone file read by scripts/sp_figures.tcl | s21_db at 100 MHz, s21_1ghz_db, bw_ghz, worst s11_db and s22_db from 100 MHz to 2 GHz, k_min and mu_min from 10 MHz to 30 GHz |
+| noise | `.noise` at 1 GHz with noiseless port resistors, read by scripts/nf_figures.tcl at 290 K | nf_db |
+| p1db | transients at 500 MHz at -40 and -38 dBm and from -20 to -2 dBm in 2 dB steps, read by scripts/p1db_figures.tcl | op1db_dbm |
+| chain | two whole antler_step instances, each with its own supply and choke source, ramped in 10 us, then a 100 MHz tone at -30 dBm | gain_high_db, gain_low_db, settle_us, idd_ma (high-range instance, supply plus choke), choke_ma |
+| loop | AC loop gain of each servo by double injection between its OTA output and its gate line, loaded by the core | pm_deg, ugf_mhz, dc_gain_db |
+| opened | DC sweep of each servo's gate line from 0 V to the supply with the loop opened | crossings, vg at the crossing |
+| model | command bench (scripts/model_fit.tcl, decks in benches/model/) that fits the model and runs it in the same two-port and two-tone decks as the transistors | s21_error_db, oip3_dbm, oip3_error_db, transistor_oip3_dbm and the fitted parameters |
+
+Each post script first reads the deck that signoff wrote and fails unless it loads the corner's MOS models, runs at the corner's temperature and supply, and includes the transistor cells, because kind models does not check this. The model bench checks its header in the same way. The netlist lint in tests/ refuses any element in circuits/ that is not a kit device or a project cell, any m=, any file without a subcircuit, any wire load estimate in the drawn cells (antler_core, in_stage, range_net, out_stage) and any other cell with devices but no estimated wire load.
+
+The planted faults are patches that signoff applies to a copy of the project.
+
+| Fault | Configuration | Slip | Must fail |
+|---|---|---|---|
+| tests/faults/rt_segment_typo.patch | antler_step | one R_T segment of the input-stage servo typed as 16.8 um instead of 61.8 um | row s21_high |
+| tests/faults/ri_segment_swap.patch | antler_core | one fixed-leg segment of the stage-1 R_i row drawn as a switched-leg segment | lvs |
+| tests/faults/source_via_single_cut.patch | antler_core | the Via3 array on M1's source bar drawn with the single-cut via helper, while the budget counts the intended array | row core_s21_high |
+| tests/faults/rd_digit_swap.patch | antler_step | the input stage's R_D typed as 29.3 um instead of 92.3 um in the schematic alone, which the model's stage fit sees and the drawn core does not | row model_s21 |
+
+The specification asks for two of the kit's layout rules to be measured by a script of the project's own: the substrate-tie distance of N+ areas (LU.b) and the wide-metal spacing rules (M1.e, M1.f, Mn.e, Mn.f, TM2.bR). signoff's drc check runs the kit's KLayout decks, which contain exactly these rules, so the project writes no second script for them.
+
+Note that ngspice 45 crashes on a `meas` statement after an `sp` analysis. The two-port benches therefore write a Touchstone file with `wrs2p` (which needs `let Rbase = 50` first), and scripts/sp_figures.tcl computes the figures from it.
+
+## Make targets and records
+
+| Target | What it does | Time |
+|---|---|---|
+| `make layout` | draws the core into build/layout/antler_core.gds and adds the EXTBlock layer over the rppd cells | seconds |
+| `make model` | compiles the Verilog-A model to build/model/antler_step.osdi | seconds |
+| `make crossings` | runs each bench once at the crossings of the specification's ranges and rewrites records/crossings.md | 38 minutes, 142 CPU-minutes with JOBS=5 |
+| `make overload` | runs 13 burst transients of the whole circuit and rewrites records/overload.md | 28.6 minutes, 43.0 CPU-minutes |
+| `make model-records` | fits the model at tt, slow and fast, runs its two-tone sweep and rewrites doc/model_records.md | about 3 minutes |
+| `make rc-records` | runs signoff/antler_step.toml on the resistance extraction and rewrites records/rc_extraction.md | 69 minutes on 8 cores (commit 8cae827) |
+| `make datasheet` | runs the two-port, compression and swept noise benches at tt, slow and fast on the resistance extraction and rewrites the datasheet's plots and doc/plots/captions.md | 19 minutes (commit 72e55d6) |
+
+`make datasheet` installs gnuplot-nox from Debian's packages where gnuplot is missing. `tclsh scripts/datasheet_table.tcl [FILE]` prints the least, typical (tt, 1.2 V, 27 C) and greatest value of each row in a sign-off run's spec/values.csv, by default build/signoff/antler_step/spec/values.csv.
+
+The crossings, overload and model records were made before commit 7740a95 redrew the core's wiring, and have not been rerun on the redrawn core. In the crossings record of commit af00708, every binding row held at all eleven crossings (231 of 231 checks) on the extracted core. With each compression step held for 2 us at the slow corner, op1db read 1.42 dBm against -0.78 dBm from the 12 ns bench. The -4 dBm step of that run did not finish within its time-out and has no value. The overload record of commit 4c662da gives the gain of a -30 dBm probe at set times after a 500 MHz burst, and the datasheet's operating limits take their recovery figures from it. Most of the error after a burst is charge that the burst leaves on C_C at the M2 gate, which discharges through R_G2.
+
+## Floorplan
+
+The transistors and resistors sit in a spine 100 um wide and 550 um tall, stage 1 in the lower half and stage 2 at the top. The MIM units frame it, 4 columns on the left (C_F1 and C_FD, whose bottom plates are all on the stage-1 drain) and 9 on the right (the source caps, C_FG, the peaking caps, C_C and the output-stage caps), at a 32.4 um pitch. Neighbouring units of one net are joined by 12 um bridges in TopMetal1 and Metal5. Each stage returns to a VSS plate under its R_i row, and the peaking switch to one of its own. A TopMetal2 mesh over the spine joins the plates and carries the one VSS pin, near stage 1.
+
+The R_F and R_i legs are drawn as equal-width segments in one common-centroid row for each stage, with dummies at both ends that are shorted with Metal1 and tied to VSS.
+
+| Row | Order | A | B |
+|---|---|---|---|
+| stage-1 R_i | D A B B A A D B B A B A D | in_stage R_i1, 5 x 4 um x 15.9 um | range_net R_i1, 5 x 4 um x 5.26 um |
+| stage-1 R_F | D B A A B D | in_stage R_F1, 2 x 1 um x 34.5 um | range_net R_F1, 2 x 1 um x 51 um |
+| stage-2 R_i | D A A A A A A D | out_stage R_i2, 6 x 4 um x 7.3 um | |
+| stage-2 R_F | D A A D | out_stage R_F2, 2 x 1 um x 41.6 um | |
+
+Five segments a group cannot share a centroid in one row, so the stage-1 R_i row carries a third dummy in its centre.
