@@ -7,14 +7,14 @@ JOBS ?= 3
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: sim test unit signoff layout model model-records crossings overload datasheet rc-records
+.PHONY: sim test unit antenna signoff layout model model-records crossings overload datasheet rc-records
 
 # run the whole chain at typical
 sim: layout model
 	$(SIGNOFF) sim signoff/antler_step.toml chain --corner tt
 
-# run unit tests, then the sign-off
-test: unit signoff
+# run unit tests, the antenna check, then the sign-off
+test: unit antenna signoff
 
 unit: model
 	tclsh tests/run.tcl
@@ -25,6 +25,10 @@ layout:
 	rm -f build/layout/antler_core.gds
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/antler_core.tcl </dev/null
 	$(PYTHON_EXE) layout/rppd_extblock.py build/layout/antler_core.gds
+
+# run the kit's antenna deck on the core, which signoff's drc leaves out
+antenna: layout
+	PYTHON_EXE=$(PYTHON_EXE) tclsh scripts/antenna.tcl build/layout/antler_core.gds build/antenna
 
 # compile the Verilog-A model
 model:
