@@ -132,4 +132,11 @@ XRB VDD BS VSS rsil w=20u l=30u
 * adds an estimated 0.15 dB of noise figure
 XRG VG IN VSS rppd w=1u l=5.6u
 
+* antenna diode
+* The C_FG plates put 360 times M1's gate area of metal on IN, against 200
+* without a diode. Any diode over 0.16 um2 raises the limit to 20000, so the
+* generator's smallest (0.45 um square) is used. It adds 0.22 fF to RFIN at
+* 27 C and 0.41 fF at 125 C.
+XANT VSS IN dantenna w=0.45u l=0.45u
+
 .ends in_stage

@@ -261,6 +261,16 @@ proc head_cuts {name x1 x2 y_end side depth} {
     cut_count 1 $cx1 $cy1 $cx2 $cy2
 }
 
+# Place an antenna diode beside a gate
+# The kit's dantenna cell leaves too little Metal1 round its contact for
+# M1.c1, so the pad is grown by 0.05 um. The diode carries no DC current,
+# so one unsized cut a level takes its cathode up to the gate net.
+proc antenna_diode {cell name x y to} {
+    place $cell $name $x $y
+    rect metal1 [expr {$x - 0.255}] [expr {$y - 0.205}] [expr {$x + 0.255}] [expr {$y + 0.205}]
+    stack $x $y 1 $to 0.2
+}
+
 # Drop a top plate to Metal4
 proc island {x0 y0} {
     rect metal5 [expr {$x0 - 1.1}] [expr {$y0 - 2.4}] [expr {$x0 + 1.1}] [expr {$y0 + 2.4}]
@@ -292,6 +302,8 @@ set rsil_ri2 [magic::gencell_makecell sg13g2::rsil w 4 l 7.3 bar 0 guard 0]
 set rppd_rf [magic::gencell_makecell sg13g2::rppd w 0.5 l 38 bar 0 guard 0]
 set rppd_rg1 [magic::gencell_makecell sg13g2::rppd w 1 l 5.6 bar 0 guard 0]
 set rppd_rg2 [magic::gencell_makecell sg13g2::rppd w 1 l 19 bar 0 guard 0]
+
+set diode [magic::gencell_makecell sg13g2::dantenna w 0.45 l 0.45 vias 0 doports 0]
 
 set cap_unit [magic::gencell_makecell sg13g2::cap_cmim w 30 l 30]
 set cap_source [magic::gencell_makecell sg13g2::cap_cmim w 27 l 30]
@@ -605,6 +617,10 @@ rect metal2 39.57 94.855 40.43 96.0
 via 2 40.0 95.6 0.2
 rect metal3 39.6 95.3 40.4 96.2
 port_label VG1 metal3 39.6 95.4 40.4 96.2
+
+# Protect M1's gate
+# The C_FG plates and the RFIN bar hold 360 times M1's gate area in metal.
+antenna_diode $diode XS1_XANT 47.5 87.6 3
 
 # ---------------------------------------------------------------------
 # Stage-1 R_F row
@@ -1017,6 +1033,10 @@ rect metal3 55.0 485.075 93.0 489.0
 term in2 "IN2, TopVia1 from the C_C plates" [cut_resistance 5 $in2_tv]
 term in2 "IN2 lane, Metal4 and Metal5 (38 um by 8 um)" [expr {[squares metal4 38 8] / 2}]
 term in2 "IN2 over the gate bar, Metal3 (20 um by 3.9 um)" [squares metal3 20 3.9]
+
+# Protect M2's gate
+# The C_C top plates hold 900 times M2's gate area in metal.
+antenna_diode $diode XS2_XANT 68.0 487.6 3
 
 # Stage-2 R_F row
 set yb 500

@@ -230,6 +230,37 @@ The cell contacts are 15 ohm over 11 contacts at each end of every segment. The 
 
 The extracted core holds every finger of M1, M2, the bleed and the switches as a device of its own, about 260 PSP devices against 10 in the schematic. The first sign-off run on it took 23.5 minutes on 8 cores. The chain bench took 160 s a run and the compression bench 500 s. In the chain bench the 100 MHz tone cost most of each run (0.3 us at a 0.2 ns grid, against 18 s for the 40 us of settling). The tone now skips 0.1 us before its 10 measured periods on a 0.4 ns grid, which halved the run. At tt, 1.2 V and 27 C the high-range gain moved from 12.139 to 12.134 dB and the low-range gain from 6.101 to 6.095 dB (hand runs of the sign-off's run deck). The compression bench now steps 12 input levels (two small-signal levels, then -20 to -2 dBm) with a 20 ps step in place of 20 levels at 5 ps. At the slow corner, 125 C and 1.08 V, op1db moved from -0.749 to -0.779 dBm (`signoff sim` on the extracted core).
 
+## Antenna diodes
+
+Each gain device has a dantenna from the kit on its gate net, drawn beside the gate bar with its cathode on the gate net and its anode on the substrate inside the cell's own p+ ring. signoff's drc leaves the antenna rules out of drawn cells, so you check them with `make antenna`, which runs the kit's antenna deck on build/layout/antler_core.gds in build/antenna (one thread, `--antenna_only --mp=1`). It prints the count of each rule that has violations and their total, and fails on any violation, on a report that is missing or cannot be read, and on a deck that exits with an error or does not log "Completed running Antenna checks". `make test` runs it after the unit tests and before the sign-off.
+
+On the core of commit f237f26 the deck found 204 violations of Ant.b (36 on Metal5, 84 on TopMetal1 and 84 on TopMetal2). It lists a gate finger once for every metal level at which its net is over the limit, which is M1's 36 fingers from Metal5 up and M2's 48 from TopMetal1 up. M1's gate net holds the C_FG bottom plates and the RFIN bar, 360 times its 46.8 um2 of gate in cumulative metal. M2's holds the C_C top plates, 900 times its 62.4 um2. Without a diode the limit is 200. The range switches are not flagged, because RANGEB and RANGEH reach the drains of the range buffer, which the deck counts as a diode.
+
+Once a net has more than 0.16 um2 of diode, the deck allows 20000 for metal (Ant.e) and 500 for vias (Ant.f), and Ant.g asks at least 0.16 um2 of a dantenna. The ratio allowed does not grow with the diode, so each net takes the smallest dantenna that the Magic generator draws. The cell's Metal1 pad is grown by 0.05 um for M1.c1, and one cut a level joins the cathode to the Metal3 of the gate net.
+
+| Diode | Net | Size | 0 V, 27 C | 0.6 V reverse, 27 C | 0.6 V reverse, 125 C |
+|---|---|---|---|---|---|
+| XS1.XANT | RFIN (M1 gate) | 0.45 x 0.45 um (0.2025 um2) | 0.224 fF | 0.222 fF | 0.410 fF |
+| XS2.XANT | IN2 (M2 gate) | 0.45 x 0.45 um (0.2025 um2) | 0.224 fF | 0.222 fF | 0.410 fF |
+
+The capacitances are from the kit's model in hand-run ngspice AC decks at 1 MHz, and they are the same at the kit's three diode corners. At 125 C the model's 0.7 us transit time adds about 0.2 fF of diffusion capacitance to the junction's 0.19 fF. The gates sit near 0.6 V, so both diodes are reverse biased in operation. After the change `make antenna` reads 0 violations, against 204 on the f237f26 layout.
+
+Magic 8.3 (revision 629) stops with a segmentation fault in its resistance extraction (extresist) when the layout holds a dantenna, so `signoff run signoff/antler_core.toml` fails at pex and the core's rows were not rerun on the resistance extraction. A flattened layout of one NMOS and one dantenna stops the same way, and the same layout without the diode extracts. drc and lvs of the core pass with the diodes. To estimate their effect on the resistance extraction, the two diodes were added at M1's and M2's gate nodes of the f237f26 netlists and the sign-off's sp_high and sp_low decks were run by hand. The figures before are the `signoff sim` runs of signoff/antler_core.toml that wrote those netlists.
+
+| Range and corner | Figure | f237f26 | With both diodes (hand run) |
+|---|---|---|---|
+| High, slow | S21 at 100 MHz | 11.1145 dB | 11.1143 dB |
+| High, slow | Bandwidth | 2.5292 GHz | 2.5290 GHz |
+| High, slow | S11 | -10.1997 dB | -10.2003 dB |
+| High, slow | S22 | -12.7112 dB | -12.7110 dB |
+| Low, slow | S21 at 100 MHz | 4.9703 dB | 4.9702 dB |
+| Low, slow | Bandwidth | 3.1388 GHz | 3.1385 GHz |
+| Low, fast | S11 | -11.6229 dB | -11.6224 dB |
+
+On the capacitance-only extraction, in `signoff sim` runs of signoff/antler_step.toml at the slow corner, the drawn diodes moved the high-range bandwidth at 125 C and 1.08 V from 2.6710 to 2.6704 GHz and S11 there from -10.433 to -10.430 dB, and the low-range bandwidth from 3.2885 to 3.2875 GHz. Note that three `signoff sim` runs of the unchanged f237f26 layout on the resistance extraction read the high-range bandwidth at the slow corner from 2.5292 to 2.5308 GHz and S11 from -10.200 to -10.187 dB, so the diodes' effect lies well inside the spread between runs.
+
+The netlist lint takes dantenna as a kit device and refuses one without w and l, which would otherwise take the model's 0.78 um square.
+
 ## Netlist lint for drawn cells
 
 Once the core was drawn, antler_core, in_stage, range_net and out_stage lost their cparasitic estimates, because the extraction brings the real wiring and an estimate would count it twice and break LVS. The netlist lint now refuses an estimate in those four cells and still requires one in every other cell with devices.
