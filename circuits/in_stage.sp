@@ -132,11 +132,12 @@ XRB VDD BS VSS rsil w=20u l=30u
 * adds an estimated 0.15 dB of noise figure
 XRG VG IN VSS rppd w=1u l=5.6u
 
-* antenna diode
+* antenna tie
 * The C_FG plates put 360 times M1's gate area of metal on IN, against 200
-* without a diode. Any diode over 0.16 um2 raises the limit to 20000, so the
-* generator's smallest (0.45 um square) is used. It adds 0.22 fF to RFIN at
-* 27 C and 0.41 fF at 125 C.
-XANT VSS IN dantenna w=0.45u l=0.45u
+* without a diode. An off NMOS drain counts as a diode once it holds more than
+* 0.16 um2, which the drawn 0.48 um width gives (0.163 um2). Minimum length
+* leaks least in the kit's model: 1.8 nA at ff, 125 C and 1.32 V, and 3.2 nA
+* with the whole supply on the drain. The drain adds 0.45 fF to RFIN.
+XTIE IN VSS VSS VSS sg13_lv_nmos w=0.48u l=0.13u ng=1
 
 .ends in_stage

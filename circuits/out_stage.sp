@@ -58,9 +58,9 @@ XCF15 FB OUT cap_cmim w=29.4u l=30u
 * gate feed
 XRG VG IN VSS rppd w=1u l=19u
 
-* antenna diode
+* antenna tie
 * The C_C top plates put 900 times M2's gate area of metal on IN. The same
-* smallest dantenna as at M1 clears it.
-XANT VSS IN dantenna w=0.45u l=0.45u
+* tie as at M1 clears it, with the same leakage and 0.45 fF on IN2.
+XTIE IN VSS VSS VSS sg13_lv_nmos w=0.48u l=0.13u ng=1
 
 .ends out_stage

@@ -261,14 +261,27 @@ proc head_cuts {name x1 x2 y_end side depth} {
     cut_count 1 $cx1 $cy1 $cx2 $cy2
 }
 
-# Place an antenna diode beside a gate
-# The kit's dantenna cell leaves too little Metal1 round its contact for
-# M1.c1, so the pad is grown by 0.05 um. The diode carries no DC current,
-# so one unsized cut a level takes its cathode up to the gate net.
-proc antenna_diode {cell name x y to} {
+# Place an antenna tie beside a gate
+# The tie is an off NMOS whose drain diffusion protects the gate net. Its
+# gate and source are joined to its own ring and reach VSS through the
+# substrate only, because a metal path to VSS would put the whole VSS net
+# on the tie's small gate and break Ant.e and Ant.f.
+proc antenna_tie {cell name x y} {
     place $cell $name $x $y
-    rect metal1 [expr {$x - 0.255}] [expr {$y - 0.205}] [expr {$x + 0.255}] [expr {$y + 0.205}]
-    stack $x $y 1 $to 0.2
+
+    # join gate and source to the ring
+    rect metal1 [expr {$x - 0.08}] [expr {$y + 0.54}] [expr {$x + 0.08}] [expr {$y + 0.75}]
+    rect metal1 [expr {$x - 0.08}] [expr {$y - 0.75}] [expr {$x + 0.08}] [expr {$y - 0.54}]
+    rect metal1 [expr {$x + 0.125}] [expr {$y - 0.17}] [expr {$x + 0.845}] [expr {$y + 0.17}]
+
+    # raise the drain to the gate net's Metal3
+    # The cell's 0.26 um drain strip is widened to 0.3 um for the Metal1
+    # minimum area (M1.d).
+    rect metal1 [expr {$x - 0.405}] [expr {$y - 0.17}] [expr {$x - 0.105}] [expr {$y + 0.17}]
+    rect metal2 [expr {$x - 0.405}] [expr {$y - 0.25}] [expr {$x - 0.105}] [expr {$y + 0.25}]
+    rect metal3 [expr {$x - 0.405}] [expr {$y - 0.25}] [expr {$x - 0.105}] [expr {$y + 0.25}]
+    rect via1 [expr {$x - 0.355}] [expr {$y - 0.1}] [expr {$x - 0.155}] [expr {$y + 0.1}]
+    rect via2 [expr {$x - 0.355}] [expr {$y - 0.1}] [expr {$x - 0.155}] [expr {$y + 0.1}]
 }
 
 # Drop a top plate to Metal4
@@ -303,7 +316,8 @@ set rppd_rf [magic::gencell_makecell sg13g2::rppd w 0.5 l 38 bar 0 guard 0]
 set rppd_rg1 [magic::gencell_makecell sg13g2::rppd w 1 l 5.6 bar 0 guard 0]
 set rppd_rg2 [magic::gencell_makecell sg13g2::rppd w 1 l 19 bar 0 guard 0]
 
-set diode [magic::gencell_makecell sg13g2::dantenna w 0.45 l 0.45 vias 0 doports 0]
+# The tie is the narrowest NMOS whose drain diffusion exceeds 0.16 um2
+set nmos_tie [magic::gencell_makecell sg13g2::sg13_lv_nmos w 0.48 l 0.13 nf 1 guard 1 conn_gates 1 viasrc 0 viadrn 0 viagate 0]
 
 set cap_unit [magic::gencell_makecell sg13g2::cap_cmim w 30 l 30]
 set cap_source [magic::gencell_makecell sg13g2::cap_cmim w 27 l 30]
@@ -620,7 +634,7 @@ port_label VG1 metal3 39.6 95.4 40.4 96.2
 
 # Protect M1's gate
 # The C_FG plates and the RFIN bar hold 360 times M1's gate area in metal.
-antenna_diode $diode XS1_XANT 47.5 87.6 3
+antenna_tie $nmos_tie XS1_XTIE 47.5 87.8
 
 # ---------------------------------------------------------------------
 # Stage-1 R_F row
@@ -1036,7 +1050,7 @@ term in2 "IN2 over the gate bar, Metal3 (20 um by 3.9 um)" [squares metal3 20 3.
 
 # Protect M2's gate
 # The C_C top plates hold 900 times M2's gate area in metal.
-antenna_diode $diode XS2_XANT 68.0 487.6 3
+antenna_tie $nmos_tie XS2_XTIE 68.0 487.8
 
 # Stage-2 R_F row
 set yb 500

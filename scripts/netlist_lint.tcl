@@ -1,7 +1,7 @@
 # Netlist lint
 
 namespace eval lint {
-    variable kit_cells {sg13_lv_nmos sg13_lv_pmos rsil rppd cap_cmim dantenna cparasitic}
+    variable kit_cells {sg13_lv_nmos sg13_lv_pmos rsil rppd cap_cmim cparasitic}
 
     # Drawn cells take their wire loads from the extraction, so an estimate
     # there would count the same capacitance twice and break LVS.
@@ -108,10 +108,6 @@ proc lint::check {paths {drawn ""}} {
                 if {$cell eq "cparasitic"} { incr wire_loads }
                 if {$cell in {sg13_lv_nmos sg13_lv_pmos} && !("w" in $parameters && "l" in $parameters)} {
                     lappend problems "$path:$number: MOS without w and l"
-                }
-                # Without them the kit's model takes a 0.78 um square, not the drawn size.
-                if {$cell eq "dantenna" && !("w" in $parameters && "l" in $parameters)} {
-                    lappend problems "$path:$number: diode without w and l"
                 }
             } elseif {$cell ni $own} {
                 lappend problems "$path:$number: '$cell' is neither a kit device nor an own cell"

@@ -19,10 +19,9 @@ foreach {name pattern} {
     lint_no_load.sp "*no wire load*"
     lint_empty.sp "*no subcircuit*"
     lint_drawn_load.sp "*drawn but carries a wire load*"
-    lint_diode_size.sp "*diode without w and l*"
 } {
     check "refuse $name" {
-        set found [lint::check [list [file join $cases $name]] {lint_drawn_load lint_drawn lint_diode_size}]
+        set found [lint::check [list [file join $cases $name]] {lint_drawn_load lint_drawn}]
         expr {[llength $found] == 1 && [string match $pattern [lindex $found 0]]}
     } 1
 }
@@ -30,9 +29,4 @@ foreach {name pattern} {
 # accept a drawn cell without estimates
 check "drawn cell without wire load passes" {
     llength [lint::check [list [file join $cases lint_drawn.sp]] {lint_drawn}]
-} 0
-
-# accept an antenna diode on a drawn cell
-check "drawn cell with an antenna diode passes" {
-    llength [lint::check [list [file join $cases lint_diode.sp]] {lint_diode}]
 } 0
