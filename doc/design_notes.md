@@ -232,34 +232,37 @@ The extracted core holds every finger of M1, M2, the bleed and the switches as a
 
 ## Antenna diodes
 
-Each gain device has a dantenna from the kit on its gate net, drawn beside the gate bar with its cathode on the gate net and its anode on the substrate inside the cell's own p+ ring. signoff's drc leaves the antenna rules out of drawn cells, so you check them with `make antenna`, which runs the kit's antenna deck on build/layout/antler_core.gds in build/antenna (one thread, `--antenna_only --mp=1`). It prints the count of each rule that has violations and their total, and fails on any violation, on a report that is missing or cannot be read, and on a deck that exits with an error or does not log "Completed running Antenna checks". `make test` runs it after the unit tests and before the sign-off.
+Each gain device has the drain of an off sg13_lv_nmos on its gate net (XTIE in in_stage and out_stage), because the kit's antenna deck counts source and drain diffusion on a net as a protection diode. The tie's gate and source sit on VSS. signoff's drc leaves the antenna rules out of drawn cells, so you check them with `make antenna`, which runs the kit's antenna deck on build/layout/antler_core.gds in build/antenna (one thread, `--antenna_only --mp=1`). It prints the count of each rule that has violations and their total, and fails on any violation, on a report that is missing or cannot be read, and on a deck that exits with an error or does not log "Completed running Antenna checks". `make test` runs it after the unit tests and before the sign-off.
 
-On the core of commit f237f26 the deck found 204 violations of Ant.b (36 on Metal5, 84 on TopMetal1 and 84 on TopMetal2). It lists a gate finger once for every metal level at which its net is over the limit, which is M1's 36 fingers from Metal5 up and M2's 48 from TopMetal1 up. M1's gate net holds the C_FG bottom plates and the RFIN bar, 360 times its 46.8 um2 of gate in cumulative metal. M2's holds the C_C top plates, 900 times its 62.4 um2. Without a diode the limit is 200. The range switches are not flagged, because RANGEB and RANGEH reach the drains of the range buffer, which the deck counts as a diode.
+On the core of commit f237f26 the deck finds 204 violations of Ant.b (36 on Metal5, 84 on TopMetal1 and 84 on TopMetal2). It lists a gate finger once for every metal level at which its net is over the limit, which is M1's 36 fingers from Metal5 up and M2's 48 from TopMetal1 up. M1's gate net holds the C_FG bottom plates and the RFIN bar, 360 times its 46.8 um2 of gate in cumulative metal. M2's holds the C_C top plates, 900 times its 62.4 um2. Without a diode the limit is 200. The range switches are not flagged, because RANGEB and RANGEH reach the drains of the range buffer.
 
-Once a net has more than 0.16 um2 of diode, the deck allows 20000 for metal (Ant.e) and 500 for vias (Ant.f), and Ant.g asks at least 0.16 um2 of a dantenna. The ratio allowed does not grow with the diode, so each net takes the smallest dantenna that the Magic generator draws. The cell's Metal1 pad is grown by 0.05 um for M1.c1, and one cut a level joins the cathode to the Metal3 of the gate net.
+Once a net holds more than 0.16 um2 of diffusion, the deck allows 20000 for metal (Ant.e) and 500 for vias (Ant.f). The ratio allowed does not grow with the diode, so each tie is as small as the deck allows.
 
-| Diode | Net | Size | 0 V, 27 C | 0.6 V reverse, 27 C | 0.6 V reverse, 125 C |
+| Device | Net | W and L | Drain diffusion | Capacitance at the gate bias | Off current at ff, 125 C, 1.32 V |
 |---|---|---|---|---|---|
-| XS1.XANT | RFIN (M1 gate) | 0.45 x 0.45 um (0.2025 um2) | 0.224 fF | 0.222 fF | 0.410 fF |
-| XS2.XANT | IN2 (M2 gate) | 0.45 x 0.45 um (0.2025 um2) | 0.224 fF | 0.222 fF | 0.410 fF |
+| XS1.XTIE | RFIN (M1 gate) | 0.48 um, 0.13 um | 0.163 um2 | 0.43 to 0.46 fF | 1.8 nA |
+| XS2.XTIE | IN2 (M2 gate) | 0.48 um, 0.13 um | 0.163 um2 | 0.43 to 0.46 fF | 1.8 nA |
 
-The capacitances are from the kit's model in hand-run ngspice AC decks at 1 MHz, and they are the same at the kit's three diode corners. At 125 C the model's 0.7 us transit time adds about 0.2 fF of diffusion capacitance to the junction's 0.19 fF. The gates sit near 0.6 V, so both diodes are reverse biased in operation. After the change `make antenna` reads 0 violations, against 204 on the f237f26 layout.
+The MOS generator draws the drain 0.34 um long, so a width of 0.47 um gives 0.1598 um2, under the deck's threshold, and 0.48 um gives 0.1632 um2. The minimum length leaks least in the kit's model, whose off current rises with length up to about 0.5 um. With the whole 1.32 V on the drain at ff and 125 C, the tie leaks 3.2 nA at 0.13 um, 19 nA at 0.3 um, 25 nA at 0.5 um and 16 nA at 2 um. At the gate bias of that corner (RFIN at 0.53 V and IN2 at 0.50 V in the high range, from an operating point of the whole circuit's schematic) each tie leaks 1.8 nA, which drops under 3 uV across R_G1. The capacitance is from AC runs of the tie alone at 1 MHz with the drain at the gate bias of each corner: 0.44 fF at tt, 0.46 fF at slow and 0.43 fF at fast. The dantenna it replaces added 0.22 fF at 27 C and 0.41 fF at 125 C.
 
-Magic 8.3 (revision 629) stops with a segmentation fault in its resistance extraction (extresist) when the layout holds a dantenna, so `signoff run signoff/antler_core.toml` fails at pex and the core's rows were not rerun on the resistance extraction. A flattened layout of one NMOS and one dantenna stops the same way, and the same layout without the diode extracts. drc and lvs of the core pass with the diodes. To estimate their effect on the resistance extraction, the two diodes were added at M1's and M2's gate nodes of the f237f26 netlists and the sign-off's sp_high and sp_low decks were run by hand. The figures before are the `signoff sim` runs of signoff/antler_core.toml that wrote those netlists.
+The tie is drawn with the kit's MOS generator (guard ring, no vias of its own) beside the gate bar, and its drain rises through one Via1 and one Via2 to the gate net's Metal3. Its gate and source are joined to its own p+ ring, so they reach VSS through the substrate. In a first layout the ring was also joined to M1's ring on Metal1, which put the whole VSS net on the two 0.062 um2 tie gates. The deck then flagged both under Ant.e and Ant.f (18 violations), with VSS's cumulative metal at about 300000 times the gate area against 20000.
 
-| Range and corner | Figure | f237f26 | With both diodes (hand run) |
-|---|---|---|---|
-| High, slow | S21 at 100 MHz | 11.1145 dB | 11.1143 dB |
-| High, slow | Bandwidth | 2.5292 GHz | 2.5290 GHz |
-| High, slow | S11 | -10.1997 dB | -10.2003 dB |
-| High, slow | S22 | -12.7112 dB | -12.7110 dB |
-| Low, slow | S21 at 100 MHz | 4.9703 dB | 4.9702 dB |
-| Low, slow | Bandwidth | 3.1388 GHz | 3.1385 GHz |
-| Low, fast | S11 | -11.6229 dB | -11.6224 dB |
+The first protection was the kit's smallest dantenna (0.45 x 0.45 um, 0.2025 um2) at the same places. It cleared the deck, but Magic 8.3 (revision 629) stops with a segmentation fault in its resistance extraction (extresist) on it. gdb showed the crash in ResReadDevice, in ResNodeAddDevice with a null node, and `signoff run signoff/antler_core.toml` failed at pex with "magic exited with -11", so the core could not be judged on its resistance extraction. A layout of one NMOS and one dantenna crashes the same way, and the same layout without the diode extracts. A dpantenna extracts, but its well needs VDD, and out_stage has no VDD pin.
 
-On the capacitance-only extraction, in `signoff sim` runs of signoff/antler_step.toml at the slow corner, the drawn diodes moved the high-range bandwidth at 125 C and 1.08 V from 2.6710 to 2.6704 GHz and S11 there from -10.433 to -10.430 dB, and the low-range bandwidth from 3.2885 to 3.2875 GHz. Note that three `signoff sim` runs of the unchanged f237f26 layout on the resistance extraction read the high-range bandwidth at the slow corner from 2.5292 to 2.5308 GHz and S11 from -10.200 to -10.187 dB, so the diodes' effect lies well inside the spread between runs.
+With the ties, `make antenna` reads 0 violations, against 204 on the f237f26 layout, and drc, lvs and pex of antler_core pass. The table gives `signoff sim signoff/antler_core.toml` runs of sp_high and sp_low, three on the f237f26 layout and three with the ties, all made on the same day, with the whole `signoff run signoff/antler_core.toml` added to the second. The resistance extraction numbers its nodes differently on every run, so the same layout reads differently from run to run.
 
-The netlist lint takes dantenna as a kit device and refuses one without w and l, which would otherwise take the model's 0.78 um square.
+| Range and corner | Layout | S21 at 100 MHz | Bandwidth | S11 | S22 |
+|---|---|---|---|---|---|
+| High, slow | f237f26 | 11.114 dB | 2.5307 to 2.5308 GHz | -10.187 dB | -12.711 to -12.714 dB |
+| High, slow | Ties | 11.114 dB | 2.5301 to 2.5308 GHz | -10.181 to -10.182 dB | -12.706 to -12.712 dB |
+| High, fast | f237f26 | 11.433 dB | 4.2524 to 4.2526 GHz | -13.381 dB | -12.771 dB |
+| High, fast | Ties | 11.433 dB | 4.2456 to 4.2513 GHz | -13.381 dB | -12.768 to -12.769 dB |
+| Low, slow | f237f26 | 4.9703 dB | 3.1420 to 3.1421 GHz | -12.519 dB | -12.958 to -12.959 dB |
+| Low, slow | Ties | 4.9702 dB | 3.1375 to 3.1408 GHz | -12.511 to -12.522 dB | -12.956 to -12.964 dB |
+| Low, fast | f237f26 | 6.284 dB | 3.2489 to 3.2581 GHz | -11.623 to -11.624 dB | -12.530 to -12.533 dB |
+| Low, fast | Ties | 6.284 dB | 3.2475 to 3.2563 GHz | -11.621 to -11.622 dB | -12.528 to -12.532 dB |
+
+The ties' own share was found by deleting the two devices from one extracted netlist and rerunning the sign-off's run deck by hand. At slow they cost 0.0004 GHz of high-range bandwidth and 0.003 dB of high-range S11, and at fast 0.0007 GHz of high-range bandwidth. The rest of the differences comes from the extraction of the changed layout and its spread between runs, and was not traced further. High-range S11 at the slow corner stays the closest row, at -10.18 dB against -10 dB.
 
 ## Netlist lint for drawn cells
 
