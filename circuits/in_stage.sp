@@ -132,4 +132,12 @@ XRB VDD BS VSS rsil w=20u l=30u
 * adds an estimated 0.15 dB of noise figure
 XRG VG IN VSS rppd w=1u l=5.6u
 
+* antenna tie
+* The C_FG plates put 360 times M1's gate area of metal on IN, against 200
+* without a diode. An off NMOS drain counts as a diode once it holds more than
+* 0.16 um2, which the drawn 0.48 um width gives (0.163 um2). Minimum length
+* leaks least in the kit's model: 1.8 nA at ff, 125 C and 1.32 V, and 3.2 nA
+* with the whole supply on the drain. The drain adds 0.45 fF to RFIN.
+XTIE IN VSS VSS VSS sg13_lv_nmos w=0.48u l=0.13u ng=1
+
 .ends in_stage

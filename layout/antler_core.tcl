@@ -261,6 +261,29 @@ proc head_cuts {name x1 x2 y_end side depth} {
     cut_count 1 $cx1 $cy1 $cx2 $cy2
 }
 
+# Place an antenna tie beside a gate
+# The tie is an off NMOS whose drain diffusion protects the gate net. Its
+# gate and source are joined to its own ring and reach VSS through the
+# substrate only, because a metal path to VSS would put the whole VSS net
+# on the tie's small gate and break Ant.e and Ant.f.
+proc antenna_tie {cell name x y} {
+    place $cell $name $x $y
+
+    # join gate and source to the ring
+    rect metal1 [expr {$x - 0.08}] [expr {$y + 0.54}] [expr {$x + 0.08}] [expr {$y + 0.75}]
+    rect metal1 [expr {$x - 0.08}] [expr {$y - 0.75}] [expr {$x + 0.08}] [expr {$y - 0.54}]
+    rect metal1 [expr {$x + 0.125}] [expr {$y - 0.17}] [expr {$x + 0.845}] [expr {$y + 0.17}]
+
+    # raise the drain to the gate net's Metal3
+    # The cell's 0.26 um drain strip is widened to 0.3 um for the Metal1
+    # minimum area (M1.d).
+    rect metal1 [expr {$x - 0.405}] [expr {$y - 0.17}] [expr {$x - 0.105}] [expr {$y + 0.17}]
+    rect metal2 [expr {$x - 0.405}] [expr {$y - 0.25}] [expr {$x - 0.105}] [expr {$y + 0.25}]
+    rect metal3 [expr {$x - 0.405}] [expr {$y - 0.25}] [expr {$x - 0.105}] [expr {$y + 0.25}]
+    rect via1 [expr {$x - 0.355}] [expr {$y - 0.1}] [expr {$x - 0.155}] [expr {$y + 0.1}]
+    rect via2 [expr {$x - 0.355}] [expr {$y - 0.1}] [expr {$x - 0.155}] [expr {$y + 0.1}]
+}
+
 # Drop a top plate to Metal4
 proc island {x0 y0} {
     rect metal5 [expr {$x0 - 1.1}] [expr {$y0 - 2.4}] [expr {$x0 + 1.1}] [expr {$y0 + 2.4}]
@@ -292,6 +315,9 @@ set rsil_ri2 [magic::gencell_makecell sg13g2::rsil w 4 l 7.3 bar 0 guard 0]
 set rppd_rf [magic::gencell_makecell sg13g2::rppd w 0.5 l 38 bar 0 guard 0]
 set rppd_rg1 [magic::gencell_makecell sg13g2::rppd w 1 l 5.6 bar 0 guard 0]
 set rppd_rg2 [magic::gencell_makecell sg13g2::rppd w 1 l 19 bar 0 guard 0]
+
+# The tie is the narrowest NMOS whose drain diffusion exceeds 0.16 um2
+set nmos_tie [magic::gencell_makecell sg13g2::sg13_lv_nmos w 0.48 l 0.13 nf 1 guard 1 conn_gates 1 viasrc 0 viadrn 0 viagate 0]
 
 set cap_unit [magic::gencell_makecell sg13g2::cap_cmim w 30 l 30]
 set cap_source [magic::gencell_makecell sg13g2::cap_cmim w 27 l 30]
@@ -605,6 +631,10 @@ rect metal2 39.57 94.855 40.43 96.0
 via 2 40.0 95.6 0.2
 rect metal3 39.6 95.3 40.4 96.2
 port_label VG1 metal3 39.6 95.4 40.4 96.2
+
+# Protect M1's gate
+# The C_FG plates and the RFIN bar hold 360 times M1's gate area in metal.
+antenna_tie $nmos_tie XS1_XTIE 47.5 87.8
 
 # ---------------------------------------------------------------------
 # Stage-1 R_F row
@@ -1017,6 +1047,10 @@ rect metal3 55.0 485.075 93.0 489.0
 term in2 "IN2, TopVia1 from the C_C plates" [cut_resistance 5 $in2_tv]
 term in2 "IN2 lane, Metal4 and Metal5 (38 um by 8 um)" [expr {[squares metal4 38 8] / 2}]
 term in2 "IN2 over the gate bar, Metal3 (20 um by 3.9 um)" [squares metal3 20 3.9]
+
+# Protect M2's gate
+# The C_C top plates hold 900 times M2's gate area in metal.
+antenna_tie $nmos_tie XS2_XTIE 68.0 487.8
 
 # Stage-2 R_F row
 set yb 500

@@ -230,6 +230,40 @@ The cell contacts are 15 ohm over 11 contacts at each end of every segment. The 
 
 The extracted core holds every finger of M1, M2, the bleed and the switches as a device of its own, about 260 PSP devices against 10 in the schematic. The first sign-off run on it took 23.5 minutes on 8 cores. The chain bench took 160 s a run and the compression bench 500 s. In the chain bench the 100 MHz tone cost most of each run (0.3 us at a 0.2 ns grid, against 18 s for the 40 us of settling). The tone now skips 0.1 us before its 10 measured periods on a 0.4 ns grid, which halved the run. At tt, 1.2 V and 27 C the high-range gain moved from 12.139 to 12.134 dB and the low-range gain from 6.101 to 6.095 dB (hand runs of the sign-off's run deck). The compression bench now steps 12 input levels (two small-signal levels, then -20 to -2 dBm) with a 20 ps step in place of 20 levels at 5 ps. At the slow corner, 125 C and 1.08 V, op1db moved from -0.749 to -0.779 dBm (`signoff sim` on the extracted core).
 
+## Antenna diodes
+
+Each gain device has the drain of an off sg13_lv_nmos on its gate net (XTIE in in_stage and out_stage), because the kit's antenna deck counts source and drain diffusion on a net as a protection diode. The tie's gate and source sit on VSS. signoff's drc leaves the antenna rules out of drawn cells, so you check them with `make antenna`, which runs the kit's antenna deck on build/layout/antler_core.gds in build/antenna (one thread, `--antenna_only --mp=1`). It prints the count of each rule that has violations and their total, and fails on any violation, on a report that is missing or cannot be read, and on a deck that exits with an error or does not log "Completed running Antenna checks". `make test` runs it after the unit tests and before the sign-off.
+
+On the core of commit f237f26 the deck finds 204 violations of Ant.b (36 on Metal5, 84 on TopMetal1 and 84 on TopMetal2). It lists a gate finger once for every metal level at which its net is over the limit, which is M1's 36 fingers from Metal5 up and M2's 48 from TopMetal1 up. M1's gate net holds the C_FG bottom plates and the RFIN bar, 360 times its 46.8 um2 of gate in cumulative metal. M2's holds the C_C top plates, 900 times its 62.4 um2. Without a diode the limit is 200. The range switches are not flagged, because RANGEB and RANGEH reach the drains of the range buffer.
+
+Once a net holds more than 0.16 um2 of diffusion, the deck allows 20000 for metal (Ant.e) and 500 for vias (Ant.f). The ratio allowed does not grow with the diode, so each tie is as small as the deck allows.
+
+| Device | Net | W and L | Drain diffusion | Capacitance at the gate bias | Off current at ff, 125 C, 1.32 V |
+|---|---|---|---|---|---|
+| XS1.XTIE | RFIN (M1 gate) | 0.48 um, 0.13 um | 0.163 um2 | 0.43 to 0.46 fF | 1.8 nA |
+| XS2.XTIE | IN2 (M2 gate) | 0.48 um, 0.13 um | 0.163 um2 | 0.43 to 0.46 fF | 1.8 nA |
+
+The MOS generator draws the drain 0.34 um long, so a width of 0.47 um gives 0.1598 um2, under the deck's threshold, and 0.48 um gives 0.1632 um2. The minimum length leaks least in the kit's model, whose off current rises with length up to about 0.5 um. With the whole 1.32 V on the drain at ff and 125 C, the tie leaks 3.2 nA at 0.13 um, 19 nA at 0.3 um, 25 nA at 0.5 um and 16 nA at 2 um. At the gate bias of that corner (RFIN at 0.53 V and IN2 at 0.50 V in the high range, from an operating point of the whole circuit's schematic) each tie leaks 1.8 nA, which drops under 3 uV across R_G1. The capacitance is from AC runs of the tie alone at 1 MHz with the drain at the gate bias of each corner: 0.44 fF at tt, 0.46 fF at slow and 0.43 fF at fast. The dantenna it replaces added 0.22 fF at 27 C and 0.41 fF at 125 C.
+
+The tie is drawn with the kit's MOS generator (guard ring, no vias of its own) beside the gate bar, and its drain rises through one Via1 and one Via2 to the gate net's Metal3. Its gate and source are joined to its own p+ ring, so they reach VSS through the substrate. In a first layout the ring was also joined to M1's ring on Metal1, which put the whole VSS net on the two 0.062 um2 tie gates. The deck then flagged both under Ant.e and Ant.f (18 violations), with VSS's cumulative metal at about 300000 times the gate area against 20000.
+
+The first protection was the kit's smallest dantenna (0.45 x 0.45 um, 0.2025 um2) at the same places. It cleared the deck, but Magic 8.3 (revision 629) stops with a segmentation fault in its resistance extraction (extresist) on it. gdb showed the crash in ResReadDevice, in ResNodeAddDevice with a null node, and `signoff run signoff/antler_core.toml` failed at pex with "magic exited with -11", so the core could not be judged on its resistance extraction. A layout of one NMOS and one dantenna crashes the same way, and the same layout without the diode extracts. A dpantenna extracts, but its well needs VDD, and out_stage has no VDD pin.
+
+With the ties, `make antenna` reads 0 violations, against 204 on the f237f26 layout, and drc, lvs and pex of antler_core pass. The table gives `signoff sim signoff/antler_core.toml` runs of sp_high and sp_low, three on the f237f26 layout and three with the ties, all made on the same day, with the whole `signoff run signoff/antler_core.toml` added to the second. The resistance extraction numbers its nodes differently on every run, so the same layout reads differently from run to run.
+
+| Range and corner | Layout | S21 at 100 MHz | Bandwidth | S11 | S22 |
+|---|---|---|---|---|---|
+| High, slow | f237f26 | 11.114 dB | 2.5307 to 2.5308 GHz | -10.187 dB | -12.711 to -12.714 dB |
+| High, slow | Ties | 11.114 dB | 2.5301 to 2.5308 GHz | -10.181 to -10.182 dB | -12.706 to -12.712 dB |
+| High, fast | f237f26 | 11.433 dB | 4.2524 to 4.2526 GHz | -13.381 dB | -12.771 dB |
+| High, fast | Ties | 11.433 dB | 4.2456 to 4.2513 GHz | -13.381 dB | -12.768 to -12.769 dB |
+| Low, slow | f237f26 | 4.9703 dB | 3.1420 to 3.1421 GHz | -12.519 dB | -12.958 to -12.959 dB |
+| Low, slow | Ties | 4.9702 dB | 3.1375 to 3.1408 GHz | -12.511 to -12.522 dB | -12.956 to -12.964 dB |
+| Low, fast | f237f26 | 6.284 dB | 3.2489 to 3.2581 GHz | -11.623 to -11.624 dB | -12.530 to -12.533 dB |
+| Low, fast | Ties | 6.284 dB | 3.2475 to 3.2563 GHz | -11.621 to -11.622 dB | -12.528 to -12.532 dB |
+
+The ties' own share was found by deleting the two devices from one extracted netlist and rerunning the sign-off's run deck by hand. At slow they cost 0.0004 GHz of high-range bandwidth and 0.003 dB of high-range S11, and at fast 0.0007 GHz of high-range bandwidth. The rest of the differences comes from the extraction of the changed layout and its spread between runs, and was not traced further. High-range S11 at the slow corner stays the closest row, at -10.18 dB against -10 dB.
+
 ## Netlist lint for drawn cells
 
 Once the core was drawn, antler_core, in_stage, range_net and out_stage lost their cparasitic estimates, because the extraction brings the real wiring and an estimate would count it twice and break LVS. The netlist lint now refuses an estimate in those four cells and still requires one in every other cell with devices.
