@@ -197,3 +197,8 @@ The drawn core, the model and the datasheet, signed off on a capacitance-only ex
      - Blocks a row
      - Budget MIM for the whole block, core and bias, before the bias is drawn in the same cell. Not done yet.
      - Not built yet, listed in ``signoff/pending``
+   * - D8
+     - signoff's drc leaves the antenna rules out on drawn cells. The kit's antenna deck (``run_drc.py --antenna_only``) found 204 Ant.b violations on the core of eb7fdf9: MIM plates and long lines on the gate nets of M1 and M2 with no protection diode.
+     - Robustness
+     - The drain of an off sg13_lv_nmos of 0.48 um on each gate net, the smallest diffusion that the deck counts as a diode (0.16 um2), which adds about 0.45 fF. The kit's dantenna cleared the deck too, but Magic's resistance extraction crashes on it. ``make antenna`` runs the kit's deck on one thread and fails on any violation or unreadable report.
+     - ``make antenna`` in ``make test`` (0 violations, 204 on the core of eb7fdf9), and the core's rows on the resistance extraction

@@ -234,7 +234,7 @@ The extracted core holds every finger of M1, M2, the bleed and the switches as a
 
 Each gain device has the drain of an off sg13_lv_nmos on its gate net (XTIE in in_stage and out_stage), because the kit's antenna deck counts source and drain diffusion on a net as a protection diode. The tie's gate and source sit on VSS. signoff's drc leaves the antenna rules out of drawn cells, so you check them with `make antenna`, which runs the kit's antenna deck on build/layout/antler_core.gds in build/antenna (one thread, `--antenna_only --mp=1`). It prints the count of each rule that has violations and their total, and fails on any violation, on a report that is missing or cannot be read, and on a deck that exits with an error or does not log "Completed running Antenna checks". `make test` runs it after the unit tests and before the sign-off.
 
-On the core of commit f237f26 the deck finds 204 violations of Ant.b (36 on Metal5, 84 on TopMetal1 and 84 on TopMetal2). It lists a gate finger once for every metal level at which its net is over the limit, which is M1's 36 fingers from Metal5 up and M2's 48 from TopMetal1 up. M1's gate net holds the C_FG bottom plates and the RFIN bar, 360 times its 46.8 um2 of gate in cumulative metal. M2's holds the C_C top plates, 900 times its 62.4 um2. Without a diode the limit is 200. The range switches are not flagged, because RANGEB and RANGEH reach the drains of the range buffer.
+On the cores of commits eb7fdf9 and f237f26 the deck finds 204 violations of Ant.b each (36 on Metal5, 84 on TopMetal1 and 84 on TopMetal2), counted by `tclsh scripts/antenna.tcl` on each layout built in a scratch copy. It lists a gate finger once for every metal level at which its net is over the limit, which is M1's 36 fingers from Metal5 up and M2's 48 from TopMetal1 up. M1's gate net holds the C_FG bottom plates and the RFIN bar, 360 times its 46.8 um2 of gate in cumulative metal. M2's holds the C_C top plates, 900 times its 62.4 um2. Without a diode the limit is 200. The range switches are not flagged, because RANGEB and RANGEH reach the drains of the range buffer.
 
 Once a net holds more than 0.16 um2 of diffusion, the deck allows 20000 for metal (Ant.e) and 500 for vias (Ant.f). The ratio allowed does not grow with the diode, so each tie is as small as the deck allows.
 
