@@ -11,7 +11,7 @@ namespace eval model {
 proc model::cdiv {a b} {
     lassign $a ar ai
     lassign $b br bi
-    set norm [expr {$br * $br + $bi * $bi}]
+    set norm [expr {double($br * $br + $bi * $bi)}]
     if {$norm == 0} {
         error "division by a complex zero"
     }
@@ -21,75 +21,6 @@ proc model::cdiv {a b} {
 proc model::cscale {a factor} {
     lassign $a ar ai
     return [list [expr {$ar * $factor}] [expr {$ai * $factor}]]
-}
-
-# convert S parameters to a chain matrix
-proc model::s_to_abcd {s11 s21 s12 s22} {
-    variable z0
-    if {[rf::cabs $s21] == 0} {
-        error "a two-port with S21 of zero has no chain matrix"
-    }
-    set one {1 0}
-    set loop [rf::cmul $s12 $s21]
-    set twice [cscale $s21 2]
-    set a [cdiv [rf::cadd [rf::cmul [rf::cadd $one $s11] [rf::csub $one $s22]] $loop] $twice]
-    set b [cscale [cdiv [rf::csub [rf::cmul [rf::cadd $one $s11] [rf::cadd $one $s22]] $loop] $twice] $z0]
-    set c [cscale [cdiv [rf::csub [rf::cmul [rf::csub $one $s11] [rf::csub $one $s22]] $loop] $twice] [expr {1 / $z0}]]
-    set d [cdiv [rf::cadd [rf::cmul [rf::csub $one $s11] [rf::cadd $one $s22]] $loop] $twice]
-    return [list $a $b $c $d]
-}
-
-proc model::abcd_to_s {matrix} {
-    variable z0
-    lassign $matrix a b c d
-    set bn [cscale $b [expr {1 / $z0}]]
-    set cn [cscale $c $z0]
-    set denominator [rf::cadd [rf::cadd $a $bn] [rf::cadd $cn $d]]
-    set s11 [cdiv [rf::csub [rf::cadd $a $bn] [rf::cadd $cn $d]] $denominator]
-    set s12 [cdiv [cscale [rf::csub [rf::cmul $a $d] [rf::cmul $b $c]] 2] $denominator]
-    set s21 [cdiv {2 0} $denominator]
-    set s22 [cdiv [rf::csub [rf::cadd $d $bn] [rf::cadd $cn $a]] $denominator]
-    return [dict create s11 $s11 s21 $s21 s12 $s12 s22 $s22]
-}
-
-proc model::chain_product {first second} {
-    lassign $first a b c d
-    lassign $second e f g h
-    return [list \
-        [rf::cadd [rf::cmul $a $e] [rf::cmul $b $g]] [rf::cadd [rf::cmul $a $f] [rf::cmul $b $h]] \
-        [rf::cadd [rf::cmul $c $e] [rf::cmul $d $g]] [rf::cadd [rf::cmul $c $f] [rf::cmul $d $h]]]
-}
-
-# take one frequency of a Touchstone record
-proc model::point {data freq} {
-    set index [lsearch -exact -real [dict get $data freq] $freq]
-    if {$index < 0} {
-        foreach candidate [dict get $data freq] {
-            if {abs($candidate - $freq) <= 1e-6 * $freq} {
-                set index [lsearch -exact [dict get $data freq] $candidate]
-                break
-            }
-        }
-    }
-    if {$index < 0} {
-        error "no point at $freq Hz"
-    }
-    set result {}
-    foreach key {s11 s21 s12 s22} {
-        lappend result [lindex [dict get $data $key] $index]
-    }
-    return $result
-}
-
-# cascade two-ports at one frequency
-# Each argument is a Touchstone record; the result is the S parameters of the
-# whole cascade at freq.
-proc model::cascade {freq args} {
-    set matrix {{1 0} {0 0} {0 0} {1 0}}
-    foreach data $args {
-        set matrix [chain_product $matrix [s_to_abcd {*}[point $data $freq]]]
-    }
-    return [abcd_to_s $matrix]
 }
 
 # take port resistance from reflection
@@ -103,10 +34,34 @@ proc model::port_resistance {gamma} {
     return $resistance
 }
 
+# average port resistance over a band
+# A series DC block changes only the reactance, so the board's input block
+# leaves the resistance read through it unchanged.
+proc model::band_resistance {data key f1 f2} {
+    set values {}
+    foreach freq [dict get $data freq] gamma [dict get $data $key] {
+        if {$freq >= $f1 && $freq <= $f2} {
+            lappend values [port_resistance $gamma]
+        }
+    }
+    if {[llength $values] == 0} {
+        error "no $key point from $f1 to $f2 Hz"
+    }
+    return [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
+}
+
 # response of the two-pole section
 proc model::pole_gain {freq f_pole q_pole} {
     set x [expr {($freq / $f_pole) ** 2}]
     return [expr {1.0 / sqrt((1 - $x) ** 2 + $x / $q_pole ** 2)}]
+}
+
+# response of one coupling shelf
+# (s + 2 pi f_shelf) / (s + 2 pi f_shelf / depth): flat in band, depth times
+# the band gain well below f_shelf / depth.
+proc model::shelf_gain {freq f_shelf depth} {
+    set lower [expr {$f_shelf / $depth}]
+    return [expr {sqrt(($freq ** 2 + $f_shelf ** 2) / ($freq ** 2 + $lower ** 2))}]
 }
 
 # fit two poles to a magnitude response
@@ -139,7 +94,7 @@ proc model::fit_poles {freqs magnitudes f1 f2} {
             lset moments $k [expr {[lindex $moments $k] + $y * $x ** $k}]
         }
     }
-    lassign [solve3 [list \
+    lassign [solve [list \
         [lrange $sums 0 2] [lrange $sums 1 3] [lrange $sums 2 4]] $moments] c0 c1 c2
 
     # turn coefficients into poles
@@ -167,36 +122,178 @@ proc model::real_poles {f_pole q_pole} {
     return [list [expr {($sum - $root) / 2}] [expr {($sum + $root) / 2}]]
 }
 
-proc model::solve3 {matrix vector} {
-    set determinant [det3 $matrix]
-    if {$determinant == 0} {
-        error "singular fit"
-    }
-    set result {}
-    for {set column 0} {$column < 3} {incr column} {
-        set replaced $matrix
-        for {set row 0} {$row < 3} {incr row} {
-            lset replaced $row $column [lindex $vector $row]
+# fit level and coupling shelves to a magnitude response
+# In dB the response is 20 log(gain) plus 10 log((f^2 + z^2) / (f^2 + p^2)) for
+# each shelf, with upper corner z and lower corner p. Levenberg-Marquardt steps
+# on the logarithms of gain, z and p keep every value positive. Only points
+# inside the bands are read, and the shelves come back ordered by corner.
+proc model::fit_shelves {freqs magnitudes bands count} {
+    set points {}
+    foreach freq $freqs magnitude $magnitudes {
+        if {![rf::is_number $freq] || ![rf::is_number $magnitude] || $magnitude <= 0} {
+            error "response point \"$freq $magnitude\" is not a positive magnitude"
         }
-        lappend result [expr {[det3 $replaced] / $determinant}]
+        foreach band $bands {
+            lassign $band f1 f2
+            if {$freq >= $f1 && $freq <= $f2} {
+                lappend points $freq [expr {20 * log10($magnitude)}]
+                break
+            }
+        }
+    }
+    set unknowns [expr {1 + 2 * $count}]
+    if {$count < 1 || [llength $points] / 2 < 2 * $unknowns} {
+        error "[expr {[llength $points] / 2}] points in the bands are too few for $count shelves"
+    }
+
+    # start from the top band's level and shelves of depth 2 near the lowest band's top
+    set top {}
+    foreach {freq level} $points {
+        if {$freq >= [lindex $bands end 0]} {
+            lappend top $level
+        }
+    }
+    set level [expr {[llength $top] ? [tcl::mathop::+ {*}$top] / [llength $top] : [lindex $points end]}]
+    set params [list [expr {$level / 20.0 * log(10)}]]
+    set corner [lindex $bands 0 1]
+    for {set k 0} {$k < $count} {incr k} {
+        set zero [expr {0.8 * $corner * 2 ** $k}]
+        lappend params [expr {log($zero)}] [expr {log($zero / 2)}]
+    }
+
+    # step until the error stops falling
+    set residuals [shelf_residuals $params $points]
+    set cost [sum_squares $residuals]
+    set damping 1e-3
+    for {set step 0} {$step < 200 && $damping < 1e12} {incr step} {
+        set jacobian [shelf_jacobian $params $points]
+        set normal {}
+        set gradient {}
+        foreach row_i $jacobian {
+            set row {}
+            foreach row_j $jacobian {
+                lappend row [dot $row_i $row_j]
+            }
+            lappend normal $row
+            lappend gradient [expr {-[dot $row_i $residuals]}]
+        }
+        while {$damping < 1e12} {
+            set damped $normal
+            for {set i 0} {$i < $unknowns} {incr i} {
+                lset damped $i $i [expr {[lindex $normal $i $i] * (1 + $damping)}]
+            }
+            set trial [lmap value $params change [solve $damped $gradient] {expr {$value + $change}}]
+            set trial_residuals [shelf_residuals $trial $points]
+            set trial_cost [sum_squares $trial_residuals]
+            if {$trial_cost < $cost} {
+                break
+            }
+            set damping [expr {$damping * 4}]
+        }
+        if {$trial_cost >= $cost} {
+            break
+        }
+        set drop [expr {$cost - $trial_cost}]
+        set params $trial
+        set residuals $trial_residuals
+        set cost $trial_cost
+        set damping [expr {$damping / 3}]
+        if {$drop <= 1e-12 * $cost} {
+            break
+        }
+    }
+
+    # turn logarithms into shelves
+    set shelves {}
+    foreach {log_zero log_lower} [lrange $params 1 end] {
+        lappend shelves [list [expr {exp($log_zero)}] [expr {exp($log_zero - $log_lower)}]]
+    }
+    return [dict create gain [expr {exp([lindex $params 0])}] \
+        shelves [lsort -real -index 0 $shelves] \
+        rms_db [expr {sqrt($cost / ([llength $points] / 2))}]]
+}
+
+proc model::shelf_residuals {params points} {
+    set result {}
+    foreach {freq level} $points {
+        set model [expr {20 * [lindex $params 0] / log(10)}]
+        foreach {log_zero log_lower} [lrange $params 1 end] {
+            set model [expr {$model + 10 * log10(($freq ** 2 + exp(2 * $log_zero))
+                / ($freq ** 2 + exp(2 * $log_lower)))}]
+        }
+        lappend result [expr {$model - $level}]
     }
     return $result
 }
 
-proc model::det3 {m} {
-    lassign [lindex $m 0] a b c
-    lassign [lindex $m 1] d e f
-    lassign [lindex $m 2] g h i
-    return [expr {$a * ($e * $i - $f * $h) - $b * ($d * $i - $f * $g) + $c * ($d * $h - $e * $g)}]
+# derivatives of each residual, one row for each unknown
+proc model::shelf_jacobian {params points} {
+    set scale [expr {10 / log(10)}]
+    set rows [list [lrepeat [expr {[llength $points] / 2}] [expr {2 * $scale}]]]
+    foreach {log_zero log_lower} [lrange $params 1 end] {
+        set zeros {}
+        set lowers {}
+        foreach {freq level} $points {
+            set zero2 [expr {exp(2 * $log_zero)}]
+            set lower2 [expr {exp(2 * $log_lower)}]
+            lappend zeros [expr {2 * $scale * $zero2 / ($freq ** 2 + $zero2)}]
+            lappend lowers [expr {-2 * $scale * $lower2 / ($freq ** 2 + $lower2)}]
+        }
+        lappend rows $zeros $lowers
+    }
+    return $rows
 }
 
-# open-circuit gain for a two-port figure
-# The model is a Thevenin source behind r_out, driven across r_in, so between
-# 50 ohm ports |S21| = 2 a |H| r_in / (r_in + 50) * 50 / (r_out + 50).
-proc model::open_circuit_gain {s21 r_in r_out freq f_pole q_pole} {
-    variable z0
-    set divider [expr {2.0 * $r_in / ($r_in + $z0) * $z0 / ($r_out + $z0)}]
-    return [expr {$s21 / $divider / [pole_gain $freq $f_pole $q_pole]}]
+proc model::dot {a b} {
+    set sum 0.0
+    foreach x $a y $b {
+        set sum [expr {$sum + $x * $y}]
+    }
+    return $sum
+}
+
+proc model::sum_squares {values} {
+    return [dot $values $values]
+}
+
+# solve a small linear system
+# Gaussian elimination with partial pivoting.
+proc model::solve {matrix vector} {
+    set matrix [lmap row $matrix {lmap value $row {expr {double($value)}}}]
+    set vector [lmap value $vector {expr {double($value)}}]
+    set size [llength $vector]
+    for {set column 0} {$column < $size} {incr column} {
+        set pivot $column
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            if {abs([lindex $matrix $row $column]) > abs([lindex $matrix $pivot $column])} {
+                set pivot $row
+            }
+        }
+        if {[lindex $matrix $pivot $column] == 0} {
+            error "singular fit"
+        }
+        foreach name {matrix vector} {
+            set swap [lindex [set $name] $column]
+            lset $name $column [lindex [set $name] $pivot]
+            lset $name $pivot $swap
+        }
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            set factor [expr {[lindex $matrix $row $column] / [lindex $matrix $column $column]}]
+            for {set k $column} {$k < $size} {incr k} {
+                lset matrix $row $k [expr {[lindex $matrix $row $k] - $factor * [lindex $matrix $column $k]}]
+            }
+            lset vector $row [expr {[lindex $vector $row] - $factor * [lindex $vector $column]}]
+        }
+    }
+    set result [lrepeat $size 0.0]
+    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
+        set sum [lindex $vector $row]
+        for {set k [expr {$row + 1}]} {$k < $size} {incr k} {
+            set sum [expr {$sum - [lindex $matrix $row $k] * [lindex $result $k]}]
+        }
+        lset result $row [expr {$sum / [lindex $matrix $row $row]}]
+    }
+    return $result
 }
 
 # take third-order intercept from two tones

@@ -5,11 +5,21 @@ source [file join [file dirname [info script]] model.tcl]
 set root [file normalize [file join [file dirname [info script]] ..]]
 
 # figures are taken at these points
+# The fit reads the chain below and above the compared frequency, never at it.
 set compare_freq 100e6
+set shelf_band {10e6 50e6}
+set level_band {200e6 500e6}
 set pole_band {1e9 8e9}
 set tone_freqs {500e6 520e6}
 set tone_window 50e-9
 set load 50.0
+
+# shelves for each range, lowest corner first
+# The low range's switched R_F1 leg adds a coupling corner of its own.
+set shelf_names {
+    high {{shelf_high f_shelf_high}}
+    low {{shelf_low f_shelf_low} {leg_low f_leg_low}}
+}
 
 proc say {message} {
     puts stderr "model_fit: $message"
@@ -104,29 +114,6 @@ proc run_deck {path deck} {
     finish_deck [start_deck $path $deck]
 }
 
-# take interstage units from the core schematic
-proc interstage_subckt {} {
-    global root
-    set path [file join $root circuits antler_core.sp]
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    set units {}
-    foreach line [split $text \n] {
-        if {![string match XCC* $line]} {
-            continue
-        }
-        if {![regexp {^XCC\d+ IN2 D1 cap_cmim w=\S+ l=\S+$} $line]} {
-            error "$path: interstage line \"$line\" is not a unit between IN2 and D1"
-        }
-        lappend units $line
-    }
-    if {[llength $units] == 0} {
-        error "$path has no interstage units (XCC between IN2 and D1)"
-    }
-    return ".subckt interstage D1 IN2\n[join $units \n]\n.ends interstage\n"
-}
-
 proc model_dut {parameters} {
     set line ".model antler_model antler_step_model"
     dict for {name value} $parameters {
@@ -135,67 +122,91 @@ proc model_dut {parameters} {
     return ".subckt dut VDD VSS RFIN RFOUT RANGE\nNMODEL VDD VSS RFIN RFOUT RANGE antler_model\n$line\n.ends dut\n"
 }
 
-proc s21_db_at {path freq} {
-    return [rf::s21_db [rf::read_s2p $path] $freq]
-}
-
 proc main {} {
-    global root compare_freq pole_band tone_freqs tone_window load
+    global root compare_freq shelf_band level_band pole_band shelf_names tone_freqs tone_window load
+
+    # refuse a fit band that reaches the compared frequency
+    foreach band [list $shelf_band $level_band $pole_band] {
+        lassign $band f1 f2
+        if {$compare_freq >= $f1 && $compare_freq <= $f2} {
+            error "fit band $f1 to $f2 Hz holds the compared frequency $compare_freq Hz"
+        }
+    }
 
     set header [environment SIGNOFF_HEADER]
     set netlist [environment SIGNOFF_NETLIST]
     check_header $header
     set circuits [file join $root circuits]
-    set bias [list $header $netlist [file join $root benches application.inc] \
+    set transistor_files [list $header $netlist [file join $root benches application.inc] \
         [file join $circuits servo_in.sp] [file join $circuits servo_out.sp] \
-        [file join $circuits replica_bias.sp]]
+        [file join $circuits replica_bias.sp] [file join $circuits antler_step.sp]]
+    set model_files [list $header [file join $root benches application.inc]]
 
     # start transistor two tones
-    set transistors [folder transistors [concat $bias [list [file join $circuits antler_step.sp]]] \
+    set transistors [folder transistors $transistor_files \
         ".subckt dut VDD VSS RFIN RFOUT RANGE\nXCHIP VDD VSS RFIN RFOUT RANGE antler_step\n.ends dut\n"]
     say "starting two_tone.sp in transistors"
     set two_tone [start_deck $transistors two_tone.sp]
 
-    # simulate blocks
-    set blocks [folder blocks [concat $bias [list [file join $circuits in_stage.sp] \
-        [file join $circuits range_net.sp] [file join $circuits out_stage.sp]]]]
-    write_file [file join $blocks interstage.inc] [interstage_subckt]
-    foreach deck {stage1.sp interstage.sp stage2.sp} {
-        run_deck $blocks $deck
-    }
-
     # simulate transistor two-port
     run_deck $transistors two_port.sp
 
-    # fit each range
+    # take port resistances in band
     set parameters [dict create]
-    set figures [dict create]
-    set stage2 [rf::read_s2p [file join $blocks stage2.s2p]]
-    set interstage [rf::read_s2p [file join $blocks interstage.s2p]]
+    set chains [dict create]
     foreach range {high low} {
-        set stage1 [rf::read_s2p [file join $blocks stage1_$range.s2p]]
-        set whole [model::cascade $compare_freq $stage1 $interstage $stage2]
-        set r_in [model::port_resistance [dict get $whole s11]]
-        set r_out [model::port_resistance [dict get $whole s22]]
-
-        # take poles above the band of the compared figure
         set chain [rf::read_s2p [file join $transistors chain_$range.s2p]]
-        set magnitudes {}
-        foreach s21 [dict get $chain s21] {
-            lappend magnitudes [rf::cabs $s21]
+        dict set chains $range $chain
+        dict set parameters r_in_$range [model::band_resistance $chain s11 {*}$level_band]
+        dict set parameters r_out_$range [model::band_resistance $chain s22 {*}$level_band]
+    }
+
+    # simulate board and ports around a unit model
+    # With unit gain, flat shelves and poles far above the sweep, the model's
+    # S21 is the divider of its ports and the board, which every fitted
+    # section multiplies.
+    set unit [dict merge $parameters {gain_high 1 gain_low 1 f_pole_high 1e15 f_pole_low 1e15}]
+    set board [folder board $model_files [model_dut $unit]]
+    run_deck $board two_port.sp
+
+    # fit each range
+    set figures [dict create]
+    foreach range {high low} {
+        set chain [dict get $chains $range]
+        set divider [rf::read_s2p [file join $board chain_$range.s2p]]
+        set freqs [dict get $chain freq]
+        if {[llength $freqs] != [llength [dict get $divider freq]]} {
+            error "the $range-range sweeps of the transistors and the unit model differ"
         }
-        set poles [model::fit_poles [dict get $chain freq] $magnitudes {*}$pole_band]
+        set magnitudes {}
+        foreach freq $freqs s21 [dict get $chain s21] other [dict get $divider freq] through [dict get $divider s21] {
+            if {abs($freq - $other) > 1e-6 * $freq} {
+                error "the $range-range sweeps of the transistors and the unit model differ at $freq Hz"
+            }
+            lappend magnitudes [expr {[rf::cabs $s21] / [rf::cabs $through]}]
+        }
+
+        # take poles above the band, then level and shelves around it
+        set poles [model::fit_poles $freqs $magnitudes {*}$pole_band]
         set f_pole [dict get $poles f_pole]
         set q_pole [dict get $poles q_pole]
-        set gain [model::open_circuit_gain [rf::cabs [dict get $whole s21]] $r_in $r_out \
-            $compare_freq $f_pole $q_pole]
+        set flat {}
+        foreach freq $freqs magnitude $magnitudes {
+            lappend flat [expr {$magnitude / [model::pole_gain $freq $f_pole $q_pole]}]
+        }
+        set fit [model::fit_shelves $freqs $flat [list $shelf_band $level_band] \
+            [llength [dict get $shelf_names $range]]]
 
-        dict set parameters r_in_$range $r_in
-        dict set parameters r_out_$range $r_out
-        dict set parameters gain_$range $gain
+        dict set parameters gain_$range [dict get $fit gain]
+        foreach names [dict get $shelf_names $range] shelf [dict get $fit shelves] {
+            lassign $names depth_name corner_name
+            lassign $shelf f_shelf depth
+            dict set parameters $depth_name $depth
+            dict set parameters $corner_name $f_shelf
+        }
         dict set parameters f_pole_$range $f_pole
         dict set parameters q_pole_$range $q_pole
-        dict set figures blocks_s21_${range}_db [rf::db [dict get $whole s21]]
+        dict set figures shelf_rms_${range}_db [dict get $fit rms_db]
     }
 
     # set compression from transistor two tones
@@ -207,8 +218,7 @@ proc main {} {
     dict set figures transistor_oip3_dbm [dict get $measured oip3_dbm]
 
     # simulate model in the same benches
-    set behavioural [folder model [list $header [file join $root benches application.inc]] \
-        [model_dut $parameters]]
+    set behavioural [folder model $model_files [model_dut $parameters]]
     set model_tone [start_deck $behavioural two_tone.sp]
     run_deck $behavioural two_port.sp
     finish_deck $model_tone
@@ -218,8 +228,8 @@ proc main {} {
     # compare at 100 MHz
     set error 0.0
     foreach range {high low} {
-        set transistor_db [s21_db_at [file join $transistors chain_$range.s2p] $compare_freq]
-        set model_db [s21_db_at [file join $behavioural chain_$range.s2p] $compare_freq]
+        set transistor_db [rf::s21_db [dict get $chains $range] $compare_freq]
+        set model_db [rf::s21_db [rf::read_s2p [file join $behavioural chain_$range.s2p]] $compare_freq]
         dict set figures transistor_s21_${range}_db $transistor_db
         dict set figures model_s21_${range}_db $model_db
         set error [expr {max($error, abs($model_db - $transistor_db))}]
@@ -237,6 +247,11 @@ proc main {} {
         puts [format "r_in_%s_ohm = %.6g" $range [dict get $parameters r_in_$range]]
         puts [format "r_out_%s_ohm = %.6g" $range [dict get $parameters r_out_$range]]
         puts [format "gain_%s = %.6g" $range [dict get $parameters gain_$range]]
+        foreach names [dict get $shelf_names $range] {
+            lassign $names depth_name corner_name
+            puts [format "%s = %.6g" $depth_name [dict get $parameters $depth_name]]
+            puts [format "%s_mhz = %.6g" $corner_name [expr {[dict get $parameters $corner_name] / 1e6}]]
+        }
         puts [format "f_pole_%s_ghz = %.6g" $range [expr {[dict get $parameters f_pole_$range] / 1e9}]]
         puts [format "q_pole_%s = %.6g" $range [dict get $parameters q_pole_$range]]
     }

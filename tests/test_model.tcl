@@ -24,28 +24,32 @@ proc write_samples {path samples} {
     close $handle
 }
 
-# check cascade of matched pads
-set pad [dict create freq {1e8 2e8} s11 {{0 0} {0 0}} s21 {{0.5 0} {0.5 0}} \
-    s12 {{0.5 0} {0.5 0}} s22 {{0 0} {0 0}}]
-check "two 6 dB pads give 12 dB" {
-    rf::db [dict get [model::cascade 1e8 $pad $pad] s21]
-} [expr {20 * log10(0.25)}] 1e-9
-check "matched pads stay matched" {
-    rf::cabs [dict get [model::cascade 1e8 $pad $pad] s11]
-} 0.0 1e-12
-
-# check cascade with a series element
-# A series 50 ohm resistor between 50 ohm ports has S21 = 2/3.
-set series [dict create freq {1e8 2e8} s11 {{0.2 0} {0.2 0}} s21 {{0.8 0} {0.8 0}} \
-    s12 {{0.8 0} {0.8 0}} s22 {{0.2 0} {0.2 0}}]
-check "two 25 ohm series resistors make 50 ohm" {
-    rf::cabs [dict get [model::cascade 2e8 $series $series] s21]
-} [expr {2.0 / 3.0}] 1e-9
-check_error "cascade refuses a missing frequency" {model::cascade 3e8 $pad $pad}
-
 # check port resistance
 check "reflection of 1/3 is 100 ohm" {model::port_resistance {0.33333333333333 0}} 100.0 1e-9
 check "reflection of -1/3 is 25 ohm" {model::port_resistance {-0.33333333333333 0}} 25.0 1e-9
+
+# average port resistance over a band
+# Reflections of 100, 25, 40 and 60 ohm; the band holds the middle two.
+proc reflection {resistance} {
+    return [list [expr {($resistance - 50.0) / ($resistance + 50.0)}] 0]
+}
+set ports [dict create freq {1e8 2e8 3e8 4e8} \
+    s11 [lmap r {100 25 40 60} {reflection $r}] s22 [lmap r {60 40 25 100} {reflection $r}]]
+check "input resistance over a band" {model::band_resistance $ports s11 1.5e8 3.5e8} 32.5 1e-9
+check "output resistance over a band" {model::band_resistance $ports s22 1.5e8 3.5e8} 32.5 1e-9
+check "band edges are inside" {model::band_resistance $ports s11 1e8 2e8} 62.5 1e-9
+check "reactance leaves resistance" {
+    model::band_resistance [dict create freq {1e8} s11 [list [model::cdiv {-20 30} {80 30}]]] s11 1e8 1e8
+} 30.0 1e-9
+check_error "no point in the band" {model::band_resistance $ports s11 5e8 6e8}
+check_error "reflection outside the unit circle" {
+    model::band_resistance [dict create freq {1e8} s11 {{1.5 0}}] s11 1e8 1e8
+}
+
+# check shelf response
+check "shelf far below its corners" {model::shelf_gain 1e3 40e6 4} 4.0 1e-6
+check "shelf at its upper corner" {model::shelf_gain 40e6 40e6 4} [expr {sqrt(32.0 / 17.0)}] 1e-12
+check "shelf in band" {model::shelf_gain 4e9 40e6 4} 1.0 1e-3
 
 # fit two real poles
 set freqs {}
@@ -86,13 +90,76 @@ check_error "rising response" {
     model::fit_poles $freqs $rising 1e9 8e9
 }
 
-# check open-circuit gain
-check "gain between matched ports" {model::open_circuit_gain 2.0 50 50 0 5e9 0.7} 4.0 1e-12
-check "gain between unequal ports" {model::open_circuit_gain 1.0 100 25 0 5e9 0.7} 1.125 1e-12
-check "gain between unequal ports, reversed" {model::open_circuit_gain 1.0 25 100 0 5e9 0.7} 4.5 1e-12
-check "gain with the pole response removed" {
-    model::open_circuit_gain [expr {2.0 * [model::pole_gain 3e9 5e9 0.7]}] 50 50 3e9 5e9 0.7
-} 4.0 1e-12
+# fit shelves to a known response
+# Points on the two-port bench's grid, 20 a decade from 10 MHz, read from 10 to
+# 50 MHz and from 200 to 500 MHz.
+set grid {}
+for {set k 0} {$k <= 60} {incr k} {
+    lappend grid [expr {1e7 * 10 ** ($k / 20.0)}]
+}
+set bands {{10e6 50e6} {200e6 500e6}}
+
+proc shelved {gain shelves} {
+    global grid
+    set result {}
+    foreach freq $grid {
+        set value $gain
+        foreach shelf $shelves {
+            set value [expr {$value * [model::shelf_gain $freq {*}$shelf]}]
+        }
+        lappend result $value
+    }
+    return $result
+}
+
+set fit [model::fit_shelves $grid [shelved 3.0 {{30e6 3.5}}] $bands 1]
+check "one shelf, level" {dict get $fit gain} 3.0 1e-6
+check "one shelf, corner" {lindex [dict get $fit shelves] 0 0} 30e6 1e2
+check "one shelf, depth" {lindex [dict get $fit shelves] 0 1} 3.5 1e-5
+check "one shelf, residual" {dict get $fit rms_db} 0.0 1e-6
+
+set magnitudes [shelved 2.0 {{70e6 1.8} {20e6 2.5}}]
+set fit [model::fit_shelves $grid $magnitudes $bands 2]
+check "two shelves, level" {dict get $fit gain} 2.0 1e-5
+check "two shelves, lower corner first" {lindex [dict get $fit shelves] 0 0} 20e6 1e3
+check "two shelves, lower depth" {lindex [dict get $fit shelves] 0 1} 2.5 1e-4
+check "two shelves, upper corner" {lindex [dict get $fit shelves] 1 0} 70e6 1e3
+check "two shelves, upper depth" {lindex [dict get $fit shelves] 1 1} 1.8 1e-4
+check "two shelves, points in either order" {
+    lindex [dict get [model::fit_shelves [lreverse $grid] [lreverse $magnitudes] $bands 2] shelves] 1 0
+} 70e6 1e3
+set fit [model::fit_shelves $grid [shelved 2.0 {{20e6 1.8} {70e6 2.5}}] $bands 2]
+check "two shelves, deeper upper shelf" {lindex [dict get $fit shelves] 1 1} 2.5 1e-4
+check "a dip fits as a shelf below 1" {
+    lindex [dict get [model::fit_shelves $grid [shelved 2.0 {{30e6 0.5}}] $bands 1] shelves] 0 1
+} 0.5 1e-5
+
+# leave points outside the bands unread
+# A point at 100 MHz ten times too high must not move the fit.
+set index [lsearch -exact -real $grid 1e8]
+set bumped [lreplace $magnitudes $index $index [expr {10 * [lindex $magnitudes $index]}]]
+check "point between the bands unread" {
+    lindex [dict get [model::fit_shelves $grid $bumped $bands 2] shelves] 1 0
+} 70e6 1e3
+
+# reject bad responses
+check_error "too few points for two shelves" {
+    model::fit_shelves $grid $magnitudes {{10e6 20e6} {200e6 250e6}} 2
+}
+check_error "no shelf asked for" {model::fit_shelves $grid $magnitudes $bands 0}
+check_error "garbled magnitude in a shelf fit" {
+    model::fit_shelves $grid [lreplace $magnitudes 3 3 x] $bands 1
+}
+check_error "zero magnitude in a shelf fit" {
+    model::fit_shelves $grid [lreplace $magnitudes 3 3 0] $bands 1
+}
+
+# solve small systems
+check "solve with a row swap" {model::solve {{0 1} {2 0}} {3 4}} {2.0 3.0}
+check "solve three unknowns" {
+    lmap value [model::solve {{2 1 1} {1 3 2} {1 0 0}} {4 5 6}] {format %.9f $value}
+} {6.000000000 15.000000000 -23.000000000}
+check_error "singular system" {model::solve {{1 2} {2 4}} {1 2}}
 
 # measure tone amplitudes
 set samples [two_tone {{x time} {
@@ -172,6 +239,30 @@ if {![file exists $osdi]} {
         [expr {2 * 6.0 * 100 / 150.0 * 50 / 75.0 * 0.8}] 1e-4
     check "model low-range S21" {rf::cabs [lindex [dict get $low s21] 0]} [expr {2 * 3.0 * 0.5 * 0.5}] 1e-4
     check "model low-range pole" {rf::cabs [lindex [dict get $low s21] end]} [expr {2 * 3.0 * 0.5 * 0.5 * 0.4}] 1e-4
+}
+
+# run compiled model shelves
+# Between matched ports S21 is half the open-circuit gain times the shelves.
+# The low range's leg must not act in the high range.
+if {![file exists $osdi]} {
+    report 0 "compiled model shelves" "$osdi is missing; run make model"
+} elseif {[catch {compiled_deck model_shelf.sp} message]} {
+    report 0 "compiled model shelves" $message
+} else {
+    set high [rf::read_s2p [file join $scratch shelf_high.s2p]]
+    set low [rf::read_s2p [file join $scratch shelf_low.s2p]]
+    check "high-range shelf at 1 kHz" {rf::cabs [lindex [dict get $high s21] 0]} 12.0 1e-3
+    check "high-range shelf at its corner" {rf::cabs [lindex [dict get $high s21] 1]} \
+        [expr {3.0 * sqrt(32.0 / 17.0)}] 1e-4
+    check "high-range shelf above its corner" {rf::cabs [lindex [dict get $high s21] 2]} \
+        [expr {3.0 * [model::shelf_gain [lindex [dict get $high freq] 2] 40e6 4]}] 1e-4
+    check "low-range shelves at 1 kHz" {rf::cabs [lindex [dict get $low s21] 0]} 6.0 1e-3
+    foreach index {1 2} {
+        set freq [lindex [dict get $low freq] $index]
+        check "low-range shelves at [format %.0f [expr {$freq / 1e6}]] MHz" {
+            rf::cabs [lindex [dict get $low s21] $index]
+        } [expr {[model::shelf_gain $freq 10e6 2] * [model::shelf_gain $freq 60e6 3]}] 1e-4
+    }
 }
 
 # drive compiled model into its limit

@@ -19,10 +19,13 @@ XBOUT P2 RFOUT app_dc_out
 XCHOKE VDD RFOUT app_choke
 
 * tones at 500 and 520 MHz
-* Both start at zero phase, so the board blocks see no step and the third-order
+* Both start at zero, so the board blocks see no step and the third-order
 * products at 480 and 540 MHz fall on the 20 MHz grid of a 50 ns window.
+* The second starts in antiphase, so the pair's switch-on holds almost no low
+* frequency. In phase, the coupling corners' decaying response leaked into the
+* product bins and read the transistors' intercept 0.9 dB low at fast.
 VTONE1 S1 0 dc 0 sin(0 {tone_emf} 500e6)
-VTONE2 S S1 dc 0 sin(0 {tone_emf} 520e6)
+VTONE2 S S1 dc 0 sin(0 {-tone_emf} 520e6)
 RSRC S P1 50
 RLOAD P2 0 50
 

@@ -196,8 +196,9 @@ proc main {} {
         }
         dict set table $corner [parameters $corner]
     }
-    foreach name {s21_error_db oip3_dbm transistor_oip3_dbm r_in_high_ohm r_out_high_ohm gain_high f_pole_high_ghz q_pole_high
-            r_in_low_ohm r_out_low_ohm gain_low f_pole_low_ghz q_pole_low v_sat_v} {
+    foreach name {s21_error_db oip3_dbm oip3_error_db transistor_oip3_dbm r_in_high_ohm r_out_high_ohm gain_high
+            shelf_high f_shelf_high_mhz f_pole_high_ghz q_pole_high r_in_low_ohm r_out_low_ohm gain_low
+            shelf_low f_shelf_low_mhz leg_low f_leg_low_mhz f_pole_low_ghz q_pole_low v_sat_v} {
         set cells {}
         foreach corner $corners {
             set values [dict get $table $corner]
