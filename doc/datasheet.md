@@ -178,31 +178,41 @@ Every path that carries current or sets gain is a strap or a via array sized by 
 
 ## Verilog-A model
 
-model/antler_step.va is a behavioural two-port for system simulation. You compile it with OpenVAF (`make model` writes build/model/antler_step.osdi). Its input is a resistance r_in from RFIN to VSS. The voltage at RFIN passes a second-order low pass with pole frequency f_pole and quality factor q_pole, and drives a Thevenin source v_sat·tanh(gain·v/v_sat) behind r_out between RFOUT and VDD. RANGE above half the supply selects the high-range parameters. The model draws no supply current and makes no noise.
+model/antler_step.va is a behavioural two-port for system simulation. You compile it with OpenVAF (`make model` writes build/model/antler_step.osdi). Its input is a resistance r_in from RFIN to VSS. The voltage at RFIN passes the coupling shelves and then a second-order low pass with pole frequency f_pole and quality factor q_pole, and drives a Thevenin source v_sat·tanh(gain·v/v_sat) behind r_out between RFOUT and VDD. RANGE above half the supply selects the high-range parameters. The model draws no supply current and makes no noise.
+
+Each shelf stands for the feedback coupling caps, which open below 100 MHz and raise the gain. A shelf is flat in band, starts to rise at its corner f_shelf and reaches shelf times the band gain below f_shelf/shelf. The high range has one shelf. The low range has a second one (leg_low, f_leg_low) for the coupling corner of the switched R_F1 leg, near 60 MHz, which makes the low-range gain fall from 100 to 300 MHz. A shelf of 1 is flat.
 
 ### Parameters at each corner
 
-Fitted by the model bench of run R at each corner, at the corner's own supply and temperature. The gain and the port resistances come from simulations of the stages and of the interstage units, cascaded at 100 MHz. Those block runs take the stages' schematics, which carry no wire load because the core is drawn, so the wiring of the core reaches the model only through the poles. The poles come from the whole chain's response from 1 to 8 GHz, and v_sat from the transistors' third-order intercept.
+Fitted by the model bench at each corner, at the corner's own supply and temperature, in hand runs of `signoff sim` on commit ff0c543 with the core extracted with its wiring resistance (signoff/antler_step.toml with `parasitics = "rc"` on the core). Every small-signal parameter comes from the two-port of the whole chain on that netlist, read away from 100 MHz. The port resistances are the mean resistances at RFIN and RFOUT from 200 to 500 MHz. The poles come from the response from 1 to 8 GHz. The gain and the shelves are fitted to the response from 10 to 50 MHz and from 200 to 500 MHz, with the board's blocks, choke and port dividers taken out through a run of the model itself at unit gain. v_sat comes from the transistors' third-order intercept. The fit never reads the chain at 100 MHz, so the model's S21 there, which the sign-off compares with the transistors', follows from the model's own shape.
 
 | Parameter | Unit | tt | slow | fast |
 |---|---|---|---|---|
-| r_in_high | ohm | 44.83 | 65.66 | 30.75 |
-| r_out_high | ohm | 44.85 | 61.91 | 32.18 |
-| gain_high | V/V | 8.202 | 7.577 | 8.921 |
+| r_in_high | ohm | 49.40 | 68.74 | 36.44 |
+| r_out_high | ohm | 46.41 | 62.50 | 34.95 |
+| gain_high | V/V | 7.044 | 6.981 | 6.845 |
+| shelf_high | V/V | 3.665 | 2.957 | 4.670 |
+| f_shelf_high | MHz | 30.98 | 19.00 | 49.48 |
 | f_pole_high | GHz | 4.256 | 3.351 | 5.491 |
-| q_pole_high | | 0.585 | 0.580 | 0.602 |
-| r_in_low | ohm | 42.07 | 59.71 | 30.07 |
-| r_out_low | ohm | 43.86 | 61.27 | 31.40 |
-| gain_low | V/V | 4.194 | 3.794 | 4.865 |
-| f_pole_low | GHz | 5.309 | 4.071 | 6.919 |
+| q_pole_high | | 0.585 | 0.581 | 0.602 |
+| r_in_low | ohm | 43.41 | 60.76 | 31.83 |
+| r_out_low | ohm | 45.73 | 62.03 | 34.13 |
+| gain_low | V/V | 3.485 | 3.452 | 3.449 |
+| shelf_low | V/V | 3.180 | 2.879 | 2.624 |
+| f_shelf_low | MHz | 23.30 | 17.72 | 21.31 |
+| leg_low | V/V | 1.894 | 1.586 | 3.065 |
+| f_leg_low | MHz | 57.15 | 37.21 | 83.38 |
+| f_pole_low | GHz | 5.308 | 4.071 | 6.918 |
 | q_pole_low | | 0.612 | 0.604 | 0.615 |
-| v_sat | V | 1.136 | 1.113 | 1.180 |
-| Model S21 at 100 MHz, high range | dB | 12.20 | 11.67 | 12.30 |
+| v_sat | V | 1.175 | 1.118 | 1.362 |
+| Model S21 at 100 MHz, high range | dB | 11.54 | 11.22 | 11.50 |
 | Transistor S21 at 100 MHz, high range | dB | 11.46 | 11.11 | 11.43 |
-| Model S21 at 100 MHz, low range | dB | 6.18 | 5.34 | 7.00 |
+| Model S21 at 100 MHz, low range | dB | 5.60 | 4.98 | 6.18 |
 | Transistor S21 at 100 MHz, low range | dB | 5.63 | 4.97 | 6.28 |
-| Model OIP3, high range | dBm | 11.47 | 9.86 | 13.02 |
-| Transistor OIP3, high range | dBm | 11.57 | 9.95 | 13.14 |
+| Model OIP3, high range | dBm | 11.68 | 9.89 | 14.07 |
+| Transistor OIP3, high range | dBm | 11.72 | 9.95 | 14.10 |
+
+The two tones of the intercept bench start in antiphase, so that their switch-on carries almost no energy below 100 MHz. Started in phase, as in run R, the shelves' decaying response leaked into the product bins and read the transistors' intercept low, by 0.95 dB at fast (13.14 against 14.10 dBm). A 150 ns run with the tones in phase and the first 100 ns left out gave 14.04 dBm there.
 
 ### Using the model
 
@@ -214,16 +224,17 @@ pre_osdi build/model/antler_step.osdi
 .endc
 
 NAMP VDD VSS RFIN RFOUT RANGE antler_tt
-.model antler_tt antler_step_model r_in_high=44.83 r_out_high=44.85 gain_high=8.202
-+ f_pole_high=4.256e9 q_pole_high=0.585 r_in_low=42.07 r_out_low=43.86 gain_low=4.194
-+ f_pole_low=5.309e9 q_pole_low=0.612 v_sat=1.136
+.model antler_tt antler_step_model r_in_high=49.40 r_out_high=46.41 gain_high=7.044
++ shelf_high=3.665 f_shelf_high=30.98e6 f_pole_high=4.256e9 q_pole_high=0.585
++ r_in_low=43.41 r_out_low=45.73 gain_low=3.485 shelf_low=3.180 f_shelf_low=23.30e6
++ leg_low=1.894 f_leg_low=57.15e6 f_pole_low=5.308e9 q_pole_low=0.612 v_sat=1.175
 ```
 
 Keep the board's DC blocks and choke around the model as in the application circuit, because RFOUT returns its current to VDD.
 
 ### Accuracy
 
-On the core with its wiring resistance (run R) the model reads 0.55 to 0.87 dB above the transistors at 100 MHz, because its gain comes from the stages' schematics, and its intercept lies within 0.13 dB of theirs. On the capacitance-only extraction that the sign-off in CI judges, it meets the transistors within 0.5 dB. If you need the drawn core's gain in a system simulation, scale gain_high and gain_low down by the difference in the table. The rest of this section comes from run M, on the layout before its wiring was redrawn. In the high range the model followed the transistors within 0.7 dB from 100 MHz to 10 GHz. It holds its 100 MHz gain flat below its poles, so it does not show the rise below 100 MHz. In the low range the transistors fall by 0.4 dB (slow) to 1.9 dB (fast) from 100 to 300 MHz, and the model reads 0.5 to 2.5 dB high from 300 MHz to 10 GHz. doc/model_records.md lists S21 of both from 10 MHz to 10 GHz and the model's two-tone sweeps (run M).
+On the core with its wiring resistance the model lies within 0.11 dB of the transistors at 100 MHz at every corner (0.082 dB at tt, 0.101 dB at slow and 0.105 dB at fast), and its intercept within 0.06 dB of theirs. On the capacitance-only extraction that the sign-off in CI judges, the same fit lies within 0.09 dB at tt. In the same runs the model follows the transistors within 0.11 dB from 10 to 300 MHz in both ranges. Above that the two poles cannot follow the peaking of the high range, and the high-range model departs by up to 0.51 dB up to 10 GHz (0.44 dB low near 1.8 GHz at tt, 0.51 dB low near 2.5 GHz at fast and 0.47 dB high at 10 GHz at slow). The low range stays within 0.23 dB up to 10 GHz. The shelves act ahead of the limit, so the model limits at the same output level below 100 MHz as in band. Its intercept is fitted at 500 MHz only.
 
 ## Runs
 
