@@ -29,14 +29,15 @@ check "reflection of 1/3 is 100 ohm" {model::port_resistance {0.33333333333333 0
 check "reflection of -1/3 is 25 ohm" {model::port_resistance {-0.33333333333333 0}} 25.0 1e-9
 
 # average port resistance over a band
-# Reflections of 100, 25, 40 and 60 ohm; the band holds the middle two.
+# The band holds the middle two points: 25 and 40 ohm at the input, 70 and
+# 90 ohm at the output, so a swapped port reads the other mean.
 proc reflection {resistance} {
     return [list [expr {($resistance - 50.0) / ($resistance + 50.0)}] 0]
 }
 set ports [dict create freq {1e8 2e8 3e8 4e8} \
-    s11 [lmap r {100 25 40 60} {reflection $r}] s22 [lmap r {60 40 25 100} {reflection $r}]]
+    s11 [lmap r {100 25 40 60} {reflection $r}] s22 [lmap r {60 70 90 100} {reflection $r}]]
 check "input resistance over a band" {model::band_resistance $ports s11 1.5e8 3.5e8} 32.5 1e-9
-check "output resistance over a band" {model::band_resistance $ports s22 1.5e8 3.5e8} 32.5 1e-9
+check "output resistance over a band" {model::band_resistance $ports s22 1.5e8 3.5e8} 80.0 1e-9
 check "band edges are inside" {model::band_resistance $ports s11 1e8 2e8} 62.5 1e-9
 check "reactance leaves resistance" {
     model::band_resistance [dict create freq {1e8} s11 [list [model::cdiv {-20 30} {80 30}]]] s11 1e8 1e8
