@@ -7,7 +7,7 @@ JOBS ?= 3
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: sim test unit antenna signoff layout model model-records crossings overload datasheet rc-records
+.PHONY: sim test unit antenna signoff layout model model-records crossings overload datasheet
 
 # run the whole chain at typical
 sim: layout model
@@ -61,7 +61,3 @@ datasheet: layout model
 # rerun the overload recovery record on the drawn core
 overload: layout model
 	SIGNOFF=$(SIGNOFF) tclsh records/overload/overload.tcl
-
-# rerun antler_step on the resistance extraction outside CI
-rc-records: layout model
-	SIGNOFF=$(SIGNOFF) tclsh records/rc/rc_records.tcl

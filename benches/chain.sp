@@ -9,10 +9,18 @@
 .include "$ROOT/circuits/antler_core.sp"
 .include "$ROOT/circuits/antler_step.sp"
 
+* solver
+* KLU runs this transient on the resistance extraction about 2.5 times
+* faster with the same printed figures. It breaks .noise, so it stays in the
+* transient decks.
+.options klu
+
 * tone timing
 * The tone starts once the bias has settled; the first periods are skipped
-* so that the input DC block's transient has died out.
-.param tone_start = 40u
+* so that the input DC block's transient has died out. The slowest settling
+* (slow, -40 C, 1.08 V) ends near 17.4 us with a 1.5 us tail, so 30 us leaves
+* the final average 0.0003% from its value at 40 us.
+.param tone_start = 30u
 .param tone_amp = 20m
 
 * high range
@@ -49,15 +57,15 @@ RGRID GRID 0 1k
 
 .control
 set num_threads=1
-tran 20n 40.2u 0 20n
+tran 20n 30.2u 0 20n
 
 * settling of supply current and RFIN bias, before the tone
 let idd = -i(vddh) - i(vchh)
 let rfin = v(rfinh)
-let quiet = time lt 40u
-meas tran idd_final avg idd from=39.5u to=40u
-meas tran rfin_final avg rfin from=39.5u to=40u
-meas tran choke_final avg i(vchh) from=39.5u to=40u
+let quiet = time lt 30u
+meas tran idd_final avg idd from=29.5u to=30u
+meas tran rfin_final avg rfin from=29.5u to=30u
+meas tran choke_final avg i(vchh) from=29.5u to=30u
 let idd_out = abs(idd - idd_final) gt 0.01 * abs(idd_final)
 let rfin_out = abs(rfin - rfin_final) gt 0.01 * abs(rfin_final)
 let late = vecmax(((idd_out + rfin_out) gt 0) * quiet * time)
@@ -70,13 +78,13 @@ echo "choke_ma = $&choke_ma"
 
 * tone amplitude over 10 whole periods against the 10 mV available
 * The amplitude is 2/T times the magnitude of the two integrals, T = 0.1 us.
-let cosine = cos(2 * pi * 100e6 * (time - 40u))
-let sine = sin(2 * pi * 100e6 * (time - 40u))
+let cosine = cos(2 * pi * 100e6 * (time - 30u))
+let sine = sin(2 * pi * 100e6 * (time - 30u))
 foreach range h l
   let in_phase = v(p2$range) * cosine
   let quadrature = v(p2$range) * sine
-  meas tran c_$range integ in_phase from=40.1u to=40.2u
-  meas tran s_$range integ quadrature from=40.1u to=40.2u
+  meas tran c_$range integ in_phase from=30.1u to=30.2u
+  meas tran s_$range integ quadrature from=30.1u to=30.2u
 end
 let gain_high_db = 20 * log10(sqrt(c_h^2 + s_h^2) / 0.05u / 10m)
 let gain_low_db = 20 * log10(sqrt(c_l^2 + s_l^2) / 0.05u / 10m)

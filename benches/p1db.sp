@@ -9,6 +9,10 @@
 .include "$ROOT/circuits/antler_core.sp"
 .include "$ROOT/circuits/antler_step.sp"
 
+* solver
+* KLU as in the chain bench, with the same figures on the resistance extraction
+.options klu
+
 .param amplitude = 1m
 
 * supplies

@@ -94,10 +94,10 @@ proc describe_run {} {
 
 # write scratch configuration
 # It is the sign-off configuration, which includes the locked limits and so
-# the locked corners, with the core extracted with its wiring resistance and
-# the datasheet benches added. The compression transients take several times
-# longer on that netlist, hence the longer time-outs. It is written again on
-# every run, so that it follows the project as it is.
+# the locked corners and extracts the core with its wiring resistance, with
+# the datasheet benches added. The compression sweeps take several times
+# longer than a sign-off run, hence the longer time-outs. It is written again
+# on every run, so that it follows the project as it is.
 proc write_configuration {} {
     global config benches signoff
     set source [read_text signoff/antler_step.toml]
@@ -108,8 +108,9 @@ proc write_configuration {} {
     if {[string first $layout $source] < 0} {
         error "signoff/antler_step.toml no longer names the core's layout by '$layout'"
     }
-    set source [string map [list $layout "$layout\nparasitics = \"rc\""] $source]
-    set source [regsub {# The core is extracted with capacitance only[^\[]*} $source ""]
+    if {![regexp "$layout\\s+schematic = \[^\\n\]*\\s+parasitics = \"rc\"" $source]} {
+        error "signoff/antler_step.toml no longer extracts the core with its wiring resistance"
+    }
     set text "# Scratch configuration of the datasheet runs\n"
     append text "# scripts/datasheet_plots.tcl writes this file again on every run.\n\n"
     append text "patience = 8\n\n"

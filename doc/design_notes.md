@@ -264,21 +264,55 @@ With the ties, `make antenna` reads 0 violations, against 204 on the f237f26 lay
 
 The ties' own share was found by deleting the two devices from one extracted netlist and rerunning the sign-off's run deck by hand. At slow they cost 0.0004 GHz of high-range bandwidth and 0.003 dB of high-range S11, and at fast 0.0007 GHz of high-range bandwidth. The rest of the differences comes from the extraction of the changed layout and its spread between runs, and was not traced further. High-range S11 at the slow corner stays the closest row, at -10.18 dB against -10 dB.
 
+## Sign-off on the resistance extraction
+
+signoff/antler_step.toml first judged the core on its capacitance-only extraction, because one chain transient on the resistance netlist took several minutes and the chain ran 33 times, and `make rc-records` ran the same configuration on the resistance extraction outside CI. That record (records/rc_extraction.md of commit 8cae827, retired with its make target once CI judged the same netlist) showed the gain 0.5 to 0.7 dB lower on resistance and the model 0.55 to 0.87 dB off. Every row of antler_step now runs on the resistance extraction.
+
+The table gives one run of each bench at tt, 1.2 V and 27 C (ngspice CPU time, user plus system, from hand runs of `signoff sim` on commit f237f26 with the core's configuration set to `parasitics = "rc"`) and the runs of a whole sign-off as now configured, faults included. The resistance extraction is not repeatable to the last digit, because Magic orders and names its nodes differently on every run, so two runs of one deck differ by up to 0.0015 dB. With KLU the chain and compression benches gave the same printed figures as without it on the same netlist.
+
+| Bench | Runs | Capacitance | Resistance | Resistance, KLU | CPU-minutes as run |
+|---|---|---|---|---|---|
+| sp_high | 281 | 0.80 s | 4.7 s | no KLU (AC) | 22.0 |
+| sp_low | 167 | 0.67 s | 6.5 s | no KLU (AC) | 18.1 |
+| noise | 12 | 0.75 s | 6.5 s | never (.noise) | 1.3 |
+| p1db | 6 | 45 s | 375 s | 161 s | 16.1 |
+| chain | 13 | 40 s | 289 s | 113 s (105 s with the tone at 30 us) | 22.8 |
+| supply | 20 | | | 16 s | 5.3 |
+| loop | 12 | 10.5 s | 96 s | no KLU (AC) | 19.2 |
+| opened | 32 | 0.81 s | 0.72 s | no core in the bench | 0.4 |
+| model | 9 | 28 s | 148 s | fails, see the model fit | 18.8 |
+
+With the extraction, the run folders and antler_core's own configuration (about 7 CPU-minutes), a whole `make test` comes to about 131 CPU-minutes by this table, against 177 with KLU alone and 295 without it. The capacitance-only sign-off took 43 CPU-minutes. CI_TIMING
+
+These changes brought it under the 150 CPU-minutes that CI allows on a 2-core machine:
+- KLU in the transient decks (chain, p1db and supply), never in `[spice] options`, which the noise deck also gets.
+- The chain's quiet period ends at 30 us in place of 40 us. At slow, -40 C and 1.08 V, the slowest settling, the supply current settles by 17.35 us with a 1.5 us tail, and ending the period at 30 us moves the final average by 0.0003%.
+- The supply current of the 20 mismatch samples comes from a bench of its own (benches/supply.sp), the chain's high-range half without the tone, which takes more than half of a chain run. It gave the chain's 26.265 mA at tt to the last digit.
+- The project's mismatch rows at every corner run at the supply and temperature ends where the nominal sweeps put the lowest and highest gain (300 runs in place of 480), with the reason in the configuration.
+
+The model bench's two-tone deck stays without KLU, because one run on it failed with "timestep too small". The chain's tone costs most of a chain run, because ngspice restarts at a step of about 0.04 ns after each corner of the 0.4 ns grid source, which gives about 110 points per tone period in place of the 25 intended. That was not changed.
+
+The planted R_T slip (tests/faults/rt_segment_typo.patch) raised the high-range S21 to 13.52 dB on capacitance, just past 13.5 dB, and reaches 12.86 dB at most on resistance (hand run at the slow corner), so s21_high no longer catches it, and it is listed in signoff/pending. A slipped decimal point in the input-stage servo's switched alpha sink (tests/faults/alpha_sink_decimal.patch, 3.25 um in place of 32.5 um) drops the high-range S21 to 9.45 dB at the highest point of the sweep (slow, -40 C, 1.32 V), and is the circuit fault that the row catches. A transposed digit in the same device (23.5 um) gave 10.485 dB at fast, 125 C and 1.08 V, too close to the limit to plant.
+
 ## Netlist lint for drawn cells
 
 Once the core was drawn, antler_core, in_stage, range_net and out_stage lost their cparasitic estimates, because the extraction brings the real wiring and an estimate would count it twice and break LVS. The netlist lint now refuses an estimate in those four cells and still requires one in every other cell with devices.
 
 ## Model fit
 
-The model's gain and port resistances come from the block simulations at 100 MHz, on the stages' schematics, which carry no wire load since the core is drawn: the input stage with the range network, the output stage and the interstage units, each as a two-port between 50-ohm ports with the replica bias, cascaded as chain matrices. Leaving C_C out of the cascade (a short) put the assembled gain 1.2 dB above the whole chain in a hand run of the fit's decks at tt on the circuits of a5e6738, because its 20 ohm at 100 MHz works against the reactances of C_F2 and the stage-1 drain. The fit therefore takes the interstage units from the core's schematic as a block of their own. With them the model lies within 0.09 dB of the extracted chain at 100 MHz at every corner (sign-off run on af003db).
+The first fit took the model's gain and port resistances from block simulations at 100 MHz of the stages' schematics (the input stage with the range network, the interstage units and the output stage, cascaded as chain matrices) and its poles from the whole chain from 1 to 8 GHz. The stage schematics carry no wiring, so once the core was judged on its resistance extraction the model read 0.55 to 0.87 dB above the transistors at 100 MHz against the 0.5 dB of the specification (records/rc_extraction.md, commit 8cae827), and the planted R_D slip, which the block fit saw and the drawn core did not, caught nothing there.
 
-The response above 1 GHz does not fall as two real poles. A fit of 1/|S21|^2 as a quadratic in f^2 gives a pole pair with a Q of 0.56 to 0.59 at every corner, so the two poles are written as one second-order section (a pole frequency and its Q).
+The fit now reads the whole chain's own two-port on the extracted core, away from 100 MHz. The port resistances are the mean resistances at RFIN and RFOUT from 200 to 500 MHz, the poles come from 1 to 8 GHz, and the gain level and the coupling shelves are fitted to the response from 10 to 50 MHz and from 200 to 500 MHz. The board's blocks, choke and port dividers are taken out by one AC run of the model itself at unit gain, between the same ports, so no divider formula stands between the fit and the model. The script refuses a fit band that holds 100 MHz, and a test shows that a point at 100 MHz does not move the fit. The model's S21 at 100 MHz, which the sign-off compares with the transistors', therefore follows from its own shelves and poles. In hand runs of the model bench on commit ff0c543 with the resistance extraction it lay within 0.082 dB (tt), 0.101 dB (slow) and 0.105 dB (fast) of the transistors.
 
-The model holds its 100 MHz gain up to its poles, and the transistors do not. Below 100 MHz the feedback caps open and the gain rises, to 18.6 dB at 10 MHz in the high range at tt. In the low range the switched R_F1 leg's coupling corner lies near 100 MHz, so the chain falls by 0.4 dB (slow) to 1.9 dB (fast) between 100 and 300 MHz while the model does not. doc/model_records.md lists both from 10 MHz to 10 GHz. No row covers the model away from 100 MHz, and the datasheet states the range in which the model holds.
+A level band from 300 MHz to 1 GHz was tried first. The two poles cannot follow the high range's peaking in band, which biased the level, and the error at 100 MHz was 0.19 to 0.22 dB, against 0.07 to 0.10 dB with the level taken from 200 to 500 MHz. The low range needs a second shelf for the switched R_F1 leg, whose coupling corner lies near 60 MHz. KLU in the two-tone deck once cut its run from 137 s to 22 s, but in the next run, on the same layout extracted again with its nodes in another order, the operating point failed with "timestep too small", so the model bench's decks stay without it.
 
-## Circuit fault for the model
+With the shelves in the model, the model's intercept first missed the transistors' by 0.64 dB at fast. Both tones started in phase, and the shelves' slowly decaying switch-on response leaked into the product bins. The second tone now starts in antiphase. The transistors' intercept at fast rose from 13.14 to 14.10 dBm, and a 150 ns run with the tones in phase and its first 100 ns left out gave 14.04 dBm.
 
-The model compares block fits with the whole chain, so its planted fault has to reach one and not the other. A dropped C_C unit, the first candidate, changes C_C by 1.7% and the 100 MHz gain by about 0.02 dB, and in the sign-off C_C is drawn, so such a slip would be a layout fault. Two slips in the top level, which the whole chain sees and the block fits do not, were tried at tt on the extracted chain, in hand runs of the fit's two-port deck. VG1 and VG2 swapped at the core moved the high-range S21 by 0.20 dB, and the bias's RANGE pin tied to VDD moved the low-range S21 by 0.06 dB, because each stage's feedback holds its gain against Gm. A drain load R_D typed as 29.3 um instead of 92.3 um in the input stage's schematic (not in the drawing) moved the model by 2.4 dB (high range) and 2.7 dB (low range) at tt, and in the fault run of the sign-off on af003db model_s21 failed at every corner (2.65 to 2.88 dB). That slip is the planted fault. The same slip would also fail the core's lvs.
+## Faults for the model
+
+The model's planted fault has to reach the model and not the transistors. In the first fit that was the drain load R_D typed as 29.3 um instead of 92.3 um in the input stage's schematic alone, which moved the block fit by 2.4 dB (high range) and 2.7 dB (low range) at tt. The model no longer simulates any schematic, so that slip reads 0.082 dB at tt on the resistance extraction, the same as without it, and the row does not catch it. It stays planted and is listed in signoff/pending as a miss. The same slip fails the core's lvs in 3 s (`signoff run signoff/antler_core.toml --only lvs` on a patched copy).
+
+The fault that the row catches now is a slip in the model itself. The shelf's lower corner typed as f_shelf in place of f_shelf/shelf puts its pole at its upper corner, and the model then lifts the gain near 100 MHz. In hand runs on commit ff0c543 the row read 2.91 dB at tt, 1.00 dB at slow and 6.24 dB at fast on the resistance extraction.
 
 ## Intercept against compression
 
@@ -311,7 +345,8 @@ The planted faults are patches that signoff applies to a copy of the project.
 | tests/faults/rt_segment_typo.patch | antler_step | one R_T segment of the input-stage servo typed as 16.8 um instead of 61.8 um | row s21_high |
 | tests/faults/ri_segment_swap.patch | antler_core | one fixed-leg segment of the stage-1 R_i row drawn as a switched-leg segment | lvs |
 | tests/faults/source_via_single_cut.patch | antler_core | the Via3 array on M1's source bar drawn with the single-cut via helper, while the budget counts the intended array | row core_s21_high |
-| tests/faults/rd_digit_swap.patch | antler_step | the input stage's R_D typed as 29.3 um instead of 92.3 um in the schematic alone, which the model's stage fit sees and the drawn core does not | row model_s21 |
+| tests/faults/rd_digit_swap.patch | antler_step | the input stage's R_D typed as 29.3 um instead of 92.3 um in the schematic alone | row model_s21, which no longer catches it (listed in signoff/pending) |
+| tests/faults/shelf_corner_typo.patch | antler_step | the lower corner of the model's coupling shelf typed as f_shelf in place of f_shelf/shelf | row model_s21 |
 
 The specification asks for two of the kit's layout rules to be measured by a script of the project's own: the substrate-tie distance of N+ areas (LU.b) and the wide-metal spacing rules (M1.e, M1.f, Mn.e, Mn.f, TM2.bR). signoff's drc check runs the kit's KLayout decks, which contain exactly these rules, so the project writes no second script for them.
 
@@ -326,12 +361,11 @@ Note that ngspice 45 crashes on a `meas` statement after an `sp` analysis. The t
 | `make crossings` | runs each bench once at the crossings of the specification's ranges and rewrites records/crossings.md | 38 minutes, 142 CPU-minutes with JOBS=5 |
 | `make overload` | runs 13 burst transients of the whole circuit and rewrites records/overload.md | 28.6 minutes, 43.0 CPU-minutes |
 | `make model-records` | fits the model at tt, slow and fast, runs its two-tone sweep and rewrites doc/model_records.md | about 3 minutes |
-| `make rc-records` | runs signoff/antler_step.toml on the resistance extraction and rewrites records/rc_extraction.md | 69 minutes on 8 cores (commit 8cae827) |
 | `make datasheet` | runs the two-port, compression and swept noise benches at tt, slow and fast on the resistance extraction and rewrites the datasheet's plots and doc/plots/captions.md | 19 minutes (commit 72e55d6) |
 
 `make datasheet` installs gnuplot-nox from Debian's packages where gnuplot is missing. `tclsh scripts/datasheet_table.tcl [FILE]` prints the least, typical (tt, 1.2 V, 27 C) and greatest value of each row in a sign-off run's spec/values.csv, by default build/signoff/antler_step/spec/values.csv.
 
-The crossings, overload and model records were made before commit 7740a95 redrew the core's wiring, and have not been rerun on the redrawn core. In the crossings record of commit af00708, every binding row held at all eleven crossings (231 of 231 checks) on the extracted core. With each compression step held for 2 us at the slow corner, op1db read 1.42 dBm against -0.78 dBm from the 12 ns bench. The -4 dBm step of that run did not finish within its time-out and has no value. The overload record of commit 4c662da gives the gain of a -30 dBm probe at set times after a 500 MHz burst, and the datasheet's operating limits take their recovery figures from it. Most of the error after a burst is charge that the burst leaves on C_C at the M2 gate, which discharges through R_G2.
+The crossings, overload and model records were made before commit 7740a95 redrew the core's wiring, and have not been rerun on the redrawn core. Their targets take signoff/antler_step.toml as it is, so a rerun now simulates the resistance extraction and takes several times the times in the table, which were measured on capacitance. In the crossings record of commit af00708, every binding row held at all eleven crossings (231 of 231 checks) on the extracted core. With each compression step held for 2 us at the slow corner, op1db read 1.42 dBm against -0.78 dBm from the 12 ns bench. The -4 dBm step of that run did not finish within its time-out and has no value. The overload record of commit 4c662da gives the gain of a -30 dBm probe at set times after a 500 MHz burst, and the datasheet's operating limits take their recovery figures from it. Most of the error after a burst is charge that the burst leaves on C_C at the M2 gate, which discharges through R_G2.
 
 ## Floorplan
 
