@@ -38,11 +38,12 @@ XPA DA DA VDD VDD sg13_lv_pmos w=100u l=0.3u ng=10
 XPB DB DA VDD VDD sg13_lv_pmos w=100u l=0.3u ng=10
 
 * alpha sink
-* 9.5 units fixed and 6.5 switched in for the high range, against I_T of
-* four, so alpha follows Gm1 from 80 to 48 mS; the half units are narrower
-* fingers that centre the low range on the drawn core
-XAF DA REF VSS VSS sg13_lv_nmos w=47.5u l=1u ng=10
-XAS DA REF AS VSS sg13_lv_nmos w=32.5u l=1u ng=6
+* 10 units fixed and 6.6 switched in for the high range, against I_T of
+* four, so alpha follows Gm1 from 83 to 50 mS; the fractional units are
+* narrower fingers that hold the mismatch samples inside the window on the
+* core's resistance extraction
+XAF DA REF VSS VSS sg13_lv_nmos w=50u l=1u ng=10
+XAS DA REF AS VSS sg13_lv_nmos w=33u l=1u ng=6
 XAW AS RANGEH VSS VSS sg13_lv_nmos w=8u l=0.13u
 
 * saturation clamp

@@ -202,3 +202,28 @@ The drawn core, the model and the datasheet, signed off on a capacitance-only ex
      - Robustness
      - The drain of an off sg13_lv_nmos of 0.48 um on each gate net, the smallest diffusion that the deck counts as a diode (0.16 um2), which adds about 0.45 fF. The kit's dantenna cleared the deck too, but Magic's resistance extraction crashes on it. ``make antenna`` runs the kit's deck on one thread and fails on any violation or unreadable report.
      - ``make antenna`` in ``make test`` (0 violations, 204 on the core of eb7fdf9), and the core's rows on the resistance extraction
+
+Review of the resistance sign-off
+---------------------------------
+
+The redrawn core, signed off on its resistance extraction in its own configuration while antler_step stayed on capacitance, was read as layout script, extracted netlists, sign-off logs and Touchstone files, and the chain transient was timed on the resistance netlist with and without KLU.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - signoff/antler_step.toml, which holds every locked row, judged the core on capacitance, where the gain reads 0.5 to 0.7 dB high. On the resistance record the project's mismatch rows at every corner reached 10.644 dB (high range, fast, -40 C, 1.08 V) and 4.636 dB (low range, slow, 125 C, 1.08 V), 0.14 dB inside the window, while on capacitance the low range reached 7.432 dB against 7.5 dB at fast, -40 C and 1.32 V.
+     - Likely miss
+     - antler_step on ``parasitics = "rc"``, with KLU in the transient decks, the chain's quiet period shortened to 30 us, a quiet supply bench for the mismatch samples' current and the project's mismatch rows at their worst supply and temperature ends. The design notes give the bench timing.
+     - The whole sign-off on the resistance extraction in CI, and the CPU time that ``.ci/run`` prints
+   * - E2
+     - The model's gain came from fits of the stages' schematics, so on the resistance extraction model_s21 missed by 0.55 to 0.87 dB, and the planted R_D slip, which changed the schematic only, caught nothing there.
+     - Blocks a row
+     - The model is fitted to the whole chain's two-port on the extracted core, read from 10 to 50 MHz, 200 to 500 MHz and 1 to 8 GHz and never at 100 MHz, with coupling shelves added to the model. A slip in the model's shelf is planted. The R_D slip stays planted and is listed as a miss.
+     - ``model_s21`` on the resistance extraction, and tests/faults/shelf_corner_typo.patch

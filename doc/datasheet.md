@@ -254,6 +254,8 @@ Keep the board's DC blocks and choke around the model as in the application circ
 
 On the core with its wiring resistance the model lies within 0.11 dB of the transistors at 100 MHz at every corner (0.082 dB at tt, 0.101 dB at slow and 0.105 dB at fast), and its intercept within 0.06 dB of theirs. On the capacitance-only extraction that the sign-off in CI judges, the same fit lies within 0.09 dB at tt. In the same runs the model follows the transistors within 0.11 dB from 10 to 300 MHz in both ranges. Above that the two poles cannot follow the peaking of the high range, and the high-range model departs by up to 0.51 dB up to 10 GHz (0.44 dB low near 1.8 GHz at tt, 0.51 dB low near 2.5 GHz at fast and 0.47 dB high at 10 GHz at slow). The low range stays within 0.23 dB up to 10 GHz. The shelves act ahead of the limit, so the model limits at the same output level below 100 MHz as in band. Its intercept is fitted at 500 MHz only.
 
+Note that the model's agreement above 1 GHz is fitted, not predicted, because its poles come from the chain's response from 1 to 8 GHz. Only its S21 at 100 MHz is a prediction, since the fit never reads that point. The tanh stage puts the model's output intercept about 10 dB above its output 1 dB compression point (10.6 dB is the figure of a cubic), so the model compresses where a tanh with the transistors' intercept would, not where the transistors' own compression bench reads.
+
 ## Runs
 
 Every figure above names one of these runs. They simulate the core as Magic extracts it from the drawn layout, with the replica bias as its schematic, in ngspice 45 with the kit's models.

@@ -292,7 +292,11 @@ These changes brought it under the 150 CPU-minutes that CI allows on a 2-core ma
 
 The model bench's two-tone deck stays without KLU, because one run on it failed with "timestep too small". The chain's tone costs most of a chain run, because ngspice restarts at a step of about 0.04 ns after each corner of the 0.4 ns grid source, which gives about 110 points per tone period in place of the 25 intended. That was not changed.
 
-The planted R_T slip (tests/faults/rt_segment_typo.patch) raised the high-range S21 to 13.52 dB on capacitance, just past 13.5 dB, and reaches 12.86 dB at most on resistance (hand run at the slow corner), so s21_high no longer catches it, and it is listed in signoff/pending. A slipped decimal point in the input-stage servo's switched alpha sink (tests/faults/alpha_sink_decimal.patch, 3.25 um in place of 32.5 um) drops the high-range S21 to 9.45 dB at the highest point of the sweep (slow, -40 C, 1.32 V), and is the circuit fault that the row catches. A transposed digit in the same device (23.5 um) gave 10.485 dB at fast, 125 C and 1.08 V, too close to the limit to plant.
+The planted R_T slip (tests/faults/rt_segment_typo.patch) was caught on capacitance by one point at 13.52 dB (slow, 27 C, 1.32 V). On the resistance extraction it reaches only 12.86 dB there, but at fast, -40 C and 1.08 V it pulls the high-range S21 down to 10.31 dB, where the servo runs out of headroom for the larger Gm1, so s21_high still catches it (CI run on commit d9e0a63). A second circuit fault was added before that was known, a slipped decimal point in the input-stage servo's switched alpha sink (tests/faults/alpha_sink_decimal.patch), which drops the high-range S21 under its window at every point of the sweep (8.74 to 9.57 dB in the same run).
+
+## Mismatch rows on the resistance extraction
+
+The first CI run with every row on the resistance extraction (commit d9e0a63) missed two rows of the project's own. Mismatch sample 16 read 10.441 dB in the high range at fast, -40 C and 1.08 V and 4.391 dB in the low range at slow, 125 C and 1.08 V, against 10.5 and 4.5 dB. The same sample is the lowest at every corner, about 0.5 dB under the nominal netlist. The alpha sinks of the input-stage servo were raised, the fixed one from 9.5 to 10 units and the switched one from 6.5 to 6.6, so alpha rose 3.75% in the high range and 5.3% in the low range. In hand runs of `signoff sim` on that change, sample 16 read 10.587 and 4.793 dB there, the low range's highest point (fast, -40 C, 1.32 V, nominal) rose from 6.28 to 6.59 dB, the low-range S11 there went from -11.62 to -11.34 dB, the noise figure at fast, 125 C and 1.08 V fell from 6.46 to 6.35 dB, and the supply current at tt rose from 26.27 to 27.19 mA (28.78 mA at most over the 20 samples). A high-range alpha of 17.2 units gave 27.96 mA at tt for 0.07 dB more, so the high range was left at 16.6 units. Centring the gain by ratios that cost no current is still to be done.
 
 ## Netlist lint for drawn cells
 
