@@ -3,17 +3,27 @@
 source [file join [file dirname [info script]] rf.tcl]
 
 proc main {arguments} {
+    set gain_only [expr {[lindex $arguments 0] eq "--gain"}]
+    if {$gain_only} {
+        set arguments [lrange $arguments 1 end]
+    }
     if {[llength $arguments] != 1} {
-        error "usage: sp_figures.tcl FILE.s2p"
+        error "usage: sp_figures.tcl \[--gain\] FILE.s2p"
     }
     rf::check_run
     set path [rf::resolve_path [lindex $arguments 0]]
     puts stderr "sp_figures: reading $path"
     set data [rf::read_s2p $path]
 
-    # work out every figure before printing any
+    # take the gain alone from a sweep around 100 MHz
     set figures [dict create]
     dict set figures s21_db [rf::s21_db $data 100e6]
+    if {$gain_only} {
+        puts [format "s21_db = %.8g" [dict get $figures s21_db]]
+        return
+    }
+
+    # work out every figure before printing any
     dict set figures s21_1ghz_db [rf::s21_db $data 1e9]
     dict set figures bw_ghz [expr {[rf::bandwidth $data 100e6] / 1e9}]
     dict set figures s11_db [rf::worst_match $data s11 100e6 2e9]

@@ -43,6 +43,16 @@ check "pole script bw_ghz" {dict get $values bw_ghz} 2.00025 5e-3
 check "pole script k_min" {dict get $values k_min} 12.131713 1e-4
 check "pole script mu_min" {dict get $values mu_min} 5.365865 1e-4
 
+# take gain alone
+set values [figures [run_figures sp_figures.tcl --gain [file join $cases match_db.s2p]]]
+check "gain-only figure names" {dict keys $values} {s21_db}
+check "gain-only s21_db" {dict get $values s21_db} 12.0 1e-6
+check "gain-only pole s21_db" {
+    dict get [figures [run_figures sp_figures.tcl --gain [file join $cases single_pole.s2p]]] s21_db
+} 12.030356 1e-4
+check_script_fails "gain-only script rejects truncated.s2p" sp_figures.tcl --gain [file join $cases truncated.s2p]
+check_script_fails "gain-only script rejects no file" sp_figures.tcl --gain
+
 # resolve relative names
 set relative_folder [file join $scratch relative]
 file mkdir $relative_folder

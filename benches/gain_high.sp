@@ -1,0 +1,35 @@
+* antler-step gain at 100 MHz, high range
+
+.include "$ROOT/benches/application.inc"
+.include "$ROOT/circuits/ota5.sp"
+.include "$ROOT/circuits/servo_ref.sp"
+.include "$ROOT/circuits/servo_in.sp"
+.include "$ROOT/circuits/servo_out.sp"
+.include "$ROOT/circuits/replica_bias.sp"
+.include "$ROOT/circuits/antler_core.sp"
+.include "$ROOT/circuits/antler_step.sp"
+
+* supplies
+VDD VDD 0 {vdd}
+VRANGE RANGE 0 {vdd}
+
+* device and board
+XDUT VDD 0 RFIN RFOUT RANGE antler_step
+XBIN P1 RFIN app_dc_in
+XBOUT P2 RFOUT app_dc_out
+XCHOKE VDD RFOUT app_choke
+
+* ports
+VP1 P1 0 dc 0 ac 1 portnum 1 z0 50
+VP2 P2 0 dc 0 ac 1 portnum 2 z0 50
+
+.control
+set num_threads=1
+* sweep around 100 MHz
+* The mismatch rows at every corner need the gain alone, and three points
+* cost a fraction of the whole two-port sweep on the resistance extraction.
+sp lin 3 0.9e8 1.1e8
+let Rbase = 50
+wrs2p sp.s2p
+.endc
+.end
