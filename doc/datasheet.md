@@ -4,15 +4,17 @@ antler-step is a 50-ohm broadband gain block for the IF and baseband strip of a 
 
 ## Features
 
-- 11.5 dB (high range) or 5.6 dB (low range) at 100 MHz, typical, on the drawn core with its wiring resistance (run R)
-- -3 dB bandwidth of at least 2.53 GHz in both ranges at every corner (run R)
-- S11 and S22 at most -10.1 dB from 100 MHz to 2 GHz (run R)
-- Noise figure of 5.40 dB at 1 GHz, typical (run P)
-- Output 1 dB compression of +0.74 dBm at 500 MHz, typical (run P)
-- 26.3 mA from 1.2 V at 27 C, choke-fed output stage included (run R)
-- Unconditionally stable (K and mu above 1) from 10 MHz to 30 GHz (run R)
-- Drawn core of 530.8 x 549.6 um, the replica bias not yet drawn (run S)
+- 11.65 dB (high range) or 6.00 dB (low range) at 100 MHz, typical
+- -3 dB bandwidth of at least 2.57 GHz in both ranges at every corner
+- S11 and S22 at most -10.4 dB from 100 MHz to 2 GHz
+- Noise figure of 6.35 dB at 1 GHz at most over corners, supply and temperature
+- Output 1 dB compression of -0.78 dBm at 500 MHz at the slow corner, from a 12 ns transient
+- 27.2 mA from 1.2 V at 27 C, choke-fed output stage included
+- Unconditionally stable (K and mu above 1) from 10 MHz to 30 GHz
+- Drawn core of 530.8 x 549.6 um, the replica bias not yet drawn
 - Verilog-A model for system simulation
+
+Every figure of this datasheet comes from run S, the sign-off in CI, on the core extracted with its wiring resistance, unless its row or caption names another run (see Runs).
 
 ## Block diagram
 
@@ -51,7 +53,7 @@ The input stage (M1) is matched at RFIN, and the output stage (M2) at RFOUT. RAN
 |---|---|---|
 | Input DC block | 470 pF | keeps the RFIN bias; with the 1.5 kohm gate feed it settles within 1 us |
 | Output DC block | 10 nF | |
-| Output choke | 1 uH, 0.5 ohm series, Q of 30 at 100 MHz, rated for M2's DC current (CHOKE_TT mA typical, CHOKE_MAX mA at most) | feeds the output stage, whose drain sits at the supply |
+| Output choke | 1 uH, 0.5 ohm series, Q of 30 at 100 MHz, rated for M2's DC current (12.45 mA typical, 18.71 mA at most, at fast, -40 C and 1.32 V) | feeds the output stage, whose drain sits at the supply |
 
 The benches of this datasheet use exactly these parts. Their choke is an ideal 1 uH inductor with a series and a parallel resistor, so it has no self-resonance. A real choke turns capacitive above its self-resonant frequency and then loads RFOUT, so choose one whose impedance stays well above 50 ohm over the band you use and check it in your own simulation with the choke's measured model. A larger input block slows the start-up, because RFIN charges through the gate feed. Tie RANGE to VDD or VSS. It is a static input, and the gain is not specified while it changes.
 
@@ -71,7 +73,7 @@ The benches of this datasheet use exactly these parts. Their choke is an ideal 1
 |---|---|---|
 | Supply | 1.08 to 1.32 V. No run covers a higher supply. | |
 | Temperature | -40 to 125 C | |
-| Largest supply current | 40.07 mA (fast, -40 C, 1.32 V, high range) | R |
+| Largest supply current | 41.61 mA (fast, -40 C, 1.32 V, high range) | S |
 | Largest burst after which the gain is within 0.1 dB 0.1 us later | -10 dBm available for 100 ns (high range, tt). A 1 us burst at -10 dBm leaves 0.36 dB. | O |
 | Recovery after a 0 dBm burst of 100 ns | within 0.5 dB from 0.05 us, within 0.1 dB from 1 us (high range) and 2 us (low range) | O |
 | Recovery after a 0 dBm burst of 1 us | up to 1.44 dB (high range) and 1.69 dB (low range) high at 0.1 to 0.2 us, within 0.5 dB from 2 us and within 0.1 dB from 5 us (1 us and 2 us at fast) | O |
@@ -82,19 +84,19 @@ A large input drives both stages off their bias, and the AC-coupled nodes keep p
 
 ### Supply current at every corner
 
-Current of one instance in the high range, VDD plus the choke, 30 us after a 10 us supply ramp, from the chain runs of run R. The low range draws less (23.2 mA at tt, 1.2 V and 27 C, in the operating-point run on the schematic of commit f2f2f14, whose table below also gives the RFIN levels of the pin table).
+Current of one instance in the high range, VDD plus the choke, 30 us after a 10 us supply ramp, from the chain runs of run S. The low range draws less (23.2 mA at tt, 1.2 V and 27 C, in the operating-point run on the schematic of commit f2f2f14, whose table below also gives the RFIN levels of the pin table).
 
 | Corner | -40 C, 1.08 V | -40 C, 1.32 V | 27 C, 1.2 V | 125 C, 1.08 V | 125 C, 1.32 V |
 |---|---|---|---|---|---|
-| tt | 30.79 mA | 32.68 mA | 26.27 mA | 22.10 mA | 23.37 mA |
-| slow | 24.91 mA | 26.64 mA | | 18.18 mA | 19.22 mA |
-| fast | 38.02 mA | 40.07 mA | | 26.96 mA | 29.03 mA |
+| tt | 31.98 mA | 33.93 mA | 27.19 mA | 22.83 mA | 24.15 mA |
+| slow | 25.90 mA | 27.69 mA | | 18.79 mA | 19.88 mA |
+| fast | 39.49 mA | 41.61 mA | | 27.87 mA | 29.95 mA |
 
 The corners are those of the sign-off. The slow corner combines ss transistors with worst-case resistors and caps, and the fast corner ff transistors with best-case ones.
 
 ## Operating point
 
-The table gives the operating point at tt, 1.2 V and 27 C, 30 us after a 10 us supply ramp, from a transient of the sp_high and sp_low run decks of `signoff sim --schematic` on commit f2f2f14, with 0 V sources added to a copy of the cells to read the device currents. These are schematic figures. The wiring of the drawn core lowers the supply current at tt to 26.3 mA (the chain bench on the resistance extraction, a hand run of `signoff sim` on commit 7740a95).
+The table gives the operating point at tt, 1.2 V and 27 C, 30 us after a 10 us supply ramp, from a transient of the sp_high and sp_low run decks of `signoff sim --schematic` on commit f2f2f14, with 0 V sources added to a copy of the cells to read the device currents. These are schematic figures. The wiring of the drawn core lowered the supply current at tt to 26.3 mA (the chain bench on the resistance extraction, a hand run of `signoff sim` on commit 7740a95), and the larger alpha sinks of commit 8797218 raised it to 27.2 mA (run S), with Gm1 about 4% higher in the high range and 5% in the low range than the table's operating point.
 
 | Quantity | High range | Low range |
 |---|---|---|
@@ -110,52 +112,58 @@ The servos set Gm·R_T = N·alpha. With R_T at 1.75 kohm this is 82 mS for Gm1 i
 
 ## Electrical characteristics
 
-Minimum, typical and maximum over the tt, slow and fast corners, each at -40, 27 and 125 C and 1.08, 1.2 and 1.32 V unless the conditions say otherwise. Typical is tt at 1.2 V and 27 C. Every transistor figure comes from the core as Magic extracts it from the drawn layout with its wiring resistance, with the replica bias as its schematic. The run letters are listed under Runs. The sign-off in CI judges these rows on the capacitance-only extraction, which reads 0.5 to 0.7 dB more gain and 5 to 7% more bandwidth, and the README gives its figures.
+Minimum, typical and maximum over the tt, slow and fast corners, each at -40, 27 and 125 C and 1.08, 1.2 and 1.32 V unless the conditions say otherwise. Typical is tt at 1.2 V and 27 C. Every transistor figure comes from the core as Magic extracts it from the drawn layout with its wiring resistance, with the replica bias as its schematic.
 
-| Parameter | Conditions | Min | Typ | Max | Unit | Run |
-|---|---|---|---|---|---|---|
-| Gain, high range | S21 at 100 MHz | 10.94 | 11.46 | 11.83 | dB | R |
-| Gain, low range | S21 at 100 MHz | 4.97 | 5.63 | 6.28 | dB | R |
-| Gain, high range, mismatch | 20 samples, tt, 1.2 V, 27 C | 11.18 | | 11.97 | dB | R |
-| Gain, low range, mismatch | 20 samples, tt, 1.2 V, 27 C | 5.26 | | 6.19 | dB | R |
-| Gain, high range, mismatch | 20 samples at every corner, temperature and supply end | 10.64 | | 12.30 | dB | R |
-| Gain, low range, mismatch | 20 samples at every corner, temperature and supply end | 4.64 | | 6.79 | dB | R |
-| -3 dB bandwidth, high range | from S21 at 100 MHz | 2.530 | 3.411 | 4.253 | GHz | R |
-| -3 dB bandwidth, low range | from S21 at 100 MHz | 3.024 | 3.738 | 4.202 | GHz | R |
-| S11, high range | worst from 100 MHz to 2 GHz | -16.36 | -15.47 | -10.19 | dB | R |
-| S22, high range | worst from 100 MHz to 2 GHz | -15.51 | -15.38 | -12.59 | dB | R |
-| S11, low range | worst from 100 MHz to 2 GHz | -15.47 | -15.30 | -11.62 | dB | R |
-| S22, low range | worst from 100 MHz to 2 GHz | -15.72 | -15.60 | -12.32 | dB | R |
-| Rollett K, high range | least from 10 MHz to 30 GHz | 3.64 | 3.91 | 4.34 | | R |
-| mu, high range | least from 10 MHz to 30 GHz | 1.059 | 1.067 | 1.077 | | R |
-| Rollett K, low range | least from 10 MHz to 30 GHz | 5.46 | 5.79 | 6.27 | | R |
-| mu, low range | least from 10 MHz to 30 GHz | 1.064 | 1.072 | 1.083 | | R |
-| Noise figure, high range | 1 GHz, -40 and 125 C, 1.08 and 1.32 V | 4.60 | | 6.46 | dB | R |
-| Noise figure, high range | 1 GHz, tt, 1.2 V, 27 C | | 5.40 | | dB | P |
-| Output 1 dB compression, high range | 500 MHz, -40 and 125 C, 1.08 V | -1.08 | | 2.24 | dBm | R |
-| Output 1 dB compression, high range | 500 MHz, tt, 1.2 V, 27 C | | 0.74 | | dBm | P |
-| Supply current | tt, 1.2 V, 27 C, high range | | 26.27 | | mA | R |
-| Supply current, mismatch | 20 samples, tt, 1.2 V, 27 C | 25.20 | | 28.73 | mA | R |
-| Gain in a transient, high range | 100 MHz tone after a supply ramp, -40 and 125 C, 1.08 and 1.32 V | 10.94 | 11.45 | 11.73 | dB | R |
-| Gain in a transient, low range | as above | 4.96 | 5.62 | 6.28 | dB | R |
-| Bias settling | after a 10 us supply ramp, -40 and 125 C, 1.08 and 1.32 V | 10.81 | | 17.35 | us | R |
-| Servo phase margin | each servo, -40 and 125 C, 1.08 and 1.32 V | 72.9 | | 101.5 | deg | R |
+| Parameter | Conditions | Min | Typ | Max | Unit |
+|---|---|---|---|---|---|
+| Gain, high range | S21 at 100 MHz | 11.08 | 11.65 | 12.05 | dB |
+| Gain, high range | S21 at 1 GHz | 10.47 | 11.52 | 12.04 | dB |
+| Gain, low range | S21 at 100 MHz | 5.36 | 6.00 | 6.59 | dB |
+| Gain, low range | S21 at 1 GHz | 3.94 | 4.93 | 5.47 | dB |
+| Gain, high range, mismatch | 20 samples, tt, 1.2 V, 27 C | 11.15 | | 11.97 | dB |
+| Gain, low range, mismatch | 20 samples, tt, 1.2 V, 27 C | 5.42 | | 6.34 | dB |
+| Gain, high range, mismatch | 20 samples at every corner, 1.08 V at -40 and 125 C, and -40 C at 1.32 V | 10.59 | | 12.27 | dB |
+| Gain, low range, mismatch | 20 samples at every corner, 125 C at 1.08 V and -40 C at 1.32 V | 4.79 | | 6.90 | dB |
+| -3 dB bandwidth, high range | from S21 at 100 MHz | 2.572 | 3.464 | 4.324 | GHz |
+| -3 dB bandwidth, low range | from S21 at 100 MHz | 3.250 | 3.887 | 4.364 | GHz |
+| S11, high range | worst from 100 MHz to 2 GHz | -16.44 | -15.71 | -10.46 | dB |
+| S22, high range | worst from 100 MHz to 2 GHz | -15.36 | -15.24 | -12.51 | dB |
+| S11, low range | worst from 100 MHz to 2 GHz | -15.63 | -15.21 | -11.34 | dB |
+| S22, low range | worst from 100 MHz to 2 GHz | -15.59 | -15.47 | -12.42 | dB |
+| Rollett K, high range | least from 10 MHz to 30 GHz | 3.60 | 3.88 | 4.34 | |
+| mu, high range | least from 10 MHz to 30 GHz | 1.065 | 1.073 | 1.083 | |
+| Rollett K, low range | least from 10 MHz to 30 GHz | 5.29 | 5.62 | 6.11 | |
+| mu, low range | least from 10 MHz to 30 GHz | 1.070 | 1.078 | 1.088 | |
+| Noise figure, high range | 1 GHz, -40 and 125 C, 1.08 and 1.32 V | 4.49 | | 6.35 | dB |
+| Output 1 dB compression, high range | 500 MHz, -40 and 125 C, 1.08 V | -0.78 | | 2.38 | dBm |
+| Output third-order intercept, high range | 500 and 520 MHz, tt, slow and fast at their own supply and temperature | 10.24 | 12.05 | 14.45 | dBm |
+| Supply current | tt, 1.2 V, 27 C, high range | | 27.19 | | mA |
+| Supply current, mismatch | 20 samples, tt, 1.2 V, 27 C | 24.96 | | 28.78 | mA |
+| Gain in a transient, high range | 100 MHz tone after a supply ramp, -40 and 125 C, 1.08 and 1.32 V | 11.07 | 11.64 | 11.92 | dB |
+| Gain in a transient, low range | as above | 5.35 | 5.99 | 6.59 | dB |
+| Bias settling | after a 10 us supply ramp, -40 and 125 C, 1.08 and 1.32 V | 10.73 | | 17.49 | us |
+| Servo phase margin | each servo, -40 and 125 C, 1.08 and 1.32 V | 72.9 | | 103.2 | deg |
 
-The compression bench holds each input level for 12 ns, while the coupling caps charge through the gate feeds in about 0.1 us. With each level held for 2 us, the slow corner read +1.42 dBm in place of -0.78 dBm on the layout before its wiring was redrawn (run C), so the figures above are low. The third-order intercept comes from a 60 ns two-tone transient at tt, slow and fast, each at its own supply and temperature (11.57, 9.95 and 13.14 dBm, run R). It lies 10.2 to 11.0 dB above the 12 ns compression point at the same corner (+0.74, -1.08 and +2.93 dBm, run P), close to the 10.6 dB of a tanh stage.
+The gain is not flat in band in the low range. It falls from 5.36 to 6.59 dB at 100 MHz to 3.94 to 5.47 dB at 1 GHz, under the 4.5 dB edge of its window at fast and at tt (3.94 dB at fast, -40 C and 1.08 V, and 4.30 dB at tt, -40 C and 1.08 V), because 100 MHz sits on the coupling corner of the switched R_F1 leg. The high range holds its window at 1 GHz except at fast, -40 C and 1.08 V (10.47 dB). Design for 4 to 5.5 dB in band in the low range until the coupling plan is rebalanced.
+
+The capacitance-only extraction of the same layout reads 0.5 to 0.7 dB more gain and 5 to 7% more bandwidth (records of commit 8cae827 in the design notes), so a simulation of the core without its wiring resistance overstates it.
+
+The compression bench holds each input level for 12 ns, while the coupling caps charge through the gate feeds in about 0.1 us. With each level held for 2 us, the slow corner read +1.42 dBm in place of -0.78 dBm on the layout before its wiring was redrawn (run C), so the figures above are low. The third-order intercept comes from a 60 ns two-tone transient in the model bench. At the slow corner (125 C, 1.08 V) it lies 11.0 dB above the 12 ns compression point, against about 10 dB for a tanh stage and 10.6 dB for a cubic.
 
 Below 100 MHz the feedback caps open and the gain rises, to 20.4 dB at 10 MHz in the high range at fast (run P). The stability factors hold there too. If your system passes signals below 100 MHz, filter them ahead of antler-step.
 
 ### Rows not met
 
-On the resistance extraction (run R) two stretch rows of the specification are missed, and the locked row on the model's agreement is missed.
+Every binding row is met. Four stretch rows are missed, none of which gates the sign-off.
 
 | Row | Target | Worst | Where |
 |---|---|---|---|
-| -3 dB bandwidth, high range, stretch | at least 4 GHz | 2.530 GHz | slow, 125 C, 1.2 V |
-| -3 dB bandwidth, low range, stretch | at least 4 GHz | 3.024 GHz | fast, -40 C, 1.08 V |
-| Model S21 at 100 MHz against the transistors | at most 0.5 dB | 0.871 dB | fast |
+| -3 dB bandwidth, high range, stretch | at least 4 GHz | 2.572 GHz | slow, 125 C, 1.2 V |
+| -3 dB bandwidth, low range, stretch | at least 4 GHz | 3.250 GHz | slow, 125 C, 1.08 V |
+| S21 at 1 GHz, high range, stretch | 10.5 to 13.5 dB | 10.47 dB | fast, -40 C, 1.08 V |
+| S21 at 1 GHz, low range, stretch | 4.5 to 7.5 dB | 3.94 dB | fast, -40 C, 1.08 V |
 
-The model's gain comes from block fits on the stages' schematics, which carry none of the wiring, so on the resistance extraction it reads 0.55 to 0.87 dB above the transistors. On the capacitance-only extraction, which the sign-off in CI judges, it is met. The stretch row on the model's intercept (at least +5 dBm) is met, with +9.86 dBm at the slow corner.
+The stretch row on the model's intercept (at least +5 dBm) is met, with +10.18 dBm at the slow corner.
 
 ## Typical curves
 
@@ -179,9 +187,9 @@ Noise figure from 100 MHz to 3 GHz in the high range at the three corners, from 
 
 ![Drawn core](layout.png)
 
-The core (both stages, the range network and C_C) is drawn by a Magic script from the kit's device generators and measures 530.8 x 549.6 um, an area of 291,730 um² (run S). Its 195 MIM units of 30 x 30 um hold 174,690 um² of MIM and frame a spine of transistors and resistors. The R_F and R_i legs are common-centroid rows of equal segments with dummies. The replica bias is not drawn yet and adds to this area. The plot is from run P.
+The core (both stages, the range network and C_C) is drawn by a Magic script from the kit's device generators and measures 530.8 x 549.6 um, an area of 291,728 um² (run S). Its 195 MIM units of 30 x 30 um hold 174,690 um² of MIM and frame a spine of transistors and resistors. The R_F and R_i legs are common-centroid rows of equal segments with dummies. The replica bias is not drawn yet and adds to this area. The gate nets of M1 and M2 each carry the drain of an off NMOS as antenna protection, and `make antenna` runs the kit's antenna deck on the core. The plot is from run P.
 
-The netlist that the sign-off simulates is the core as Magic extracts it from build/layout/antler_core.gds, flat, with the schematic's port order. A sign-off run writes it to build/signoff/antler_step/netlists/antler_core.spice (and build/signoff/antler_core/netlists/antler_core.spice for the core's own configuration). To regenerate it without the whole sign-off, run `make layout model` and then one bench, for example `signoff sim signoff/antler_step.toml sp_high --corner tt`, which writes it to build/signoff/antler_step.sim.sp_high/netlists/antler_core.spice. The extraction carries the wiring's resistance and capacitance wherever the configuration sets `parasitics = "rc"` on the core, and capacitance alone otherwise.
+The netlist that the sign-off simulates is the core as Magic extracts it from build/layout/antler_core.gds, flat, with the schematic's port order. A sign-off run writes it to build/signoff/antler_step/netlists/antler_core.spice (and build/signoff/antler_core/netlists/antler_core.spice for the core's own configuration). To regenerate it without the whole sign-off, run `make layout model` and then one bench, for example `signoff sim signoff/antler_step.toml sp_high --corner tt`, which writes it to build/signoff/antler_step.sim.sp_high/netlists/antler_core.spice. Both configurations set `parasitics = "rc"` on the core, so the netlist carries the wiring's resistance and capacitance. Magic names and orders its nodes differently on every extraction, so two runs of one bench can differ in the fourth digit.
 
 Every path that carries current or sets gain is a strap or a via array sized by its largest current (fast, -40 C, 1.32 V) at half the kit's limit for 11 years at 105 C, which covers 125 C, and the wiring from each gain device's source to VSS is at most 0.25 ohm. Connect the pins as follows.
 
@@ -202,35 +210,35 @@ Each shelf stands for the feedback coupling caps, which open below 100 MHz and r
 
 ### Parameters at each corner
 
-Fitted by the model bench at each corner, at the corner's own supply and temperature, in hand runs of `signoff sim` on commit ff0c543 with the core extracted with its wiring resistance (signoff/antler_step.toml with `parasitics = "rc"` on the core). Every small-signal parameter comes from the two-port of the whole chain on that netlist, read away from 100 MHz. The port resistances are the mean resistances at RFIN and RFOUT from 200 to 500 MHz. The poles come from the response from 1 to 8 GHz. The gain and the shelves are fitted to the response from 10 to 50 MHz and from 200 to 500 MHz, with the board's blocks, choke and port dividers taken out through a run of the model itself at unit gain. v_sat comes from the transistors' third-order intercept. The fit never reads the chain at 100 MHz, so the model's S21 there, which the sign-off compares with the transistors', follows from the model's own shape.
+Fitted by the model bench of run S at each corner, at the corner's own supply and temperature, on the core extracted with its wiring resistance. Every small-signal parameter comes from the two-port of the whole chain on that netlist, read away from 100 MHz. The port resistances are the mean resistances at RFIN and RFOUT from 200 to 500 MHz. The poles come from the response from 1 to 8 GHz. The gain and the shelves are fitted to the response from 10 to 50 MHz and from 200 to 500 MHz, with the board's blocks, choke and port dividers taken out through a run of the model itself at unit gain. v_sat comes from the transistors' third-order intercept. The fit never reads the chain at 100 MHz, so the model's S21 there, which the sign-off compares with the transistors', follows from the model's own shape.
 
 | Parameter | Unit | tt | slow | fast |
 |---|---|---|---|---|
-| r_in_high | ohm | 49.40 | 68.74 | 36.44 |
-| r_out_high | ohm | 46.41 | 62.50 | 34.95 |
-| gain_high | V/V | 7.044 | 6.981 | 6.845 |
-| shelf_high | V/V | 3.665 | 2.957 | 4.670 |
-| f_shelf_high | MHz | 30.98 | 19.00 | 49.48 |
-| f_pole_high | GHz | 4.256 | 3.351 | 5.491 |
-| q_pole_high | | 0.585 | 0.581 | 0.602 |
-| r_in_low | ohm | 43.41 | 60.76 | 31.83 |
-| r_out_low | ohm | 45.73 | 62.03 | 34.13 |
-| gain_low | V/V | 3.485 | 3.452 | 3.449 |
-| shelf_low | V/V | 3.180 | 2.879 | 2.624 |
-| f_shelf_low | MHz | 23.30 | 17.72 | 21.31 |
-| leg_low | V/V | 1.894 | 1.586 | 3.065 |
-| f_leg_low | MHz | 57.15 | 37.21 | 83.38 |
-| f_pole_low | GHz | 5.308 | 4.071 | 6.918 |
-| q_pole_low | | 0.612 | 0.604 | 0.615 |
-| v_sat | V | 1.175 | 1.118 | 1.362 |
-| Model S21 at 100 MHz, high range | dB | 11.54 | 11.22 | 11.50 |
-| Transistor S21 at 100 MHz, high range | dB | 11.46 | 11.11 | 11.43 |
-| Model S21 at 100 MHz, low range | dB | 5.60 | 4.98 | 6.18 |
-| Transistor S21 at 100 MHz, low range | dB | 5.63 | 4.97 | 6.28 |
-| Model OIP3, high range | dBm | 11.68 | 9.89 | 14.07 |
-| Transistor OIP3, high range | dBm | 11.72 | 9.95 | 14.10 |
+| r_in_high | ohm | 48.42 | 67.45 | 35.73 |
+| r_out_high | ohm | 46.89 | 63.17 | 35.29 |
+| gain_high | V/V | 7.324 | 7.245 | 7.109 |
+| shelf_high | V/V | 3.656 | 2.974 | 4.648 |
+| f_shelf_high | MHz | 30.48 | 18.59 | 48.80 |
+| f_pole_high | GHz | 4.279 | 3.368 | 5.515 |
+| q_pole_high |  | 0.586 | 0.582 | 0.603 |
+| r_in_low | ohm | 42.29 | 59.23 | 31.02 |
+| r_out_low | ohm | 46.30 | 62.75 | 34.55 |
+| gain_low | V/V | 3.734 | 3.687 | 3.692 |
+| shelf_low | V/V | 3.125 | 2.826 | 2.577 |
+| f_shelf_low | MHz | 22.65 | 17.36 | 20.45 |
+| leg_low | V/V | 1.893 | 1.579 | 3.087 |
+| f_leg_low | MHz | 55.43 | 36.11 | 80.93 |
+| f_pole_low | GHz | 5.376 | 4.118 | 6.996 |
+| q_pole_low |  | 0.617 | 0.610 | 0.619 |
+| v_sat | V | 1.227 | 1.163 | 1.424 |
+| Model S21 at 100 MHz, high range | dB | 11.74 | 11.41 | 11.67 |
+| Transistor S21 at 100 MHz, high range | dB | 11.65 | 11.30 | 11.59 |
+| Model S21 at 100 MHz, low range | dB | 5.97 | 5.37 | 6.49 |
+| Transistor S21 at 100 MHz, low range | dB | 6.00 | 5.36 | 6.59 |
+| Model OIP3, high range | dBm | 12.01 | 10.18 | 14.43 |
+| Transistor OIP3, high range | dBm | 12.05 | 10.24 | 14.45 |
 
-The two tones of the intercept bench start in antiphase, so that their switch-on carries almost no energy below 100 MHz. Started in phase, as in run R, the shelves' decaying response leaked into the product bins and read the transistors' intercept low, by 0.95 dB at fast (13.14 against 14.10 dBm). A 150 ns run with the tones in phase and the first 100 ns left out gave 14.04 dBm there.
+The two tones of the intercept bench start in antiphase, so that their switch-on carries almost no energy below 100 MHz. Started in phase, as in the resistance record of commit 8cae827, the shelves' decaying response leaked into the product bins and read the transistors' intercept low, by 0.95 dB at fast (13.14 against 14.10 dBm). A 150 ns run with the tones in phase and the first 100 ns left out gave 14.04 dBm there.
 
 ### Using the model
 
@@ -242,17 +250,17 @@ pre_osdi build/model/antler_step.osdi
 .endc
 
 NAMP VDD VSS RFIN RFOUT RANGE antler_tt
-.model antler_tt antler_step_model r_in_high=49.40 r_out_high=46.41 gain_high=7.044
-+ shelf_high=3.665 f_shelf_high=30.98e6 f_pole_high=4.256e9 q_pole_high=0.585
-+ r_in_low=43.41 r_out_low=45.73 gain_low=3.485 shelf_low=3.180 f_shelf_low=23.30e6
-+ leg_low=1.894 f_leg_low=57.15e6 f_pole_low=5.308e9 q_pole_low=0.612 v_sat=1.175
+.model antler_tt antler_step_model r_in_high=48.42 r_out_high=46.89 gain_high=7.324
++ shelf_high=3.656 f_shelf_high=30.48e6 f_pole_high=4.279e9 q_pole_high=0.586
++ r_in_low=42.29 r_out_low=46.30 gain_low=3.734 shelf_low=3.125 f_shelf_low=22.65e6
++ leg_low=1.893 f_leg_low=55.43e6 f_pole_low=5.376e9 q_pole_low=0.617 v_sat=1.227
 ```
 
 Keep the board's DC blocks and choke around the model as in the application circuit, because RFOUT returns its current to VDD.
 
 ### Accuracy
 
-On the core with its wiring resistance the model lies within 0.11 dB of the transistors at 100 MHz at every corner (0.082 dB at tt, 0.101 dB at slow and 0.105 dB at fast), and its intercept within 0.06 dB of theirs. On the capacitance-only extraction that the sign-off in CI judges, the same fit lies within 0.09 dB at tt. In the same runs the model follows the transistors within 0.11 dB from 10 to 300 MHz in both ranges. Above that the two poles cannot follow the peaking of the high range, and the high-range model departs by up to 0.51 dB up to 10 GHz (0.44 dB low near 1.8 GHz at tt, 0.51 dB low near 2.5 GHz at fast and 0.47 dB high at 10 GHz at slow). The low range stays within 0.23 dB up to 10 GHz. The shelves act ahead of the limit, so the model limits at the same output level below 100 MHz as in band. Its intercept is fitted at 500 MHz only.
+On the core with its wiring resistance the model lies within 0.11 dB of the transistors at 100 MHz at every corner (0.090 dB at tt, 0.106 dB at slow and 0.102 dB at fast, run S), and its intercept within 0.06 dB of theirs. In hand runs of the model bench on commit ff0c543, before the alpha sinks were raised, the model follows the transistors within 0.11 dB from 10 to 300 MHz in both ranges. Above that the two poles cannot follow the peaking of the high range, and the high-range model departs by up to 0.51 dB up to 10 GHz (0.44 dB low near 1.8 GHz at tt, 0.51 dB low near 2.5 GHz at fast and 0.47 dB high at 10 GHz at slow). The low range stays within 0.23 dB up to 10 GHz. The shelves act ahead of the limit, so the model limits at the same output level below 100 MHz as in band. Its intercept is fitted at 500 MHz only.
 
 Note that the model's agreement above 1 GHz is fitted, not predicted, because its poles come from the chain's response from 1 to 8 GHz. Only its S21 at 100 MHz is a prediction, since the fit never reads that point. The tanh stage puts the model's output intercept about 10 dB above its output 1 dB compression point (10.6 dB is the figure of a cubic), so the model compresses where a tanh with the transistors' intercept would, not where the transistors' own compression bench reads.
 
@@ -262,11 +270,10 @@ Every figure above names one of these runs. They simulate the core as Magic extr
 
 | Run | What | Extraction | Date | Commit |
 |---|---|---|---|---|
-| R | `make rc-records`: `signoff run` of antler_step on the resistance extraction (records/rc_extraction.md) | resistance | 2026-12-25 | 8cae827 |
+| S | `signoff run` on both configurations, by the CI script in a fresh clone | resistance | 2026-12-26 | 2982b2c |
 | P | `make datasheet`: two-port, compression and swept noise benches at tt, slow and fast, and the layout plot | resistance | 2026-12-25 | 72e55d6 |
-| S | `signoff run` on both configurations, by the CI script in a fresh clone | resistance for antler_core, capacitance for antler_step | 2026-12-25 | 9e3e9f3 |
 | C | `make crossings` (records/crossings.md) | capacitance | 2026-12-25 | af00708 |
 | O | `make overload` (records/overload.md) | capacitance | 2026-12-25 | 4c662da |
 | M | `make model-records` (doc/model_records.md) | capacitance | 2026-12-25 | 8272e5e |
 
-Runs R, P and S were made on the circuits and layout script of the commit that holds this datasheet. Runs C, O and M were made before commit 7740a95 redrew the core's wiring and widened the peaking switch, and have not been rerun since.
+Run S was made on the circuits, layout script and model of the commit that holds this datasheet. Run P was made before the antenna ties were drawn and the alpha sinks raised, which moved the gain at 100 MHz by up to 0.4 dB (low range). Runs C, O and M were made before commit 7740a95 redrew the core's wiring and widened the peaking switch, and run M with the model's earlier fit from the stage schematics. None of them has been rerun since.

@@ -268,12 +268,14 @@ The ties' own share was found by deleting the two devices from one extracted net
 
 signoff/antler_step.toml first judged the core on its capacitance-only extraction, because one chain transient on the resistance netlist took several minutes and the chain ran 33 times, and `make rc-records` ran the same configuration on the resistance extraction outside CI. That record (records/rc_extraction.md of commit 8cae827, retired with its make target once CI judged the same netlist) showed the gain 0.5 to 0.7 dB lower on resistance and the model 0.55 to 0.87 dB off. Every row of antler_step now runs on the resistance extraction.
 
-The table gives one run of each bench at tt, 1.2 V and 27 C (ngspice CPU time, user plus system, from hand runs of `signoff sim` on commit f237f26 with the core's configuration set to `parasitics = "rc"`) and the runs of a whole sign-off as now configured, faults included. The resistance extraction is not repeatable to the last digit, because Magic orders and names its nodes differently on every run, so two runs of one deck differ by up to 0.0015 dB. With KLU the chain and compression benches gave the same printed figures as without it on the same netlist.
+The table gives one run of each bench at tt, 1.2 V and 27 C (ngspice CPU time, user plus system, from hand runs of `signoff sim` on commit f237f26 with the core's configuration set to `parasitics = "rc"`, except for the gain and supply benches, which were timed later) and the runs of a whole sign-off as now configured, faults included. The resistance extraction is not repeatable to the last digit, because Magic orders and names its nodes differently on every run, so two runs of one deck differ by up to 0.0015 dB. With KLU the chain and compression benches gave the same printed figures as without it on the same netlist.
 
 | Bench | Runs | Capacitance | Resistance | Resistance, KLU | CPU-minutes as run |
 |---|---|---|---|---|---|
-| sp_high | 281 | 0.80 s | 4.7 s | no KLU (AC) | 22.0 |
-| sp_low | 167 | 0.67 s | 6.5 s | no KLU (AC) | 18.1 |
+| sp_high | 101 | 0.80 s | 4.7 s | no KLU (AC) | 7.9 |
+| sp_low | 47 | 0.67 s | 6.5 s | no KLU (AC) | 5.1 |
+| gain_high | 180 | | 2 s | no KLU (AC) | 6.0 |
+| gain_low | 120 | | 2 s | no KLU (AC) | 4.0 |
 | noise | 12 | 0.75 s | 6.5 s | never (.noise) | 1.3 |
 | p1db | 6 | 45 s | 375 s | 161 s | 16.1 |
 | chain | 13 | 40 s | 289 s | 113 s (105 s with the tone at 30 us) | 22.8 |
@@ -282,17 +284,17 @@ The table gives one run of each bench at tt, 1.2 V and 27 C (ngspice CPU time, u
 | opened | 32 | 0.81 s | 0.72 s | no core in the bench | 0.4 |
 | model | 9 | 28 s | 148 s | fails, see the model fit | 18.8 |
 
-With the extraction, the run folders and antler_core's own configuration (about 7 CPU-minutes), a whole `make test` comes to about 131 CPU-minutes by this table, against 177 with KLU alone and 295 without it. The capacitance-only sign-off took 43 CPU-minutes. CI_TIMING
+The gain benches are the two-port decks with a sweep of three points around 100 MHz, which is all that the project's mismatch rows at every corner read, and their run time is mostly the operating point (hand run at fast, -40 C, 1.08 V, which gave the two-port bench's 11.101 dB). The runs include the planted faults. With the extraction, the run folders and antler_core's own configuration (about 7 CPU-minutes), a whole `make test` comes to about 114 CPU-minutes by this table, against 177 with KLU alone and 295 without it. The capacitance-only sign-off took 43 CPU-minutes. The CI script's run on commit 2982b2c took 132.5 CPU-minutes (1228 s on 8 cores), and its run on commit a1bfa83, before the gain benches, 149.1 CPU-minutes. Both are above this table's sums, because eight runs at once slow each other.
 
 These changes brought it under the 150 CPU-minutes that CI allows on a 2-core machine:
 - KLU in the transient decks (chain, p1db and supply), never in `[spice] options`, which the noise deck also gets.
 - The chain's quiet period ends at 30 us in place of 40 us. At slow, -40 C and 1.08 V, the slowest settling, the supply current settles by 17.35 us with a 1.5 us tail, and ending the period at 30 us moves the final average by 0.0003%.
 - The supply current of the 20 mismatch samples comes from a bench of its own (benches/supply.sp), the chain's high-range half without the tone, which takes more than half of a chain run. It gave the chain's 26.265 mA at tt to the last digit.
-- The project's mismatch rows at every corner run at the supply and temperature ends where the nominal sweeps put the lowest and highest gain (300 runs in place of 480), with the reason in the configuration.
+- The project's mismatch rows at every corner run at the supply and temperature ends where the nominal sweeps put the lowest and highest gain (300 runs in place of 480), with the reason in the configuration, on the gain benches.
 
 The model bench's two-tone deck stays without KLU, because one run on it failed with "timestep too small". The chain's tone costs most of a chain run, because ngspice restarts at a step of about 0.04 ns after each corner of the 0.4 ns grid source, which gives about 110 points per tone period in place of the 25 intended. That was not changed.
 
-The planted R_T slip (tests/faults/rt_segment_typo.patch) was caught on capacitance by one point at 13.52 dB (slow, 27 C, 1.32 V). On the resistance extraction it reaches only 12.86 dB there, but at fast, -40 C and 1.08 V it pulls the high-range S21 down to 10.31 dB, where the servo runs out of headroom for the larger Gm1, so s21_high still catches it (CI run on commit d9e0a63). A second circuit fault was added before that was known, a slipped decimal point in the input-stage servo's switched alpha sink (tests/faults/alpha_sink_decimal.patch), which drops the high-range S21 under its window at every point of the sweep (8.74 to 9.57 dB in the same run).
+The planted R_T slip (tests/faults/rt_segment_typo.patch) was caught on capacitance by one point at 13.52 dB (slow, 27 C, 1.32 V). On the resistance extraction it reaches only 12.86 dB there, but at fast, -40 C and 1.08 V it pulls the high-range S21 down to 10.31 dB, where the servo runs out of headroom for the larger Gm1, so s21_high still catches it (CI run on commit d9e0a63, and 8.93 dB in the CI run on commit 2982b2c, after the alpha sinks below were raised). A second circuit fault was added before that was known, a slipped decimal point in the input-stage servo's switched alpha sink (tests/faults/alpha_sink_decimal.patch), which drops the high-range S21 under its window at every point of the sweep (9.09 to 9.89 dB in the CI run on commit 2982b2c).
 
 ## Mismatch rows on the resistance extraction
 
@@ -349,6 +351,7 @@ The planted faults are patches that signoff applies to a copy of the project.
 | tests/faults/rt_segment_typo.patch | antler_step | one R_T segment of the input-stage servo typed as 16.8 um instead of 61.8 um | row s21_high |
 | tests/faults/ri_segment_swap.patch | antler_core | one fixed-leg segment of the stage-1 R_i row drawn as a switched-leg segment | lvs |
 | tests/faults/source_via_single_cut.patch | antler_core | the Via3 array on M1's source bar drawn with the single-cut via helper, while the budget counts the intended array | row core_s21_high |
+| tests/faults/alpha_sink_decimal.patch | antler_step | the input-stage servo's switched alpha sink typed as 3.3 um instead of 33 um | row s21_high |
 | tests/faults/rd_digit_swap.patch | antler_step | the input stage's R_D typed as 29.3 um instead of 92.3 um in the schematic alone | row model_s21, which no longer catches it (listed in signoff/pending) |
 | tests/faults/shelf_corner_typo.patch | antler_step | the lower corner of the model's coupling shelf typed as f_shelf in place of f_shelf/shelf | row model_s21 |
 
