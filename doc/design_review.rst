@@ -185,7 +185,7 @@ The drawn core, the model and the datasheet, signed off on a capacitance-only ex
    * - D5
      - The model's intercept was compared with nothing. Halving v_sat inside the Verilog-A source kept every test and row passing while the model's OIP3 fell to 5.84 dBm against the transistors' 12.02 dBm at tt. The compiled-model tests were small-signal only, and the open-circuit gain was tested between equal port resistances alone, so swapped r_in and r_out passed.
      - Likely miss
-     - The model bench prints oip3_error_db, the model's intercept against the transistors' at the same corner, and an own row holds it at most 0.5 dB. The tests drive the compiled model into its limit (the output settles at v_sat·50/(r_out+50)) and check the open-circuit gain between 100 and 25 ohm ports in both orders.
+     - The model bench prints oip3_error_db, the model's intercept against the transistors' at the same corner, and an own row holds it at most 0.5 dB. The tests drive the compiled model into its limit (the output settles at v_sat·50/(r_out+50)), check its S21 between 100 and 25 ohm ports, and check that the fit reads each port's resistance from its own reflection with unequal ports. The open-circuit gain formula was then replaced by a run of the model itself between the same ports (E2), so no divider formula is left to swap.
      - Own row ``model_oip3_error`` at every corner, and the model tests
    * - D6
      - The low range gave 4.16 to 5.36 dB at 1 GHz (4.16 dB at fast, -40 C, 1.08 V) on the capacitance extraction of eb7fdf9, while its 100 MHz figure (5.27 to 6.92 dB) sits on the coupling corner of its switched R_F1 leg. The datasheet gave the gain at 100 MHz only.
