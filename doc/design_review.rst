@@ -150,7 +150,7 @@ The first cut was reviewed again before its core was drawn, against the kit's la
 Review of the drawn core
 ------------------------
 
-The drawn core, the model and the datasheet, signed off on a capacitance-only extraction, were read as netlists, layout script, extracted netlists and sign-off logs. The core was then extracted with resistance and simulated, and the resistance from each gain device's source to VSS was solved from that netlist. These are the cases on the wiring. The runs that cover them are those of signoff/antler_core.toml, which extracts resistance, and of ``make rc-records`` (records/rc_extraction.md).
+The drawn core, the model and the datasheet, signed off on a capacitance-only extraction, were read as netlists, layout script, extracted netlists and sign-off logs. The core was then extracted with resistance and simulated, and the resistance from each gain device's source to VSS was solved from that netlist. These are the cases on the wiring. The runs that cover them are those of signoff/antler_core.toml and signoff/antler_step.toml, which both extract resistance.
 
 .. list-table::
    :header-rows: 1
@@ -175,7 +175,7 @@ The drawn core, the model and the datasheet, signed off on a capacitance-only ex
      - Each R_F segment end had one Via2 cut and 36 to 49 um of 0.5 um Metal3 with single Via3 cuts, so R_F1 was about 172 ohm against 123 ohm.
      - Blocks a row
      - Short, wide ends with via arrays, budgeted at 1% of each leg (fixed R_F1 0.73 of 1.23 ohm, switched R_F1 1.85 of 1.90 ohm, R_F2 1.07 of 1.50 ohm). The R_F1 row is ordered D B A A B D so that the switched leg meets its switch on Metal3.
-     - The core's own rows, and records/rc_extraction.md
+     - The core's own rows, and every row of antler_step, both on the resistance extraction
    * - D4
      - The high-range peaking cap reached its switch and ground through single cuts, about 33 ohm against the 1.3 ohm of the design.
      - Blocks a row
