@@ -120,20 +120,20 @@ Minimum, typical and maximum over the tt, slow and fast corners, each at -40, 27
 | Gain, high range | S21 at 1 GHz | 10.47 | 11.52 | 12.04 | dB |
 | Gain, low range | S21 at 100 MHz | 5.36 | 6.00 | 6.59 | dB |
 | Gain, low range | S21 at 1 GHz | 3.94 | 4.93 | 5.47 | dB |
-| Gain, high range, mismatch | 20 samples, tt, 1.2 V, 27 C | 11.15 | | 11.97 | dB |
+| Gain, high range, mismatch | 20 samples, tt, 1.2 V, 27 C | 11.15 | | 11.95 | dB |
 | Gain, low range, mismatch | 20 samples, tt, 1.2 V, 27 C | 5.42 | | 6.34 | dB |
 | Gain, high range, mismatch | 20 samples at every corner, 1.08 V at -40 and 125 C, and -40 C at 1.32 V | 10.59 | | 12.27 | dB |
 | Gain, low range, mismatch | 20 samples at every corner, 125 C at 1.08 V and -40 C at 1.32 V | 4.79 | | 6.90 | dB |
-| -3 dB bandwidth, high range | from S21 at 100 MHz | 2.572 | 3.464 | 4.324 | GHz |
-| -3 dB bandwidth, low range | from S21 at 100 MHz | 3.250 | 3.887 | 4.364 | GHz |
-| S11, high range | worst from 100 MHz to 2 GHz | -16.44 | -15.71 | -10.46 | dB |
-| S22, high range | worst from 100 MHz to 2 GHz | -15.36 | -15.24 | -12.51 | dB |
-| S11, low range | worst from 100 MHz to 2 GHz | -15.63 | -15.21 | -11.34 | dB |
-| S22, low range | worst from 100 MHz to 2 GHz | -15.59 | -15.47 | -12.42 | dB |
+| -3 dB bandwidth, high range | from S21 at 100 MHz | 2.575 | 3.470 | 4.334 | GHz |
+| -3 dB bandwidth, low range | from S21 at 100 MHz | 3.255 | 3.896 | 4.375 | GHz |
+| S11, high range | worst from 100 MHz to 2 GHz | -16.42 | -15.69 | -10.45 | dB |
+| S22, high range | worst from 100 MHz to 2 GHz | -15.37 | -15.25 | -12.51 | dB |
+| S11, low range | worst from 100 MHz to 2 GHz | -15.62 | -15.20 | -11.34 | dB |
+| S22, low range | worst from 100 MHz to 2 GHz | -15.59 | -15.48 | -12.42 | dB |
 | Rollett K, high range | least from 10 MHz to 30 GHz | 3.60 | 3.88 | 4.34 | |
-| mu, high range | least from 10 MHz to 30 GHz | 1.065 | 1.073 | 1.083 | |
+| mu, high range | least from 10 MHz to 30 GHz | 1.059 | 1.067 | 1.077 | |
 | Rollett K, low range | least from 10 MHz to 30 GHz | 5.29 | 5.62 | 6.11 | |
-| mu, low range | least from 10 MHz to 30 GHz | 1.070 | 1.078 | 1.088 | |
+| mu, low range | least from 10 MHz to 30 GHz | 1.064 | 1.072 | 1.083 | |
 | Noise figure, high range | 1 GHz, -40 and 125 C, 1.08 and 1.32 V | 4.49 | | 6.35 | dB |
 | Output 1 dB compression, high range | 500 MHz, -40 and 125 C, 1.08 V | -0.78 | | 2.38 | dBm |
 | Output third-order intercept, high range | 500 and 520 MHz, tt, slow and fast at their own supply and temperature | 10.24 | 12.05 | 14.45 | dBm |
@@ -158,8 +158,8 @@ Every binding row is met. Four stretch rows are missed, none of which gates the 
 
 | Row | Target | Worst | Where |
 |---|---|---|---|
-| -3 dB bandwidth, high range, stretch | at least 4 GHz | 2.572 GHz | slow, 125 C, 1.2 V |
-| -3 dB bandwidth, low range, stretch | at least 4 GHz | 3.250 GHz | slow, 125 C, 1.08 V |
+| -3 dB bandwidth, high range, stretch | at least 4 GHz | 2.575 GHz | slow, 125 C, 1.2 V |
+| -3 dB bandwidth, low range, stretch | at least 4 GHz | 3.255 GHz | slow, 125 C, 1.08 V |
 | S21 at 1 GHz, high range, stretch | 10.5 to 13.5 dB | 10.47 dB | fast, -40 C, 1.08 V |
 | S21 at 1 GHz, low range, stretch | 4.5 to 7.5 dB | 3.94 dB | fast, -40 C, 1.08 V |
 
@@ -215,27 +215,27 @@ Fitted by the model bench of run S at each corner, at the corner's own supply an
 | Parameter | Unit | tt | slow | fast |
 |---|---|---|---|---|
 | r_in_high | ohm | 48.42 | 67.45 | 35.73 |
-| r_out_high | ohm | 46.89 | 63.17 | 35.29 |
+| r_out_high | ohm | 46.89 | 63.18 | 35.29 |
 | gain_high | V/V | 7.324 | 7.245 | 7.109 |
 | shelf_high | V/V | 3.656 | 2.974 | 4.648 |
-| f_shelf_high | MHz | 30.48 | 18.59 | 48.80 |
-| f_pole_high | GHz | 4.279 | 3.368 | 5.515 |
-| q_pole_high |  | 0.586 | 0.582 | 0.603 |
-| r_in_low | ohm | 42.29 | 59.23 | 31.02 |
+| f_shelf_high | MHz | 30.48 | 18.58 | 48.80 |
+| f_pole_high | GHz | 4.286 | 3.372 | 5.526 |
+| q_pole_high |  | 0.586 | 0.581 | 0.603 |
+| r_in_low | ohm | 42.28 | 59.23 | 31.02 |
 | r_out_low | ohm | 46.30 | 62.75 | 34.55 |
-| gain_low | V/V | 3.734 | 3.687 | 3.692 |
-| shelf_low | V/V | 3.125 | 2.826 | 2.577 |
-| f_shelf_low | MHz | 22.65 | 17.36 | 20.45 |
-| leg_low | V/V | 1.893 | 1.579 | 3.087 |
-| f_leg_low | MHz | 55.43 | 36.11 | 80.93 |
-| f_pole_low | GHz | 5.376 | 4.118 | 6.996 |
-| q_pole_low |  | 0.617 | 0.610 | 0.619 |
+| gain_low | V/V | 3.734 | 3.688 | 3.693 |
+| shelf_low | V/V | 3.125 | 2.825 | 2.577 |
+| f_shelf_low | MHz | 22.64 | 17.35 | 20.44 |
+| leg_low | V/V | 1.893 | 1.580 | 3.087 |
+| f_leg_low | MHz | 55.43 | 36.10 | 80.93 |
+| f_pole_low | GHz | 5.387 | 4.126 | 7.013 |
+| q_pole_low |  | 0.617 | 0.610 | 0.620 |
 | v_sat | V | 1.227 | 1.163 | 1.424 |
 | Model S21 at 100 MHz, high range | dB | 11.74 | 11.41 | 11.67 |
 | Transistor S21 at 100 MHz, high range | dB | 11.65 | 11.30 | 11.59 |
 | Model S21 at 100 MHz, low range | dB | 5.97 | 5.37 | 6.49 |
 | Transistor S21 at 100 MHz, low range | dB | 6.00 | 5.36 | 6.59 |
-| Model OIP3, high range | dBm | 12.01 | 10.18 | 14.43 |
+| Model OIP3, high range | dBm | 12.02 | 10.18 | 14.43 |
 | Transistor OIP3, high range | dBm | 12.05 | 10.24 | 14.45 |
 
 The two tones of the intercept bench start in antiphase, so that their switch-on carries almost no energy below 100 MHz. Started in phase, as in the resistance record of commit 8cae827, the shelves' decaying response leaked into the product bins and read the transistors' intercept low, by 0.95 dB at fast (13.14 against 14.10 dBm). A 150 ns run with the tones in phase and the first 100 ns left out gave 14.04 dBm there.
@@ -251,9 +251,9 @@ pre_osdi build/model/antler_step.osdi
 
 NAMP VDD VSS RFIN RFOUT RANGE antler_tt
 .model antler_tt antler_step_model r_in_high=48.42 r_out_high=46.89 gain_high=7.324
-+ shelf_high=3.656 f_shelf_high=30.48e6 f_pole_high=4.279e9 q_pole_high=0.586
-+ r_in_low=42.29 r_out_low=46.30 gain_low=3.734 shelf_low=3.125 f_shelf_low=22.65e6
-+ leg_low=1.893 f_leg_low=55.43e6 f_pole_low=5.376e9 q_pole_low=0.617 v_sat=1.227
++ shelf_high=3.656 f_shelf_high=30.48e6 f_pole_high=4.286e9 q_pole_high=0.586
++ r_in_low=42.28 r_out_low=46.30 gain_low=3.734 shelf_low=3.125 f_shelf_low=22.64e6
++ leg_low=1.893 f_leg_low=55.43e6 f_pole_low=5.387e9 q_pole_low=0.617 v_sat=1.227
 ```
 
 Keep the board's DC blocks and choke around the model as in the application circuit, because RFOUT returns its current to VDD.
@@ -270,7 +270,7 @@ Every figure above names one of these runs. They simulate the core as Magic extr
 
 | Run | What | Extraction | Date | Commit |
 |---|---|---|---|---|
-| S | `signoff run` on both configurations, by the CI script in a fresh clone | resistance | 2026-12-26 | 2982b2c |
+| S | `signoff run` on both configurations, by the CI script in a fresh clone | resistance | 2026-12-26 | 897caea |
 | P | `make datasheet`: two-port, compression and swept noise benches at tt, slow and fast, and the layout plot | resistance | 2026-12-25 | 72e55d6 |
 | C | `make crossings` (records/crossings.md) | capacitance | 2026-12-25 | af00708 |
 | O | `make overload` (records/overload.md) | capacitance | 2026-12-25 | 4c662da |

@@ -284,7 +284,7 @@ The table gives one run of each bench at tt, 1.2 V and 27 C (ngspice CPU time, u
 | opened | 32 | 0.81 s | 0.72 s | no core in the bench | 0.4 |
 | model | 9 | 28 s | 148 s | fails, see the model fit | 18.8 |
 
-The gain benches are the two-port decks with a sweep of three points around 100 MHz, which is all that the project's mismatch rows at every corner read, and their run time is mostly the operating point (hand run at fast, -40 C, 1.08 V, which gave the two-port bench's 11.101 dB). The runs include the planted faults. With the extraction, the run folders and antler_core's own configuration (about 7 CPU-minutes), a whole `make test` comes to about 114 CPU-minutes by this table, against 177 with KLU alone and 295 without it. The capacitance-only sign-off took 43 CPU-minutes. The CI script's run on commit 2982b2c took 132.5 CPU-minutes (1228 s on 8 cores), and its run on commit a1bfa83, before the gain benches, 149.1 CPU-minutes. Both are above this table's sums, because eight runs at once slow each other.
+The gain benches are the two-port decks with a sweep of three points around 100 MHz, which is all that the project's mismatch rows at every corner read, and their run time is mostly the operating point (hand run at fast, -40 C, 1.08 V, which gave the two-port bench's 11.101 dB). The runs include the planted faults. With the extraction, the run folders and antler_core's own configuration (about 7 CPU-minutes), a whole `make test` comes to about 114 CPU-minutes by this table, against 177 with KLU alone and 295 without it. The capacitance-only sign-off took 43 CPU-minutes. The CI script's runs on commits 2982b2c and 897caea took 132.5 and 126.7 CPU-minutes (1228 and 1161 s on 8 cores), and its run on commit a1bfa83, before the gain benches, 149.1 CPU-minutes. Both are above this table's sums, because eight runs at once slow each other.
 
 These changes brought it under the 150 CPU-minutes that CI allows on a 2-core machine:
 - KLU in the transient decks (chain, p1db and supply), never in `[spice] options`, which the noise deck also gets.
