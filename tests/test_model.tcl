@@ -215,6 +215,9 @@ set osdi [file join $root build model antler_step.osdi]
 
 proc compiled_deck {name} {
     global cases scratch osdi
+    if {![file exists $osdi]} {
+        error "$osdi is missing; run make model"
+    }
     set handle [open [file join $cases $name]]
     set deck [string map [list @OSDI@ $osdi] [read $handle]]
     close $handle
@@ -225,9 +228,7 @@ proc compiled_deck {name} {
     return [run_ngspice $path]
 }
 
-if {![file exists $osdi]} {
-    report 0 "compiled model" "$osdi is missing; run make model"
-} elseif {[catch {compiled_deck model_two_port.sp} message]} {
+if {[catch {compiled_deck model_two_port.sp} message]} {
     report 0 "compiled model" $message
 } else {
     set high [rf::read_s2p [file join $scratch model_high.s2p]]
@@ -245,9 +246,7 @@ if {![file exists $osdi]} {
 # run compiled model shelves
 # Between matched ports S21 is half the open-circuit gain times the shelves.
 # The low range's leg must not act in the high range.
-if {![file exists $osdi]} {
-    report 0 "compiled model shelves" "$osdi is missing; run make model"
-} elseif {[catch {compiled_deck model_shelf.sp} message]} {
+if {[catch {compiled_deck model_shelf.sp} message]} {
     report 0 "compiled model shelves" $message
 } else {
     set high [rf::read_s2p [file join $scratch shelf_high.s2p]]
@@ -268,9 +267,7 @@ if {![file exists $osdi]} {
 
 # drive compiled model into its limit
 # The output settles at v_sat across the divider of r_out and the 50 ohm load.
-if {![file exists $osdi]} {
-    report 0 "compiled model, large drive" "$osdi is missing; run make model"
-} elseif {[catch {compiled_deck model_large_signal.sp} output]} {
+if {[catch {compiled_deck model_large_signal.sp} output]} {
     report 0 "compiled model, large drive" $output
 } else {
     check "model output limit" {
