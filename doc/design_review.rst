@@ -169,7 +169,7 @@ The drawn core, the model and the datasheet, signed off on a capacitance-only ex
    * - D2
      - Currents of 11 to 13 mA at tt passed single Via3 cuts rated 0.4 mA, a 2 um Metal4 lane rated 4 mA carried both stages, and 0.6 to 0.8 um bars carried 4 to 7 mA (SG13G2 Process Specification, section 2.15).
      - Robustness
-     - A table of branch currents at the largest-current corner (fast, -40 C, 1.32 V) in the layout script, which sizes every strap and array to half its limit for 125 C and refuses a layout below that. The smallest margin is 2.1.
+     - A table of branch currents at the largest-current corner (fast, -40 C, 1.32 V) in the layout script, which sizes every strap and array to half its limit for 125 C and refuses a layout below that. The smallest margin is 2.0.
      - ``make layout``, which prints the table, and the design notes
    * - D3
      - Each R_F segment end had one Via2 cut and 36 to 49 um of 0.5 um Metal3 with single Via3 cuts, so R_F1 was about 172 ohm against 123 ohm.

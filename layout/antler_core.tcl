@@ -6,13 +6,14 @@ set out build/layout/antler_core.gds
 # Largest DC current of each branch in mA over tt, slow and fast at the
 # supply and temperature ends, both ranges, from the schematic chain run
 # in the design notes. All peak at fast and -40 C, R_D at 1.08 V and the
-# others at 1.32 V. The fixed R_i1 leg peaks in the low range.
+# others at 1.32 V. The fixed R_i1 leg peaks in the low range. Stage 1's
+# branches were measured again once the alpha sinks were raised.
 array set current {
-    m1       17.8
-    fixed    11.9
-    switched 10.5
-    bleed    11.4
-    rd       6.36
+    m1       18.7
+    fixed    13.5
+    switched 11.1
+    bleed    12.1
+    rd       6.65
     m2       20.0
     buffer  0.1
 }

@@ -25,6 +25,11 @@ proc antenna::count {path} {
         error "$path ends before </report-database>"
     }
 
+    # take the checked cell
+    if {[regexp -all {<top-cell>} $text] != 1 || ![regexp {<top-cell>([^<]+)</top-cell>} $text -> top]} {
+        error "$path names no single top cell"
+    }
+
     # collect the declared rules
     set rules {}
     foreach {match name} [regexp -all -inline {<category>\s*<name>([^<]*)</name>} $text] {
@@ -64,7 +69,7 @@ proc antenna::count {path} {
         }
         dict incr counts $rule
     }
-    return [dict create rules $rules counts $counts]
+    return [dict create top $top rules $rules counts $counts]
 }
 
 # List what shows that the deck did not run to its end
@@ -143,6 +148,12 @@ proc antenna::main {arguments} {
     say "reading $report"
     if {[catch {count $report} result]} {
         error [join [concat $problems [list $result]] "; "]
+    }
+
+    # check the deck ran on the cell of the GDS
+    # A run on another cell, or on an empty one, would report no violations.
+    if {[info exists folder] && [dict get $result top] ne [file rootname [file tail $path]]} {
+        lappend problems "the deck checked cell [dict get $result top], not [file rootname [file tail $path]]"
     }
     set total 0
     dict for {rule number} [dict get $result counts] {

@@ -7,6 +7,7 @@ set known [antenna::count [file join $cases antenna_known.lyrdb]]
 check "known report rules" {dict get $known rules} {Ant.a Ant.b_Metal5 Ant.b_TopMetal1 Ant.g}
 check "known report counts" {dict get $known counts} {Ant.b_Metal5 2 Ant.b_TopMetal1 1}
 check "clean report counts" {dict get [antenna::count [file join $cases antenna_clean.lyrdb]] counts} {}
+check "known report cell" {dict get $known top} case
 
 # run the script on reports
 set run [run_figures antenna.tcl [file join $cases antenna_known.lyrdb]]
@@ -21,6 +22,14 @@ foreach name {truncated garbled unclosed missing} {
     check_script_fails "script rejects antenna_$name.lyrdb" antenna.tcl [file join $cases antenna_$name.lyrdb]
 }
 check_error "count refuses a report cut short" {antenna::count [file join $cases antenna_truncated.lyrdb]}
+set headless [file join $scratch antenna_no_cell.lyrdb]
+set handle [open [file join $cases antenna_clean.lyrdb]]
+set text [regsub {<top-cell>case</top-cell>} [read $handle] ""]
+close $handle
+set handle [open $headless w]
+puts -nonewline $handle $text
+close $handle
+check_error "count refuses a report without its cell" {antenna::count $headless}
 
 # judge the deck's run
 set finished "25-Dec-2026 22:38:36 | INFO    | Completed running Antenna checks."

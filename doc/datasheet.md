@@ -196,7 +196,7 @@ Every path that carries current or sets gain is a strap or a via array sized by 
 | Pin | Layer and place | Note |
 |---|---|---|
 | VSS | TopMetal2 mesh over the spine, labelled near stage 1 | Both stages and the peaking switch return through the mesh. Join it to your ground over its whole length, since the figures assume the ground at the label. |
-| VDD | TopMetal1 plate over the drain load | carries up to 17.8 mA |
+| VDD | TopMetal1 plate over the drain load | carries up to 18.7 mA |
 | RFIN | Metal5 at M1's gate | |
 | RFOUT | TopMetal1 at M2's drain | carries the choke current, up to 20.0 mA |
 | VG1, VG2, VB | Metal3 | from the replica bias |

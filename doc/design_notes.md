@@ -148,15 +148,15 @@ The layout script sizes every strap and via array from the largest DC current of
 
 | Branch | tt, 1.2 V, 27 C | Largest | Where |
 |---|---|---|---|
-| M1 drain and source | 11.1 mA | 17.8 mA | high range |
-| Fixed R_i1 leg | 7.55 mA | 11.9 mA | low range |
-| Switched R_i1 leg and XSI | 6.76 mA | 10.5 mA | high range |
-| Bleed and R_B | 6.96 mA | 11.4 mA | high range |
-| R_D | 4.10 mA | 6.36 mA | high range, 1.08 V |
+| M1 drain and source | 11.1 mA | 17.8 mA (18.68 mA) | high range |
+| Fixed R_i1 leg | 7.55 mA | 11.9 mA (13.44 mA) | low range |
+| Switched R_i1 leg and XSI | 6.76 mA | 10.5 mA (11.06 mA) | high range |
+| Bleed and R_B | 6.96 mA | 11.4 mA (12.07 mA) | high range |
+| R_D | 4.10 mA | 6.36 mA (6.65 mA) | high range, 1.08 V |
 | M2, R_i2 and RFOUT | 13.0 mA | 20.0 mA | both ranges |
 | Core VSS | 24.0 mA | 37.8 mA | high range |
 
-Every path carries at most half of its limit in the SG13G2 Process Specification, section 2.15 (11 years at 105 C), because the specification runs to 125 C, where the same life allows about half the current (Black's equation with 0.9 eV and a current exponent of 2). TopMetal2 and TopVia2 take TopMetal1's and TopVia1's figures, which their thickness and cut size only make safer. The smallest margin, limit over current, is 2.1, on the D1 trunk and M1's drain strips. `make layout` prints the whole table.
+Every path carries at most half of its limit in the SG13G2 Process Specification, section 2.15 (11 years at 105 C), because the specification runs to 125 C, where the same life allows about half the current (Black's equation with 0.9 eV and a current exponent of 2). TopMetal2 and TopVia2 take TopMetal1's and TopVia1's figures, which their thickness and cut size only make safer. The figures in parentheses are the largest currents after the alpha sinks were raised (hand runs of the same kind at fast, -40 C, 1.08 and 1.32 V on commit 8552f5a with the sinks of the section on mismatch rows below), and the layout script now holds them. The smallest margin, limit over current, is 2.0, on the D1 lane and M1's drain strips (95 Via1 cuts for 18.7 mA against 38 mA). `make layout` prints the whole table.
 
 ## Wiring budgets
 
@@ -298,7 +298,11 @@ The planted R_T slip (tests/faults/rt_segment_typo.patch) was caught on capacita
 
 ## Mismatch rows on the resistance extraction
 
-The first CI run with every row on the resistance extraction (commit d9e0a63) missed two rows of the project's own. Mismatch sample 16 read 10.441 dB in the high range at fast, -40 C and 1.08 V and 4.391 dB in the low range at slow, 125 C and 1.08 V, against 10.5 and 4.5 dB. The same sample is the lowest at every corner, about 0.5 dB under the nominal netlist. The alpha sinks of the input-stage servo were raised, the fixed one from 9.5 to 10 units and the switched one from 6.5 to 6.6, so alpha rose 3.75% in the high range and 5.3% in the low range. In hand runs of `signoff sim` on that change, sample 16 read 10.587 and 4.793 dB there, the low range's highest point (fast, -40 C, 1.32 V, nominal) rose from 6.28 to 6.59 dB, the low-range S11 there went from -11.62 to -11.34 dB, the noise figure at fast, 125 C and 1.08 V fell from 6.46 to 6.35 dB, and the supply current at tt rose from 26.27 to 27.19 mA (28.78 mA at most over the 20 samples). A high-range alpha of 17.2 units gave 27.96 mA at tt for 0.07 dB more, so the high range was left at 16.6 units. Centring the gain by ratios that cost no current is still to be done.
+The first CI run with every row on the resistance extraction (commit d9e0a63) missed two rows of the project's own. Mismatch sample 16 read 10.441 dB in the high range at fast, -40 C and 1.08 V and 4.391 dB in the low range at slow, 125 C and 1.08 V, against 10.5 and 4.5 dB. The same sample is the lowest at every corner, about 0.5 dB under the nominal netlist.
+
+The first fix raised the fixed alpha sink from 9.5 to 10 units and the switched one from 6.5 to 6.6, so alpha rose 3.75% in the high range and 5.3% in the low range. Sample 16 then read 10.587 and 4.793 dB and every row was met (CI runs on commits 2982b2c and 897caea), but the layout script's current table still held the branch currents of the old sinks. Measured again, M1 drew 19.27 mA at fast, -40 C and 1.32 V, and its 95 drain Via1 cuts would carry more than half their limit (19.0 mA), which the script refuses. A high-range alpha of 17.2 units had given 0.07 dB more again for 27.96 mA at tt.
+
+The sinks are now 10 units fixed and 6.3 switched (31.5 um in six fingers), so the high range gets 1.9% more alpha than the original and the low range 5.3%. In hand runs of `signoff sim` on that change, M1 drew 18.68 mA at most (a margin of 2.03 on its drain cuts), sample 16 read 10.534 dB in the high range at fast, -40 C and 1.08 V and 4.793 dB in the low range at slow, 125 C and 1.08 V, and the 20 samples drew 28.38 mA at most at tt. The high-range row is met by 0.03 dB only. Centring the gain by ratios that cost no current is still to be done.
 
 ## Netlist lint for drawn cells
 
