@@ -4,12 +4,12 @@ antler-step is a 50-ohm broadband gain block for the IF and baseband strip of a 
 
 ## Features
 
-- 11.65 dB (high range) or 6.00 dB (low range) at 100 MHz, typical
-- -3 dB bandwidth of at least 2.57 GHz in both ranges at every corner
-- S11 and S22 at most -10.4 dB from 100 MHz to 2 GHz
-- Noise figure of 6.35 dB at 1 GHz at most over corners, supply and temperature
-- Output 1 dB compression of -0.78 dBm at 500 MHz at the slow corner, from a 12 ns transient
-- 27.2 mA from 1.2 V at 27 C, choke-fed output stage included
+- 11.58 dB (high range) or 6.00 dB (low range) at 100 MHz, typical
+- -3 dB bandwidth of at least 2.55 GHz in both ranges at every corner
+- S11 and S22 at most -10.3 dB from 100 MHz to 2 GHz
+- Noise figure of 6.39 dB at 1 GHz at most over corners, supply and temperature
+- Output 1 dB compression of -0.90 dBm at 500 MHz at the slow corner, from a 12 ns transient
+- 26.8 mA from 1.2 V at 27 C, choke-fed output stage included
 - Unconditionally stable (K and mu above 1) from 10 MHz to 30 GHz
 - Drawn core of 530.8 x 549.6 um, the replica bias not yet drawn
 - Verilog-A model for system simulation
@@ -73,7 +73,7 @@ The benches of this datasheet use exactly these parts. Their choke is an ideal 1
 |---|---|---|
 | Supply | 1.08 to 1.32 V. No run covers a higher supply. | |
 | Temperature | -40 to 125 C | |
-| Largest supply current | 41.61 mA (fast, -40 C, 1.32 V, high range) | S |
+| Largest supply current | 41.01 mA (fast, -40 C, 1.32 V, high range) | S |
 | Largest burst after which the gain is within 0.1 dB 0.1 us later | -10 dBm available for 100 ns (high range, tt). A 1 us burst at -10 dBm leaves 0.36 dB. | O |
 | Recovery after a 0 dBm burst of 100 ns | within 0.5 dB from 0.05 us, within 0.1 dB from 1 us (high range) and 2 us (low range) | O |
 | Recovery after a 0 dBm burst of 1 us | up to 1.44 dB (high range) and 1.69 dB (low range) high at 0.1 to 0.2 us, within 0.5 dB from 2 us and within 0.1 dB from 5 us (1 us and 2 us at fast) | O |
@@ -88,15 +88,15 @@ Current of one instance in the high range, VDD plus the choke, 30 us after a 10 
 
 | Corner | -40 C, 1.08 V | -40 C, 1.32 V | 27 C, 1.2 V | 125 C, 1.08 V | 125 C, 1.32 V |
 |---|---|---|---|---|---|
-| tt | 31.98 mA | 33.93 mA | 27.19 mA | 22.83 mA | 24.15 mA |
-| slow | 25.90 mA | 27.69 mA | | 18.79 mA | 19.88 mA |
-| fast | 39.49 mA | 41.61 mA | | 27.87 mA | 29.95 mA |
+| tt | 31.51 mA | 33.42 mA | 26.81 mA | 22.53 mA | 23.83 mA |
+| slow | 25.50 mA | 27.26 mA | | 18.54 mA | 19.60 mA |
+| fast | 38.92 mA | 41.01 mA | | 27.51 mA | 29.58 mA |
 
 The corners are those of the sign-off. The slow corner combines ss transistors with worst-case resistors and caps, and the fast corner ff transistors with best-case ones.
 
 ## Operating point
 
-The table gives the operating point at tt, 1.2 V and 27 C, 30 us after a 10 us supply ramp, from a transient of the sp_high and sp_low run decks of `signoff sim --schematic` on commit f2f2f14, with 0 V sources added to a copy of the cells to read the device currents. These are schematic figures. The wiring of the drawn core lowered the supply current at tt to 26.3 mA (the chain bench on the resistance extraction, a hand run of `signoff sim` on commit 7740a95), and the larger alpha sinks of commit 8797218 raised it to 27.2 mA (run S), with Gm1 about 4% higher in the high range and 5% in the low range than the table's operating point.
+The table gives the operating point at tt, 1.2 V and 27 C, 30 us after a 10 us supply ramp, from a transient of the sp_high and sp_low run decks of `signoff sim --schematic` on commit f2f2f14, with 0 V sources added to a copy of the cells to read the device currents. These are schematic figures. The wiring of the drawn core lowered the supply current at tt to 26.3 mA (the chain bench on the resistance extraction, a hand run of `signoff sim` on commit 7740a95), and the larger alpha sinks of commit 8a5cbca raised it to 26.8 mA (run S), with alpha 1.9% higher in the high range and 5.3% in the low range than at the table's operating point.
 
 | Quantity | High range | Low range |
 |---|---|---|
@@ -116,35 +116,35 @@ Minimum, typical and maximum over the tt, slow and fast corners, each at -40, 27
 
 | Parameter | Conditions | Min | Typ | Max | Unit |
 |---|---|---|---|---|---|
-| Gain, high range | S21 at 100 MHz | 11.08 | 11.65 | 12.05 | dB |
-| Gain, high range | S21 at 1 GHz | 10.47 | 11.52 | 12.04 | dB |
+| Gain, high range | S21 at 100 MHz | 11.03 | 11.58 | 11.96 | dB |
+| Gain, high range | S21 at 1 GHz | 10.42 | 11.44 | 11.94 | dB |
 | Gain, low range | S21 at 100 MHz | 5.36 | 6.00 | 6.59 | dB |
 | Gain, low range | S21 at 1 GHz | 3.94 | 4.93 | 5.47 | dB |
-| Gain, high range, mismatch | 20 samples, tt, 1.2 V, 27 C | 11.15 | | 11.95 | dB |
+| Gain, high range, mismatch | 20 samples, tt, 1.2 V, 27 C | 11.07 | | 11.90 | dB |
 | Gain, low range, mismatch | 20 samples, tt, 1.2 V, 27 C | 5.42 | | 6.34 | dB |
-| Gain, high range, mismatch | 20 samples at every corner, 1.08 V at -40 and 125 C, and -40 C at 1.32 V | 10.59 | | 12.27 | dB |
+| Gain, high range, mismatch | 20 samples at every corner, 1.08 V at -40 and 125 C, and -40 C at 1.32 V | 10.53 | | 12.19 | dB |
 | Gain, low range, mismatch | 20 samples at every corner, 125 C at 1.08 V and -40 C at 1.32 V | 4.79 | | 6.90 | dB |
-| -3 dB bandwidth, high range | from S21 at 100 MHz | 2.575 | 3.470 | 4.334 | GHz |
+| -3 dB bandwidth, high range | from S21 at 100 MHz | 2.556 | 3.446 | 4.303 | GHz |
 | -3 dB bandwidth, low range | from S21 at 100 MHz | 3.255 | 3.896 | 4.375 | GHz |
-| S11, high range | worst from 100 MHz to 2 GHz | -16.42 | -15.69 | -10.45 | dB |
-| S22, high range | worst from 100 MHz to 2 GHz | -15.37 | -15.25 | -12.51 | dB |
+| S11, high range | worst from 100 MHz to 2 GHz | -16.40 | -15.60 | -10.34 | dB |
+| S22, high range | worst from 100 MHz to 2 GHz | -15.43 | -15.30 | -12.57 | dB |
 | S11, low range | worst from 100 MHz to 2 GHz | -15.62 | -15.20 | -11.34 | dB |
 | S22, low range | worst from 100 MHz to 2 GHz | -15.59 | -15.48 | -12.42 | dB |
-| Rollett K, high range | least from 10 MHz to 30 GHz | 3.60 | 3.88 | 4.34 | |
+| Rollett K, high range | least from 10 MHz to 30 GHz | 3.62 | 3.89 | 4.34 | |
 | mu, high range | least from 10 MHz to 30 GHz | 1.059 | 1.067 | 1.077 | |
 | Rollett K, low range | least from 10 MHz to 30 GHz | 5.29 | 5.62 | 6.11 | |
 | mu, low range | least from 10 MHz to 30 GHz | 1.064 | 1.072 | 1.083 | |
-| Noise figure, high range | 1 GHz, -40 and 125 C, 1.08 and 1.32 V | 4.49 | | 6.35 | dB |
-| Output 1 dB compression, high range | 500 MHz, -40 and 125 C, 1.08 V | -0.78 | | 2.38 | dBm |
-| Output third-order intercept, high range | 500 and 520 MHz, tt, slow and fast at their own supply and temperature | 10.24 | 12.05 | 14.45 | dBm |
-| Supply current | tt, 1.2 V, 27 C, high range | | 27.19 | | mA |
-| Supply current, mismatch | 20 samples, tt, 1.2 V, 27 C | 24.96 | | 28.78 | mA |
-| Gain in a transient, high range | 100 MHz tone after a supply ramp, -40 and 125 C, 1.08 and 1.32 V | 11.07 | 11.64 | 11.92 | dB |
+| Noise figure, high range | 1 GHz, -40 and 125 C, 1.08 and 1.32 V | 4.53 | | 6.39 | dB |
+| Output 1 dB compression, high range | 500 MHz, -40 and 125 C, 1.08 V | -0.90 | | 2.34 | dBm |
+| Output third-order intercept, high range | 500 and 520 MHz, tt, slow and fast at their own supply and temperature | 10.12 | 11.92 | 14.32 | dBm |
+| Supply current | tt, 1.2 V, 27 C, high range | | 26.81 | | mA |
+| Supply current, mismatch | 20 samples, tt, 1.2 V, 27 C | 24.61 | | 28.38 | mA |
+| Gain in a transient, high range | 100 MHz tone after a supply ramp, -40 and 125 C, 1.08 and 1.32 V | 11.02 | 11.57 | 11.85 | dB |
 | Gain in a transient, low range | as above | 5.35 | 5.99 | 6.59 | dB |
-| Bias settling | after a 10 us supply ramp, -40 and 125 C, 1.08 and 1.32 V | 10.73 | | 17.49 | us |
+| Bias settling | after a 10 us supply ramp, -40 and 125 C, 1.08 and 1.32 V | 10.77 | | 17.43 | us |
 | Servo phase margin | each servo, -40 and 125 C, 1.08 and 1.32 V | 72.9 | | 103.2 | deg |
 
-The gain is not flat in band in the low range. It falls from 5.36 to 6.59 dB at 100 MHz to 3.94 to 5.47 dB at 1 GHz, under the 4.5 dB edge of its window at fast and at tt (3.94 dB at fast, -40 C and 1.08 V, and 4.30 dB at tt, -40 C and 1.08 V), because 100 MHz sits on the coupling corner of the switched R_F1 leg. The high range holds its window at 1 GHz except at fast, -40 C and 1.08 V (10.47 dB). Design for 4 to 5.5 dB in band in the low range until the coupling plan is rebalanced.
+The gain is not flat in band in the low range. It falls from 5.36 to 6.59 dB at 100 MHz to 3.94 to 5.47 dB at 1 GHz, under the 4.5 dB edge of its window at fast and at tt (3.94 dB at fast, -40 C and 1.08 V, and 4.30 dB at tt, -40 C and 1.08 V), because 100 MHz sits on the coupling corner of the switched R_F1 leg. The high range holds its window at 1 GHz except at fast, -40 C and 1.08 V (10.42 dB). Design for 4 to 5.5 dB in band in the low range until the coupling plan is rebalanced.
 
 The capacitance-only extraction of the same layout reads 0.5 to 0.7 dB more gain and 5 to 7% more bandwidth (records of commit 8cae827 in the design notes), so a simulation of the core without its wiring resistance overstates it.
 
@@ -158,12 +158,12 @@ Every binding row is met. Four stretch rows are missed, none of which gates the 
 
 | Row | Target | Worst | Where |
 |---|---|---|---|
-| -3 dB bandwidth, high range, stretch | at least 4 GHz | 2.575 GHz | slow, 125 C, 1.2 V |
+| -3 dB bandwidth, high range, stretch | at least 4 GHz | 2.556 GHz | slow, 125 C, 1.2 V |
 | -3 dB bandwidth, low range, stretch | at least 4 GHz | 3.255 GHz | slow, 125 C, 1.08 V |
-| S21 at 1 GHz, high range, stretch | 10.5 to 13.5 dB | 10.47 dB | fast, -40 C, 1.08 V |
+| S21 at 1 GHz, high range, stretch | 10.5 to 13.5 dB | 10.42 dB | fast, -40 C, 1.08 V |
 | S21 at 1 GHz, low range, stretch | 4.5 to 7.5 dB | 3.94 dB | fast, -40 C, 1.08 V |
 
-The stretch row on the model's intercept (at least +5 dBm) is met, with +10.18 dBm at the slow corner.
+The stretch row on the model's intercept (at least +5 dBm) is met, with +10.07 dBm at the slow corner.
 
 ## Typical curves
 
@@ -214,13 +214,13 @@ Fitted by the model bench of run S at each corner, at the corner's own supply an
 
 | Parameter | Unit | tt | slow | fast |
 |---|---|---|---|---|
-| r_in_high | ohm | 48.42 | 67.45 | 35.73 |
-| r_out_high | ohm | 46.89 | 63.18 | 35.29 |
-| gain_high | V/V | 7.324 | 7.245 | 7.109 |
-| shelf_high | V/V | 3.656 | 2.974 | 4.648 |
-| f_shelf_high | MHz | 30.48 | 18.58 | 48.80 |
-| f_pole_high | GHz | 4.286 | 3.372 | 5.526 |
-| q_pole_high |  | 0.586 | 0.581 | 0.603 |
+| r_in_high | ohm | 48.80 | 67.96 | 36.00 |
+| r_out_high | ohm | 46.70 | 62.90 | 35.16 |
+| gain_high | V/V | 7.213 | 7.141 | 7.008 |
+| shelf_high | V/V | 3.660 | 2.967 | 4.657 |
+| f_shelf_high | MHz | 30.68 | 18.75 | 49.06 |
+| f_pole_high | GHz | 4.274 | 3.364 | 5.513 |
+| q_pole_high | | 0.586 | 0.581 | 0.603 |
 | r_in_low | ohm | 42.28 | 59.23 | 31.02 |
 | r_out_low | ohm | 46.30 | 62.75 | 34.55 |
 | gain_low | V/V | 3.734 | 3.688 | 3.693 |
@@ -229,14 +229,14 @@ Fitted by the model bench of run S at each corner, at the corner's own supply an
 | leg_low | V/V | 1.893 | 1.580 | 3.087 |
 | f_leg_low | MHz | 55.43 | 36.10 | 80.93 |
 | f_pole_low | GHz | 5.387 | 4.126 | 7.013 |
-| q_pole_low |  | 0.617 | 0.610 | 0.620 |
-| v_sat | V | 1.227 | 1.163 | 1.424 |
-| Model S21 at 100 MHz, high range | dB | 11.74 | 11.41 | 11.67 |
-| Transistor S21 at 100 MHz, high range | dB | 11.65 | 11.30 | 11.59 |
+| q_pole_low | | 0.617 | 0.610 | 0.620 |
+| v_sat | V | 1.207 | 1.145 | 1.401 |
+| Model S21 at 100 MHz, high range | dB | 11.66 | 11.34 | 11.61 |
+| Transistor S21 at 100 MHz, high range | dB | 11.58 | 11.23 | 11.53 |
 | Model S21 at 100 MHz, low range | dB | 5.97 | 5.37 | 6.49 |
 | Transistor S21 at 100 MHz, low range | dB | 6.00 | 5.36 | 6.59 |
-| Model OIP3, high range | dBm | 12.02 | 10.18 | 14.43 |
-| Transistor OIP3, high range | dBm | 12.05 | 10.24 | 14.45 |
+| Model OIP3, high range | dBm | 11.88 | 10.07 | 14.30 |
+| Transistor OIP3, high range | dBm | 11.92 | 10.12 | 14.32 |
 
 The two tones of the intercept bench start in antiphase, so that their switch-on carries almost no energy below 100 MHz. Started in phase, as in the resistance record of commit 8cae827, the shelves' decaying response leaked into the product bins and read the transistors' intercept low, by 0.95 dB at fast (13.14 against 14.10 dBm). A 150 ns run with the tones in phase and the first 100 ns left out gave 14.04 dBm there.
 
@@ -250,17 +250,17 @@ pre_osdi build/model/antler_step.osdi
 .endc
 
 NAMP VDD VSS RFIN RFOUT RANGE antler_tt
-.model antler_tt antler_step_model r_in_high=48.42 r_out_high=46.89 gain_high=7.324
-+ shelf_high=3.656 f_shelf_high=30.48e6 f_pole_high=4.286e9 q_pole_high=0.586
+.model antler_tt antler_step_model r_in_high=48.80 r_out_high=46.70 gain_high=7.213
++ shelf_high=3.660 f_shelf_high=30.68e6 f_pole_high=4.274e9 q_pole_high=0.586
 + r_in_low=42.28 r_out_low=46.30 gain_low=3.734 shelf_low=3.125 f_shelf_low=22.64e6
-+ leg_low=1.893 f_leg_low=55.43e6 f_pole_low=5.387e9 q_pole_low=0.617 v_sat=1.227
++ leg_low=1.893 f_leg_low=55.43e6 f_pole_low=5.387e9 q_pole_low=0.617 v_sat=1.207
 ```
 
 Keep the board's DC blocks and choke around the model as in the application circuit, because RFOUT returns its current to VDD.
 
 ### Accuracy
 
-On the core with its wiring resistance the model lies within 0.11 dB of the transistors at 100 MHz at every corner (0.090 dB at tt, 0.106 dB at slow and 0.102 dB at fast, run S), and its intercept within 0.06 dB of theirs. In hand runs of the model bench on commit ff0c543, before the alpha sinks were raised, the model follows the transistors within 0.11 dB from 10 to 300 MHz in both ranges. Above that the two poles cannot follow the peaking of the high range, and the high-range model departs by up to 0.51 dB up to 10 GHz (0.44 dB low near 1.8 GHz at tt, 0.51 dB low near 2.5 GHz at fast and 0.47 dB high at 10 GHz at slow). The low range stays within 0.23 dB up to 10 GHz. The shelves act ahead of the limit, so the model limits at the same output level below 100 MHz as in band. Its intercept is fitted at 500 MHz only.
+On the core with its wiring resistance the model lies within 0.11 dB of the transistors at 100 MHz at every corner (0.087 dB at tt, 0.104 dB at slow and 0.102 dB at fast, run S), and its intercept within 0.06 dB of theirs. In hand runs of the model bench on commit ff0c543, before the alpha sinks were raised, the model follows the transistors within 0.11 dB from 10 to 300 MHz in both ranges. Above that the two poles cannot follow the peaking of the high range, and the high-range model departs by up to 0.51 dB up to 10 GHz (0.44 dB low near 1.8 GHz at tt, 0.51 dB low near 2.5 GHz at fast and 0.47 dB high at 10 GHz at slow). The low range stays within 0.23 dB up to 10 GHz. The shelves act ahead of the limit, so the model limits at the same output level below 100 MHz as in band. Its intercept is fitted at 500 MHz only.
 
 Note that the model's agreement above 1 GHz is fitted, not predicted, because its poles come from the chain's response from 1 to 8 GHz. Only its S21 at 100 MHz is a prediction, since the fit never reads that point. The tanh stage puts the model's output intercept about 10 dB above its output 1 dB compression point (10.6 dB is the figure of a cubic), so the model compresses where a tanh with the transistors' intercept would, not where the transistors' own compression bench reads.
 
@@ -270,7 +270,7 @@ Every figure above names one of these runs. They simulate the core as Magic extr
 
 | Run | What | Extraction | Date | Commit |
 |---|---|---|---|---|
-| S | `signoff run` on both configurations, by the CI script in a fresh clone | resistance | 2026-12-26 | 897caea |
+| S | `signoff run` on both configurations, by the CI script in a fresh clone | resistance | 2026-12-26 | 8a5cbca |
 | P | `make datasheet`: two-port, compression and swept noise benches at tt, slow and fast, and the layout plot | resistance | 2026-12-25 | 72e55d6 |
 | C | `make crossings` (records/crossings.md) | capacitance | 2026-12-25 | af00708 |
 | O | `make overload` (records/overload.md) | capacitance | 2026-12-25 | 4c662da |

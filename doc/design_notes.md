@@ -284,7 +284,7 @@ The table gives one run of each bench at tt, 1.2 V and 27 C (ngspice CPU time, u
 | opened | 32 | 0.81 s | 0.72 s | no core in the bench | 0.4 |
 | model | 9 | 28 s | 148 s | fails, see the model fit | 18.8 |
 
-The gain benches are the two-port decks with a sweep of three points around 100 MHz, which is all that the project's mismatch rows at every corner read, and their run time is mostly the operating point (hand run at fast, -40 C, 1.08 V, which gave the two-port bench's 11.101 dB). The runs include the planted faults. With the extraction, the run folders and antler_core's own configuration (about 7 CPU-minutes), a whole `make test` comes to about 114 CPU-minutes by this table, against 177 with KLU alone and 295 without it. The capacitance-only sign-off took 43 CPU-minutes. The CI script's runs on commits 2982b2c and 897caea took 132.5 and 126.7 CPU-minutes (1228 and 1161 s on 8 cores), and its run on commit a1bfa83, before the gain benches, 149.1 CPU-minutes. Both are above this table's sums, because eight runs at once slow each other.
+The gain benches are the two-port decks with a sweep of three points around 100 MHz, which is all that the project's mismatch rows at every corner read, and their run time is mostly the operating point (hand run at fast, -40 C, 1.08 V, which gave the two-port bench's 11.101 dB). The runs include the planted faults. With the extraction, the run folders and antler_core's own configuration (about 7 CPU-minutes), a whole `make test` comes to about 114 CPU-minutes by this table, against 177 with KLU alone and 295 without it. The capacitance-only sign-off took 43 CPU-minutes. The CI script's runs on commits 2982b2c, 897caea and 8a5cbca took 132.5, 126.7 and 133.0 CPU-minutes (1228, 1161 and 1180 s on 8 cores), and its run on commit a1bfa83, before the gain benches, 149.1 CPU-minutes. Both are above this table's sums, because eight runs at once slow each other.
 
 These changes brought it under the 150 CPU-minutes that CI allows on a 2-core machine:
 - KLU in the transient decks (chain, p1db and supply), never in `[spice] options`, which the noise deck also gets.
@@ -294,7 +294,7 @@ These changes brought it under the 150 CPU-minutes that CI allows on a 2-core ma
 
 The model bench's two-tone deck stays without KLU, because one run on it failed with "timestep too small". The chain's tone costs most of a chain run, because ngspice restarts at a step of about 0.04 ns after each corner of the 0.4 ns grid source, which gives about 110 points per tone period in place of the 25 intended. That was not changed.
 
-The planted R_T slip (tests/faults/rt_segment_typo.patch) was caught on capacitance by one point at 13.52 dB (slow, 27 C, 1.32 V). On the resistance extraction it reaches only 12.86 dB there, but at fast, -40 C and 1.08 V it pulls the high-range S21 down to 10.31 dB, where the servo runs out of headroom for the larger Gm1, so s21_high still catches it (CI run on commit d9e0a63, and 8.93 dB in the CI run on commit 2982b2c, after the alpha sinks below were raised). A second circuit fault was added before that was known, a slipped decimal point in the input-stage servo's switched alpha sink (tests/faults/alpha_sink_decimal.patch), which drops the high-range S21 under its window at every point of the sweep (9.09 to 9.89 dB in the CI run on commit 2982b2c).
+The planted R_T slip (tests/faults/rt_segment_typo.patch) was caught on capacitance by one point at 13.52 dB (slow, 27 C, 1.32 V). On the resistance extraction it reaches only 12.86 dB there, but at fast, -40 C and 1.08 V it pulls the high-range S21 down to 10.31 dB, where the servo runs out of headroom for the larger Gm1, so s21_high still catches it (CI run on commit d9e0a63, and 9.55 dB in the CI run on commit 8a5cbca, after the alpha sinks below were raised). A second circuit fault was added before that was known, a slipped decimal point in the input-stage servo's switched alpha sink (tests/faults/alpha_sink_decimal.patch), which drops the high-range S21 under its window at every point of the sweep (9.07 to 9.88 dB in the CI run on commit 8a5cbca).
 
 ## Mismatch rows on the resistance extraction
 
@@ -302,7 +302,7 @@ The first CI run with every row on the resistance extraction (commit d9e0a63) mi
 
 The first fix raised the fixed alpha sink from 9.5 to 10 units and the switched one from 6.5 to 6.6, so alpha rose 3.75% in the high range and 5.3% in the low range. Sample 16 then read 10.587 and 4.793 dB and every row was met (CI runs on commits 2982b2c and 897caea), but the layout script's current table still held the branch currents of the old sinks. Measured again, M1 drew 19.27 mA at fast, -40 C and 1.32 V, and its 95 drain Via1 cuts would carry more than half their limit (19.0 mA), which the script refuses. A high-range alpha of 17.2 units had given 0.07 dB more again for 27.96 mA at tt.
 
-The sinks are now 10 units fixed and 6.3 switched (31.5 um in six fingers), so the high range gets 1.9% more alpha than the original and the low range 5.3%. In hand runs of `signoff sim` on that change, M1 drew 18.68 mA at most (a margin of 2.03 on its drain cuts), sample 16 read 10.534 dB in the high range at fast, -40 C and 1.08 V and 4.793 dB in the low range at slow, 125 C and 1.08 V, and the 20 samples drew 28.38 mA at most at tt. The high-range row is met by 0.03 dB only. Centring the gain by ratios that cost no current is still to be done.
+The sinks are now 10 units fixed and 6.3 switched (31.5 um in six fingers), so the high range gets 1.9% more alpha than the original and the low range 5.3%. In hand runs of `signoff sim` on that change, M1 drew 18.68 mA at most (a margin of 2.03 on its drain cuts), sample 16 read 10.534 dB in the high range at fast, -40 C and 1.08 V and 4.793 dB in the low range at slow, 125 C and 1.08 V, and the 20 samples drew 28.38 mA at most at tt. The CI run on commit 8a5cbca confirmed these figures (10.534 and 4.793 dB, 26.81 mA at tt and the high-range bandwidth at slow 2.556 GHz). The high-range row is met by 0.03 dB only. Centring the gain by ratios that cost no current is still to be done.
 
 ## Netlist lint for drawn cells
 
