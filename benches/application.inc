@@ -17,3 +17,12 @@ LCH SUPPLY X 1u
 RS X PIN 0.5
 RP SUPPLY PIN 18.8k
 .ends app_choke
+
+* supply connection
+* A bond wire's 1 nH and 0.1 ohm, so that signal current returned through VDD
+* meets the on-chip decap. VSS is down-bonded to the package paddle, so the
+* benches keep it ideal.
+.subckt app_supply BOARD PIN
+LBOND BOARD X 1n
+RBOND X PIN 0.1
+.ends app_supply

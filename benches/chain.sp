@@ -7,6 +7,7 @@
 .include "$ROOT/circuits/servo_out.sp"
 .include "$ROOT/circuits/replica_bias.sp"
 .include "$ROOT/circuits/antler_core.sp"
+.include "$ROOT/circuits/decap.sp"
 .include "$ROOT/circuits/antler_step.sp"
 
 * solver
@@ -24,9 +25,10 @@
 .param tone_amp = 20m
 
 * high range
-VDDH VDDH 0 pwl(0 0 10u {vdd})
+VDDH SUPPLYH 0 pwl(0 0 10u {vdd})
 VCHH CHH 0 pwl(0 0 10u {vdd})
-XH VDDH 0 RFINH RFOUTH VDDH antler_step
+XH VDDH 0 RFINH RFOUTH SUPPLYH antler_step
+XBONDH SUPPLYH VDDH app_supply
 XBINH P1H RFINH app_dc_in
 XBOUTH P2H RFOUTH app_dc_out
 XCHOKEH CHH RFOUTH app_choke
@@ -35,9 +37,10 @@ RSH SH P1H 50
 RLH P2H 0 50
 
 * low range
-VDDL VDDL 0 pwl(0 0 10u {vdd})
+VDDL SUPPLYL 0 pwl(0 0 10u {vdd})
 VCHL CHL 0 pwl(0 0 10u {vdd})
 XL VDDL 0 RFINL RFOUTL 0 antler_step
+XBONDL SUPPLYL VDDL app_supply
 XBINL P1L RFINL app_dc_in
 XBOUTL P2L RFOUTL app_dc_out
 XCHOKEL CHL RFOUTL app_choke

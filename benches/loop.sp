@@ -6,31 +6,36 @@
 .include "$ROOT/circuits/servo_in.sp"
 .include "$ROOT/circuits/servo_out.sp"
 .include "$ROOT/circuits/antler_core.sp"
+.include "$ROOT/circuits/decap.sp"
 
 * supplies
-VDD VDD 0 {vdd}
+VDD SUPPLY 0 {vdd}
 VRH RH 0 {vdd}
 VRL RL 0 0
 
 * high range, both loops broken between OUT and VG
-XREFH VDD 0 RH REFH RANGEHH servo_ref
-XINH VDD 0 RANGEHH REFH O_IN_HIGH G_IN_HIGH VBH servo_in
-XOUTH VDD 0 REFH O_OUT G_OUT servo_out
-XCOREH VDD 0 RFINH RFOUTH G_IN_HIGH G_OUT VBH RH antler_core
+XBONDH SUPPLY VDDH app_supply
+XDECAPH VDDH 0 decap
+XREFH VDDH 0 RH REFH RANGEHH servo_ref
+XINH VDDH 0 RANGEHH REFH O_IN_HIGH G_IN_HIGH VBH servo_in
+XOUTH VDDH 0 REFH O_OUT G_OUT servo_out
+XCOREH VDDH 0 RFINH RFOUTH G_IN_HIGH G_OUT VBH RH antler_core
 XBINH P1H RFINH app_dc_in
 XBOUTH P2H RFOUTH app_dc_out
-XCHOKEH VDD RFOUTH app_choke
+XCHOKEH SUPPLY RFOUTH app_choke
 RSH P1H 0 50
 RLH P2H 0 50
 
 * low range, input loop broken
-XREFL VDD 0 RL REFL RANGEHL servo_ref
-XINL VDD 0 RANGEHL REFL O_IN_LOW G_IN_LOW VBL servo_in
-XOUTL VDD 0 REFL VG2L VG2L servo_out
-XCOREL VDD 0 RFINL RFOUTL G_IN_LOW VG2L VBL RL antler_core
+XBONDL SUPPLY VDDL app_supply
+XDECAPL VDDL 0 decap
+XREFL VDDL 0 RL REFL RANGEHL servo_ref
+XINL VDDL 0 RANGEHL REFL O_IN_LOW G_IN_LOW VBL servo_in
+XOUTL VDDL 0 REFL VG2L VG2L servo_out
+XCOREL VDDL 0 RFINL RFOUTL G_IN_LOW VG2L VBL RL antler_core
 XBINL P1L RFINL app_dc_in
 XBOUTL P2L RFOUTL app_dc_out
-XCHOKEL VDD RFOUTL app_choke
+XCHOKEL SUPPLY RFOUTL app_choke
 RSL P1L 0 50
 RLL P2L 0 50
 

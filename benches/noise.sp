@@ -7,17 +7,19 @@
 .include "$ROOT/circuits/servo_out.sp"
 .include "$ROOT/circuits/replica_bias.sp"
 .include "$ROOT/circuits/antler_core.sp"
+.include "$ROOT/circuits/decap.sp"
 .include "$ROOT/circuits/antler_step.sp"
 
 * supplies
-VDD VDD 0 {vdd}
+VDD SUPPLY 0 {vdd}
 VRANGE RANGE 0 {vdd}
 
 * device and board
 XDUT VDD 0 RFIN RFOUT RANGE antler_step
+XBOND SUPPLY VDD app_supply
 XBIN P1 RFIN app_dc_in
 XBOUT P2 RFOUT app_dc_out
-XCHOKE VDD RFOUT app_choke
+XCHOKE SUPPLY RFOUT app_choke
 
 * ports
 * Both port resistors are noiseless because ngspice would give them the

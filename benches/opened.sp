@@ -1,12 +1,14 @@
 * antler-step servo loops opened at the gate line
 
+.include "$ROOT/benches/application.inc"
 .include "$ROOT/circuits/ota5.sp"
 .include "$ROOT/circuits/servo_ref.sp"
 .include "$ROOT/circuits/servo_in.sp"
 .include "$ROOT/circuits/servo_out.sp"
+.include "$ROOT/circuits/decap.sp"
 
 * supplies
-VDD VDD 0 {vdd}
+VDD SUPPLY 0 {vdd}
 VRH RH 0 {vdd}
 VRL RL 0 0
 
@@ -14,12 +16,18 @@ VRL RL 0 0
 VSWEEP SWEEP 0 0
 EVG VG 0 SWEEP 0 {vdd}
 
+* chips of both ranges
+XBONDH SUPPLY VDDH app_supply
+XDECAPH VDDH 0 decap
+XBONDL SUPPLY VDDL app_supply
+XDECAPL VDDL 0 decap
+
 * servos in both ranges
-XREFH VDD 0 RH REFH RANGEHH servo_ref
-XREFL VDD 0 RL REFL RANGEHL servo_ref
-XINH VDD 0 RANGEHH REFH IN_HIGH VG VBH servo_in
-XINL VDD 0 RANGEHL REFL IN_LOW VG VBL servo_in
-XOUT VDD 0 REFH OUT VG servo_out
+XREFH VDDH 0 RH REFH RANGEHH servo_ref
+XREFL VDDL 0 RL REFL RANGEHL servo_ref
+XINH VDDH 0 RANGEHH REFH IN_HIGH VG VBH servo_in
+XINL VDDL 0 RANGEHL REFL IN_LOW VG VBL servo_in
+XOUT VDDH 0 REFH OUT VG servo_out
 
 .save v(VG) v(IN_HIGH) v(IN_LOW) v(OUT)
 

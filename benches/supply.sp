@@ -7,6 +7,7 @@
 .include "$ROOT/circuits/servo_out.sp"
 .include "$ROOT/circuits/replica_bias.sp"
 .include "$ROOT/circuits/antler_core.sp"
+.include "$ROOT/circuits/decap.sp"
 .include "$ROOT/circuits/antler_step.sp"
 
 * solver
@@ -15,9 +16,10 @@
 * high range, quiet
 * The same instance, board and ramp as the chain bench's high-range half,
 * without the tone, for runs that need the supply current alone.
-VDDH VDDH 0 pwl(0 0 10u {vdd})
+VDDH SUPPLYH 0 pwl(0 0 10u {vdd})
 VCHH CHH 0 pwl(0 0 10u {vdd})
-XH VDDH 0 RFINH RFOUTH VDDH antler_step
+XH VDDH 0 RFINH RFOUTH SUPPLYH antler_step
+XBONDH SUPPLYH VDDH app_supply
 XBINH P1H RFINH app_dc_in
 XBOUTH P2H RFOUTH app_dc_out
 XCHOKEH CHH RFOUTH app_choke

@@ -143,8 +143,11 @@ proc main {} {
     set model_files [list $header [file join $root benches application.inc]]
 
     # start transistor two tones
+    # The transistors sit behind the bond wire, so the fit sees the return
+    # through VDD. The model returns its output port to its own VDD pin and has
+    # no decap, so the decks feed it from the board supply directly.
     set transistors [folder transistors $transistor_files \
-        ".subckt dut VDD VSS RFIN RFOUT RANGE\nXCHIP VDD VSS RFIN RFOUT RANGE antler_step\n.ends dut\n"]
+        ".subckt dut VDD VSS RFIN RFOUT RANGE\nXBOND VDD PIN app_supply\nXCHIP PIN VSS RFIN RFOUT RANGE antler_step\n.ends dut\n"]
     say "starting two_tone.sp in transistors"
     set two_tone [start_deck $transistors two_tone.sp]
 

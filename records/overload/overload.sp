@@ -7,6 +7,7 @@
 .include "$ROOT/circuits/servo_out.sp"
 .include "$ROOT/circuits/replica_bias.sp"
 .include "$ROOT/circuits/antler_core.sp"
+.include "$ROOT/circuits/decap.sp"
 .include "$ROOT/circuits/antler_step.sp"
 
 * burst level, length and range, one of each a run
@@ -45,14 +46,15 @@
 .param stop = {burst_end + after7 + span + 2 * edge}
 
 * supplies
-VDD VDD 0 {vdd}
+VDD SUPPLY 0 {vdd}
 VRANGE RANGE 0 {vdd * range_select}
 
 * device and board
 XDUT VDD 0 RFIN RFOUT RANGE antler_step
+XBOND SUPPLY VDD app_supply
 XBIN P1 RFIN app_dc_in
 XBOUT P2 RFOUT app_dc_out
-XCHOKE VDD RFOUT app_choke
+XCHOKE SUPPLY RFOUT app_choke
 
 * tone envelope
 * One pulse a window, in series, so v(ENV) is the EMF amplitude at any time.
