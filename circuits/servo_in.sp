@@ -55,33 +55,19 @@ XCL DB GB DA VSS sg13_lv_nmos w=10u l=0.13u
 
 * servo amplifier
 XOTA VDD VSS DB DA OUT REF ota5
-* 25 units (33.8 pF) set the dominant pole; with less, the phase margin at -40 C and
-* 1.32 V falls toward 60 degrees
-XCO1 OUT VSS cap_cmim w=30u l=30u
-XCO2 OUT VSS cap_cmim w=30u l=30u
-XCO3 OUT VSS cap_cmim w=30u l=30u
-XCO4 OUT VSS cap_cmim w=30u l=30u
-XCO5 OUT VSS cap_cmim w=30u l=30u
-XCO6 OUT VSS cap_cmim w=30u l=30u
-XCO7 OUT VSS cap_cmim w=30u l=30u
-XCO8 OUT VSS cap_cmim w=30u l=30u
-XCO9 OUT VSS cap_cmim w=30u l=30u
-XCO10 OUT VSS cap_cmim w=30u l=30u
-XCO11 OUT VSS cap_cmim w=30u l=30u
-XCO12 OUT VSS cap_cmim w=30u l=30u
-XCO13 OUT VSS cap_cmim w=30u l=30u
-XCO14 OUT VSS cap_cmim w=30u l=30u
-XCO15 OUT VSS cap_cmim w=30u l=30u
-XCO16 OUT VSS cap_cmim w=30u l=30u
-XCO17 OUT VSS cap_cmim w=30u l=30u
-XCO18 OUT VSS cap_cmim w=30u l=30u
-XCO19 OUT VSS cap_cmim w=30u l=30u
-XCO20 OUT VSS cap_cmim w=30u l=30u
-XCO21 OUT VSS cap_cmim w=30u l=30u
-XCO22 OUT VSS cap_cmim w=30u l=30u
-XCO23 OUT VSS cap_cmim w=30u l=30u
-XCO24 OUT VSS cap_cmim w=30u l=30u
-XCO25 OUT VSS cap_cmim w=30u l=30u
+* Nine NMOS units (2700 um2) set the dominant pole and hold the phase
+* margin at 70 degrees or more. They are MOS so that the block's MIM goes
+* to the core. The gate line sits 0.53 to 0.72 V above VSS, where the 5 um
+* channel is inverted at every corner, and the units give 29.8 to 34.1 pF.
+XCO1 VSS OUT VSS VSS sg13_lv_nmos w=60u l=5u ng=6
+XCO2 VSS OUT VSS VSS sg13_lv_nmos w=60u l=5u ng=6
+XCO3 VSS OUT VSS VSS sg13_lv_nmos w=60u l=5u ng=6
+XCO4 VSS OUT VSS VSS sg13_lv_nmos w=60u l=5u ng=6
+XCO5 VSS OUT VSS VSS sg13_lv_nmos w=60u l=5u ng=6
+XCO6 VSS OUT VSS VSS sg13_lv_nmos w=60u l=5u ng=6
+XCO7 VSS OUT VSS VSS sg13_lv_nmos w=60u l=5u ng=6
+XCO8 VSS OUT VSS VSS sg13_lv_nmos w=60u l=5u ng=6
+XCO9 VSS OUT VSS VSS sg13_lv_nmos w=60u l=5u ng=6
 
 * bleed bias
 * a third M1 replica at VG feeds a diode whose mirror in in_stage carries about
@@ -93,8 +79,13 @@ XRCS WC VSS VSS rsil w=0.556u l=5.26u
 XPBD VBD VBD BSD VDD sg13_lv_pmos w=23.4u l=0.26u ng=2
 XRBD VDD BSD VSS rsil w=0.78u l=30u
 XRVB VBD VB VSS rppd w=0.5u l=10u
-XCVB1 VB VDD cap_cmim w=26.7u l=30u
-XCVB2 VB VDD cap_cmim w=26.7u l=30u
+* PMOS caps with source, drain and well on VDD keep VB referred to the
+* bleed's source. At 0.63 to 0.82 V of VSG they give 2.2 to 2.6 pF, which
+* holds the corner with XRVB near 13 MHz. Keep the channel short: at
+* l = 5 um its resistance put noise on VB and cost up to 0.17 dB of noise
+* figure.
+XCVB1 VDD VB VDD VDD sg13_lv_pmos w=200u l=0.5u ng=20
+XCVB2 VDD VB VDD VDD sg13_lv_pmos w=200u l=0.5u ng=20
 
 * wire loads
 XWO OUT VSS cparasitic c=30f
