@@ -6,7 +6,8 @@ XS1 VDD VSS RFIN D1 VG1 VB SRC1 FBG FBD in_stage
 XRN VDD VSS RANGE FBG FBD SRC1 range_net
 
 * interstage coupling
-* 59 units (79.7 pF), plates on the stage-1 drain
+* 42 units (56.7 pF), plates on the stage-1 drain. Its corner against
+* stage 2's input droops the gain near 100 MHz as the feedback caps lift it.
 XCC1 IN2 D1 cap_cmim w=30u l=30u
 XCC2 IN2 D1 cap_cmim w=30u l=30u
 XCC3 IN2 D1 cap_cmim w=30u l=30u
@@ -49,23 +50,6 @@ XCC39 IN2 D1 cap_cmim w=30u l=30u
 XCC40 IN2 D1 cap_cmim w=30u l=30u
 XCC41 IN2 D1 cap_cmim w=30u l=30u
 XCC42 IN2 D1 cap_cmim w=30u l=30u
-XCC43 IN2 D1 cap_cmim w=30u l=30u
-XCC44 IN2 D1 cap_cmim w=30u l=30u
-XCC45 IN2 D1 cap_cmim w=30u l=30u
-XCC46 IN2 D1 cap_cmim w=30u l=30u
-XCC47 IN2 D1 cap_cmim w=30u l=30u
-XCC48 IN2 D1 cap_cmim w=30u l=30u
-XCC49 IN2 D1 cap_cmim w=30u l=30u
-XCC50 IN2 D1 cap_cmim w=30u l=30u
-XCC51 IN2 D1 cap_cmim w=30u l=30u
-XCC52 IN2 D1 cap_cmim w=30u l=30u
-XCC53 IN2 D1 cap_cmim w=30u l=30u
-XCC54 IN2 D1 cap_cmim w=30u l=30u
-XCC55 IN2 D1 cap_cmim w=30u l=30u
-XCC56 IN2 D1 cap_cmim w=30u l=30u
-XCC57 IN2 D1 cap_cmim w=30u l=30u
-XCC58 IN2 D1 cap_cmim w=30u l=30u
-XCC59 IN2 D1 cap_cmim w=30u l=30u
 
 XS2 VSS IN2 RFOUT VG2 out_stage
 

@@ -17,19 +17,25 @@ XRI4 SRC VSS VSS rsil w=4u l=15.9u
 XRI5 SRC VSS VSS rsil w=4u l=15.9u
 
 * source peaking cap
-* 7.3 pF puts a zero near 3.5 GHz against the low-range 6 ohm, so Gm1 rises where
-* the drain node rolls off; its zero moves with rsil, as the poles do
+* 12 units (14.6 pF) put a zero near 1.8 GHz against the low-range 6 ohm, so Gm1
+* rises where the drain node rolls off; its zero moves with rsil, as the poles do
 XCS1 SRC VSS cap_cmim w=27u l=30u
 XCS2 SRC VSS cap_cmim w=27u l=30u
 XCS3 SRC VSS cap_cmim w=27u l=30u
 XCS4 SRC VSS cap_cmim w=27u l=30u
 XCS5 SRC VSS cap_cmim w=27u l=30u
 XCS6 SRC VSS cap_cmim w=27u l=30u
+XCS7 SRC VSS cap_cmim w=27u l=30u
+XCS8 SRC VSS cap_cmim w=27u l=30u
+XCS9 SRC VSS cap_cmim w=27u l=30u
+XCS10 SRC VSS cap_cmim w=27u l=30u
+XCS11 SRC VSS cap_cmim w=27u l=30u
+XCS12 SRC VSS cap_cmim w=27u l=30u
 
 * shunt feedback, fixed leg
-* 123 ohm in two 1 um segments, coupled by 30 units (40.5 pF) with their
-* plates on the drain. More units load the drain with their plates and cost
-* slow-corner bandwidth once drawn; fewer raise the low-range bump at 100 MHz.
+* 123 ohm in two 1 um segments, coupled by 24 units (32.4 pF) with their
+* plates on the drain. The leg opens below about 40 MHz; C_C's droop
+* offsets its rise at 100 MHz, and the units saved go to peaking.
 XRF1 IN FB VSS rsil w=1u l=34.5u
 XRF2 IN FB VSS rsil w=1u l=34.5u
 XCF1 FB OUT cap_cmim w=30u l=30u
@@ -56,19 +62,12 @@ XCF21 FB OUT cap_cmim w=30u l=30u
 XCF22 FB OUT cap_cmim w=30u l=30u
 XCF23 FB OUT cap_cmim w=30u l=30u
 XCF24 FB OUT cap_cmim w=30u l=30u
-XCF25 FB OUT cap_cmim w=30u l=30u
-XCF26 FB OUT cap_cmim w=30u l=30u
-XCF27 FB OUT cap_cmim w=30u l=30u
-XCF28 FB OUT cap_cmim w=30u l=30u
-XCF29 FB OUT cap_cmim w=30u l=30u
-XCF30 FB OUT cap_cmim w=30u l=30u
 
 * low-range feedback coupling
 * The switched R_F1 leg gets its own caps so that FBG and FBD rest at ground,
 * where the range switch is a plain NMOS with full gate drive. The gate-side cap
-* is 16 units (21.6 pF) and the drain-side cap 28 units (37.8 pF). The pair sets
-* the low-range corner near 100 MHz at the fast corner, and the gate-side plate
-* loads RFIN in both ranges.
+* is 16 units (21.6 pF) and the drain-side cap 20 units (27.0 pF). The gate-side
+* plate loads RFIN in both ranges, so added units would go to the drain side.
 XCFG1 FBG IN cap_cmim w=30u l=30u
 XCFG2 FBG IN cap_cmim w=30u l=30u
 XCFG3 FBG IN cap_cmim w=30u l=30u
@@ -105,14 +104,6 @@ XCFD17 FBD OUT cap_cmim w=30u l=30u
 XCFD18 FBD OUT cap_cmim w=30u l=30u
 XCFD19 FBD OUT cap_cmim w=30u l=30u
 XCFD20 FBD OUT cap_cmim w=30u l=30u
-XCFD21 FBD OUT cap_cmim w=30u l=30u
-XCFD22 FBD OUT cap_cmim w=30u l=30u
-XCFD23 FBD OUT cap_cmim w=30u l=30u
-XCFD24 FBD OUT cap_cmim w=30u l=30u
-XCFD25 FBD OUT cap_cmim w=30u l=30u
-XCFD26 FBD OUT cap_cmim w=30u l=30u
-XCFD27 FBD OUT cap_cmim w=30u l=30u
-XCFD28 FBD OUT cap_cmim w=30u l=30u
 XRFG FBG VSS VSS rppd w=0.5u l=38u
 XRFB FBD VSS VSS rppd w=0.5u l=38u
 

@@ -15,7 +15,8 @@ XRI3 SRC VSS VSS rsil w=4u l=7.3u
 XRI4 SRC VSS VSS rsil w=4u l=7.3u
 XRI5 SRC VSS VSS rsil w=4u l=7.3u
 XRI6 SRC VSS VSS rsil w=4u l=7.3u
-* 16 units (21.6 pF) lift Gm2 above 2 GHz to offset the interstage pole
+* 23 units (31.1 pF) lift Gm2 above 1.5 GHz to offset the interstage pole and
+* hold the bandwidth at slow with the higher R_F2
 XCS1 SRC VSS cap_cmim w=30u l=30u
 XCS2 SRC VSS cap_cmim w=30u l=30u
 XCS3 SRC VSS cap_cmim w=30u l=30u
@@ -32,13 +33,20 @@ XCS13 SRC VSS cap_cmim w=30u l=30u
 XCS14 SRC VSS cap_cmim w=30u l=30u
 XCS15 SRC VSS cap_cmim w=30u l=30u
 XCS16 SRC VSS cap_cmim w=30u l=30u
+XCS17 SRC VSS cap_cmim w=30u l=30u
+XCS18 SRC VSS cap_cmim w=30u l=30u
+XCS19 SRC VSS cap_cmim w=30u l=30u
+XCS20 SRC VSS cap_cmim w=30u l=30u
+XCS21 SRC VSS cap_cmim w=30u l=30u
+XCS22 SRC VSS cap_cmim w=30u l=30u
+XCS23 SRC VSS cap_cmim w=30u l=30u
 
 * shunt feedback
-* 150 ohm, matched at RFOUT with Gm2 of 80 mS
-XRF1 IN FB VSS rsil w=1u l=41.6u
-XRF2 IN FB VSS rsil w=1u l=41.6u
-* C_F2 near C_C/4 so that their reactances cancel in S22, plate on RFOUT;
-* 15 units (19.8 pF)
+* 180 ohm sets the gain of both ranges without current; RFOUT stays
+* matched with Gm2 of 80 mS to better than -11 dB
+XRF1 IN FB VSS rsil w=1u l=50u
+XRF2 IN FB VSS rsil w=1u l=50u
+* 14 units (18.5 pF), plate on RFOUT
 XCF1 FB OUT cap_cmim w=29.4u l=30u
 XCF2 FB OUT cap_cmim w=29.4u l=30u
 XCF3 FB OUT cap_cmim w=29.4u l=30u
@@ -53,7 +61,6 @@ XCF11 FB OUT cap_cmim w=29.4u l=30u
 XCF12 FB OUT cap_cmim w=29.4u l=30u
 XCF13 FB OUT cap_cmim w=29.4u l=30u
 XCF14 FB OUT cap_cmim w=29.4u l=30u
-XCF15 FB OUT cap_cmim w=29.4u l=30u
 
 * gate feed
 XRG VG IN VSS rppd w=1u l=19u

@@ -29,7 +29,7 @@ XRI4 ISW VSS VSS rsil w=4u l=5.26u
 XRI5 ISW VSS VSS rsil w=4u l=5.26u
 
 * high-range source peaking
-* 25 units (33.8 pF) across R_i1 lift Gm1 above 2 GHz in the high range only. A fixed cap
+* 22 units (29.7 pF) across R_i1 lift Gm1 above 2 GHz in the high range only. A fixed cap
 * of this size would peak the low range, whose 6 ohm leg puts its zero near 800 MHz.
 * The 1200 um switch keeps about 0.65 ohm in series, which leaves room for the 0.7 ohm
 * that the drawn plates and straps add to the branch; plate on the switch side.
@@ -55,9 +55,6 @@ XCH19 SRC PK cap_cmim w=30u l=30u
 XCH20 SRC PK cap_cmim w=30u l=30u
 XCH21 SRC PK cap_cmim w=30u l=30u
 XCH22 SRC PK cap_cmim w=30u l=30u
-XCH23 SRC PK cap_cmim w=30u l=30u
-XCH24 SRC PK cap_cmim w=30u l=30u
-XCH25 SRC PK cap_cmim w=30u l=30u
 XSH PK RANGEH VSS VSS sg13_lv_nmos w=1200u l=0.13u ng=60
 
 .ends range_net

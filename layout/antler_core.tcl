@@ -309,7 +309,8 @@ set rsil_rb [magic::gencell_makecell sg13g2::rsil w 20 l 30 bar 0 guard 0]
 set rsil_rf1 [magic::gencell_makecell sg13g2::rsil w 1 l 34.5 bar 0 guard 0]
 set rfr_length 51
 set rsil_rfr [magic::gencell_makecell sg13g2::rsil w 1 l $rfr_length bar 0 guard 0]
-set rsil_rf2 [magic::gencell_makecell sg13g2::rsil w 1 l 41.6 bar 0 guard 0]
+set rf2_length 50
+set rsil_rf2 [magic::gencell_makecell sg13g2::rsil w 1 l $rf2_length bar 0 guard 0]
 set rsil_ri1 [magic::gencell_makecell sg13g2::rsil w 4 l 15.9 bar 0 guard 0]
 set rsil_rir [magic::gencell_makecell sg13g2::rsil w 4 l 5.26 bar 0 guard 0]
 set rsil_ri2 [magic::gencell_makecell sg13g2::rsil w 4 l 7.3 bar 0 guard 0]
@@ -348,33 +349,32 @@ array set group {
     H {output FB2 RFOUT}
 }
 set right_rows {
-    EEEFFF...
-    EEEFFFF..
+    EEEEEE...
+    EEEEEEF..
     DDDDDDFFF
     DDDDDFFFF
-    DDDDD.FF.
-    ......FF.
-    FFFFFFFAA
-    AAAAAAAAA
-    AAAAAAAAA
-    AAAAAAAAA
-    AAAAAAAAA
-    AAAAAAAAA
-    AAAAAAAAA
+    DDDDD.FFF
+    ......FFF
+    FFFFFFFF.
+    AAAAAAA..
+    AAAAAAA..
+    AAAAAAA..
+    AAAAAAA.G
+    AAAAAAA.G
+    AAAAGGGGG
     AAAGGGGGG
     GGGGGGGGG
     GHHHHHHHH
-    HHHHHHH..
+    HHHHHH...
 }
 # C_FD sits beside the top of the switched R_F1 leg and C_F1 below it,
 # so that each reaches the spine through its nearest unit.
 set left_rows {
+    ....
     BBBB
     BBBB
     BBBB
     BBBB
-    BBBB
-    CCBB
     CCBB
     CCBB
     CCBB
@@ -382,8 +382,6 @@ set left_rows {
     CCCC
     CCCC
     CCCC
-    CCCC
-    CC..
 }
 
 # Place the cap arrays
@@ -409,6 +407,35 @@ foreach side {left right} {
             set slot_x($side,$c) $x
         }
     }
+}
+
+# Count MIM for the whole block
+# The bias will be drawn in this cell and the kit's MIM.gR is a drc rule
+# there, so its schematic caps count now. A unit is 30 um by 30 um.
+array set unit_area {unit 900.0 source 810.0 output 882.0}
+set core_area 0.0
+dict for {g n} $counter {
+    set core_area [expr {$core_area + $n * $unit_area([lindex $group($g) 0])}]
+}
+set bias_area 0.0
+foreach path {replica_bias servo_ref servo_in servo_out ota5 decap} {
+    set path circuits/$path.sp
+    if {![file exists $path]} continue
+    set handle [open $path]
+    foreach line [split [read $handle] \n] {
+        if {[regexp {^\s*X\S+\s.*\scap_cmim\s+w=([0-9.]+)u\s+l=([0-9.]+)u} $line -> w l]} {
+            set bias_area [expr {$bias_area + $w * $l}]
+        } elseif {[regexp {cap_cmim} $line] && ![regexp {^\s*\*} $line]} {
+            error "antler_core: can't read the MIM size in $path: $line"
+        }
+    }
+    close $handle
+}
+set mim_units [expr {($core_area + $bias_area) / 900.0}]
+puts [format "antler_core: MIM for the whole block %.1f units (core %.1f, bias %.1f), budget 174" \
+    $mim_units [expr {$core_area / 900.0}] [expr {$bias_area / 900.0}]]
+if {$mim_units > 174.0} {
+    error "antler_core: the whole block holds [format %.1f $mim_units] MIM units, above its budget of 174"
 }
 
 # Bridge neighbouring plates
@@ -1063,11 +1090,11 @@ for {set k 0} {$k < 4} {incr k} {
     set x [expr {56.4 + 2.4 * $k}]
     dict incr count $g
     if {$g eq "A"} {
-        segment $rsil_rf2 XS2_XRF[dict get $count A] $x $yb 41.6
+        segment $rsil_rf2 XS2_XRF[dict get $count A] $x $yb $rf2_length
         lappend rf2_a $x
     } else {
-        segment $rsil_rf2 RF2_DUMMY[dict get $count D] $x $yb 41.6
-        dummy_cover $x $yb 41.6 1
+        segment $rsil_rf2 RF2_DUMMY[dict get $count D] $x $yb $rf2_length
+        dummy_cover $x $yb $rf2_length 1
         rect metal1 [expr {$x - 0.4}] 485.6 [expr {$x + 0.4}] 499.8
     }
 }
@@ -1080,18 +1107,21 @@ foreach x $rf2_a {
 end_term rf2 "R_F2 feet, Via1 beside the cells' own" [cut_resistance 1 [expr {$n + 2}]] 2
 term rf2 "R_F2 feet, Via2" [cut_resistance 2 $m] 2
 term rf2 "IN2, Metal3 from the gate bar (15 um by 10 um)" [squares metal3 15 10]
-set top_rf2 [expr {$yb + 41.6}]
+set top_rf2 [expr {$yb + $rf2_length}]
 foreach x $rf2_a {
     set n [head_cuts rf2_tops [expr {$x - 0.8}] [expr {$x + 0.8}] $top_rf2 1 3.6]
-    rect metal2 [expr {$x - 0.8}] [expr {$top_rf2 + 0.055}] [expr {$x + 0.8}] 546.0
-    set m [cuts rf2_tops_via2 2 [expr {$x - 0.7}] 541.8 [expr {$x + 0.7}] 545.9]
+    rect metal2 [expr {$x - 0.8}] [expr {$top_rf2 + 0.055}] [expr {$x + 0.8}] [expr {$top_rf2 + 4.4}]
+    set m [cuts rf2_tops_via2 2 [expr {$x - 0.7}] [expr {$top_rf2 + 0.2}] [expr {$x + 0.7}] [expr {$top_rf2 + 4.3}]]
 }
-rect metal3 55.0 [expr {$top_rf2 + 0.055}] 65.0 546.0
-set fb2_v3 [cuts fb2_via3 3 55.1 541.8 64.9 545.9]
-set fb2_v4 [cuts fb2_via4 4 55.1 541.8 64.9 545.9]
-rect metal5 55.0 541.7 65.0 546.0
-set fb2_tv [cuts fb2_topvia1 5 55.1 541.8 64.9 545.9]
-rect metal6 54.68 541.33 110.0 546.42
+set fb2_low [expr {$top_rf2 + 0.1}]
+set fb2_high [expr {$top_rf2 + 4.4}]
+rect metal3 55.0 [expr {$top_rf2 + 0.055}] 65.0 $fb2_high
+set fb2_v3 [cuts fb2_via3 3 55.1 [expr {$fb2_low + 0.1}] 64.9 [expr {$fb2_high - 0.1}]]
+set fb2_v4 [cuts fb2_via4 4 55.1 [expr {$fb2_low + 0.1}] 64.9 [expr {$fb2_high - 0.1}]]
+rect metal5 55.0 $fb2_low 65.0 $fb2_high
+set fb2_tv [cuts fb2_topvia1 5 55.1 [expr {$fb2_low + 0.1}] 64.9 [expr {$fb2_high - 0.1}]]
+rect metal6 54.68 [expr {$fb2_low - 0.37}] 110.0 [expr {$fb2_high + 0.42}]
+rect metal6 78.0 541.33 110.0 [expr {$fb2_low - 0.37}]
 end_term rf2 "R_F2 tops, Via1 beside the cells' own" [cut_resistance 1 [expr {$n + 2}]] 2
 term rf2 "R_F2 tops, Via2 to TopVia1" [expr {[cut_resistance 2 $m] / 2 + [cut_resistance 3 $fb2_v3] + [cut_resistance 4 $fb2_v4] + [cut_resistance 5 $fb2_tv]}]
 term rf2 "FB2, TopMetal1 to the C_F2 plates (46 um by 5 um)" [squares metal6 46 5]

@@ -25,6 +25,14 @@ proc main {arguments} {
 
     # work out every figure before printing any
     dict set figures s21_1ghz_db [rf::s21_db $data 1e9]
+
+    # bound the gain in band, where the coupling caps set the flatness
+    set gains [rf::db_list [dict get $data s21]]
+    set band_min [rf::band_extreme [dict get $data freq] $gains 100e6 1e9 min]
+    set band_max [rf::band_extreme [dict get $data freq] $gains 100e6 1e9 max]
+    dict set figures s21_band_min_db $band_min
+    dict set figures s21_band_max_db $band_max
+    dict set figures s21_ripple_db [expr {$band_max - $band_min}]
     dict set figures bw_ghz [expr {[rf::bandwidth $data 100e6] / 1e9}]
     dict set figures s11_db [rf::worst_match $data s11 100e6 2e9]
     dict set figures s22_db [rf::worst_match $data s22 100e6 2e9]

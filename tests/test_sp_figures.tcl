@@ -26,10 +26,13 @@ check_error "bandwidth never reached" {rf::bandwidth $flat 1e8}
 
 # run script on dB case
 set run [run_figures sp_figures.tcl [file join $cases match_db.s2p]]
-check "script figure names" {dict keys [figures $run]} {s21_db s21_1ghz_db bw_ghz s11_db s22_db k_min mu_min}
+check "script figure names" {dict keys [figures $run]} {s21_db s21_1ghz_db s21_band_min_db s21_band_max_db s21_ripple_db bw_ghz s11_db s22_db k_min mu_min}
 set values [figures $run]
 check "script s21_db" {dict get $values s21_db} 12.0 1e-6
 check "script s21_1ghz_db" {dict get $values s21_1ghz_db} 11.0 1e-6
+check "script s21_band_min_db" {dict get $values s21_band_min_db} 11.0 1e-6
+check "script s21_band_max_db" {dict get $values s21_band_max_db} 12.0 1e-6
+check "script s21_ripple_db" {dict get $values s21_ripple_db} 1.0 1e-6
 check "script bw_ghz" {dict get $values bw_ghz} 2.5198421 1e-6
 check "script s11_db" {dict get $values s11_db} -12.0 1e-6
 check "script s22_db" {dict get $values s22_db} -15.0 1e-6
@@ -42,6 +45,16 @@ check "pole script s21_1ghz_db" {dict get $values s21_1ghz_db} [expr {20 * log10
 check "pole script bw_ghz" {dict get $values bw_ghz} 2.00025 5e-3
 check "pole script k_min" {dict get $values k_min} 12.131713 1e-4
 check "pole script mu_min" {dict get $values mu_min} 5.365865 1e-4
+
+# bound gain in band
+set values [figures [run_figures sp_figures.tcl [file join $cases band_ripple.s2p]]]
+check "ripple case s21_band_min_db" {dict get $values s21_band_min_db} 11.0 1e-6
+check "ripple case s21_band_max_db" {dict get $values s21_band_max_db} 14.235337 1e-6
+check "ripple case s21_ripple_db" {dict get $values s21_ripple_db} 3.235337 1e-6
+check "ripple case s21_1ghz_db" {dict get $values s21_1ghz_db} 11.239020 1e-6
+set values [figures [run_figures sp_figures.tcl [file join $cases single_pole.s2p]]]
+check "pole script s21_band_min_db" {dict get $values s21_band_min_db} [expr {20 * log10(4 / sqrt(1.25))}] 1e-4
+check "pole script s21_band_max_db" {dict get $values s21_band_max_db} 12.030356 1e-4
 
 # take gain alone
 set values [figures [run_figures sp_figures.tcl --gain [file join $cases match_db.s2p]]]
