@@ -195,8 +195,8 @@ The drawn core, the model and the datasheet, signed off on a capacitance-only ex
    * - D7
      - The core's MIM is 174,690 um2 against the kit's recommended 174,800 um2 for a whole chip (MIM.gR), and the replica bias holds about 52 more units that are not drawn.
      - Blocks a row
-     - Budget MIM for the whole block, core and bias, before the bias is drawn in the same cell. Not done yet.
-     - Not built yet, listed in ``signoff/pending``
+     - Budget MIM for the whole block, core and bias, before the bias is drawn in the same cell. The servos' caps are MOS capacitors and the core holds 171.5 units (P2).
+     - The whole block's count that ``make layout`` prints, and refuses above 174 units
    * - D8
      - signoff's drc leaves the antenna rules out on drawn cells. The kit's antenna deck (``run_drc.py --antenna_only``) found 204 Ant.b violations on the core of eb7fdf9: MIM plates and long lines on the gate nets of M1 and M2 with no protection diode.
      - Robustness
@@ -227,3 +227,43 @@ The redrawn core, signed off on its resistance extraction in its own configurati
      - Blocks a row
      - The model is fitted to the whole chain's two-port on the extracted core, read from 10 to 50 MHz, 200 to 500 MHz and 1 to 8 GHz and never at 100 MHz, with coupling shelves added to the model. A slip in the model's shelf is planted. The R_D slip stays planted and is listed as a miss.
      - ``model_s21`` on the resistance extraction, and tests/faults/shelf_corner_typo.patch
+   * - E3
+     - Over the corners' supply and temperature points on the resistance extraction, the low range was 3.5 to 5.1 dB from 300 MHz to 1 GHz, under its 4.5 dB floor, and the high range dipped to 10.20 dB at fast, -40 C and 1.08 V, while the low range's 100 MHz figure sat on the switched leg's coupling corner near 60 MHz. Below 100 MHz the gain rises to 12 to 20 dB at 10 MHz, which the datasheet did not state.
+     - Blocks a row
+     - A coupling plan balanced inside the whole block's MIM, rows of the project's own on the least and greatest S21 from 100 MHz to 1 GHz in both ranges, a ripple stretch row of 0.7 dB, and the gain at 10 and 50 MHz in the datasheet. The design notes give the attempts.
+     - ``s21_high_in_band_min``, ``s21_high_in_band_max``, ``s21_low_in_band_min``, ``s21_low_in_band_max`` and the ripple stretch rows on the resistance extraction, and tests/faults/cc_units_halved.patch
+
+Review of the coupling plan
+---------------------------
+
+The plan for a flat gain in band inside the whole block's MIM was read for faults in operation, at the limits and against the budgets, with an ideal nodal model of the chain.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Centring the high range at 12 dB by the alpha sinks needs about 8% more Gm in each stage. At the loop's current law (about Gm to the 1.4) that lifts the supply current at tt from 26.3 to about 29 to 30 mA and the 20-sample row to about 32 mA, and more Gm1 lowers the low range's S11 at fast toward -10.3 dB.
+     - Blocks a row
+     - A ceiling of 27.5 mA at tt. Both ranges are centred by R_F2 (150 to 180 ohm), which costs no current, and by splitting the alpha sinks 9.85 and 6.45 units with their sum held at 16.3. The final centring waits for the replica's wiring.
+     - ``idd``, ``idd_mismatch``, ``s11_low`` and the in-band rows
+   * - P2
+     - The study's 170 coupling units and the 47 peaking units make 112% of MIM.gR, and moving the two fixed peaking caps to MOS still leaves 195 units. The switched peaking cap sits on a source node near 31 mV, where an NMOS capacitor is depleted.
+     - Blocks a row
+     - Every unit counted for the whole block, at most 174. The servos' compensation and VB caps are MOS capacitors, the peaking caps stay MIM to VSS, and the core holds 171.5 units.
+     - The count that ``make layout`` prints and refuses above 174 units, and drc of the core
+   * - P3
+     - Raising C_FG from 16 to 30 units adds about 100 fF of plate on RFIN, which would take high-range S11 at slow from -10.19 to about -9.6 dB.
+     - Blocks a row
+     - C_FG stays at 16 units. S11 at slow was run on the extracted redrawn core before the split was fixed.
+     - ``s11_high`` on the resistance extraction
+   * - P4
+     - A cap that returns signal current through VDD sees the on-chip decap in series once the supply's inductance isolates the pin, and every bench drove VDD from an ideal source.
+     - Likely miss
+     - Every bench feeds VDD through a bond wire of 1 nH and 0.1 ohm. A damped MOS decap of 290 pF, thirty times the VB cap, sits in the block. No peaking cap returns through VDD. The datasheet states the supply-to-output coupling.
+     - ``bw_high``, ``bw_low``, ``k_high``, ``k_low``, ``mu_high`` and ``mu_low`` with the supply connection, and the supply_coupling record

@@ -6,7 +6,7 @@
 module antler_step_model(VDD, VSS, RFIN, RFOUT, RANGE);
     inout VDD, VSS, RFIN, RFOUT, RANGE;
     electrical VDD, VSS, RFIN, RFOUT, RANGE;
-    electrical lift, leg_lift, response, slope;
+    electrical lift, second_lift, response, slope;
 
     // high range
     parameter real r_in_high = 50 from (0:inf);       // ohm
@@ -14,6 +14,8 @@ module antler_step_model(VDD, VSS, RFIN, RFOUT, RANGE);
     parameter real gain_high = 4.0 from (0:inf);      // V/V, open circuit, in band
     parameter real shelf_high = 1.0 from (0:inf);     // V/V, gain below the shelf over gain in band
     parameter real f_shelf_high = 30e6 from (0:inf);  // Hz, upper corner of the shelf
+    parameter real couple_high = 1.0 from (0:inf);    // V/V, second section, C_C's droop when below 1
+    parameter real f_couple_high = 150e6 from (0:inf); // Hz
     parameter real f_pole_high = 5e9 from (0:inf);    // Hz
     parameter real q_pole_high = 0.5 from (0:inf);    // 1
 
@@ -31,7 +33,7 @@ module antler_step_model(VDD, VSS, RFIN, RFOUT, RANGE);
     // output compression
     parameter real v_sat = 1.0 from (0:inf);          // V, open circuit
 
-    real high, r_in, r_out, gain, shelf, f_shelf, leg, omega, q_pole, coupled, shaped;
+    real high, r_in, r_out, gain, shelf, f_shelf, second, f_second, omega, q_pole, coupled, shaped;
 
     analog begin
         // select range
@@ -41,21 +43,22 @@ module antler_step_model(VDD, VSS, RFIN, RFOUT, RANGE);
         gain = high ? gain_high : gain_low;
         shelf = high ? shelf_high : shelf_low;
         f_shelf = high ? f_shelf_high : f_shelf_low;
-        leg = high ? 1.0 : leg_low;
+        second = high ? couple_high : leg_low;
+        f_second = high ? f_couple_high : f_leg_low;
         omega = 2 * `M_PI * (high ? f_pole_high : f_pole_low);
         q_pole = high ? q_pole_high : q_pole_low;
 
         // input port
         I(RFIN, VSS) <+ V(RFIN, VSS) / r_in;
 
-        // coupling shelves
+        // coupling sections
         // Each is y = u + w with w'/omega_c + w = (depth - 1) u, omega_c at the lower
         // corner f/depth, so (s + depth omega_c)/(s + omega_c): flat in band and
-        // depth times the band gain well below f/depth.
+        // depth times the band gain well below f/depth. A depth below 1 is a droop.
         I(lift) <+ ddt(V(lift)) / (2 * `M_PI * f_shelf / shelf) + V(lift) - (shelf - 1) * V(RFIN, VSS);
         coupled = V(RFIN, VSS) + V(lift);
-        I(leg_lift) <+ ddt(V(leg_lift)) / (2 * `M_PI * f_leg_low / leg) + V(leg_lift) - (leg - 1) * coupled;
-        shaped = coupled + V(leg_lift);
+        I(second_lift) <+ ddt(V(second_lift)) / (2 * `M_PI * f_second / second) + V(second_lift) - (second - 1) * coupled;
+        shaped = coupled + V(second_lift);
 
         // two poles: y''/omega^2 + y'/(q omega) + y = shaped
         // The slope node holds y'/omega, and both nodes are unit conductances.

@@ -223,6 +223,16 @@ proc read_corner {corner} {
         dict set result $range bw_ghz [expr {[rf::bandwidth $data 100e6] / 1e9}]
         dict set result $range s11_db [rf::worst_match $data s11 100e6 2e9]
         dict set result $range s22_db [rf::worst_match $data s22 100e6 2e9]
+
+        # gain below and across the band
+        set gains [rf::db_list [dict get $data s21]]
+        foreach freq {10e6 50e6 1e9 2e9} name {at_10mhz at_50mhz at_1ghz at_2ghz} {
+            dict set result $range $name [rf::s21_db $data $freq]
+        }
+        foreach {name f1 f2} {band 100e6 1e9 wide 100e6 2e9} {
+            dict set result $range ${name}_min [rf::band_extreme [dict get $data freq] $gains $f1 $f2 min]
+            dict set result $range ${name}_max [rf::band_extreme [dict get $data freq] $gains $f1 $f2 max]
+        }
     }
 
     # noise figure at each frequency
@@ -472,6 +482,29 @@ proc series {items} {
 }
 
 # one figure at each corner, as "1.00 dB at tt, ..."
+proc least {results path} {
+    global corners
+    return [tcl::mathfunc::min {*}[lmap corner $corners {dict get $results $corner {*}$path}]]
+}
+
+proc greatest {results path} {
+    global corners
+    return [tcl::mathfunc::max {*}[lmap corner $corners {dict get $results $corner {*}$path}]]
+}
+
+# count the core's MIM from its schematic
+proc core_mim_units {} {
+    set area 0.0
+    foreach name {antler_core in_stage range_net out_stage} {
+        foreach line [split [read_text circuits/$name.sp] \n] {
+            if {[regexp {^X\S+\s.*\scap_cmim\s+w=([0-9.]+)u\s+l=([0-9.]+)u} $line -> w l]} {
+                set area [expr {$area + $w * $l}]
+            }
+        }
+    }
+    return [expr {$area / 900.0}]
+}
+
 proc at_corners {results path unit} {
     global corners
     return [series [lmap corner $corners {expr {"[two [dict get $results $corner {*}$path]] $unit at $corner"}}]]
@@ -506,7 +539,8 @@ proc write_captions {results run} {
             }
         }
     }
-    append text "Below 100 MHz the gain rises, to [two $top_gain] dB at 10 MHz $top_where.\n\n"
+    append text "From 100 MHz to 1 GHz the high range stays between [two [least $results {high band_min}]] and [two [greatest $results {high band_max}]] dB, and the low range between [two [least $results {low band_min}]] and [two [greatest $results {low band_max}]] dB. "
+    append text "Below 100 MHz the feedback caps open and the gain rises, to [two $top_gain] dB at 10 MHz $top_where.\n\n"
 
     append text "## doc/match.png\n\n"
     append text "|S11| (top) and |S22| (bottom) from 10 MHz to 10 GHz in both ranges at the tt, slow and fast corners, $source. "
@@ -528,13 +562,25 @@ proc write_captions {results run} {
 
     append text "## doc/layout.png\n\n"
     append text "The drawn core (both stages, the range network and C_C), as layout/antler_core.tcl draws it through make layout, [dict get $run name]. "
-    append text "The 195 MIM units frame the spine of transistors and resistors. Vias, contacts and implants are not shown.\n\n"
+    append text "Its [format %.1f [core_mim_units]] MIM units of 30 x 30 um frame the spine of transistors and resistors. Vias, contacts and implants are not shown.\n\n"
 
     append text "## Figures\n\n"
     append text "| Figure | Unit | [join $corners { | }] |\n|---|---|[string repeat {---|} [llength $corners]]\n"
     foreach {label unit path} {
+        "High-range S21 at 10 MHz" dB {high at_10mhz}
+        "High-range S21 at 50 MHz" dB {high at_50mhz}
         "High-range S21 at 100 MHz" dB {high s21_db}
+        "High-range S21 at 1 GHz" dB {high at_1ghz}
+        "High-range S21 at 2 GHz" dB {high at_2ghz}
+        "High-range least S21, 100 MHz to 2 GHz" dB {high wide_min}
+        "High-range greatest S21, 100 MHz to 2 GHz" dB {high wide_max}
+        "Low-range S21 at 10 MHz" dB {low at_10mhz}
+        "Low-range S21 at 50 MHz" dB {low at_50mhz}
         "Low-range S21 at 100 MHz" dB {low s21_db}
+        "Low-range S21 at 1 GHz" dB {low at_1ghz}
+        "Low-range S21 at 2 GHz" dB {low at_2ghz}
+        "Low-range least S21, 100 MHz to 2 GHz" dB {low wide_min}
+        "Low-range greatest S21, 100 MHz to 2 GHz" dB {low wide_max}
         "High-range -3 dB bandwidth" GHz {high bw_ghz}
         "Low-range -3 dB bandwidth" GHz {low bw_ghz}
         "High-range worst S11, 100 MHz to 2 GHz" dB {high s11_db}

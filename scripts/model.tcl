@@ -182,7 +182,7 @@ proc model::fit_shelves {freqs magnitudes bands count} {
             for {set i 0} {$i < $unknowns} {incr i} {
                 lset damped $i $i [expr {[lindex $normal $i $i] * (1 + $damping)}]
             }
-            set trial [lmap value $params change [solve $damped $gradient] {expr {$value + $change}}]
+            set trial [clamp_shelves [lmap value $params change [solve $damped $gradient] {expr {$value + $change}}]]
             set trial_residuals [shelf_residuals $trial $points]
             set trial_cost [sum_squares $trial_residuals]
             if {$trial_cost < $cost} {
@@ -211,6 +211,23 @@ proc model::fit_shelves {freqs magnitudes bands count} {
     return [dict create gain [expr {exp([lindex $params 0])}] \
         shelves [lsort -real -index 0 $shelves] \
         rms_db [expr {sqrt($cost / ([llength $points] / 2))}]]
+}
+
+# keep each shelf's corners inside the sweep and its depth within 1/20 to 20
+# Without the bounds a shelf that the data hardly sees can run off to a
+# corner far outside the sweep, where it trades against the level and leaves
+# the normal equations singular.
+proc model::clamp_shelves {params} {
+    set low [expr {log(1e6)}]
+    set high [expr {log(300e6)}]
+    set span [expr {log(20.0)}]
+    set result [list [lindex $params 0]]
+    foreach {log_zero log_lower} [lrange $params 1 end] {
+        set log_zero [expr {min(max($log_zero, $low), $high)}]
+        set log_lower [expr {min(max($log_lower, $log_zero - $span, $low), $log_zero + $span, $high)}]
+        lappend result $log_zero $log_lower
+    }
+    return $result
 }
 
 proc model::shelf_residuals {params points} {

@@ -15,9 +15,10 @@ set tone_window 50e-9
 set load 50.0
 
 # shelves for each range, lowest corner first
-# The low range's switched R_F1 leg adds a coupling corner of its own.
+# The high range's second section is C_C's droop against stage 2's input, and
+# the low range's switched R_F1 leg adds a coupling corner of its own.
 set shelf_names {
-    high {{shelf_high f_shelf_high}}
+    high {{shelf_high f_shelf_high} {couple_high f_couple_high}}
     low {{shelf_low f_shelf_low} {leg_low f_leg_low}}
 }
 

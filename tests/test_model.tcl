@@ -135,6 +135,26 @@ check "a dip fits as a shelf below 1" {
     lindex [dict get [model::fit_shelves $grid [shelved 2.0 {{30e6 0.5}}] $bands 1] shelves] 0 1
 } 0.5 1e-5
 
+# fit a shelf and a droop, as the high range's C_C gives
+set fit [model::fit_shelves $grid [shelved 2.0 {{30e6 3.0} {150e6 0.85}}] $bands 2]
+check "shelf and droop, droop corner" {lindex [dict get $fit shelves] 1 0} 150e6 1e4
+check "shelf and droop, droop depth" {lindex [dict get $fit shelves] 1 1} 0.85 1e-3
+
+# keep shelves inside their bounds
+# A rise across the upper band, as peaking gives, pulls an unbounded second
+# shelf far above the sweep, where it trades against the level.
+set rising {}
+foreach freq $grid value [shelved 4.0 {{30e6 3.5}}] {
+    lappend rising [expr {$value * (1 + 0.03 * $freq / 500e6)}]
+}
+set fit [model::fit_shelves $grid $rising $bands 2]
+check "bounded shelf corner" {expr {[lindex [dict get $fit shelves] end 0] <= 300e6 * (1 + 1e-9)}} 1
+check "bounded shelf depth" {expr {[lindex [dict get $fit shelves] end 1] >= 1 / 20.0 * (1 - 1e-9)}} 1
+check "bounded level" {expr {abs([dict get $fit gain] / 4.0 - 1) < 0.1}} 1
+check "clamp corners and depth" {
+    lmap value [model::clamp_shelves [list 0.5 [expr {log(5e9)}] [expr {log(1e3)}]]] {format %.6g [expr {exp($value)}]}
+} [list [format %.6g [expr {exp(0.5)}]] 3e+08 1.5e+07]
+
 # leave points outside the bands unread
 # A point at 100 MHz ten times too high must not move the fit.
 set index [lsearch -exact -real $grid 1e8]

@@ -332,13 +332,79 @@ A tanh stage has its output intercept about 10 dB above its output 1 dB compress
 
 The replica's R_i legs (servo_in) are drawn from 0.556 um rsil segments, while the core's R_i legs are 4 um segments of the same length, so the replica is 36 times the core's leg by drawn geometry. The kit's rsil model adds a width offset (0.01 um in weff and 0.01 um in the r3_cmc model's xw), which matters at 0.556 um and hardly at 4 um. In a hand run of the kit's model at res_typ, one 0.556 x 15.9 um segment read 209.4 ohm and one 4 x 15.9 um segment 29.94 ohm, a ratio of 6.995 against the 7.194 of the widths, so the replica's leg is 2.8% low against the core's. The heads differ too, since a narrow segment holds fewer contacts than a 4 um one. When the bias is drawn, draw the replica's R_i and R_T legs at the core's segment width beside the core's R_i rows, or correct the ratio by length and check it on the extraction.
 
+## Coupling plan inside the whole block's MIM
+
+On the resistance extraction of f237f26 the low range fell from 5 to 6.6 dB at 100 MHz to 3.9 to 5.5 dB at 1 GHz, and the high range dipped to 10.3 dB near 400 MHz at fast, -40 C and 1.08 V. The core held 195 MIM units and the servos 52 more, against a budget of 174 units for the whole block (90% of MIM.gR). Two things were wrong at once. 100 MHz sat on the coupling corner of the switched R_F1 leg, and the gain in band was low by about 1 dB in both ranges at every corner, which no coupling cap can mend.
+
+The plan was searched on copies of the extracted netlist of 8a5cbca, with units taken out of a group or its unit area scaled up, R_F2 and the switched R_F1 leg lengthened, and the alpha sinks changed in the servo. Each candidate ran sp_high and sp_low at seven corner points that bound the in-band rows (about 20 s on 4 cores), and a linear model of S21, S11, S22 and the supply current at each frequency, fitted from one step of each of 13 parameters, chose the next candidate.
+
+| Attempt | Change | Result on the edited netlist |
+|---|---|---|
+| 1 | the ideal-model plan (C_C 35, C_F1 38, C_FD 25, C_F2 13, XCH 18, C_S2 15, C_S1 7 units) | high range 9.57 dB at 100 MHz at fast, -40 C and 1.08 V, because C_C's corner against stage 2's input (about 40 ohm) moved near 90 MHz. The low range was flat within 1 dB but at 3.9 to 5.6 dB |
+| 2 | R_F1 fixed leg 6% and switched leg 12% longer | 0.3 dB more gain, but high-range S11 at slow -9.85 dB |
+| 3 | R_F2 10% longer | 0.35 dB more gain, slow bandwidth 2.496 GHz |
+| 4 | searched plan with C_FG 18 units and the switched R_F1 leg at 56.3 um | every in-band row met with 0.26 dB or more, 168.5 units |
+| 5 | C_FG held at 16 units and the switched leg at 51 um, searched again | built |
+
+Attempt 4 was not drawn. Its longer switched leg would move the leg's tops and their FBD strap up 5.3 um into the D1 straps of TopMetal1 at y 164 um, and two more C_FG units have no free slot beside the others, because the peaking array's feed runs through the empty slots of rows 4 and 5. The built plan keeps both, lengthens R_F2 from 41.6 to 50 um (150 to 180 ohm), which centres both ranges without current, and raises the peaking caps that hold the slow bandwidth against the higher gain.
+
+| Group | Before | Built | pF |
+|---|---|---|---|
+| C_C | 59 | 42 | 56.7 |
+| C_F1 | 30 | 24 | 32.4 |
+| C_FD | 28 | 20 | 27.0 |
+| C_FG | 16 | 16 | 21.6 |
+| XCH | 25 | 22 | 29.7 |
+| C_S1 (27 x 30 um) | 6 | 12 | 14.6 |
+| C_S2 | 16 | 23 | 31.1 |
+| C_F2 (29.4 x 30 um) | 15 | 14 | 18.5 |
+| whole block | 247 | 171.5 | |
+
+The alpha sinks are split 9.85 and 6.45 units in place of 10 and 6.3. Their sum, which sets M1's current in the high range, stays at 16.3, and the low range comes down by about 0.1 dB toward its centre. In hand runs of `signoff sim` of sp_high and sp_low on the redrawn core at all 27 points of each corner, the high range lay between 11.06 and 13.02 dB from 100 MHz to 1 GHz and the low range between 5.01 and 7.13 dB, the slow bandwidth was 2.78 GHz and high-range S11 at slow -10.86 dB. The edited netlist had predicted 11.00 to 12.91 dB, 4.92 to 6.97 dB, 2.59 GHz and -10.49 dB, so it was pessimistic in the high range at slow. The low range still rises by up to 1.6 dB from 100 MHz to 1 GHz at fast, -40 C and 1.08 V, which misses the ripple goal of 0.7 dB.
+
+One scratch run of the redrawn core read 0.7 dB low in band and 3.07 GHz at slow. Its copy had the servos' MIM caps deleted so that the layout script's count passed, and without them VB and the gate lines have no AC ground, so the bleed's gate followed D1 through its Cgd. The runs above keep the servos' MOS capacitors.
+
+## MOS capacitors in the servos
+
+Each servo's compensation (XCO1 to XCO9) is nine sg13_lv_nmos units of 60 um by 5 um in six fingers, gate on the gate line and source, drain and bulk on VSS, 2700 um2 in all. The VB filter cap (XCVB1, XCVB2) is two sg13_lv_pmos units of 200 um by 0.5 um in 20 fingers with source, drain and n-well on VDD, so that VB stays referred to the bleed's source. They replace 25 MIM units in each servo and 1.8 on VB.
+
+A 5 um channel has a lower threshold than M1's 0.13 um one, so the compensation units stay inverted over the whole range of the gate lines (0.50 to 0.72 V). From operating points of the loop bench on the resistance extraction and the C(V) testbench (benches/mos_cap.sp, a record that is not in the sign-off), the nine units give 29.5 to 34.1 pF at the lines' own voltages at every corner and both temperature ends, against 30.5 to 37.2 pF for the 25 MIM units. The VB pair gives 2.24 to 2.57 pF at 0.63 to 0.82 V of VSG, which keeps XRVB's corner between 12.1 and 14.0 MHz. Gate leakage is at most 68 nA a unit at fast and 125 C.
+
+| Corner | Temp (C) | VG1 high (V) | C (pF) | VG2 (V) | C (pF) | VB pair (pF) |
+|---|---|---|---|---|---|---|
+| tt | 27 | 0.635 | 31.92 | 0.600 | 31.63 | 2.43 |
+| slow | -40 | 0.721 | 31.75 | 0.682 | 31.50 | 2.40 |
+| slow | 125 | 0.606 | 29.89 | 0.569 | 29.55 | 2.28 |
+| fast | -40 | 0.676 | 34.09 | 0.628 | 33.77 | 2.56 |
+| fast | 125 | 0.550 | 31.99 | 0.504 | 31.55 | 2.45 |
+
+The table is at 1.08 V, and tt at 1.2 V. The lowest phase margin in `signoff sim` runs of the loop bench at every corner and supply and temperature end fell from 72.9 to 70.1 degrees (output loop, slow, -40 C, 1.32 V), where the MOS units are smallest against the MIM ones, and start-up settling stayed at 17.35 us or less.
+
+The first VB cap had 5 um channels. Their channel resistance put noise on VB, and the noise figure rose by 0.10 to 0.17 dB at every point, to 6.509 dB at fast, 125 C and 1.08 V, over the 6.5 dB limit. At 0.5 um the two units carry 0.5% of the output noise power and the noise figure there is 6.404 dB. Two other gate-line caps were tried and dropped: a PMOS with its gate on VSS and its well on the line gave 9.8 fF/um2 at slow and -40 C against 11.1 fF/um2 for the NMOS, and a PMOS with its gate on the line is depleted at these voltages (3 to 5 fF/um2).
+
+## Supply connection and decap
+
+Every testbench now feeds the chip's VDD pin from the board supply through a bond wire of 1 nH and 0.1 ohm (app_supply in benches/application.inc). The output choke stays on the board supply, and VSS stays ideal because it is down-bonded to the package paddle. R_D, the bleed and the VB cap return signal current through VDD, so the block carries a decap (circuits/decap.sp) of 16 sg13_lv NMOS capacitors of 360 um by 4 um, 290 pF at tt and 274 to 306 pF over the corners, thirty times the VB cap. Against the bond wire it resonates near 295 MHz with a characteristic impedance of 1.86 ohm, so it is reached through 2 ohm of rsil (16 segments of 2 um by 8 um), which damps the resonance near critical. The decap belongs to the bias and is drawn with it.
+
+Undamped, 100 pF raised S21 by 0.65 dB at 500 MHz. At its best series resistance 100 pF still moved S21 by 0.09 dB at fast, and pushing the resonance below 100 MHz would take more than 2.5 nF. With the damped 290 pF, `signoff sim` runs of sp_high and sp_low on the core of 2c58c9d at all 54 supply and temperature points read 0.026 to 0.063 dB more in band than with the ideal supply, the lowest bandwidth went from 2.556 to 2.566 GHz and the lowest K from 3.615 to 3.583. The decap leaks 118 uA at ff, 1.32 V and 125 C (0.4% of the supply current there).
+
+The supply couples strongly to the output. In the supply_coupling record (benches/supply_coupling.sp, board supply to a 50 ohm load, both ports terminated) it reads about -7 dB at 100 MHz at tt, -8.5 dB at slow and -5 dB at fast, and -16.5 to -19 dB at 1 GHz, with its worst at 10 MHz (-0.4 to -5.8 dB). Above about 20 MHz the supply reaches stage 1's drain through R_D and stage 2 amplifies it, and below that the output choke adds its own share.
+
+The model fit feeds only the transistors through the bond wire. The Verilog-A model returns its output port through its own VDD pin and has no decap, and fed the same way its response lost 1.06 dB at 8 GHz.
+
+## Model sections for the coupling plan
+
+With the new plan the high range droops near 100 MHz, where C_C's corner lies, before the feedback caps lift it below 50 MHz, and the gain rises by about 0.4 dB from 200 to 500 MHz. On the redrawn core the model fit stopped with "singular fit" at slow. One shelf could not follow the high range (its fit read 0.31 dB off at 100 MHz at tt and an estimated 0.48 dB at fast), and the low range's second shelf ran off to a corner of 1.5 GHz with a depth of 7e-6, where it traded against the level and left the normal equations singular.
+
+The high range now has a second section (couple_high, f_couple_high in the model) that fits C_C's droop with a depth below 1, and the fit holds every shelf's corners between 1 and 300 MHz and its depth between 1/20 and 20. On the transistors' responses of those runs, the two-section fits read -0.10, -0.17 and +0.15 dB from the flat response at 100 MHz in the high range (tt, slow, fast) and 0.03, 0.03 and 0.00 dB in the low range.
+
 ## Verification
 
-The benches are plain ngspice decks that take their supply from {vdd} and their corner, temperature and cells from signoff. Each includes the application circuit of benches/application.inc.
+The benches are plain ngspice decks that take their supply from {vdd} and their corner, temperature and cells from signoff. Each includes the application circuit of benches/application.inc, which feeds the chip's VDD pin through a bond wire.
 
 | Bench | Analysis | Figures |
 |---|---|---|
-| sp_high, sp_low | `.sp` from 10 MHz to 32 GHz, Touchstone file read by scripts/sp_figures.tcl | s21_db at 100 MHz, s21_1ghz_db, bw_ghz, worst s11_db and s22_db from 100 MHz to 2 GHz, k_min and mu_min from 10 MHz to 30 GHz |
+| sp_high, sp_low | `.sp` from 10 MHz to 32 GHz, Touchstone file read by scripts/sp_figures.tcl | s21_db at 100 MHz, s21_1ghz_db, the least and greatest S21 from 100 MHz to 1 GHz and their difference (s21_band_min_db, s21_band_max_db, s21_ripple_db), bw_ghz, worst s11_db and s22_db from 100 MHz to 2 GHz, k_min and mu_min from 10 MHz to 30 GHz |
 | noise | `.noise` at 1 GHz with noiseless port resistors, read by scripts/nf_figures.tcl at 290 K | nf_db |
 | p1db | transients at 500 MHz at -40 and -38 dBm and from -20 to -2 dBm in 2 dB steps, read by scripts/p1db_figures.tcl | op1db_dbm |
 | chain | two whole antler_step instances, each with its own supply and choke source, ramped in 10 us, then a 100 MHz tone at -30 dBm | gain_high_db, gain_low_db, settle_us, idd_ma (high-range instance, supply plus choke), choke_ma |
@@ -355,9 +421,10 @@ The planted faults are patches that signoff applies to a copy of the project.
 | tests/faults/rt_segment_typo.patch | antler_step | one R_T segment of the input-stage servo typed as 16.8 um instead of 61.8 um | row s21_high |
 | tests/faults/ri_segment_swap.patch | antler_core | one fixed-leg segment of the stage-1 R_i row drawn as a switched-leg segment | lvs |
 | tests/faults/source_via_single_cut.patch | antler_core | the Via3 array on M1's source bar drawn with the single-cut via helper, while the budget counts the intended array | row core_s21_high |
-| tests/faults/alpha_sink_decimal.patch | antler_step | the input-stage servo's switched alpha sink typed as 3.3 um instead of 33 um | row s21_high |
+| tests/faults/alpha_sink_decimal.patch | antler_step | the input-stage servo's switched alpha sink typed as 3.225 um instead of 32.25 um | row s21_high |
 | tests/faults/rd_digit_swap.patch | antler_step | the input stage's R_D typed as 29.3 um instead of 92.3 um in the schematic alone | row model_s21, which no longer catches it (listed in signoff/pending) |
 | tests/faults/shelf_corner_typo.patch | antler_step | the lower corner of the model's coupling shelf typed as f_shelf in place of f_shelf/shelf | row model_s21 |
+| tests/faults/cc_units_halved.patch | antler_step | C_C drawn and netlisted with 21 units instead of 42 | row s21_high_in_band_min |
 
 The specification asks for two of the kit's layout rules to be measured by a script of the project's own: the substrate-tie distance of N+ areas (LU.b) and the wide-metal spacing rules (M1.e, M1.f, Mn.e, Mn.f, TM2.bR). signoff's drc check runs the kit's KLayout decks, which contain exactly these rules, so the project writes no second script for them.
 
@@ -389,6 +456,6 @@ The R_F and R_i legs are drawn as equal-width segments in one common-centroid ro
 | stage-1 R_i | D A B B A A D B B A B A D | in_stage R_i1, 5 x 4 um x 15.9 um | range_net R_i1, 5 x 4 um x 5.26 um |
 | stage-1 R_F | D B A A B D | in_stage R_F1, 2 x 1 um x 34.5 um | range_net R_F1, 2 x 1 um x 51 um |
 | stage-2 R_i | D A A A A A A D | out_stage R_i2, 6 x 4 um x 7.3 um | |
-| stage-2 R_F | D A A D | out_stage R_F2, 2 x 1 um x 41.6 um | |
+| stage-2 R_F | D A A D | out_stage R_F2, 2 x 1 um x 50 um | |
 
 Five segments a group cannot share a centroid in one row, so the stage-1 R_i row carries a third dummy in its centre.
