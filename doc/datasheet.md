@@ -33,6 +33,7 @@ RFIN --+-- M1 gate     M1 drain --+-- C_C --+-- M2 gate     M2 drain --+-- RFOUT
 
     M1 source: R_i1 fixed leg, RANGE-switched leg and peaking cap
     replica_bias: reference, RANGE buffer, one Gm servo per stage -> VG1, VG2, VB
+    decap: 290 pF of MOS capacitors behind 2 ohm, VDD to VSS
 ```
 
 The input stage (M1) is matched at RFIN, and the output stage (M2) at RFOUT. RANGE switches a second R_F1 leg in for the low range and a second R_i1 leg in for the high range. Each servo of the replica bias drives two halves of a scaled replica of its stage and moves their gate until Gm·R_T equals a fixed ratio, and the stage's gate takes the same voltage through its gate feed.
@@ -42,26 +43,31 @@ The input stage (M1) is matched at RFIN, and the output stage (M2) at RFOUT. RAN
 ```
                      board supply, 1.08 to 1.32 V
                        |                    |
-                      VDD               1 uH choke
+                  bond wire             1 uH choke
+                       |                    |
+                      VDD                   |
                        |                    |
  50 ohm source --||-- RFIN  antler-step  RFOUT --+--||-- 50 ohm load
                 470 pF         |   |                  10 nF
-                             RANGE VSS
+                             RANGE VSS (down-bonded to the paddle)
 ```
 
 | Part | Value | Purpose |
 |---|---|---|
 | Input DC block | 470 pF | keeps the RFIN bias; with the 1.5 kohm gate feed it settles within 1 us |
 | Output DC block | 10 nF | |
+| VDD bond wire | 1 nH, 0.1 ohm | the benches' supply connection; the block's own decap holds VDD above about 300 MHz |
 | Output choke | 1 uH, 0.5 ohm series, Q of 30 at 100 MHz, rated for M2's DC current (12.45 mA typical, 18.71 mA at most, at fast, -40 C and 1.32 V) | feeds the output stage, whose drain sits at the supply |
 
-The benches of this datasheet use exactly these parts. Their choke is an ideal 1 uH inductor with a series and a parallel resistor, so it has no self-resonance. A real choke turns capacitive above its self-resonant frequency and then loads RFOUT, so choose one whose impedance stays well above 50 ohm over the band you use and check it in your own simulation with the choke's measured model. A larger input block slows the start-up, because RFIN charges through the gate feed. Tie RANGE to VDD or VSS. It is a static input, and the gain is not specified while it changes.
+The benches of this datasheet use exactly these parts, and take VSS as ideal.
+
+The supply reaches the output strongly, because stage 1's drain load returns to VDD and stage 2 amplifies what it picks up, and below about 20 MHz the choke adds its own share. From the board supply to a 50 ohm load the coupling is about -7 dB at 100 MHz at tt (-8.5 dB at slow and -5 dB at fast), -16.5 to -19 dB at 1 GHz, and at its worst -0.4 to -5.8 dB at 10 MHz (the supply_coupling record on commit 2b9e41e). Filter the board supply that feeds VDD and the choke so that its noise and ripple, raised by these figures, stay below your signal floor. Their choke is an ideal 1 uH inductor with a series and a parallel resistor, so it has no self-resonance. A real choke turns capacitive above its self-resonant frequency and then loads RFOUT, so choose one whose impedance stays well above 50 ohm over the band you use and check it in your own simulation with the choke's measured model. A larger input block slows the start-up, because RFIN charges through the gate feed. Tie RANGE to VDD or VSS. It is a static input, and the gain is not specified while it changes.
 
 ## Pins
 
 | Pin | Type | Description |
 |---|---|---|
-| VDD | supply | 1.08 to 1.32 V |
+| VDD | supply | 1.08 to 1.32 V, through a bond wire of about 1 nH |
 | VSS | ground | |
 | RFIN | RF input | 50 ohm, DC at about 0.63 V in the high range and 0.60 V in the low range, block on the board |
 | RFOUT | RF output | 50 ohm, DC at the supply through the choke, block on the board |
@@ -120,6 +126,12 @@ Minimum, typical and maximum over the tt, slow and fast corners, each at -40, 27
 | Gain, high range | S21 at 1 GHz | 10.42 | 11.44 | 11.94 | dB |
 | Gain, low range | S21 at 100 MHz | 5.36 | 6.00 | 6.59 | dB |
 | Gain, low range | S21 at 1 GHz | 3.94 | 4.93 | 5.47 | dB |
+| Gain, high range | least S21 from 100 MHz to 1 GHz | 0 | 0 | 0 | dB |
+| Gain, high range | greatest S21 from 100 MHz to 1 GHz | 0 | 0 | 0 | dB |
+| Gain ripple, high range | greatest less least S21, 100 MHz to 1 GHz | 0 | 0 | 0 | dB |
+| Gain, low range | least S21 from 100 MHz to 1 GHz | 0 | 0 | 0 | dB |
+| Gain, low range | greatest S21 from 100 MHz to 1 GHz | 0 | 0 | 0 | dB |
+| Gain ripple, low range | greatest less least S21, 100 MHz to 1 GHz | 0 | 0 | 0 | dB |
 | Gain, high range, mismatch | 20 samples, tt, 1.2 V, 27 C | 11.07 | | 11.90 | dB |
 | Gain, low range, mismatch | 20 samples, tt, 1.2 V, 27 C | 5.42 | | 6.34 | dB |
 | Gain, high range, mismatch | 20 samples at every corner, 1.08 V at -40 and 125 C, and -40 C at 1.32 V | 10.53 | | 12.19 | dB |
@@ -206,7 +218,7 @@ Every path that carries current or sets gain is a strap or a via array sized by 
 
 model/antler_step.va is a behavioural two-port for system simulation. You compile it with OpenVAF (`make model` writes build/model/antler_step.osdi). Its input is a resistance r_in from RFIN to VSS. The voltage at RFIN passes the coupling shelves and then a second-order low pass with pole frequency f_pole and quality factor q_pole, and drives a Thevenin source v_sat·tanh(gain·v/v_sat) behind r_out between RFOUT and VDD. RANGE above half the supply selects the high-range parameters. The model draws no supply current and makes no noise.
 
-Each shelf stands for the feedback coupling caps, which open below 100 MHz and raise the gain. A shelf is flat in band, starts to rise at its corner f_shelf and reaches shelf times the band gain below f_shelf/shelf. The high range has one shelf. The low range has a second one (leg_low, f_leg_low) for the coupling corner of the switched R_F1 leg, near 60 MHz, which makes the low-range gain fall from 100 to 300 MHz. A shelf of 1 is flat.
+Each shelf stands for coupling caps. A shelf is flat in band, starts to change at its corner f_shelf and reaches shelf times the band gain below f_shelf/shelf. The first section of each range is the feedback caps, which open below 100 MHz and raise the gain. The high range's second section (couple_high, f_couple_high) has a depth below 1 and stands for C_C's droop near 100 MHz, and the low range's second one (leg_low, f_leg_low) for the coupling corner of the switched R_F1 leg. A shelf of 1 is flat.
 
 ### Parameters at each corner
 
