@@ -1,17 +1,18 @@
 # antler-step datasheet
 
-antler-step is a 50-ohm broadband gain block for the IF and baseband strip of a wideband receiver on IHP SG13G2. It gives 12 dB or 6 dB, set by a static pin, from 100 MHz to beyond 2.5 GHz. Two resistive shunt-series feedback stages carry the signal, and a replica bias holds each stage's Gm·R against an rsil reference, so the gain and the port match hold untrimmed over a 1.08 to 1.32 V supply and from -40 to 125 C. The core is drawn and every transistor figure below comes from its extracted netlist. The replica bias is not drawn yet and is simulated as its schematic.
+antler-step is a 50-ohm broadband gain block for the IF and baseband strip of a wideband receiver on IHP SG13G2. It gives 12 dB or 6 dB, set by a static pin, from 100 MHz to beyond 2.5 GHz. Two resistive shunt-series feedback stages carry the signal, and a replica bias holds each stage's Gm·R against an rsil reference, so the gain and the port match hold untrimmed over a 1.08 to 1.32 V supply and from -40 to 125 C. The core is drawn and every transistor figure below comes from its extracted netlist. The replica bias and the supply decap are not drawn yet and are simulated as their schematics.
 
 ## Features
 
-- 11.58 dB (high range) or 6.00 dB (low range) at 100 MHz, typical
-- -3 dB bandwidth of at least 2.55 GHz in both ranges at every corner
-- S11 and S22 at most -10.3 dB from 100 MHz to 2 GHz
-- Noise figure of 6.39 dB at 1 GHz at most over corners, supply and temperature
-- Output 1 dB compression of -0.90 dBm at 500 MHz at the slow corner, from a 12 ns transient
+- 12.04 dB (high range) or 6.52 dB (low range) at 100 MHz, typical
+- 11.06 to 13.02 dB (high range) and 5.01 to 7.13 dB (low range) from 100 MHz to 1 GHz over corners, supply and temperature
+- -3 dB bandwidth of at least 2.78 GHz in both ranges at every corner
+- S11 and S22 at most -10.4 dB from 100 MHz to 2 GHz
+- Noise figure of 6.26 dB at 1 GHz at most over corners, supply and temperature
+- Output 1 dB compression of -0.13 dBm at 500 MHz at the slow corner, from a 12 ns transient
 - 26.8 mA from 1.2 V at 27 C, choke-fed output stage included
 - Unconditionally stable (K and mu above 1) from 10 MHz to 30 GHz
-- Drawn core of 530.8 x 549.6 um, the replica bias not yet drawn
+- Drawn core of 530.8 x 554.2 um, the replica bias and decap not yet drawn
 - Verilog-A model for system simulation
 
 Every figure of this datasheet comes from run S, the sign-off in CI, on the core extracted with its wiring resistance, unless its row or caption names another run (see Runs).
@@ -57,11 +58,11 @@ The input stage (M1) is matched at RFIN, and the output stage (M2) at RFOUT. RAN
 | Input DC block | 470 pF | keeps the RFIN bias; with the 1.5 kohm gate feed it settles within 1 us |
 | Output DC block | 10 nF | |
 | VDD bond wire | 1 nH, 0.1 ohm | the benches' supply connection; the block's own decap holds VDD above about 300 MHz |
-| Output choke | 1 uH, 0.5 ohm series, Q of 30 at 100 MHz, rated for M2's DC current (12.45 mA typical, 18.71 mA at most, at fast, -40 C and 1.32 V) | feeds the output stage, whose drain sits at the supply |
+| Output choke | 1 uH, 0.5 ohm series, Q of 30 at 100 MHz, rated for M2's DC current (12.46 mA typical, 18.71 mA at most, at fast, -40 C and 1.32 V) | feeds the output stage, whose drain sits at the supply |
 
 The benches of this datasheet use exactly these parts, and take VSS as ideal.
 
-The supply reaches the output strongly, because stage 1's drain load returns to VDD and stage 2 amplifies what it picks up, and below about 20 MHz the choke adds its own share. From the board supply to a 50 ohm load the coupling is about -7 dB at 100 MHz at tt (-8.5 dB at slow and -5 dB at fast), -16.5 to -19 dB at 1 GHz, and at its worst -0.4 to -5.8 dB at 10 MHz (the supply_coupling record on commit 2b9e41e). Filter the board supply that feeds VDD and the choke so that its noise and ripple, raised by these figures, stay below your signal floor. Their choke is an ideal 1 uH inductor with a series and a parallel resistor, so it has no self-resonance. A real choke turns capacitive above its self-resonant frequency and then loads RFOUT, so choose one whose impedance stays well above 50 ohm over the band you use and check it in your own simulation with the choke's measured model. A larger input block slows the start-up, because RFIN charges through the gate feed. Tie RANGE to VDD or VSS. It is a static input, and the gain is not specified while it changes.
+The supply reaches the output strongly, because stage 1's drain load returns to VDD and stage 2 amplifies what it picks up, and below about 20 MHz the choke adds its own share. From the board supply to a 50 ohm load the coupling is -6.3 to -6.5 dB at 100 MHz at tt (-7.7 to -7.8 dB at slow and -5.2 to -5.7 dB at fast, both ranges), -15.3 to -18.1 dB at 1 GHz, and at its worst -1.1 to -6.0 dB at 10 MHz (benches/supply_coupling.sp, a hand run of `signoff sim` at tt, slow and fast on commit 50afce1). Filter the board supply that feeds VDD and the choke so that its noise and ripple, raised by these figures, stay below your signal floor. Their choke is an ideal 1 uH inductor with a series and a parallel resistor, so it has no self-resonance. A real choke turns capacitive above its self-resonant frequency and then loads RFOUT, so choose one whose impedance stays well above 50 ohm over the band you use and check it in your own simulation with the choke's measured model. A larger input block slows the start-up, because RFIN charges through the gate feed. Tie RANGE to VDD or VSS. It is a static input, and the gain is not specified while it changes.
 
 ## Pins
 
@@ -79,7 +80,7 @@ The supply reaches the output strongly, because stage 1's drain load returns to 
 |---|---|---|
 | Supply | 1.08 to 1.32 V. No run covers a higher supply. | |
 | Temperature | -40 to 125 C | |
-| Largest supply current | 41.01 mA (fast, -40 C, 1.32 V, high range) | S |
+| Largest supply current | 40.92 mA (fast, -40 C, 1.32 V, high range) | S |
 | Largest burst after which the gain is within 0.1 dB 0.1 us later | -10 dBm available for 100 ns (high range, tt). A 1 us burst at -10 dBm leaves 0.36 dB. | O |
 | Recovery after a 0 dBm burst of 100 ns | within 0.5 dB from 0.05 us, within 0.1 dB from 1 us (high range) and 2 us (low range) | O |
 | Recovery after a 0 dBm burst of 1 us | up to 1.44 dB (high range) and 1.69 dB (low range) high at 0.1 to 0.2 us, within 0.5 dB from 2 us and within 0.1 dB from 5 us (1 us and 2 us at fast) | O |
@@ -94,15 +95,15 @@ Current of one instance in the high range, VDD plus the choke, 30 us after a 10 
 
 | Corner | -40 C, 1.08 V | -40 C, 1.32 V | 27 C, 1.2 V | 125 C, 1.08 V | 125 C, 1.32 V |
 |---|---|---|---|---|---|
-| tt | 31.51 mA | 33.42 mA | 26.81 mA | 22.53 mA | 23.83 mA |
-| slow | 25.50 mA | 27.26 mA | | 18.54 mA | 19.60 mA |
-| fast | 38.92 mA | 41.01 mA | | 27.51 mA | 29.58 mA |
+| tt | 31.42 mA | 33.34 mA | 26.76 mA | 22.49 mA | 23.81 mA |
+| slow | 25.43 mA | 27.20 mA | | 18.50 mA | 19.57 mA |
+| fast | 38.81 mA | 40.92 mA | | 27.48 mA | 29.62 mA |
 
 The corners are those of the sign-off. The slow corner combines ss transistors with worst-case resistors and caps, and the fast corner ff transistors with best-case ones.
 
 ## Operating point
 
-The table gives the operating point at tt, 1.2 V and 27 C, 30 us after a 10 us supply ramp, from a transient of the sp_high and sp_low run decks of `signoff sim --schematic` on commit f2f2f14, with 0 V sources added to a copy of the cells to read the device currents. These are schematic figures. The wiring of the drawn core lowered the supply current at tt to 26.3 mA (the chain bench on the resistance extraction, a hand run of `signoff sim` on commit 7740a95), and the larger alpha sinks of commit 8a5cbca raised it to 26.8 mA (run S), with alpha 1.9% higher in the high range and 5.3% in the low range than at the table's operating point.
+The table gives the operating point at tt, 1.2 V and 27 C, 30 us after a 10 us supply ramp, from a transient of the sp_high and sp_low run decks of `signoff sim --schematic` on commit f2f2f14, with 0 V sources added to a copy of the cells to read the device currents. These are schematic figures. The wiring of the drawn core lowered the supply current at tt to 26.3 mA (the chain bench on the resistance extraction, a hand run of `signoff sim` on commit 7740a95), and the alpha sinks of run S (9.85 and 6.45 units) set it to 26.8 mA, with alpha 1.9% higher in the high range and 3.7% in the low range than at the table's operating point.
 
 | Quantity | High range | Low range |
 |---|---|---|
@@ -122,60 +123,74 @@ Minimum, typical and maximum over the tt, slow and fast corners, each at -40, 27
 
 | Parameter | Conditions | Min | Typ | Max | Unit |
 |---|---|---|---|---|---|
-| Gain, high range | S21 at 100 MHz | 11.03 | 11.58 | 11.96 | dB |
-| Gain, high range | S21 at 1 GHz | 10.42 | 11.44 | 11.94 | dB |
-| Gain, low range | S21 at 100 MHz | 5.36 | 6.00 | 6.59 | dB |
-| Gain, low range | S21 at 1 GHz | 3.94 | 4.93 | 5.47 | dB |
-| Gain, high range | least S21 from 100 MHz to 1 GHz | 0 | 0 | 0 | dB |
-| Gain, high range | greatest S21 from 100 MHz to 1 GHz | 0 | 0 | 0 | dB |
-| Gain ripple, high range | greatest less least S21, 100 MHz to 1 GHz | 0 | 0 | 0 | dB |
-| Gain, low range | least S21 from 100 MHz to 1 GHz | 0 | 0 | 0 | dB |
-| Gain, low range | greatest S21 from 100 MHz to 1 GHz | 0 | 0 | 0 | dB |
-| Gain ripple, low range | greatest less least S21, 100 MHz to 1 GHz | 0 | 0 | 0 | dB |
-| Gain, high range, mismatch | 20 samples, tt, 1.2 V, 27 C | 11.07 | | 11.90 | dB |
-| Gain, low range, mismatch | 20 samples, tt, 1.2 V, 27 C | 5.42 | | 6.34 | dB |
-| Gain, high range, mismatch | 20 samples at every corner, 1.08 V at -40 and 125 C, and -40 C at 1.32 V | 10.53 | | 12.19 | dB |
-| Gain, low range, mismatch | 20 samples at every corner, 125 C at 1.08 V and -40 C at 1.32 V | 4.79 | | 6.90 | dB |
-| -3 dB bandwidth, high range | from S21 at 100 MHz | 2.556 | 3.446 | 4.303 | GHz |
-| -3 dB bandwidth, low range | from S21 at 100 MHz | 3.255 | 3.896 | 4.375 | GHz |
-| S11, high range | worst from 100 MHz to 2 GHz | -16.40 | -15.60 | -10.34 | dB |
-| S22, high range | worst from 100 MHz to 2 GHz | -15.43 | -15.30 | -12.57 | dB |
-| S11, low range | worst from 100 MHz to 2 GHz | -15.62 | -15.20 | -11.34 | dB |
-| S22, low range | worst from 100 MHz to 2 GHz | -15.59 | -15.48 | -12.42 | dB |
-| Rollett K, high range | least from 10 MHz to 30 GHz | 3.62 | 3.89 | 4.34 | |
-| mu, high range | least from 10 MHz to 30 GHz | 1.059 | 1.067 | 1.077 | |
-| Rollett K, low range | least from 10 MHz to 30 GHz | 5.29 | 5.62 | 6.11 | |
-| mu, low range | least from 10 MHz to 30 GHz | 1.064 | 1.072 | 1.083 | |
-| Noise figure, high range | 1 GHz, -40 and 125 C, 1.08 and 1.32 V | 4.53 | | 6.39 | dB |
-| Output 1 dB compression, high range | 500 MHz, -40 and 125 C, 1.08 V | -0.90 | | 2.34 | dBm |
-| Output third-order intercept, high range | 500 and 520 MHz, tt, slow and fast at their own supply and temperature | 10.12 | 11.92 | 14.32 | dBm |
-| Supply current | tt, 1.2 V, 27 C, high range | | 26.81 | | mA |
-| Supply current, mismatch | 20 samples, tt, 1.2 V, 27 C | 24.61 | | 28.38 | mA |
-| Gain in a transient, high range | 100 MHz tone after a supply ramp, -40 and 125 C, 1.08 and 1.32 V | 11.02 | 11.57 | 11.85 | dB |
-| Gain in a transient, low range | as above | 5.35 | 5.99 | 6.59 | dB |
-| Bias settling | after a 10 us supply ramp, -40 and 125 C, 1.08 and 1.32 V | 10.77 | | 17.43 | us |
-| Servo phase margin | each servo, -40 and 125 C, 1.08 and 1.32 V | 72.9 | | 103.2 | deg |
+| Gain, high range | S21 at 100 MHz | 11.32 | 12.04 | 12.49 | dB |
+| Gain, high range | S21 at 1 GHz | 11.46 | 12.49 | 13.02 | dB |
+| Gain, low range | S21 at 100 MHz | 5.92 | 6.52 | 6.95 | dB |
+| Gain, low range | S21 at 1 GHz | 5.13 | 6.35 | 7.13 | dB |
+| Gain, high range | least S21 from 100 MHz to 1 GHz | 11.06 | 12.03 | 12.49 | dB |
+| Gain, high range | greatest S21 from 100 MHz to 1 GHz | 11.46 | 12.49 | 13.02 | dB |
+| Gain ripple, high range | greatest less least S21, 100 MHz to 1 GHz | 0.35 | 0.46 | 0.59 | dB |
+| Gain, low range | least S21 from 100 MHz to 1 GHz | 5.01 | 5.90 | 6.30 | dB |
+| Gain, low range | greatest S21 from 100 MHz to 1 GHz | 6.18 | 6.52 | 7.13 | dB |
+| Gain ripple, low range | greatest less least S21, 100 MHz to 1 GHz | 0.58 | 0.62 | 1.58 | dB |
+| Gain, high range, mismatch | 20 samples, tt, 1.2 V, 27 C | 11.82 | | 12.37 | dB |
+| Gain, low range, mismatch | 20 samples, tt, 1.2 V, 27 C | 6.23 | | 6.93 | dB |
+| Gain, high range, mismatch | 20 samples at every corner, 1.08 V at -40 and 125 C, and -40 C at 1.32 V | 11.10 | | 12.64 | dB |
+| Gain, low range, mismatch | 20 samples at every corner, 125 C at 1.08 V and -40 C at 1.32 V | 5.62 | | 7.33 | dB |
+| -3 dB bandwidth, high range | from S21 at 100 MHz | 2.785 | 3.799 | 4.919 | GHz |
+| -3 dB bandwidth, low range | from S21 at 100 MHz | 3.778 | 4.721 | 5.338 | GHz |
+| S11, high range | worst from 100 MHz to 2 GHz | -16.25 | -15.85 | -10.86 | dB |
+| S22, high range | worst from 100 MHz to 2 GHz | -14.27 | -14.10 | -11.57 | dB |
+| S11, low range | worst from 100 MHz to 2 GHz | -15.65 | -14.41 | -10.47 | dB |
+| S22, low range | worst from 100 MHz to 2 GHz | -14.34 | -14.09 | -11.36 | dB |
+| Rollett K, high range | least from 10 MHz to 30 GHz | 3.53 | 3.82 | 4.28 | |
+| mu, high range | least from 10 MHz to 30 GHz | 1.061 | 1.069 | 1.079 | |
+| Rollett K, low range | least from 10 MHz to 30 GHz | 5.07 | 5.47 | 6.02 | |
+| mu, low range | least from 10 MHz to 30 GHz | 1.066 | 1.075 | 1.086 | |
+| Noise figure, high range | 1 GHz, -40 and 125 C, 1.08 and 1.32 V | 4.43 | | 6.26 | dB |
+| Output 1 dB compression, high range | 500 MHz, -40 and 125 C, 1.08 V | -0.13 | | 3.25 | dBm |
+| Output third-order intercept, high range | 500 and 520 MHz, tt, slow and fast at their own supply and temperature | 10.80 | 12.66 | 15.15 | dBm |
+| Supply current | tt, 1.2 V, 27 C, high range | | 26.76 | | mA |
+| Supply current, mismatch | 20 samples, tt, 1.2 V, 27 C | 25.93 | | 28.60 | mA |
+| Gain in a transient, high range | 100 MHz tone after a supply ramp, -40 and 125 C, 1.08 and 1.32 V | 11.31 | 12.03 | 12.30 | dB |
+| Gain in a transient, low range | as above | 5.92 | 6.51 | 6.95 | dB |
+| Bias settling | after a 10 us supply ramp, -40 and 125 C, 1.08 and 1.32 V | 10.63 | | 16.41 | us |
+| Servo phase margin | each servo, -40 and 125 C, 1.08 and 1.32 V | 70.2 | | 103.0 | deg |
 
-The gain is not flat in band in the low range. It falls from 5.36 to 6.59 dB at 100 MHz to 3.94 to 5.47 dB at 1 GHz, under the 4.5 dB edge of its window at fast and at tt (3.94 dB at fast, -40 C and 1.08 V, and 4.30 dB at tt, -40 C and 1.08 V), because 100 MHz sits on the coupling corner of the switched R_F1 leg. The high range holds its window at 1 GHz except at fast, -40 C and 1.08 V (10.42 dB). Design for 4 to 5.5 dB in band in the low range until the coupling plan is rebalanced.
+Both ranges hold their windows from 100 MHz to 1 GHz at every corner, supply and temperature point. The high range varies by at most 0.59 dB within one point. The low range varies by up to 1.58 dB at fast and -40 C, where the switched R_F1 leg's coupling corner still lifts 100 MHz (at 1.08 V it falls from 6.58 dB at 100 MHz to 5.01 dB near 500 MHz), and by 0.58 to 1.04 dB elsewhere. Above 1 GHz the source peaking lifts the high range by up to 0.5 dB before its roll-off.
 
-The capacitance-only extraction of the same layout reads 0.5 to 0.7 dB more gain and 5 to 7% more bandwidth (records of commit 8cae827 in the design notes), so a simulation of the core without its wiring resistance overstates it.
+The capacitance-only extraction of the same layout reads about 0.6 dB more gain (a `signoff run --only spec` of commit 50afce1 without the wiring resistance), and there the low range reaches 7.55 dB at fast, -40 C and 1.32 V, over its window. A simulation of the core without its wiring resistance overstates it.
 
-The compression bench holds each input level for 12 ns, while the coupling caps charge through the gate feeds in about 0.1 us. With each level held for 2 us, the slow corner read +1.42 dBm in place of -0.78 dBm on the layout before its wiring was redrawn (run C), so the figures above are low. The third-order intercept comes from a 60 ns two-tone transient in the model bench. At the slow corner (125 C, 1.08 V) it lies 11.0 dB above the 12 ns compression point, against about 10 dB for a tanh stage and 10.6 dB for a cubic.
+The compression bench holds each input level for 12 ns, while the coupling caps charge through the gate feeds in about 0.1 us. With each level held for 2 us, the slow corner read +1.42 dBm in place of -0.78 dBm on the layout before its wiring was redrawn (run C), so the figures above are low. The third-order intercept comes from a 60 ns two-tone transient in the model bench. At the slow corner (125 C, 1.08 V) it lies 10.9 dB above the 12 ns compression point, against about 10 dB for a tanh stage and 10.6 dB for a cubic.
 
-Below 100 MHz the feedback caps open and the gain rises, to 20.4 dB at 10 MHz in the high range at fast (run P). The stability factors hold there too. If your system passes signals below 100 MHz, filter them ahead of antler-step.
+Below 100 MHz the feedback caps open and the gain rises (run P, each corner at its own supply and temperature). The stability factors hold there too. If your system passes signals below 100 MHz, filter them ahead of antler-step.
+
+| Range | Frequency | tt | slow | fast | Unit |
+|---|---|---|---|---|---|
+| High | 10 MHz | 17.90 | 15.04 | 20.10 | dB |
+| High | 50 MHz | 12.61 | 11.88 | 13.49 | dB |
+| High | 100 MHz | 12.04 | 11.81 | 11.78 | dB |
+| High | least, 100 MHz to 2 GHz | 11.98 | 10.69 | 11.55 | dB |
+| High | greatest, 100 MHz to 2 GHz | 12.50 | 12.28 | 12.05 | dB |
+| Low | 10 MHz | 14.82 | 11.84 | 17.16 | dB |
+| Low | 50 MHz | 8.11 | 6.74 | 9.62 | dB |
+| Low | 100 MHz | 6.52 | 5.92 | 6.95 | dB |
+| Low | least, 100 MHz to 2 GHz | 5.90 | 5.74 | 5.45 | dB |
+| Low | greatest, 100 MHz to 2 GHz | 6.64 | 6.76 | 6.95 | dB |
+
+From 1 to 2 GHz the slow corner's roll-off sets the least gain (10.69 dB in the high range at 2 GHz).
 
 ### Rows not met
 
-Every binding row is met. Four stretch rows are missed, none of which gates the sign-off.
+Every binding row is met. Three stretch rows are missed, none of which gates the sign-off.
 
 | Row | Target | Worst | Where |
 |---|---|---|---|
-| -3 dB bandwidth, high range, stretch | at least 4 GHz | 2.556 GHz | slow, 125 C, 1.2 V |
+| -3 dB bandwidth, high range, stretch | at least 4 GHz | 2.785 GHz | slow, 125 C, 1.2 V |
 | -3 dB bandwidth, low range, stretch | at least 4 GHz | 3.255 GHz | slow, 125 C, 1.08 V |
-| S21 at 1 GHz, high range, stretch | 10.5 to 13.5 dB | 10.42 dB | fast, -40 C, 1.08 V |
-| S21 at 1 GHz, low range, stretch | 4.5 to 7.5 dB | 3.94 dB | fast, -40 C, 1.08 V |
+| S21 ripple from 100 MHz to 1 GHz, low range, stretch | at most 0.7 dB | 1.58 dB | fast, -40 C, 1.08 V |
 
-The stretch row on the model's intercept (at least +5 dBm) is met, with +10.07 dBm at the slow corner.
+The stretch rows on the model's intercept (at least +5 dBm, +10.74 dBm at the slow corner), on the gain at 1 GHz and on the high range's ripple (at most 0.7 dB, 0.59 dB) are met.
 
 ## Typical curves
 
@@ -199,7 +214,7 @@ Noise figure from 100 MHz to 3 GHz in the high range at the three corners, from 
 
 ![Drawn core](layout.png)
 
-The core (both stages, the range network and C_C) is drawn by a Magic script from the kit's device generators and measures 530.8 x 549.6 um, an area of 291,728 um² (run S). Its 195 MIM units of 30 x 30 um hold 174,690 um² of MIM and frame a spine of transistors and resistors. The R_F and R_i legs are common-centroid rows of equal segments with dummies. The replica bias is not drawn yet and adds to this area. The gate nets of M1 and M2 each carry the drain of an off NMOS as antenna protection, and `make antenna` runs the kit's antenna deck on the core. The plot is from run P.
+The core (both stages, the range network and C_C) is drawn by a Magic script from the kit's device generators and measures 530.8 x 554.2 um, an area of 294,180 um² (run S). Its 171.5 MIM units of 30 x 30 um hold 154,350 um² of MIM and frame a spine of transistors and resistors. The block's MIM budget is 174 units (90% of the kit's per-chip MIM.gR), and the replica bias and decap hold none. The R_F and R_i legs are common-centroid rows of equal segments with dummies. The replica bias is not drawn yet and adds to this area. The gate nets of M1 and M2 each carry the drain of an off NMOS as antenna protection, and `make antenna` runs the kit's antenna deck on the core. The plot is from run P.
 
 The netlist that the sign-off simulates is the core as Magic extracts it from build/layout/antler_core.gds, flat, with the schematic's port order. A sign-off run writes it to build/signoff/antler_step/netlists/antler_core.spice (and build/signoff/antler_core/netlists/antler_core.spice for the core's own configuration). To regenerate it without the whole sign-off, run `make layout model` and then one bench, for example `signoff sim signoff/antler_step.toml sp_high --corner tt`, which writes it to build/signoff/antler_step.sim.sp_high/netlists/antler_core.spice. Both configurations set `parasitics = "rc"` on the core, so the netlist carries the wiring's resistance and capacitance. Magic names and orders its nodes differently on every extraction, so two runs of one bench can differ in the fourth digit.
 
@@ -218,7 +233,7 @@ Every path that carries current or sets gain is a strap or a via array sized by 
 
 model/antler_step.va is a behavioural two-port for system simulation. You compile it with OpenVAF (`make model` writes build/model/antler_step.osdi). Its input is a resistance r_in from RFIN to VSS. The voltage at RFIN passes the coupling shelves and then a second-order low pass with pole frequency f_pole and quality factor q_pole, and drives a Thevenin source v_sat·tanh(gain·v/v_sat) behind r_out between RFOUT and VDD. RANGE above half the supply selects the high-range parameters. The model draws no supply current and makes no noise.
 
-Each shelf stands for coupling caps. A shelf is flat in band, starts to change at its corner f_shelf and reaches shelf times the band gain below f_shelf/shelf. The first section of each range is the feedback caps, which open below 100 MHz and raise the gain. The high range's second section (couple_high, f_couple_high) has a depth below 1 and stands for C_C's droop near 100 MHz, and the low range's second one (leg_low, f_leg_low) for the coupling corner of the switched R_F1 leg. A shelf of 1 is flat.
+Each shelf stands for coupling caps. A shelf is flat in band, starts to change at its corner f_shelf and reaches shelf times the band gain below f_shelf/shelf. The first section of each range is the feedback caps, which open below 100 MHz and raise the gain. The high range's second section (couple_high, f_couple_high) has a depth below 1 and stands for C_C's droop near 100 MHz, and the low range's second one (leg_low, f_leg_low) for the next corner that the low range shows, which is the switched R_F1 leg's at tt and fast and a slight droop at slow. A shelf of 1 is flat.
 
 ### Parameters at each corner
 
@@ -226,29 +241,31 @@ Fitted by the model bench of run S at each corner, at the corner's own supply an
 
 | Parameter | Unit | tt | slow | fast |
 |---|---|---|---|---|
-| r_in_high | ohm | 48.80 | 67.96 | 36.00 |
-| r_out_high | ohm | 46.70 | 62.90 | 35.16 |
-| gain_high | V/V | 7.213 | 7.141 | 7.008 |
-| shelf_high | V/V | 3.660 | 2.967 | 4.657 |
-| f_shelf_high | MHz | 30.68 | 18.75 | 49.06 |
-| f_pole_high | GHz | 4.274 | 3.364 | 5.513 |
-| q_pole_high | | 0.586 | 0.581 | 0.603 |
-| r_in_low | ohm | 42.28 | 59.23 | 31.02 |
-| r_out_low | ohm | 46.30 | 62.75 | 34.55 |
-| gain_low | V/V | 3.734 | 3.688 | 3.693 |
-| shelf_low | V/V | 3.125 | 2.825 | 2.577 |
-| f_shelf_low | MHz | 22.64 | 17.35 | 20.44 |
-| leg_low | V/V | 1.893 | 1.580 | 3.087 |
-| f_leg_low | MHz | 55.43 | 36.10 | 80.93 |
-| f_pole_low | GHz | 5.387 | 4.126 | 7.013 |
-| q_pole_low | | 0.617 | 0.610 | 0.620 |
-| v_sat | V | 1.207 | 1.145 | 1.401 |
-| Model S21 at 100 MHz, high range | dB | 11.66 | 11.34 | 11.61 |
-| Transistor S21 at 100 MHz, high range | dB | 11.58 | 11.23 | 11.53 |
-| Model S21 at 100 MHz, low range | dB | 5.97 | 5.37 | 6.49 |
-| Transistor S21 at 100 MHz, low range | dB | 6.00 | 5.36 | 6.59 |
-| Model OIP3, high range | dBm | 11.88 | 10.07 | 14.30 |
-| Transistor OIP3, high range | dBm | 11.92 | 10.12 | 14.32 |
+| r_in_high | ohm | 46.64 | 65.24 | 34.24 |
+| r_out_high | ohm | 51.81 | 70.01 | 38.17 |
+| gain_high | V/V | 8.795 | 8.797 | 8.549 |
+| shelf_high | V/V | 3.443 | 2.805 | 4.213 |
+| f_shelf_high | MHz | 31.90 | 18.51 | 48.44 |
+| couple_high | V/V | 0.873 | 0.890 | 0.892 |
+| f_couple_high | MHz | 140.82 | 192.02 | 206.84 |
+| f_pole_high | GHz | 4.265 | 3.363 | 5.455 |
+| q_pole_high | | 0.582 | 0.570 | 0.608 |
+| r_in_low | ohm | 40.98 | 57.05 | 30.11 |
+| r_out_low | ohm | 51.29 | 69.96 | 37.45 |
+| gain_low | V/V | 4.409 | 4.523 | 4.315 |
+| shelf_low | V/V | 1.999 | 3.469 | 2.867 |
+| f_shelf_low | MHz | 8.24 | 28.63 | 6.54 |
+| leg_low | V/V | 3.257 | 0.951 | 4.533 |
+| f_leg_low | MHz | 44.56 | 285.36 | 68.96 |
+| f_pole_low | GHz | 5.110 | 3.910 | 6.448 |
+| q_pole_low | | 0.639 | 0.604 | 0.691 |
+| v_sat | V | 1.383 | 1.316 | 1.596 |
+| Model S21 at 100 MHz, high range | dB | 11.94 | 11.64 | 11.93 |
+| Transistor S21 at 100 MHz, high range | dB | 12.04 | 11.81 | 11.78 |
+| Model S21 at 100 MHz, low range | dB | 6.55 | 5.96 | 6.95 |
+| Transistor S21 at 100 MHz, low range | dB | 6.52 | 5.92 | 6.95 |
+| Model OIP3, high range | dBm | 12.62 | 10.74 | 15.13 |
+| Transistor OIP3, high range | dBm | 12.66 | 10.80 | 15.15 |
 
 The two tones of the intercept bench start in antiphase, so that their switch-on carries almost no energy below 100 MHz. Started in phase, as in the resistance record of commit 8cae827, the shelves' decaying response leaked into the product bins and read the transistors' intercept low, by 0.95 dB at fast (13.14 against 14.10 dBm). A 150 ns run with the tones in phase and the first 100 ns left out gave 14.04 dBm there.
 
@@ -262,17 +279,17 @@ pre_osdi build/model/antler_step.osdi
 .endc
 
 NAMP VDD VSS RFIN RFOUT RANGE antler_tt
-.model antler_tt antler_step_model r_in_high=48.80 r_out_high=46.70 gain_high=7.213
-+ shelf_high=3.660 f_shelf_high=30.68e6 f_pole_high=4.274e9 q_pole_high=0.586
-+ r_in_low=42.28 r_out_low=46.30 gain_low=3.734 shelf_low=3.125 f_shelf_low=22.64e6
-+ leg_low=1.893 f_leg_low=55.43e6 f_pole_low=5.387e9 q_pole_low=0.617 v_sat=1.207
+.model antler_tt antler_step_model r_in_high=46.64 r_out_high=51.81 gain_high=8.795
++ shelf_high=3.443 f_shelf_high=31.90e6 couple_high=0.873 f_couple_high=140.82e6
++ f_pole_high=4.265e9 q_pole_high=0.582 r_in_low=40.98 r_out_low=51.29 gain_low=4.409
++ shelf_low=1.999 f_shelf_low=8.24e6 leg_low=3.257 f_leg_low=44.56e6 f_pole_low=5.110e9 q_pole_low=0.639 v_sat=1.383
 ```
 
 Keep the board's DC blocks and choke around the model as in the application circuit, because RFOUT returns its current to VDD.
 
 ### Accuracy
 
-On the core with its wiring resistance the model lies within 0.11 dB of the transistors at 100 MHz at every corner (0.087 dB at tt, 0.104 dB at slow and 0.102 dB at fast, run S), and its intercept within 0.06 dB of theirs. In hand runs of the model bench on commit ff0c543, before the alpha sinks were raised, the model follows the transistors within 0.11 dB from 10 to 300 MHz in both ranges. Above that the two poles cannot follow the peaking of the high range, and the high-range model departs by up to 0.51 dB up to 10 GHz (0.44 dB low near 1.8 GHz at tt, 0.51 dB low near 2.5 GHz at fast and 0.47 dB high at 10 GHz at slow). The low range stays within 0.23 dB up to 10 GHz. The shelves act ahead of the limit, so the model limits at the same output level below 100 MHz as in band. Its intercept is fitted at 500 MHz only.
+On the core with its wiring resistance the model lies within 0.17 dB of the transistors at 100 MHz at every corner (0.102 dB at tt, 0.168 dB at slow and 0.149 dB at fast, run S), and its intercept within 0.06 dB of theirs. The sections fit the response from 10 to 50 MHz and from 200 to 500 MHz within 0.05 dB rms at every corner. The wideband agreement above 1 GHz was last measured in hand runs on commit ff0c543, before the coupling plan was rebalanced, where the two poles could not follow the high range's peaking and the model departed by up to 0.51 dB up to 10 GHz. Expect at least that much now, since the high range peaks by up to 0.5 dB above 1 GHz. The sections act ahead of the limit, so the model limits at the same output level below 100 MHz as in band. Its intercept is fitted at 500 MHz only.
 
 Note that the model's agreement above 1 GHz is fitted, not predicted, because its poles come from the chain's response from 1 to 8 GHz. Only its S21 at 100 MHz is a prediction, since the fit never reads that point. The tanh stage puts the model's output intercept about 10 dB above its output 1 dB compression point (10.6 dB is the figure of a cubic), so the model compresses where a tanh with the transistors' intercept would, not where the transistors' own compression bench reads.
 
@@ -282,10 +299,10 @@ Every figure above names one of these runs. They simulate the core as Magic extr
 
 | Run | What | Extraction | Date | Commit |
 |---|---|---|---|---|
-| S | `signoff run` on both configurations, by the CI script in a fresh clone | resistance | 2026-12-26 | 8a5cbca |
-| P | `make datasheet`: two-port, compression and swept noise benches at tt, slow and fast, and the layout plot | resistance | 2026-12-25 | 72e55d6 |
+| S | `signoff run` on both configurations, by the CI script in a fresh clone | resistance | 2026-12-26 | 50afce1 |
+| P | `make datasheet`: two-port, compression and swept noise benches at tt, slow and fast, and the layout plot | resistance | 2026-12-26 | 50afce1 |
 | C | `make crossings` (records/crossings.md) | capacitance | 2026-12-25 | af00708 |
 | O | `make overload` (records/overload.md) | capacitance | 2026-12-25 | 4c662da |
 | M | `make model-records` (doc/model_records.md) | capacitance | 2026-12-25 | 8272e5e |
 
-Run S was made on the circuits, layout script and model of the commit that holds this datasheet. Run P was made before the antenna ties were drawn and the alpha sinks raised, which moved the gain at 100 MHz by up to 0.4 dB (low range). Runs C, O and M were made before commit 7740a95 redrew the core's wiring and widened the peaking switch, and run M with the model's earlier fit from the stage schematics. None of them has been rerun since.
+Runs S and P were made on the circuits, layout script and model of the commit that holds this datasheet. Runs C, O and M were made before commit 7740a95 redrew the core's wiring and widened the peaking switch, and run M with the model's earlier fit from the stage schematics. None of them has been rerun since.

@@ -132,9 +132,9 @@ The cap counts were then changed in the schematic and the layout maps together, 
 | 5. as 4, C_FG 16, C_FD 23 | bw 2.74 GHz, S11 -10.69 dB | bw 3.17 GHz, S21 7.38 dB at fast | the larger gate-side cap flattens the low range |
 | 6. as 5, C_FD 28, XCH 25 units | bw 2.70 GHz, S11 -10.57 dB | bw 3.40 GHz, S21 5.67 to 7.24 dB | low range 0.45 dB above the centre of its window |
 
-The built core is attempt 6 with the low-range alpha sink lowered from 10 to 9.5 units and the switched sink raised from 6 to 6.5 units, which keeps the high-range alpha at 16 units. The low range then spans 5.27 to 6.92 dB in these runs, and the MIM area is 174,690 um2. C_F1 has 30 units, C_FD 28, C_FG 16, C_C 59, XCH 25, and the output stage keeps its 16 and 15 units. Lowering the switched R_F1 leg to 172 ohm to centre the low range was also tried and made the bump worse (low-range bandwidth 2.46 GHz at fast), so the leg stays at 190 ohm.
+The core of that drawing was attempt 6 with the low-range alpha sink lowered from 10 to 9.5 units and the switched sink raised from 6 to 6.5 units, which keeps the high-range alpha at 16 units. The low range then spans 5.27 to 6.92 dB in these runs, and the MIM area is 174,690 um2. C_F1 has 30 units, C_FD 28, C_FG 16, C_C 59, XCH 25, and the output stage keeps its 16 and 15 units. Lowering the switched R_F1 leg to 172 ohm to centre the low range was also tried and made the bump worse (low-range bandwidth 2.46 GHz at fast), so the leg stays at 190 ohm.
 
-Note that MIM.gR leaves only 110 um2 of room, so a unit more in any group fails drc.
+With that plan MIM.gR left only 110 um2 of room, so a unit more in any group failed drc. The coupling plan further below replaced it.
 
 ## Wiring resistance of the drawn core
 
@@ -302,7 +302,7 @@ The first CI run with every row on the resistance extraction (commit d9e0a63) mi
 
 The first fix raised the fixed alpha sink from 9.5 to 10 units and the switched one from 6.5 to 6.6, so alpha rose 3.75% in the high range and 5.3% in the low range. Sample 16 then read 10.587 and 4.793 dB and every row was met (CI runs on commits 2982b2c and 897caea), but the layout script's current table still held the branch currents of the old sinks. Measured again, M1 drew 19.27 mA at fast, -40 C and 1.32 V, and its 95 drain Via1 cuts would carry more than half their limit (19.0 mA), which the script refuses. A high-range alpha of 17.2 units had given 0.07 dB more again for 27.96 mA at tt.
 
-The sinks are now 10 units fixed and 6.3 switched (31.5 um in six fingers), so the high range gets 1.9% more alpha than the original and the low range 5.3%. In hand runs of `signoff sim` on that change, M1 drew 18.68 mA at most (a margin of 2.03 on its drain cuts), sample 16 read 10.534 dB in the high range at fast, -40 C and 1.08 V and 4.793 dB in the low range at slow, 125 C and 1.08 V, and the 20 samples drew 28.38 mA at most at tt. The CI run on commit 8a5cbca confirmed these figures (10.534 and 4.793 dB, 26.81 mA at tt and the high-range bandwidth at slow 2.556 GHz). The high-range row is met by 0.03 dB only. Centring the gain by ratios that cost no current is still to be done.
+The sinks were then set to 10 units fixed and 6.3 switched (31.5 um in six fingers), so the high range gets 1.9% more alpha than the original and the low range 5.3%. In hand runs of `signoff sim` on that change, M1 drew 18.68 mA at most (a margin of 2.03 on its drain cuts), sample 16 read 10.534 dB in the high range at fast, -40 C and 1.08 V and 4.793 dB in the low range at slow, 125 C and 1.08 V, and the 20 samples drew 28.38 mA at most at tt. The CI run on commit 8a5cbca confirmed these figures (10.534 and 4.793 dB, 26.81 mA at tt and the high-range bandwidth at slow 2.556 GHz). The high-range row was met by 0.03 dB only. The coupling plan below centres both ranges with R_F2 and splits the sinks 9.85 and 6.45 units.
 
 ## Netlist lint for drawn cells
 
@@ -360,7 +360,7 @@ Attempt 4 was not drawn. Its longer switched leg would move the leg's tops and t
 | C_F2 (29.4 x 30 um) | 15 | 14 | 18.5 |
 | whole block | 247 | 171.5 | |
 
-The alpha sinks are split 9.85 and 6.45 units in place of 10 and 6.3. Their sum, which sets M1's current in the high range, stays at 16.3, and the low range comes down by about 0.1 dB toward its centre. In hand runs of `signoff sim` of sp_high and sp_low on the redrawn core at all 27 points of each corner, the high range lay between 11.06 and 13.02 dB from 100 MHz to 1 GHz and the low range between 5.01 and 7.13 dB, the slow bandwidth was 2.78 GHz and high-range S11 at slow -10.86 dB. The edited netlist had predicted 11.00 to 12.91 dB, 4.92 to 6.97 dB, 2.59 GHz and -10.49 dB, so it was pessimistic in the high range at slow. The low range still rises by up to 1.6 dB from 100 MHz to 1 GHz at fast, -40 C and 1.08 V, which misses the ripple goal of 0.7 dB.
+The alpha sinks are split 9.85 and 6.45 units in place of 10 and 6.3. Their sum, which sets M1's current in the high range, stays at 16.3, and the low range comes down by about 0.1 dB toward its centre. In hand runs of `signoff sim` of sp_high and sp_low on the redrawn core at all 27 points of each corner, the high range lay between 11.06 and 13.02 dB from 100 MHz to 1 GHz and the low range between 5.01 and 7.13 dB, the slow bandwidth was 2.78 GHz and high-range S11 at slow -10.86 dB. The edited netlist had predicted 11.00 to 12.91 dB, 4.92 to 6.97 dB, 2.59 GHz and -10.49 dB, so it was pessimistic in the high range at slow. The CI run on commit 50afce1, with the servos' MOS capacitors and the bond wire, read 11.06 to 13.02 dB and 5.01 to 7.13 dB in band, 2.785 GHz at slow, -10.86 dB for the high range's S11 at slow, 26.76 mA at tt and 28.60 mA for the worst of the 20 samples. The low range still falls by up to 1.58 dB from 100 MHz to 500 MHz at fast and -40 C, where the switched leg's corner still lifts 100 MHz, which misses the ripple goal of 0.7 dB. The high range's ripple is at most 0.59 dB. The planted C_C slip (21 units in place of 42, in the schematic and the layout) reads 8.53 dB at fast, -40 C and 1.08 V, under the in-band row's 10.5 dB.
 
 One scratch run of the redrawn core read 0.7 dB low in band and 3.07 GHz at slow. Its copy had the servos' MIM caps deleted so that the layout script's count passed, and without them VB and the gate lines have no AC ground, so the bleed's gate followed D1 through its Cgd. The runs above keep the servos' MOS capacitors.
 
@@ -388,7 +388,7 @@ Every testbench now feeds the chip's VDD pin from the board supply through a bon
 
 Undamped, 100 pF raised S21 by 0.65 dB at 500 MHz. At its best series resistance 100 pF still moved S21 by 0.09 dB at fast, and pushing the resonance below 100 MHz would take more than 2.5 nF. With the damped 290 pF, `signoff sim` runs of sp_high and sp_low on the core of 2c58c9d at all 54 supply and temperature points read 0.026 to 0.063 dB more in band than with the ideal supply, the lowest bandwidth went from 2.556 to 2.566 GHz and the lowest K from 3.615 to 3.583. The decap leaks 118 uA at ff, 1.32 V and 125 C (0.4% of the supply current there).
 
-The supply couples strongly to the output. In the supply_coupling record (benches/supply_coupling.sp, board supply to a 50 ohm load, both ports terminated) it reads about -7 dB at 100 MHz at tt, -8.5 dB at slow and -5 dB at fast, and -16.5 to -19 dB at 1 GHz, with its worst at 10 MHz (-0.4 to -5.8 dB). Above about 20 MHz the supply reaches stage 1's drain through R_D and stage 2 amplifies it, and below that the output choke adds its own share.
+The supply couples strongly to the output. In the supply_coupling record (benches/supply_coupling.sp, board supply to a 50 ohm load, both ports terminated) on the core of 2c58c9d it read about -7 dB at 100 MHz at tt, -8.5 dB at slow and -5 dB at fast, and -16.5 to -19 dB at 1 GHz, with its worst at 10 MHz (-0.4 to -5.8 dB). On commit 50afce1, with the new coupling plan and R_F2, it reads -6.3 to -6.5 dB at 100 MHz at tt, -7.7 to -7.8 dB at slow and -5.2 to -5.7 dB at fast, -15.3 to -18.1 dB at 1 GHz and -1.1 to -6.0 dB at 10 MHz. Above about 20 MHz the supply reaches stage 1's drain through R_D and stage 2 amplifies it, and below that the output choke adds its own share.
 
 The model fit feeds only the transistors through the bond wire. The Verilog-A model returns its output port through its own VDD pin and has no decap, and fed the same way its response lost 1.06 dB at 8 GHz.
 
@@ -439,7 +439,7 @@ Note that ngspice 45 crashes on a `meas` statement after an `sp` analysis. The t
 | `make crossings` | runs each bench once at the crossings of the specification's ranges and rewrites records/crossings.md | 38 minutes, 142 CPU-minutes with JOBS=5 |
 | `make overload` | runs 13 burst transients of the whole circuit and rewrites records/overload.md | 28.6 minutes, 43.0 CPU-minutes |
 | `make model-records` | fits the model at tt, slow and fast, runs its two-tone sweep and rewrites doc/model_records.md | about 3 minutes |
-| `make datasheet` | runs the two-port, compression and swept noise benches at tt, slow and fast on the resistance extraction and rewrites the datasheet's plots and doc/plots/captions.md | 19 minutes (commit 72e55d6) |
+| `make datasheet` | runs the two-port, compression and swept noise benches at tt, slow and fast on the resistance extraction and rewrites the datasheet's plots and doc/plots/captions.md | 11 minutes (commit 50afce1, beside a CI run) |
 
 `make datasheet` installs gnuplot-nox from Debian's packages where gnuplot is missing. `tclsh scripts/datasheet_table.tcl [FILE]` prints the least, typical (tt, 1.2 V, 27 C) and greatest value of each row in a sign-off run's spec/values.csv, by default build/signoff/antler_step/spec/values.csv.
 
