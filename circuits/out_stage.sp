@@ -15,8 +15,8 @@ XRI3 SRC VSS VSS rsil w=4u l=7.3u
 XRI4 SRC VSS VSS rsil w=4u l=7.3u
 XRI5 SRC VSS VSS rsil w=4u l=7.3u
 XRI6 SRC VSS VSS rsil w=4u l=7.3u
-* 23 units (31.1 pF) lift Gm2 above 1.5 GHz to offset the interstage pole and
-* hold the bandwidth at slow with the higher R_F2
+* 23 units (31.1 pF) put a zero near 2 GHz against 2.5 ohm, which offsets the
+* interstage pole and holds the bandwidth at slow with the higher R_F2
 XCS1 SRC VSS cap_cmim w=30u l=30u
 XCS2 SRC VSS cap_cmim w=30u l=30u
 XCS3 SRC VSS cap_cmim w=30u l=30u
