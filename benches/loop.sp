@@ -52,6 +52,11 @@ II_OUT 0 G_OUT dc 0 ac 0
 .save v(G_IN_HIGH) v(O_IN_HIGH) v(G_IN_LOW) v(O_IN_LOW) v(G_OUT) v(O_OUT)
 + i(VI_IN_HIGH) i(VI_IN_LOW) i(VI_OUT)
 
+* start Newton near the bias
+* From zero, the operating point of one extraction once converged to a false
+* solution with RFIN at kilovolts, so the gate lines start near their bias.
+.nodeset v(g_in_high)=0.65 v(g_out)=0.6 v(vbh)=0.6 v(g_in_low)=0.65 v(vg2l)=0.6 v(vbl)=0.6
+
 .control
 set num_threads=1
 

@@ -146,9 +146,10 @@ proc main {} {
     # start transistor two tones
     # The transistors sit behind the bond wire, so the fit sees the return
     # through VDD. The model returns its output port to its own VDD pin and has
-    # no decap, so the decks feed it from the board supply directly.
+    # no decap, so the decks feed it from the board supply directly. The gate
+    # lines start near their bias, as in the sign-off benches.
     set transistors [folder transistors $transistor_files \
-        ".subckt dut VDD VSS RFIN RFOUT RANGE\nXBOND VDD PIN app_supply\nXCHIP PIN VSS RFIN RFOUT RANGE antler_step\n.ends dut\n"]
+        ".subckt dut VDD VSS RFIN RFOUT RANGE\nXBOND VDD PIN app_supply\nXCHIP PIN VSS RFIN RFOUT RANGE antler_step\n.ends dut\n.nodeset v(rfin)=0.65 v(xdut.xchip.vg1)=0.65 v(xdut.xchip.vg2)=0.6 v(xdut.xchip.vb)=0.6\n"]
     say "starting two_tone.sp in transistors"
     set two_tone [start_deck $transistors two_tone.sp]
 

@@ -157,7 +157,7 @@ Minimum, typical and maximum over the tt, slow and fast corners, each at -40, 27
 | Bias settling | after a 10 us supply ramp, -40 and 125 C, 1.08 and 1.32 V | 10.63 | | 16.41 | us |
 | Servo phase margin | each servo, -40 and 125 C, 1.08 and 1.32 V | 70.2 | | 103.0 | deg |
 
-Both ranges hold their windows from 100 MHz to 1 GHz at every corner, supply and temperature point. The high range varies by at most 0.59 dB within one point. The low range varies by up to 1.58 dB at fast and -40 C, where the switched R_F1 leg's coupling corner still lifts 100 MHz (at 1.08 V it falls from 6.58 dB at 100 MHz to 5.01 dB near 500 MHz), and by 0.58 to 1.04 dB elsewhere. Above 1 GHz the source peaking lifts the high range by up to 0.5 dB before its roll-off.
+Both ranges hold their windows from 100 MHz to 1 GHz at every corner, supply and temperature point. The high range varies by at most 0.59 dB within one point. The low range varies by up to 1.58 dB at fast and -40 C, where the switched R_F1 leg's coupling corner still lifts 100 MHz (at 1.08 V it falls from 6.58 dB at 100 MHz to 5.01 dB near 500 MHz), and by 0.58 to 1.04 dB elsewhere.
 
 The capacitance-only extraction of the same layout reads about 0.6 dB more gain (a `signoff run --only spec` of commit 50afce1 without the wiring resistance), and there the low range reaches 7.55 dB at fast, -40 C and 1.32 V, over its window. A simulation of the core without its wiring resistance overstates it.
 
@@ -214,7 +214,7 @@ Noise figure from 100 MHz to 3 GHz in the high range at the three corners, from 
 
 ![Drawn core](layout.png)
 
-The core (both stages, the range network and C_C) is drawn by a Magic script from the kit's device generators and measures 530.8 x 554.2 um, an area of 294,180 um² (run S). Its 171.5 MIM units of 30 x 30 um hold 154,350 um² of MIM and frame a spine of transistors and resistors. The block's MIM budget is 174 units (90% of the kit's per-chip MIM.gR), and the replica bias and decap hold none. The R_F and R_i legs are common-centroid rows of equal segments with dummies. The replica bias is not drawn yet and adds to this area. The gate nets of M1 and M2 each carry the drain of an off NMOS as antenna protection, and `make antenna` runs the kit's antenna deck on the core. The plot is from run P.
+The core (both stages, the range network and C_C) is drawn by a Magic script from the kit's device generators and measures 530.8 x 554.2 um, an area of 294,180 um² (run S). Its 171.5 MIM units of 30 x 30 um hold 154,350 um² of MIM and frame a spine of transistors and resistors. The block's MIM budget is 174 units (90% of the kit's per-chip MIM.gR), and the replica bias and decap hold none. The R_F and R_i legs are common-centroid rows of equal segments with dummies. The replica bias and the decap are not drawn yet and add to this area. The gate nets of M1 and M2 each carry the drain of an off NMOS as antenna protection, and `make antenna` runs the kit's antenna deck on the core. The plot is from run P.
 
 The netlist that the sign-off simulates is the core as Magic extracts it from build/layout/antler_core.gds, flat, with the schematic's port order. A sign-off run writes it to build/signoff/antler_step/netlists/antler_core.spice (and build/signoff/antler_core/netlists/antler_core.spice for the core's own configuration). To regenerate it without the whole sign-off, run `make layout model` and then one bench, for example `signoff sim signoff/antler_step.toml sp_high --corner tt`, which writes it to build/signoff/antler_step.sim.sp_high/netlists/antler_core.spice. Both configurations set `parasitics = "rc"` on the core, so the netlist carries the wiring's resistance and capacitance. Magic names and orders its nodes differently on every extraction, so two runs of one bench can differ in the fourth digit.
 
@@ -289,7 +289,7 @@ Keep the board's DC blocks and choke around the model as in the application circ
 
 ### Accuracy
 
-On the core with its wiring resistance the model lies within 0.17 dB of the transistors at 100 MHz at every corner (0.102 dB at tt, 0.168 dB at slow and 0.149 dB at fast, run S), and its intercept within 0.06 dB of theirs. The sections fit the response from 10 to 50 MHz and from 200 to 500 MHz within 0.05 dB rms at every corner. The wideband agreement above 1 GHz was last measured in hand runs on commit ff0c543, before the coupling plan was rebalanced, where the two poles could not follow the high range's peaking and the model departed by up to 0.51 dB up to 10 GHz. Expect at least that much now, since the high range peaks by up to 0.5 dB above 1 GHz. The sections act ahead of the limit, so the model limits at the same output level below 100 MHz as in band. Its intercept is fitted at 500 MHz only.
+On the core with its wiring resistance the model lies within 0.17 dB of the transistors at 100 MHz at every corner (0.102 dB at tt, 0.168 dB at slow and 0.149 dB at fast, run S), and its intercept within 0.06 dB of theirs. The sections fit the response from 10 to 50 MHz and from 200 to 500 MHz within 0.06 dB rms at every corner. The wideband agreement above 1 GHz was last measured in hand runs on commit ff0c543, before the coupling plan was rebalanced, where the two poles could not follow the high range's peaking and the model departed by up to 0.51 dB up to 10 GHz. Expect at least that much now, since the high range peaks by up to 0.5 dB above 1 GHz. The sections act ahead of the limit, so the model limits at the same output level below 100 MHz as in band. Its intercept is fitted at 500 MHz only.
 
 Note that the model's agreement above 1 GHz is fitted, not predicted, because its poles come from the chain's response from 1 to 8 GHz. Only its S21 at 100 MHz is a prediction, since the fit never reads that point. The tanh stage puts the model's output intercept about 10 dB above its output 1 dB compression point (10.6 dB is the figure of a cubic), so the model compresses where a tanh with the transistors' intercept would, not where the transistors' own compression bench reads.
 

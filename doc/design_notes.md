@@ -334,7 +334,7 @@ The replica's R_i legs (servo_in) are drawn from 0.556 um rsil segments, while t
 
 ## Coupling plan inside the whole block's MIM
 
-On the resistance extraction of f237f26 the low range fell from 5 to 6.6 dB at 100 MHz to 3.9 to 5.5 dB at 1 GHz, and the high range dipped to 10.3 dB near 400 MHz at fast, -40 C and 1.08 V. The core held 195 MIM units and the servos 52 more, against a budget of 174 units for the whole block (90% of MIM.gR). Two things were wrong at once. 100 MHz sat on the coupling corner of the switched R_F1 leg, and the gain in band was low by about 1 dB in both ranges at every corner, which no coupling cap can mend.
+On the resistance extraction of f237f26 the low range fell from 5 to 6.6 dB at 100 MHz to 3.9 to 5.5 dB at 1 GHz, and the high range dipped to 10.3 dB near 400 MHz at fast, -40 C and 1.08 V. The core held 195 MIM units and the servos 52 more, against a budget of 174 units for the whole block (90% of MIM.gR). Two things were wrong at once. The 100 MHz point sat on the coupling corner of the switched R_F1 leg, and the gain in band was low by about 1 dB in both ranges at every corner, which no coupling cap can mend.
 
 The plan was searched on copies of the extracted netlist of 8a5cbca, with units taken out of a group or its unit area scaled up, R_F2 and the switched R_F1 leg lengthened, and the alpha sinks changed in the servo. Each candidate ran sp_high and sp_low at seven corner points that bound the in-band rows (about 20 s on 4 cores), and a linear model of S21, S11, S22 and the supply current at each frequency, fitted from one step of each of 13 parameters, chose the next candidate.
 
@@ -358,9 +358,9 @@ Attempt 4 was not drawn. Its longer switched leg would move the leg's tops and t
 | C_S1 (27 x 30 um) | 6 | 12 | 14.6 |
 | C_S2 | 16 | 23 | 31.1 |
 | C_F2 (29.4 x 30 um) | 15 | 14 | 18.5 |
-| whole block | 247 | 171.5 | |
+| whole block, in units of 900 um2 | 245.9 (51.8 in the servos) | 171.5 | |
 
-The alpha sinks are split 9.85 and 6.45 units in place of 10 and 6.3. Their sum, which sets M1's current in the high range, stays at 16.3, and the low range comes down by about 0.1 dB toward its centre. In hand runs of `signoff sim` of sp_high and sp_low on the redrawn core at all 27 points of each corner, the high range lay between 11.06 and 13.02 dB from 100 MHz to 1 GHz and the low range between 5.01 and 7.13 dB, the slow bandwidth was 2.78 GHz and high-range S11 at slow -10.86 dB. The edited netlist had predicted 11.00 to 12.91 dB, 4.92 to 6.97 dB, 2.59 GHz and -10.49 dB, so it was pessimistic in the high range at slow. The CI run on commit 50afce1, with the servos' MOS capacitors and the bond wire, read 11.06 to 13.02 dB and 5.01 to 7.13 dB in band, 2.785 GHz at slow, -10.86 dB for the high range's S11 at slow, 26.76 mA at tt and 28.60 mA for the worst of the 20 samples. The low range still falls by up to 1.58 dB from 100 MHz to 500 MHz at fast and -40 C, where the switched leg's corner still lifts 100 MHz, which misses the ripple goal of 0.7 dB. The high range's ripple is at most 0.59 dB. The planted C_C slip (21 units in place of 42, in the schematic and the layout) reads 8.53 dB at fast, -40 C and 1.08 V, under the in-band row's 10.5 dB.
+The alpha sinks are split 9.85 and 6.45 units in place of 10 and 6.3. Their sum, which sets M1's current in the high range, stays at 16.3, and the low range comes down by about 0.1 dB toward its centre. The CI run on commit 50afce1, on the redrawn core with the servos' MOS capacitors and the bond wire, read 11.06 to 13.02 dB in the high range and 5.01 to 7.13 dB in the low range from 100 MHz to 1 GHz, 2.785 GHz at slow, -10.86 dB for the high range's S11 at slow, 26.76 mA at tt and 28.60 mA for the worst of the 20 samples. The edited netlist had predicted 11.00 to 12.91 dB, 4.92 to 6.97 dB, 2.59 GHz and -10.49 dB, so it was pessimistic at slow. The low range still falls by up to 1.58 dB from 100 MHz to 500 MHz at fast and -40 C, where the switched leg's corner still lifts 100 MHz, which misses the ripple goal of 0.7 dB. The high range's ripple is at most 0.59 dB. The planted C_C slip (21 units in place of 42, in the schematic and the layout) reads 8.53 dB at fast, -40 C and 1.08 V, under the in-band row's 10.5 dB.
 
 One scratch run of the redrawn core read 0.7 dB low in band and 3.07 GHz at slow. Its copy had the servos' MIM caps deleted so that the layout script's count passed, and without them VB and the gate lines have no AC ground, so the bleed's gate followed D1 through its Cgd. The runs above keep the servos' MOS capacitors.
 
@@ -378,9 +378,9 @@ A 5 um channel has a lower threshold than M1's 0.13 um one, so the compensation 
 | fast | -40 | 0.676 | 34.09 | 0.628 | 33.77 | 2.56 |
 | fast | 125 | 0.550 | 31.99 | 0.504 | 31.55 | 2.45 |
 
-The table is at 1.08 V, and tt at 1.2 V. The lowest phase margin in `signoff sim` runs of the loop bench at every corner and supply and temperature end fell from 72.9 to 70.1 degrees (output loop, slow, -40 C, 1.32 V), where the MOS units are smallest against the MIM ones, and start-up settling stayed at 17.35 us or less.
+The rows at slow and fast are at 1.08 V, and tt at 1.2 V. In `signoff sim` runs of the loop bench on the core of 2c58c9d at every corner and supply and temperature end, the lowest phase margin fell from 72.9 to 70.1 degrees (output loop, slow, -40 C, 1.32 V), where the MOS units are smallest against the MIM ones, and start-up settling stayed at 17.35 us or less. The CI run on commit 50afce1 reads 70.17 degrees and 16.41 us.
 
-The first VB cap had 5 um channels. Their channel resistance put noise on VB, and the noise figure rose by 0.10 to 0.17 dB at every point, to 6.509 dB at fast, 125 C and 1.08 V, over the 6.5 dB limit. At 0.5 um the two units carry 0.5% of the output noise power and the noise figure there is 6.404 dB. Two other gate-line caps were tried and dropped: a PMOS with its gate on VSS and its well on the line gave 9.8 fF/um2 at slow and -40 C against 11.1 fF/um2 for the NMOS, and a PMOS with its gate on the line is depleted at these voltages (3 to 5 fF/um2).
+The first VB cap had 5 um channels. Their channel resistance put noise on VB, and the noise figure rose by 0.10 to 0.17 dB at every point, to 6.509 dB at fast, 125 C and 1.08 V, over the 6.5 dB limit. At 0.5 um the two units carry 0.5% of the output noise power and the noise figure there was 6.404 dB on the core of 2c58c9d (6.256 dB in the CI run on commit 50afce1). Two other gate-line caps were tried and dropped: a PMOS with its gate on VSS and its well on the line gave 9.8 fF/um2 at slow and -40 C against 11.1 fF/um2 for the NMOS, and a PMOS with its gate on the line is depleted at these voltages (3 to 5 fF/um2).
 
 ## Supply connection and decap
 
@@ -394,9 +394,15 @@ The model fit feeds only the transistors through the bond wire. The Verilog-A mo
 
 ## Model sections for the coupling plan
 
-With the new plan the high range droops near 100 MHz, where C_C's corner lies, before the feedback caps lift it below 50 MHz, and the gain rises by about 0.4 dB from 200 to 500 MHz. On the redrawn core the model fit stopped with "singular fit" at slow. One shelf could not follow the high range (its fit read 0.31 dB off at 100 MHz at tt and an estimated 0.48 dB at fast), and the low range's second shelf ran off to a corner of 1.5 GHz with a depth of 7e-6, where it traded against the level and left the normal equations singular.
+With the new plan the high range droops near 100 MHz, where C_C's corner lies, before the feedback caps lift it below 50 MHz, and the gain rises by about 0.4 dB from 200 to 500 MHz. In the CI run on commit 1115259, the first on the redrawn core, the model fit stopped with "singular fit" at slow. One shelf could not follow the high range (its fit read 0.31 dB off at 100 MHz at tt and an estimated 0.48 dB at fast), and the low range's second shelf ran off to a corner of 1.5 GHz with a depth of 7e-6, where it traded against the level and left the normal equations singular.
 
-The high range now has a second section (couple_high, f_couple_high in the model) that fits C_C's droop with a depth below 1, and the fit holds every shelf's corners between 1 and 300 MHz and its depth between 1/20 and 20. On the transistors' responses of those runs, the two-section fits read -0.10, -0.17 and +0.15 dB from the flat response at 100 MHz in the high range (tt, slow, fast) and 0.03, 0.03 and 0.00 dB in the low range.
+The high range now has a second section (couple_high, f_couple_high in the model) that fits C_C's droop with a depth below 1, and the fit holds every shelf's corners between 1 and 300 MHz and its depth between 1/20 and 20. On the transistors' responses from hand runs of the model bench on the same circuits, the two-section fits read -0.10, -0.17 and +0.15 dB from the flat response at 100 MHz in the high range (tt, slow, fast) and 0.03, 0.03 and 0.00 dB in the low range. In the CI run on commit 50afce1 model_s21 reads 0.102, 0.168 and 0.149 dB, and the planted shelf slip 2.36 to 5.51 dB.
+
+## False operating point on one extraction
+
+The CI run on commit ca7c157, whose circuits differ from 50afce1's by one comment, failed one row of the project's own. Mismatch sample 19 of the high range at fast, -40 C and 1.32 V read -70.1 dB on the gain_high bench, where the run on 50afce1 had read 11.6 to 12.6 dB for every sample. Its operating point had RFIN at 7.8 kV, the chip's VDD node at 7.4 V and VG1 at 16 V, which no circuit can hold behind a 0.1 ohm bond wire from 1.32 V, so Newton's method had converged to a false solution. Magic orders the extracted nodes differently on every run, and only that ordering of that sample took the false path. The chain bench, which starts from a supply ramp, is not exposed to it.
+
+Every bench that starts from an operating point (sp_high, sp_low, gain_high, gain_low, noise, noise_sweep, p1db, loop, supply_coupling and the model fit's transistor decks) now sets `.nodeset` on RFIN and the gate lines near their bias. A nodeset only starts Newton there and is then released, so it does not hold the answer. On the saved netlist of the failing sample the operating point then reads RFIN at 0.668 V and VDD at 1.318 V.
 
 ## Verification
 
