@@ -28,9 +28,9 @@ The input stage (M1) is matched at RFIN, and the output stage (M2) at RFOUT. M2 
 
 ## Results
 
-Every figure below comes from the sign-off run that the CI script made on 2026-12-26 in a fresh clone with an empty HOME, on commit 50afce1 (signoff 1.6c). `make test` took 1621 s on 8 cores and 139.2 CPU-minutes, with 244 unit tests passed and none failed and the kit's antenna deck clean on the core. `make datasheet` and the capacitance-only run below shared the cores during part of it. The verdicts were SIGNOFF PASS for antler_core and SIGNOFF OPEN for antler_step, whose one open item is the planted fault rd_digit_swap, which no row catches since the model is fitted to the extracted chain (signoff/pending).
+Every figure below comes from the sign-off run that the CI script made on 2026-12-26 in a fresh clone with an empty HOME, on commit 14fcdee (signoff 1.6c). `make test` took 1164 s on 8 cores and 121.4 CPU-minutes, with 244 unit tests passed and none failed and the kit's antenna deck clean on the core. The verdicts were SIGNOFF PASS for antler_core and SIGNOFF OPEN for antler_step, whose one open item is the planted fault rd_digit_swap, which no row catches since the model is fitted to the extracted chain (signoff/pending).
 
-Both configurations simulate the drawn core as Magic extracts it with its wiring resistance, and the replica bias and decap as their schematics, which is why signoff words each status of antler_step "on the schematic". Every bench feeds the chip's VDD pin through a bond wire of 1 nH and 0.1 ohm. Rows with a sweep run -40, 27 and 125 C at 1.08, 1.2 and 1.32 V (or the ends named in the row) at the tt, slow and fast corners, and mismatch rows take 20 fixed-seed samples. The last column gives each row's worst value with the core extracted with capacitance only, from a `signoff run --only spec` of the same commit with `parasitics = "rc"` taken out, so that you can see what the wiring resistance costs. There the compression row has no value, because five of its six transients stopped with "timestep too small" on that netlist. The last eight rows judge the core alone, in signoff/antler_core.toml. Magic names and orders the nodes of the resistance extraction differently on every run, so repeated runs differ in the fourth digit.
+Both configurations simulate the drawn core as Magic extracts it with its wiring resistance, and the replica bias and decap as their schematics, which is why signoff words each status of antler_step "on the schematic". Every bench feeds the chip's VDD pin through a bond wire of 1 nH and 0.1 ohm. Rows with a sweep run -40, 27 and 125 C at 1.08, 1.2 and 1.32 V (or the ends named in the row) at the tt, slow and fast corners, and mismatch rows take 20 fixed-seed samples. The last column gives each row's worst value with the core extracted with capacitance only, from a `signoff run --only spec` of commit 50afce1 with `parasitics = "rc"` taken out, so that you can see what the wiring resistance costs. That commit holds the same circuits, layout and model, and its benches start their operating point without the nodeset of 14fcdee. There the compression row has no value, because five of its six transients stopped with "timestep too small" on that netlist. The last eight rows judge the core alone, in signoff/antler_core.toml. Magic names and orders the nodes of the resistance extraction differently on every run, so repeated runs differ in the fourth digit.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Worst on capacitance only |
 |---|---|---|---|---|---|---|---|---|
@@ -83,12 +83,12 @@ Both configurations simulate the drawn core as Magic extracts it with its wiring
 | Low-range S21 ripple from 100 MHz to 1 GHz, stretch | at most 0.7 | 1.5764 | dB | fast temp=-40 vdd=1.08 | 0.57931 | 1.5764 | missed on the schematic (stretch) | 1.5433 |
 | High-range S21 at 100 MHz, drawn core extracted | at least 10.5, at most 13.5 | 11.78 | dB | fast | 11.78 | 12.04 | met |  |
 | Low-range S21 at 100 MHz, drawn core extracted with wiring resistance | at least 4.5, at most 7.5 | 6.9527 | dB | fast | 5.9242 | 6.9527 | met |  |
-| High-range -3 dB bandwidth, drawn core extracted with wiring resistance | at least 2.5 | 2.7869 | GHz | slow | 2.7869 | 4.919 | met |  |
-| Low-range -3 dB bandwidth, drawn core extracted with wiring resistance | at least 2.5 | 3.7779 | GHz | slow | 3.7779 | 5.3383 | met |  |
-| High-range S11, 100 MHz to 2 GHz, drawn core extracted with wiring resistance | at most -10 | -10.863 | dB | slow | -15.85 | -10.863 | met |  |
+| High-range -3 dB bandwidth, drawn core extracted with wiring resistance | at least 2.5 | 2.787 | GHz | slow | 2.787 | 4.9197 | met |  |
+| Low-range -3 dB bandwidth, drawn core extracted with wiring resistance | at least 2.5 | 3.7781 | GHz | slow | 3.7781 | 5.339 | met |  |
+| High-range S11, 100 MHz to 2 GHz, drawn core extracted with wiring resistance | at most -10 | -10.863 | dB | slow | -15.851 | -10.863 | met |  |
 | Low-range S11, 100 MHz to 2 GHz, drawn core extracted with wiring resistance | at most -10 | -10.469 | dB | fast | -14.411 | -10.469 | met |  |
-| High-range S22, 100 MHz to 2 GHz, drawn core extracted with wiring resistance | at most -10 | -11.641 | dB | slow | -14.1 | -11.641 | met |  |
-| Low-range S22, 100 MHz to 2 GHz, drawn core extracted with wiring resistance | at most -10 | -11.521 | dB | slow | -14.093 | -11.521 | met |  |
+| High-range S22, 100 MHz to 2 GHz, drawn core extracted with wiring resistance | at most -10 | -11.642 | dB | slow | -14.102 | -11.642 | met |  |
+| Low-range S22, 100 MHz to 2 GHz, drawn core extracted with wiring resistance | at most -10 | -11.523 | dB | slow | -14.095 | -11.523 | met |  |
 
 Every binding row is met on the resistance extraction, and so are the project's own rows on the gain from 100 MHz to 1 GHz: 11.06 to 13.02 dB in the high range and 5.01 to 7.13 dB in the low range. The thinnest margins are the low range's mismatch samples at fast, -40 C and 1.32 V (7.33 dB against 7.5 dB), the low range's S11 at fast, -40 C and 1.32 V (-10.47 dB against -10 dB), the high range's largest gain in band at slow, 27 C and 1.32 V (13.02 dB against 13.5 dB) and the low range's largest gain in band at slow, 125 C and 1.32 V (7.13 dB against 7.5 dB). Three stretch rows are missed: both bandwidth rows (2.78 and 3.78 GHz against 4 GHz) and the low range's ripple in band (1.58 dB against 0.7 dB at fast, -40 C and 1.08 V). The capacitance-only column shows why the wiring must be judged. There the gain reads about 0.6 dB higher, and the low range misses its 7.5 dB edge at 100 MHz, in band and in its mismatch samples, its S11 reads -9.95 dB and the high range's largest gain in band 13.50 dB, while on resistance the same design holds every row.
 

@@ -299,10 +299,10 @@ Every figure above names one of these runs. They simulate the core as Magic extr
 
 | Run | What | Extraction | Date | Commit |
 |---|---|---|---|---|
-| S | `signoff run` on both configurations, by the CI script in a fresh clone | resistance | 2026-12-26 | 50afce1 |
+| S | `signoff run` on both configurations, by the CI script in a fresh clone | resistance | 2026-12-26 | 14fcdee |
 | P | `make datasheet`: two-port, compression and swept noise benches at tt, slow and fast, and the layout plot | resistance | 2026-12-26 | 50afce1 |
 | C | `make crossings` (records/crossings.md) | capacitance | 2026-12-25 | af00708 |
 | O | `make overload` (records/overload.md) | capacitance | 2026-12-25 | 4c662da |
 | M | `make model-records` (doc/model_records.md) | capacitance | 2026-12-25 | 8272e5e |
 
-Runs S and P were made on the circuits, layout script and model of the commit that holds this datasheet. Runs C, O and M were made before commit 7740a95 redrew the core's wiring and widened the peaking switch, and run M with the model's earlier fit from the stage schematics. None of them has been rerun since.
+Run S was made on the circuits, layout script, benches and model of the commit that holds this datasheet. Run P was made on commit 50afce1, which holds the same circuits, layout script and model, and whose benches started their operating point without the nodeset of 14fcdee. Runs C, O and M were made before commit 7740a95 redrew the core's wiring and widened the peaking switch, and run M with the model's earlier fit from the stage schematics. None of them has been rerun since.

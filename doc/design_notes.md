@@ -402,7 +402,7 @@ The high range now has a second section (couple_high, f_couple_high in the model
 
 The CI run on commit ca7c157, whose circuits differ from 50afce1's by one comment, failed one row of the project's own. Mismatch sample 19 of the high range at fast, -40 C and 1.32 V read -70.1 dB on the gain_high bench, where the run on 50afce1 had read 11.6 to 12.6 dB for every sample. Its operating point had RFIN at 7.8 kV, the chip's VDD node at 7.4 V and VG1 at 16 V, which no circuit can hold behind a 0.1 ohm bond wire from 1.32 V, so Newton's method had converged to a false solution. Magic orders the extracted nodes differently on every run, and only that ordering of that sample took the false path. The chain bench, which starts from a supply ramp, is not exposed to it.
 
-Every bench that starts from an operating point (sp_high, sp_low, gain_high, gain_low, noise, noise_sweep, p1db, loop, supply_coupling and the model fit's transistor decks) now sets `.nodeset` on RFIN and the gate lines near their bias. A nodeset only starts Newton there and is then released, so it does not hold the answer. On the saved netlist of the failing sample the operating point then reads RFIN at 0.668 V and VDD at 1.318 V.
+Every bench that starts from an operating point (sp_high, sp_low, gain_high, gain_low, noise, noise_sweep, p1db, loop, supply_coupling and the model fit's transistor decks) now sets `.nodeset` on RFIN and the gate lines near their bias. A nodeset only starts Newton there and is then released, so it does not hold the answer. On the saved netlist of the failing sample the operating point then reads RFIN at 0.668 V and VDD at 1.318 V. The CI run on commit 14fcdee met every row, with `make test` at 121.4 CPU-minutes, and its antler_step table equals that of the run on 50afce1 to the printed digits.
 
 ## Verification
 
