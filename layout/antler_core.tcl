@@ -37,7 +37,8 @@ array set sheet {metal1 0.110 metal2 0.088 metal3 0.088 metal4 0.088 metal5 0.08
 array set cut_ohm {via1 9.0 via2 9.0 via3 9.0 via4 9.0 via5 2.2 via6 1.1}
 
 # Wiring budgets in ohm
-# Source to VSS holds Gm within about 2%; each R_F leg within 1%. In the
+# Source to VSS holds Gm within about 2%; each R_F leg within 1%, and R_F2
+# keeps the 1.5 ohm of its earlier 150 ohm, 0.83% of today's 180 ohm. In the
 # high range the fixed R_i1 leg (6.0 ohm) is in parallel with the switched
 # leg and its switch (4.3 ohm), so wiring in one leg alone reaches M1's
 # source scaled by the square of the other leg's share.
@@ -420,7 +421,9 @@ dict for {g n} $counter {
 set bias_area 0.0
 foreach path {replica_bias servo_ref servo_in servo_out ota5 decap} {
     set path circuits/$path.sp
-    if {![file exists $path]} continue
+    if {![file exists $path]} {
+        error "antler_core: $path is missing, so the whole block's MIM can't be counted"
+    }
     set handle [open $path]
     foreach line [split [read $handle] \n] {
         if {[regexp {^\s*X\S+\s.*\scap_cmim\s+w=([0-9.]+)u\s+l=([0-9.]+)u} $line -> w l]} {

@@ -499,6 +499,8 @@ proc core_mim_units {} {
         foreach line [split [read_text circuits/$name.sp] \n] {
             if {[regexp {^X\S+\s.*\scap_cmim\s+w=([0-9.]+)u\s+l=([0-9.]+)u} $line -> w l]} {
                 set area [expr {$area + $w * $l}]
+            } elseif {[regexp {cap_cmim} $line] && ![regexp {^\s*\*} $line]} {
+                error "circuits/$name.sp: can't read the MIM size in \"$line\""
             }
         }
     }

@@ -213,10 +213,10 @@ proc model::fit_shelves {freqs magnitudes bands count} {
         rms_db [expr {sqrt($cost / ([llength $points] / 2))}]]
 }
 
-# keep each shelf's corners inside the sweep and its depth within 1/20 to 20
+# keep each shelf's corners between 1 and 300 MHz and its depth within 1/20 to 20
 # Without the bounds a shelf that the data hardly sees can run off to a
-# corner far outside the sweep, where it trades against the level and leaves
-# the normal equations singular.
+# corner far above the fit bands, where it trades against the level and
+# leaves the normal equations singular.
 proc model::clamp_shelves {params} {
     set low [expr {log(1e6)}]
     set high [expr {log(300e6)}]
