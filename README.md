@@ -99,7 +99,7 @@ make sim         # draw the core, then run the whole chain at the typical corner
 make test        # run the unit tests, draw the core, run the antenna deck, then the sign-off
 ```
 
-`make test` runs the Tcl tests (they end with a line `N passed, N failed`), draws the core, runs the kit's antenna deck on it and then `signoff run` on every configuration in signoff/. `.ci/run` installs what it needs from Debian's packages, runs `make test` and prints its wall and CPU time and signoff/pending. doc/design_notes.md lists the other make targets.
+`make test` runs the Tcl tests (they end with a line `N passed, N failed`), draws the core, runs the kit's antenna deck on it and then `signoff run` on every configuration in signoff/. `.ci/run` installs what it needs from Debian's packages, runs `make test`, prints its wall and CPU time and signoff/pending, and when `make test` fails repeats its failed lines at the end. doc/design_notes.md lists the other make targets.
 
 ## Ports
 

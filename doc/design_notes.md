@@ -404,6 +404,16 @@ The CI run on commit ca7c157, whose circuits differ from 50afce1's by one commen
 
 Every bench that starts from an operating point (sp_high, sp_low, gain_high, gain_low, noise, noise_sweep, p1db, loop, supply_coupling and the model fit's transistor decks) now sets `.nodeset` on RFIN and the gate lines near their bias. A nodeset only starts Newton there and is then released, so it does not hold the answer. On the saved netlist of the failing sample the operating point then reads RFIN at 0.668 V and VDD at 1.318 V. The CI run on commit 14fcdee met every row, with `make test` at 121.4 CPU-minutes, and its antler_step table equals that of the run on 50afce1 to the printed digits.
 
+## Transient start on the RANGE source
+
+A CI run of commit 5878a71 on another machine failed antler_step's spec check. The part of its output that was kept shows the notes and the stretch rows but not the failed row, and its figures differ from the run on 06e14f0 here by up to 0.0006 dB, within the run-to-run spread of the extraction. `.ci/run` now repeats the failed lines of `make test` after signoff/pending, so that the end of the output names them.
+
+Scratch runs here then looked for a failure that a different extraction or machine could bring out, on the decks of the CI run on 06e14f0:
+- the operating point of the 412 decks that start from one (sp_high, sp_low, gain_high, gain_low, noise, p1db), with the extracted core's lines shuffled twice, with the nodesets moved by +20 and -20 mV, with gmin at 3e-12 and with abstol at 3e-12: no false operating point in 2,472 runs;
+- the p1db, chain and supply decks with three shufflings, the model fit with four at each of its three corners, and the opened decks with every subcircuit shuffled six times: every run finished. The chain figures were equal to the printed digits, op1db moved by up to 0.0006 dB and the model's s21_error_db by up to 0.00001 dB.
+
+The one failure that could be brought out was the compression bench's. On the capacitance-only extraction five of its six runs stopped with "timestep too small" at 0.5 to 1.6 ps, with ngspice naming the branch of VRANGE, at levels that changed from run to run. The RANGE source carries almost no current at the start of a transient, so the convergence test on its branch current comes down to abstol (1 pA), which is below the rounding of that branch. Without KLU the same runs still stopped. Feeding RANGE through 1 kohm, or abstol at 100 pA, let every run finish. abstol is now 100 pA in antler_step's configuration, because the application circuit stays as it is. With it the six compression runs on the capacitance-only extraction finish (op1db 0.144 to 3.879 dBm), and on the resistance extraction's decks op1db moved by at most 0.0005 dB (-0.1342 dBm at slow, 125 C and 1.08 V, against -0.1337), inside the spread that the shufflings alone give. Every figure of the configuration is read from node voltages or from a supply current in milliamperes.
+
 ## Verification
 
 The benches are plain ngspice decks that take their supply from {vdd} and their corner, temperature and cells from signoff. Each includes the application circuit of benches/application.inc, which feeds the chip's VDD pin through a bond wire.
