@@ -137,12 +137,12 @@ Minimum, typical and maximum over the tt, slow and fast corners, each at -40, 27
 | Gain, low range, mismatch | 20 samples, tt, 1.2 V, 27 C | 6.23 | | 6.93 | dB |
 | Gain, high range, mismatch | 20 samples at every corner, 1.08 V at -40 and 125 C, and -40 C at 1.32 V | 11.10 | | 12.64 | dB |
 | Gain, low range, mismatch | 20 samples at every corner, 125 C at 1.08 V and -40 C at 1.32 V | 5.62 | | 7.33 | dB |
-| -3 dB bandwidth, high range | from S21 at 100 MHz | 2.785 | 3.799 | 4.919 | GHz |
-| -3 dB bandwidth, low range | from S21 at 100 MHz | 3.777 | 4.720 | 5.338 | GHz |
+| -3 dB bandwidth, high range | from S21 at 100 MHz | 2.785 | 3.800 | 4.919 | GHz |
+| -3 dB bandwidth, low range | from S21 at 100 MHz | 3.778 | 4.721 | 5.339 | GHz |
 | S11, high range | worst from 100 MHz to 2 GHz | -16.25 | -15.85 | -10.86 | dB |
-| S22, high range | worst from 100 MHz to 2 GHz | -14.27 | -14.11 | -11.57 | dB |
+| S22, high range | worst from 100 MHz to 2 GHz | -14.27 | -14.10 | -11.57 | dB |
 | S11, low range | worst from 100 MHz to 2 GHz | -15.65 | -14.41 | -10.47 | dB |
-| S22, low range | worst from 100 MHz to 2 GHz | -14.35 | -14.10 | -11.36 | dB |
+| S22, low range | worst from 100 MHz to 2 GHz | -14.34 | -14.10 | -11.36 | dB |
 | Rollett K, high range | least from 10 MHz to 30 GHz | 3.53 | 3.82 | 4.28 | |
 | mu, high range | least from 10 MHz to 30 GHz | 1.061 | 1.069 | 1.079 | |
 | Rollett K, low range | least from 10 MHz to 30 GHz | 5.07 | 5.47 | 6.02 | |
@@ -247,19 +247,19 @@ Fitted by the model bench of run S at each corner, at the corner's own supply an
 | shelf_high | V/V | 3.443 | 2.805 | 4.213 |
 | f_shelf_high | MHz | 31.90 | 18.51 | 48.44 |
 | couple_high | V/V | 0.873 | 0.890 | 0.892 |
-| f_couple_high | MHz | 140.81 | 191.99 | 206.84 |
-| f_pole_high | GHz | 4.264 | 3.363 | 5.454 |
-| q_pole_high | | 0.582 | 0.571 | 0.608 |
+| f_couple_high | MHz | 140.82 | 192.02 | 206.85 |
+| f_pole_high | GHz | 4.265 | 3.363 | 5.455 |
+| q_pole_high | | 0.582 | 0.570 | 0.608 |
 | r_in_low | ohm | 40.98 | 57.05 | 30.11 |
 | r_out_low | ohm | 51.29 | 69.96 | 37.45 |
 | gain_low | V/V | 4.409 | 4.523 | 4.315 |
 | shelf_low | V/V | 1.999 | 3.469 | 2.867 |
-| f_shelf_low | MHz | 8.24 | 28.64 | 6.54 |
+| f_shelf_low | MHz | 8.24 | 28.63 | 6.54 |
 | leg_low | V/V | 3.257 | 0.951 | 4.533 |
-| f_leg_low | MHz | 44.56 | 285.35 | 68.96 |
-| f_pole_low | GHz | 5.109 | 3.909 | 6.447 |
+| f_leg_low | MHz | 44.56 | 285.36 | 68.96 |
+| f_pole_low | GHz | 5.110 | 3.910 | 6.448 |
 | q_pole_low | | 0.639 | 0.604 | 0.692 |
-| v_sat | V | 1.383 | 1.316 | 1.596 |
+| v_sat | V | 1.383 | 1.316 | 1.595 |
 | Model S21 at 100 MHz, high range | dB | 11.94 | 11.64 | 11.93 |
 | Transistor S21 at 100 MHz, high range | dB | 12.04 | 11.81 | 11.78 |
 | Model S21 at 100 MHz, low range | dB | 6.55 | 5.96 | 6.95 |
@@ -280,9 +280,9 @@ pre_osdi build/model/antler_step.osdi
 
 NAMP VDD VSS RFIN RFOUT RANGE antler_tt
 .model antler_tt antler_step_model r_in_high=46.64 r_out_high=51.81 gain_high=8.795
-+ shelf_high=3.443 f_shelf_high=31.90e6 couple_high=0.873 f_couple_high=140.81e6
-+ f_pole_high=4.264e9 q_pole_high=0.582 r_in_low=40.98 r_out_low=51.29 gain_low=4.409
-+ shelf_low=1.999 f_shelf_low=8.24e6 leg_low=3.257 f_leg_low=44.56e6 f_pole_low=5.109e9 q_pole_low=0.639 v_sat=1.383
++ shelf_high=3.443 f_shelf_high=31.90e6 couple_high=0.873 f_couple_high=140.82e6
++ f_pole_high=4.265e9 q_pole_high=0.582 r_in_low=40.98 r_out_low=51.29 gain_low=4.409
++ shelf_low=1.999 f_shelf_low=8.24e6 leg_low=3.257 f_leg_low=44.56e6 f_pole_low=5.110e9 q_pole_low=0.639 v_sat=1.383
 ```
 
 Keep the board's DC blocks and choke around the model as in the application circuit, because RFOUT returns its current to VDD.
@@ -299,7 +299,7 @@ Every figure above names one of these runs. They simulate the core as Magic extr
 
 | Run | What | Extraction | Date | Commit |
 |---|---|---|---|---|
-| S | `signoff run` on both configurations, by the CI script in a fresh clone | resistance | 2026-12-26 | 06e14f0 |
+| S | `signoff run` on both configurations, by the CI script in a fresh clone | resistance | 2026-12-26 | 1fc0890 |
 | P | `make datasheet`: two-port, compression and swept noise benches at tt, slow and fast, and the layout plot | resistance | 2026-12-26 | 50afce1 |
 | C | `make crossings` (records/crossings.md) | capacitance | 2026-12-25 | af00708 |
 | O | `make overload` (records/overload.md) | capacitance | 2026-12-25 | 4c662da |

@@ -412,7 +412,7 @@ Scratch runs here then looked for a failure that a different extraction or machi
 - the operating point of the 412 decks that start from one (sp_high, sp_low, gain_high, gain_low, noise, p1db), with the extracted core's lines shuffled twice, with the nodesets moved by +20 and -20 mV, with gmin at 3e-12 and with abstol at 3e-12: no false operating point in 2,472 runs;
 - the p1db, chain and supply decks with three shufflings, the model fit with four at each of its three corners, and the opened decks with every subcircuit shuffled six times: every run finished. The chain figures were equal to the printed digits, op1db moved by up to 0.0006 dB and the model's s21_error_db by up to 0.00001 dB.
 
-The one failure that could be brought out was the compression bench's. On the capacitance-only extraction five of its six runs stopped with "timestep too small" at 0.5 to 1.6 ps, with ngspice naming the branch of VRANGE, at levels that changed from run to run. The RANGE source carries almost no current at the start of a transient, so the convergence test on its branch current comes down to abstol (1 pA), which is below the rounding of that branch. Without KLU the same runs still stopped. Feeding RANGE through 1 kohm, or abstol at 100 pA, let every run finish. abstol is now 100 pA in antler_step's configuration, because the application circuit stays as it is. With it the six compression runs on the capacitance-only extraction finish (op1db 0.144 to 3.879 dBm), and on the resistance extraction's decks op1db moved by at most 0.0005 dB (-0.1342 dBm at slow, 125 C and 1.08 V, against -0.1337), inside the spread that the shufflings alone give. Every figure of the configuration is read from node voltages or from a supply current in milliamperes.
+The one failure that could be brought out was the compression bench's. On the capacitance-only extraction five of its six runs stopped with "timestep too small" at 0.5 to 1.6 ps, with ngspice naming the branch of VRANGE, at levels that changed from run to run. The RANGE source carries almost no current at the start of a transient, so the convergence test on its branch current comes down to abstol (1 pA), which is below the rounding of that branch. Without KLU the same runs still stopped. Feeding RANGE through 1 kohm, or abstol at 100 pA, let every run finish. abstol is now 100 pA in antler_step's configuration, because the application circuit stays as it is. With it the six compression runs on the capacitance-only extraction finish (op1db 0.144 to 3.879 dBm), and on the resistance extraction's decks op1db moved by at most 0.0005 dB (-0.1342 dBm at slow, 125 C and 1.08 V, against -0.1337), inside the spread that the shufflings alone give. Every figure of the configuration is read from node voltages or from a supply current in milliamperes. The CI run on commit 1fc0890, in a fresh clone, met all 40 rows of antler_step with it, and `make test` took 114.8 CPU-minutes.
 
 ## Verification
 
