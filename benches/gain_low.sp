@@ -1,4 +1,4 @@
-* antler-step gain at 100 MHz, low range
+* antler-step gain from 100 MHz to 1 GHz, low range
 
 .include "$ROOT/benches/application.inc"
 .include "$ROOT/circuits/ota5.sp"
@@ -32,10 +32,11 @@ VP2 P2 0 dc 0 ac 1 portnum 2 z0 50
 
 .control
 set num_threads=1
-* sweep around 100 MHz
-* The mismatch rows at every corner need the gain alone, and three points
-* cost a fraction of the whole two-port sweep on the resistance extraction.
-sp lin 3 0.9e8 1.1e8
+* sweep the band from 100 MHz to 1 GHz
+* The mismatch rows at every corner need the gain in band alone. These
+* points are every other one of sp_high's grid, and the sweep costs a
+* fraction of the whole two-port sweep on the resistance extraction.
+sp dec 20 1e8 1e9
 let Rbase = 50
 wrs2p sp.s2p
 .endc

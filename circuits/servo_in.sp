@@ -38,12 +38,13 @@ XPA DA DA VDD VDD sg13_lv_pmos w=100u l=0.3u ng=10
 XPB DB DA VDD VDD sg13_lv_pmos w=100u l=0.3u ng=10
 
 * alpha sink
-* 9.85 units of 5 um fixed and 6.45 switched in for the high range, against
+* 9.81 units of 5 um fixed and 6.49 switched in for the high range, against
 * I_T of four, so alpha follows Gm1 from about 81 to 49 mS. The split centres
-* both ranges in band on the core's resistance extraction; their sum of 16.3
-* is the most that keeps M1's drain vias under half their current limit.
-XAF DA REF VSS VSS sg13_lv_nmos w=49.25u l=1u ng=10
-XAS DA REF AS VSS sg13_lv_nmos w=32.25u l=1u ng=6
+* the low range's gain in band, over corners and mismatch, inside its window
+* on the core's resistance extraction; their sum of 16.3 is the most that
+* keeps M1's drain vias under half their current limit.
+XAF DA REF VSS VSS sg13_lv_nmos w=49.05u l=1u ng=10
+XAS DA REF AS VSS sg13_lv_nmos w=32.45u l=1u ng=6
 XAW AS RANGEH VSS VSS sg13_lv_nmos w=8u l=0.13u
 
 * saturation clamp

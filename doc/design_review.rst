@@ -250,7 +250,7 @@ The plan for a flat gain in band inside the whole block's MIM was read for fault
    * - P1
      - Centring the high range at 12 dB by the alpha sinks needs about 8% more Gm in each stage. At the loop's current law (about Gm to the 1.4) that lifts the supply current at tt from 26.3 to about 29 to 30 mA and the 20-sample row to about 32 mA, and more Gm1 lowers the low range's S11 at fast toward -10.3 dB.
      - Blocks a row
-     - A ceiling of 27.5 mA at tt. Both ranges are centred by R_F2 (150 to 180 ohm), which costs no current, and by splitting the alpha sinks 9.85 and 6.45 units with their sum held at 16.3. The final centring waits for the replica's wiring.
+     - A ceiling of 27.5 mA at tt. Both ranges are centred by R_F2 (150 to 180 ohm), which costs no current, and by splitting the alpha sinks 9.81 and 6.49 units with their sum held at 16.3. The final centring waits for the replica's wiring.
      - ``idd``, ``idd_mismatch``, ``s11_low`` and the in-band rows
    * - P2
      - The study's 170 coupling units and the 47 peaking units make 112% of MIM.gR, and moving the two fixed peaking caps to MOS still leaves 195 units. The switched peaking cap sits on a source node near 31 mV, where an NMOS capacitor is depleted.

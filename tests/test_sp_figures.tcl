@@ -56,10 +56,17 @@ set values [figures [run_figures sp_figures.tcl [file join $cases single_pole.s2
 check "pole script s21_band_min_db" {dict get $values s21_band_min_db} [expr {20 * log10(4 / sqrt(1.25))}] 1e-4
 check "pole script s21_band_max_db" {dict get $values s21_band_max_db} 12.030356 1e-4
 
-# take gain alone
+# take gain and its bounds in band alone
 set values [figures [run_figures sp_figures.tcl --gain [file join $cases match_db.s2p]]]
-check "gain-only figure names" {dict keys $values} {s21_db}
+check "gain-only figure names" {dict keys $values} {s21_db s21_band_min_db s21_band_max_db s21_ripple_db}
 check "gain-only s21_db" {dict get $values s21_db} 12.0 1e-6
+check "gain-only s21_band_min_db" {dict get $values s21_band_min_db} 11.0 1e-6
+check "gain-only s21_band_max_db" {dict get $values s21_band_max_db} 12.0 1e-6
+set values [figures [run_figures sp_figures.tcl --gain [file join $cases band_ripple.s2p]]]
+check "gain-only ripple case s21_band_min_db" {dict get $values s21_band_min_db} 11.0 1e-6
+check "gain-only ripple case s21_band_max_db" {dict get $values s21_band_max_db} 14.235337 1e-6
+check "gain-only ripple case s21_ripple_db" {dict get $values s21_ripple_db} 3.235337 1e-6
+check_script_fails "gain-only script rejects gain_sweep_short.s2p" sp_figures.tcl --gain [file join $cases gain_sweep_short.s2p]
 check "gain-only pole s21_db" {
     dict get [figures [run_figures sp_figures.tcl --gain [file join $cases single_pole.s2p]]] s21_db
 } 12.030356 1e-4

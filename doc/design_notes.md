@@ -284,7 +284,7 @@ The table gives one run of each bench at tt, 1.2 V and 27 C (ngspice CPU time, u
 | opened | 32 | 0.81 s | 0.72 s | no core in the bench | 0.4 |
 | model | 9 | 28 s | 148 s | fails, see the model fit | 18.8 |
 
-The gain benches are the two-port decks with a sweep of three points around 100 MHz, which is all that the project's mismatch rows at every corner read, and their run time is mostly the operating point (hand run at fast, -40 C, 1.08 V, which gave the two-port bench's 11.101 dB). The runs include the planted faults. With the extraction, the run folders and antler_core's own configuration (about 7 CPU-minutes), a whole `make test` comes to about 114 CPU-minutes by this table, against 177 with KLU alone and 295 without it. The capacitance-only sign-off took 43 CPU-minutes. The CI script's runs on commits 2982b2c, 897caea and 8a5cbca took 132.5, 126.7 and 133.0 CPU-minutes (1228, 1161 and 1180 s on 8 cores), and its run on commit a1bfa83, before the gain benches, 149.1 CPU-minutes. Both are above this table's sums, because eight runs at once slow each other.
+The gain benches are the two-port decks with a sweep of three points around 100 MHz (since the mismatch rows in band, 21 points from 100 MHz to 1 GHz), which is all that the project's mismatch rows at every corner read, and their run time is mostly the operating point (hand run at fast, -40 C, 1.08 V, which gave the two-port bench's 11.101 dB). The runs include the planted faults. With the extraction, the run folders and antler_core's own configuration (about 7 CPU-minutes), a whole `make test` comes to about 114 CPU-minutes by this table, against 177 with KLU alone and 295 without it. The capacitance-only sign-off took 43 CPU-minutes. The CI script's runs on commits 2982b2c, 897caea and 8a5cbca took 132.5, 126.7 and 133.0 CPU-minutes (1228, 1161 and 1180 s on 8 cores), and its run on commit a1bfa83, before the gain benches, 149.1 CPU-minutes. Both are above this table's sums, because eight runs at once slow each other.
 
 These changes brought it under the 150 CPU-minutes that CI allows on a 2-core machine:
 - KLU in the transient decks (chain, p1db and supply), never in `[spice] options`, which the noise deck also gets.
@@ -360,7 +360,7 @@ Attempt 4 was not drawn. Its longer switched leg would move the leg's tops and t
 | C_F2 (29.4 x 30 um) | 15 | 14 | 18.5 |
 | whole block, in units of 900 um2 | 245.9 (51.8 in the servos) | 171.5 | |
 
-The alpha sinks are split 9.85 and 6.45 units in place of 10 and 6.3. Their sum, which sets M1's current in the high range, stays at 16.3, and the low range comes down by about 0.1 dB toward its centre. The CI run on commit 50afce1, on the redrawn core with the servos' MOS capacitors and the bond wire, read 11.06 to 13.02 dB in the high range and 5.01 to 7.13 dB in the low range from 100 MHz to 1 GHz, 2.785 GHz at slow, -10.86 dB for the high range's S11 at slow, 26.76 mA at tt and 28.60 mA for the worst of the 20 samples. The edited netlist had predicted 11.00 to 12.91 dB, 4.92 to 6.97 dB, 2.59 GHz and -10.49 dB, so it was pessimistic at slow. The low range still falls by up to 1.58 dB from 100 MHz to 500 MHz at fast and -40 C, where the switched leg's corner still lifts 100 MHz, which misses the ripple goal of 0.7 dB. The high range's ripple is at most 0.59 dB. The planted C_C slip (21 units in place of 42, in the schematic and the layout) reads 8.53 dB at fast, -40 C and 1.08 V, under the in-band row's 10.5 dB.
+The alpha sinks were split 9.85 and 6.45 units in place of 10 and 6.3 (9.81 and 6.49 since the mismatch rows in band, below). Their sum, which sets M1's current in the high range, stays at 16.3, and the low range comes down by about 0.1 dB toward its centre. The CI run on commit 50afce1, on the redrawn core with the servos' MOS capacitors and the bond wire, read 11.06 to 13.02 dB in the high range and 5.01 to 7.13 dB in the low range from 100 MHz to 1 GHz, 2.785 GHz at slow, -10.86 dB for the high range's S11 at slow, 26.76 mA at tt and 28.60 mA for the worst of the 20 samples. The edited netlist had predicted 11.00 to 12.91 dB, 4.92 to 6.97 dB, 2.59 GHz and -10.49 dB, so it was pessimistic at slow. The low range still falls by up to 1.58 dB from 100 MHz to 500 MHz at fast and -40 C, where the switched leg's corner still lifts 100 MHz, which misses the ripple goal of 0.7 dB. The high range's ripple is at most 0.59 dB. The planted C_C slip (21 units in place of 42, in the schematic and the layout) reads 8.53 dB at fast, -40 C and 1.08 V, under the in-band row's 10.5 dB.
 
 One scratch run of the redrawn core read 0.7 dB low in band and 3.07 GHz at slow. Its copy had the servos' MIM caps deleted so that the layout script's count passed, and without them VB and the gate lines have no AC ground, so the bleed's gate followed D1 through its Cgd. The runs above keep the servos' MOS capacitors.
 
@@ -404,6 +404,14 @@ The CI run on commit ca7c157, whose circuits differ from 50afce1's by one commen
 
 Every bench that starts from an operating point (sp_high, sp_low, gain_high, gain_low, noise, noise_sweep, p1db, loop, supply_coupling and the model fit's transistor decks) now sets `.nodeset` on RFIN and the gate lines near their bias. A nodeset only starts Newton there and is then released, so it does not hold the answer. On the saved netlist of the failing sample the operating point then reads RFIN at 0.668 V and VDD at 1.318 V. The CI run on commit 14fcdee met every row, with `make test` at 121.4 CPU-minutes, and its antler_step table equals that of the run on 50afce1 to the printed digits.
 
+## Mismatch in band
+
+The mismatch rows judged S21 at 100 MHz alone, while the specification's window holds across the band. The gain benches now sweep 100 MHz to 1 GHz (every other point of sp_high's grid), `sp_figures.tcl --gain` prints the least and greatest S21 in band with the gain at 100 MHz, and four rows of the project's own judge them for every sample at every corner, at the supply and temperature points where the nominal in-band extremes lie (high range: 1.08 V at -40 and 125 C, 1.32 V at -40 and 27 C; low range: 1.08 V and 1.32 V, each at -40 and 125 C). A gain sweep that stops short of 1 GHz now fails the script.
+
+On the split of 9.85 and 6.45 units, `signoff sim` of the gain benches with 20 samples read the low range's greatest S21 in band at 6.86 to 7.499 dB at slow, 125 C and 1.32 V, 0.001 dB under the window's 7.5 dB, and its least at 4.569 to 5.715 dB at fast, -40 C and 1.08 V. The high range read 12.75 to 13.39 dB at slow, 27 C and 1.32 V. Corners and mismatch together take 2.93 of the low range's 3 dB window in band, because the switched R_F1 leg's corner lifts 100 MHz at fast and cold while the source peaking lifts 1 GHz at slow and hot.
+
+A first step of 0.1 unit off the fixed sink (9.75 and 6.55) lowered both extremes by about 0.09 dB and put the least at 4.482 dB, under the window. The split is now 9.81 and 6.49 units, with the sum, and so the high range and M1's current, unchanged: the same runs read the greatest at 7.463 dB and the least at 4.534 dB, about 0.035 dB inside each edge. The low range has no more room in band until its ripple comes down.
+
 ## Transient start on the RANGE source
 
 A CI run of commit 5878a71 on another machine failed antler_step's spec check. The part of its output that was kept shows the notes and the stretch rows but not the failed row, and its figures differ from the run on 06e14f0 here by up to 0.0006 dB, within the run-to-run spread of the extraction. `.ci/run` now repeats the failed lines of `make test` after signoff/pending, so that the end of the output names them.
@@ -421,6 +429,7 @@ The benches are plain ngspice decks that take their supply from {vdd} and their 
 | Bench | Analysis | Figures |
 |---|---|---|
 | sp_high, sp_low | `.sp` from 10 MHz to 32 GHz, Touchstone file read by scripts/sp_figures.tcl | s21_db at 100 MHz, s21_1ghz_db, the least and greatest S21 from 100 MHz to 1 GHz and their difference (s21_band_min_db, s21_band_max_db, s21_ripple_db), bw_ghz, worst s11_db and s22_db from 100 MHz to 2 GHz, k_min and mu_min from 10 MHz to 30 GHz |
+| gain_high, gain_low | `.sp` from 100 MHz to 1 GHz, 20 points a decade, read by scripts/sp_figures.tcl --gain | s21_db at 100 MHz, s21_band_min_db, s21_band_max_db, s21_ripple_db |
 | noise | `.noise` at 1 GHz with noiseless port resistors, read by scripts/nf_figures.tcl at 290 K | nf_db |
 | p1db | transients at 500 MHz at -40 and -38 dBm and from -20 to -2 dBm in 2 dB steps, read by scripts/p1db_figures.tcl | op1db_dbm |
 | chain | two whole antler_step instances, each with its own supply and choke source, ramped in 10 us, then a 100 MHz tone at -30 dBm | gain_high_db, gain_low_db, settle_us, idd_ma (high-range instance, supply plus choke), choke_ma |
@@ -437,7 +446,7 @@ The planted faults are patches that signoff applies to a copy of the project.
 | tests/faults/rt_segment_typo.patch | antler_step | one R_T segment of the input-stage servo typed as 16.8 um instead of 61.8 um | row s21_high |
 | tests/faults/ri_segment_swap.patch | antler_core | one fixed-leg segment of the stage-1 R_i row drawn as a switched-leg segment | lvs |
 | tests/faults/source_via_single_cut.patch | antler_core | the Via3 array on M1's source bar drawn with the single-cut via helper, while the budget counts the intended array | row core_s21_high |
-| tests/faults/alpha_sink_decimal.patch | antler_step | the input-stage servo's switched alpha sink typed as 3.225 um instead of 32.25 um | row s21_high |
+| tests/faults/alpha_sink_decimal.patch | antler_step | the input-stage servo's switched alpha sink typed as 3.245 um instead of 32.45 um | row s21_high |
 | tests/faults/rd_digit_swap.patch | antler_step | the input stage's R_D typed as 29.3 um instead of 92.3 um in the schematic alone | row model_s21, which no longer catches it (listed in signoff/pending) |
 | tests/faults/shelf_corner_typo.patch | antler_step | the lower corner of the model's coupling shelf typed as f_shelf in place of f_shelf/shelf | row model_s21 |
 | tests/faults/cc_units_halved.patch | antler_step | C_C drawn and netlisted with 21 units instead of 42 | row s21_high_in_band_min |
