@@ -1128,6 +1128,7 @@ rect metal6 78.0 541.33 110.0 [expr {$fb2_low - 0.37}]
 end_term rf2 "R_F2 tops, Via1 beside the cells' own" [cut_resistance 1 [expr {$n + 2}]] 2
 term rf2 "R_F2 tops, Via2 to TopVia1" [expr {[cut_resistance 2 $m] / 2 + [cut_resistance 3 $fb2_v3] + [cut_resistance 4 $fb2_v4] + [cut_resistance 5 $fb2_tv]}]
 term rf2 "FB2, TopMetal1 to the C_F2 plates (46 um by 5 um)" [squares metal6 46 5]
+term rf2 "FB2, TopMetal1 step from the R_F2 tops down to the C_F2 plates (32 um wide)" [squares metal6 [expr {$fb2_low - 0.37 - 541.33}] 32]
 term rf2 "RFOUT, TopMetal1 from M2's drain to the C_F2 plates (90 um by 6 um)" [squares metal6 90 6]
 
 # Draw the gate feed R_G2

@@ -481,7 +481,7 @@ proc series {items} {
     return "[join [lrange $items 0 end-1] {, }] and [lindex $items end]"
 }
 
-# one figure at each corner, as "1.00 dB at tt, ..."
+# least and greatest of one figure over the corners
 proc least {results path} {
     global corners
     return [tcl::mathfunc::min {*}[lmap corner $corners {dict get $results $corner {*}$path}]]
@@ -507,6 +507,7 @@ proc core_mim_units {} {
     return [expr {$area / 900.0}]
 }
 
+# one figure at each corner, as "1.00 dB at tt, ..."
 proc at_corners {results path unit} {
     global corners
     return [series [lmap corner $corners {expr {"[two [dict get $results $corner {*}$path]] $unit at $corner"}}]]

@@ -62,7 +62,7 @@ The input stage (M1) is matched at RFIN, and the output stage (M2) at RFOUT. RAN
 
 The benches of this datasheet use exactly these parts, and take VSS as ideal.
 
-The supply reaches the output strongly, because stage 1's drain load returns to VDD and stage 2 amplifies what it picks up, and below about 20 MHz the choke adds its own share. From the board supply to a 50 ohm load the coupling is -6.3 to -6.5 dB at 100 MHz at tt (-7.7 to -7.8 dB at slow and -5.2 to -5.7 dB at fast, both ranges), -15.3 to -18.1 dB at 1 GHz, and at its worst -1.1 to -6.0 dB at 10 MHz (benches/supply_coupling.sp, a hand run of `signoff sim` at tt, slow and fast on commit 50afce1). Filter the board supply that feeds VDD and the choke so that its noise and ripple, raised by these figures, stay below your signal floor. Their choke is an ideal 1 uH inductor with a series and a parallel resistor, so it has no self-resonance. A real choke turns capacitive above its self-resonant frequency and then loads RFOUT, so choose one whose impedance stays well above 50 ohm over the band you use and check it in your own simulation with the choke's measured model. A larger input block slows the start-up, because RFIN charges through the gate feed. Tie RANGE to VDD or VSS. It is a static input, and the gain is not specified while it changes.
+The supply reaches the output strongly, because stage 1's drain load returns to VDD and stage 2 amplifies what it picks up, and below about 20 MHz the choke adds its own share. From the board supply to a 50 ohm load the coupling is -6.3 to -6.5 dB at 100 MHz at tt (-7.7 to -7.8 dB at slow and -5.2 to -5.7 dB at fast, both ranges), -15.3 to -18.1 dB at 1 GHz, and at its worst -1.1 to -6.0 dB at 10 MHz (benches/supply_coupling.sp, a hand run of `signoff sim` at tt, slow and fast on commit 7361dab with the same layout as run P). Filter the board supply that feeds VDD and the choke so that its noise and ripple, raised by these figures, stay below your signal floor. Their choke is an ideal 1 uH inductor with a series and a parallel resistor, so it has no self-resonance. A real choke turns capacitive above its self-resonant frequency and then loads RFOUT, so choose one whose impedance stays well above 50 ohm over the band you use and check it in your own simulation with the choke's measured model. A larger input block slows the start-up, because RFIN charges through the gate feed. Tie RANGE to VDD or VSS. It is a static input, and the gain is not specified while it changes.
 
 ## Pins
 
@@ -159,7 +159,7 @@ Minimum, typical and maximum over the tt, slow and fast corners, each at -40, 27
 
 Both ranges hold their windows from 100 MHz to 1 GHz at every corner, supply and temperature point. The high range varies by at most 0.59 dB within one point. The low range varies by up to 1.58 dB at fast and -40 C, where the switched R_F1 leg's coupling corner still lifts 100 MHz (at 1.08 V it falls from 6.58 dB at 100 MHz to 5.01 dB near 500 MHz), and by 0.58 to 1.04 dB elsewhere.
 
-The capacitance-only extraction of the same layout reads about 0.6 dB more gain (a `signoff run --only spec` of commit 50afce1 without the wiring resistance), and there the low range reaches 7.55 dB at fast, -40 C and 1.32 V, over its window. A simulation of the core without its wiring resistance overstates it.
+The capacitance-only extraction of the same layout reads about 0.6 dB more gain (a `signoff run --only spec` of commit 50afce1 without the wiring resistance, whose input servo split its alpha sinks 9.85 and 6.45 units in place of today's 9.81 and 6.49), and there the low range reaches 7.55 dB at fast, -40 C and 1.32 V, over its window. A simulation of the core without its wiring resistance overstates it.
 
 The compression bench holds each input level for 12 ns, while the coupling caps charge through the gate feeds in about 0.1 us. With each level held for 2 us, the slow corner read +1.42 dBm in place of -0.78 dBm on the layout before its wiring was redrawn (run C), so the figures above are low. The third-order intercept comes from a 60 ns two-tone transient in the model bench. At the slow corner (125 C, 1.08 V) it lies 10.9 dB above the 12 ns compression point, against about 10 dB for a tanh stage and 10.6 dB for a cubic.
 
@@ -168,15 +168,15 @@ Below 100 MHz the feedback caps open and the gain rises (run P, each corner at i
 | Range | Frequency | tt | slow | fast | Unit |
 |---|---|---|---|---|---|
 | High | 10 MHz | 17.90 | 15.04 | 20.10 | dB |
-| High | 50 MHz | 12.61 | 11.88 | 13.49 | dB |
-| High | 100 MHz | 12.04 | 11.81 | 11.78 | dB |
-| High | least, 100 MHz to 2 GHz | 11.98 | 10.69 | 11.55 | dB |
-| High | greatest, 100 MHz to 2 GHz | 12.50 | 12.28 | 12.05 | dB |
-| Low | 10 MHz | 14.82 | 11.84 | 17.16 | dB |
-| Low | 50 MHz | 8.11 | 6.74 | 9.62 | dB |
-| Low | 100 MHz | 6.52 | 5.92 | 6.95 | dB |
-| Low | least, 100 MHz to 2 GHz | 5.90 | 5.74 | 5.45 | dB |
-| Low | greatest, 100 MHz to 2 GHz | 6.64 | 6.76 | 6.95 | dB |
+| High | 50 MHz | 12.61 | 11.88 | 13.48 | dB |
+| High | 100 MHz | 12.04 | 11.80 | 11.78 | dB |
+| High | least, 100 MHz to 2 GHz | 11.98 | 10.68 | 11.55 | dB |
+| High | greatest, 100 MHz to 2 GHz | 12.49 | 12.27 | 12.04 | dB |
+| Low | 10 MHz | 14.81 | 11.82 | 17.15 | dB |
+| Low | 50 MHz | 8.08 | 6.71 | 9.60 | dB |
+| Low | 100 MHz | 6.49 | 5.89 | 6.93 | dB |
+| Low | least, 100 MHz to 2 GHz | 5.87 | 5.70 | 5.42 | dB |
+| Low | greatest, 100 MHz to 2 GHz | 6.61 | 6.73 | 6.93 | dB |
 
 From 1 to 2 GHz the slow corner's roll-off sets the least gain (10.69 dB in the high range at 2 GHz).
 
@@ -300,9 +300,9 @@ Every figure above names one of these runs. They simulate the core as Magic extr
 | Run | What | Extraction | Date | Commit |
 |---|---|---|---|---|
 | S | `signoff run` on both configurations, by the CI script in a fresh clone | resistance | 2026-12-26 | 1fc0890 |
-| P | `make datasheet`: two-port, compression and swept noise benches at tt, slow and fast, and the layout plot | resistance | 2026-12-26 | 50afce1 |
+| P | `make datasheet`: two-port, compression and swept noise benches at tt, slow and fast, and the layout plot | resistance | 2026-12-26 | 7361dab |
 | C | `make crossings` (records/crossings.md) | capacitance | 2026-12-25 | af00708 |
 | O | `make overload` (records/overload.md) | capacitance | 2026-12-25 | 4c662da |
 | M | `make model-records` (doc/model_records.md) | capacitance | 2026-12-25 | 8272e5e |
 
-Run S was made on the circuits, layout script, benches and model of the commit that holds this datasheet. Run P was made on commit 50afce1, which holds the same circuits, layout and model, and whose benches started their operating point without the nodeset that 14fcdee added. Runs C, O and M were made before commit 7740a95 redrew the core's wiring and widened the peaking switch, and run M with the model's earlier fit from the stage schematics. None of them has been rerun since.
+Run S was made on the circuits, layout script, benches and model of the commit that holds this datasheet. Run P was made on commit 7361dab, which holds the same circuits, layout, benches and model; the commit after it adds one wiring term to the layout script's printed budget and moves a comment, and draws the same layout. Runs C, O and M were made before commit 7740a95 redrew the core's wiring and widened the peaking switch, and run M with the model's earlier fit from the stage schematics. None of them has been rerun since.

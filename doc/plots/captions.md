@@ -6,49 +6,49 @@ You can copy each caption below with the plot named in its heading. Every curve 
 
 ## doc/s21.png
 
-|S21| from 10 MHz to 10 GHz in the high range (solid) and the low range (dashed) at the tt, slow and fast corners, from `signoff sim` (signoff 1.6c), run of 2026-12-26 on commit 50afce1, on the core that Magic extracts from the drawn layout with its wiring resistance, with the replica bias as its schematic. The -3 dB bandwidth against S21 at 100 MHz is 3.80 GHz at tt, 2.78 GHz at slow and 4.92 GHz at fast in the high range, and 4.72 GHz at tt, 3.77 GHz at slow and 5.34 GHz at fast in the low range. From 100 MHz to 1 GHz the high range stays between 11.55 and 12.49 dB, and the low range between 5.45 and 6.95 dB. Below 100 MHz the feedback caps open and the gain rises, to 20.10 dB at 10 MHz in the high range at fast.
+|S21| from 10 MHz to 10 GHz in the high range (solid) and the low range (dashed) at the tt, slow and fast corners, from `signoff sim` (signoff 1.6c), run of 2026-12-26 on commit 7361dab, on the core that Magic extracts from the drawn layout with its wiring resistance, with the replica bias as its schematic. The -3 dB bandwidth against S21 at 100 MHz is 3.80 GHz at tt, 2.79 GHz at slow and 4.92 GHz at fast in the high range, and 4.71 GHz at tt, 3.77 GHz at slow and 5.32 GHz at fast in the low range. From 100 MHz to 1 GHz the high range stays between 11.55 and 12.49 dB, and the low range between 5.42 and 6.93 dB. Below 100 MHz the feedback caps open and the gain rises, to 20.10 dB at 10 MHz in the high range at fast.
 
 ## doc/match.png
 
-|S11| (top) and |S22| (bottom) from 10 MHz to 10 GHz in both ranges at the tt, slow and fast corners, from `signoff sim` (signoff 1.6c), run of 2026-12-26 on commit 50afce1, on the core that Magic extracts from the drawn layout with its wiring resistance, with the replica bias as its schematic. The dotted line marks the -10 dB limit from 100 MHz to 2 GHz. Over that band the worst |S11| is -10.47 dB and the worst |S22| -11.52 dB.
+|S11| (top) and |S22| (bottom) from 10 MHz to 10 GHz in both ranges at the tt, slow and fast corners, from `signoff sim` (signoff 1.6c), run of 2026-12-26 on commit 7361dab, on the core that Magic extracts from the drawn layout with its wiring resistance, with the replica bias as its schematic. The dotted line marks the -10 dB limit from 100 MHz to 2 GHz. Over that band the worst |S11| is -10.49 dB and the worst |S22| -11.54 dB.
 
 ## doc/compression.png
 
-Output power against available input power at 500 MHz in the high range at the tt, slow and fast corners, from `signoff sim` (signoff 1.6c), run of 2026-12-26 on commit 50afce1, on the core that Magic extracts from the drawn layout with its wiring resistance, with the replica bias as its schematic. Each level is a 12 ns transient measured over its last two periods, and the circles mark the output 1 dB compression points: 1.82 dBm at tt, -0.13 dBm at slow and 4.12 dBm at fast. The bias has not settled after 12 ns, so the bench reads the compression point low.
+Output power against available input power at 500 MHz in the high range at the tt, slow and fast corners, from `signoff sim` (signoff 1.6c), run of 2026-12-26 on commit 7361dab, on the core that Magic extracts from the drawn layout with its wiring resistance, with the replica bias as its schematic. Each level is a 12 ns transient measured over its last two periods, and the circles mark the output 1 dB compression points: 1.81 dBm at tt, -0.14 dBm at slow and 4.12 dBm at fast. The bias has not settled after 12 ns, so the bench reads the compression point low.
 
 ## doc/noise.png
 
-Noise figure from 100 MHz to 3 GHz in the high range at the tt, slow and fast corners, from `signoff sim` (signoff 1.6c), run of 2026-12-26 on commit 50afce1, on the core that Magic extracts from the drawn layout with its wiring resistance, with the replica bias as its schematic. The port resistors are noiseless in the simulation, and the source's share is added at 290 K. At 1 GHz the noise figure is 5.21 dB at tt, 6.00 dB at slow and 4.82 dB at fast, and from 100 MHz to 3 GHz it stays between 4.74 and 6.91 dB.
+Noise figure from 100 MHz to 3 GHz in the high range at the tt, slow and fast corners, from `signoff sim` (signoff 1.6c), run of 2026-12-26 on commit 7361dab, on the core that Magic extracts from the drawn layout with its wiring resistance, with the replica bias as its schematic. The port resistors are noiseless in the simulation, and the source's share is added at 290 K. At 1 GHz the noise figure is 5.21 dB at tt, 6.00 dB at slow and 4.82 dB at fast, and from 100 MHz to 3 GHz it stays between 4.74 and 6.91 dB.
 
 ## doc/layout.png
 
-The drawn core (both stages, the range network and C_C), as layout/antler_core.tcl draws it through make layout, run of 2026-12-26 on commit 50afce1. Its 171.5 MIM units of 30 x 30 um frame the spine of transistors and resistors. Vias, contacts and implants are not shown.
+The drawn core (both stages, the range network and C_C), as layout/antler_core.tcl draws it through make layout, run of 2026-12-26 on commit 7361dab. Its 171.5 MIM units of 30 x 30 um frame the spine of transistors and resistors. Vias, contacts and implants are not shown.
 
 ## Figures
 
 | Figure | Unit | tt | slow | fast |
 |---|---|---|---|---|
 | High-range S21 at 10 MHz | dB | 17.90 | 15.04 | 20.10 |
-| High-range S21 at 50 MHz | dB | 12.61 | 11.88 | 13.49 |
-| High-range S21 at 100 MHz | dB | 12.04 | 11.81 | 11.78 |
-| High-range S21 at 1 GHz | dB | 12.49 | 12.22 | 11.96 |
-| High-range S21 at 2 GHz | dB | 11.98 | 10.69 | 11.96 |
-| High-range least S21, 100 MHz to 2 GHz | dB | 11.98 | 10.69 | 11.55 |
-| High-range greatest S21, 100 MHz to 2 GHz | dB | 12.50 | 12.28 | 12.05 |
-| Low-range S21 at 10 MHz | dB | 14.82 | 11.84 | 17.16 |
-| Low-range S21 at 50 MHz | dB | 8.11 | 6.74 | 9.62 |
-| Low-range S21 at 100 MHz | dB | 6.52 | 5.92 | 6.95 |
-| Low-range S21 at 1 GHz | dB | 6.35 | 6.67 | 5.58 |
-| Low-range S21 at 2 GHz | dB | 6.61 | 6.25 | 5.93 |
-| Low-range least S21, 100 MHz to 2 GHz | dB | 5.90 | 5.74 | 5.45 |
-| Low-range greatest S21, 100 MHz to 2 GHz | dB | 6.64 | 6.76 | 6.95 |
-| High-range -3 dB bandwidth | GHz | 3.80 | 2.78 | 4.92 |
-| Low-range -3 dB bandwidth | GHz | 4.72 | 3.77 | 5.34 |
-| High-range worst S11, 100 MHz to 2 GHz | dB | -15.85 | -10.88 | -12.06 |
-| High-range worst S22, 100 MHz to 2 GHz | dB | -14.10 | -11.64 | -12.81 |
-| Low-range worst S11, 100 MHz to 2 GHz | dB | -14.41 | -14.06 | -10.47 |
-| Low-range worst S22, 100 MHz to 2 GHz | dB | -14.09 | -11.52 | -12.66 |
+| High-range S21 at 50 MHz | dB | 12.61 | 11.88 | 13.48 |
+| High-range S21 at 100 MHz | dB | 12.04 | 11.80 | 11.78 |
+| High-range S21 at 1 GHz | dB | 12.49 | 12.22 | 11.95 |
+| High-range S21 at 2 GHz | dB | 11.98 | 10.68 | 11.95 |
+| High-range least S21, 100 MHz to 2 GHz | dB | 11.98 | 10.68 | 11.55 |
+| High-range greatest S21, 100 MHz to 2 GHz | dB | 12.49 | 12.27 | 12.04 |
+| Low-range S21 at 10 MHz | dB | 14.81 | 11.82 | 17.15 |
+| Low-range S21 at 50 MHz | dB | 8.08 | 6.71 | 9.60 |
+| Low-range S21 at 100 MHz | dB | 6.49 | 5.89 | 6.93 |
+| Low-range S21 at 1 GHz | dB | 6.31 | 6.64 | 5.55 |
+| Low-range S21 at 2 GHz | dB | 6.57 | 6.21 | 5.90 |
+| Low-range least S21, 100 MHz to 2 GHz | dB | 5.87 | 5.70 | 5.42 |
+| Low-range greatest S21, 100 MHz to 2 GHz | dB | 6.61 | 6.73 | 6.93 |
+| High-range -3 dB bandwidth | GHz | 3.80 | 2.79 | 4.92 |
+| Low-range -3 dB bandwidth | GHz | 4.71 | 3.77 | 5.32 |
+| High-range worst S11, 100 MHz to 2 GHz | dB | -15.85 | -10.86 | -12.06 |
+| High-range worst S22, 100 MHz to 2 GHz | dB | -14.11 | -11.65 | -12.81 |
+| Low-range worst S11, 100 MHz to 2 GHz | dB | -14.43 | -14.01 | -10.49 |
+| Low-range worst S22, 100 MHz to 2 GHz | dB | -14.11 | -11.54 | -12.65 |
 | Noise figure at 1 GHz | dB | 5.21 | 6.00 | 4.82 |
 | Least noise figure, 100 MHz to 3 GHz | dB | 5.17 | 5.99 | 4.74 |
 | Greatest noise figure, 100 MHz to 3 GHz | dB | 5.99 | 6.91 | 5.44 |
-| Output 1 dB compression at 500 MHz | dBm | 1.82 | -0.13 | 4.12 |
+| Output 1 dB compression at 500 MHz | dBm | 1.81 | -0.14 | 4.12 |
