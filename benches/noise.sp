@@ -31,9 +31,7 @@ RLOAD P2 0 50 noisy=0
 .noise v(P2) VSRC dec 1 1e9 1e9
 
 * start Newton near the bias
-* From zero, the operating point of one extraction once converged to a false
-* solution with RFIN at kilovolts, so the gate lines start near their bias.
-.nodeset v(rfin)=0.65 v(xdut.vg1)=0.65 v(xdut.vg2)=0.6 v(xdut.vb)=0.6
+.include "$ROOT/benches/bias_nodeset.inc"
 
 .control
 set num_threads=1

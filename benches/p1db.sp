@@ -35,6 +35,8 @@ RLOAD P2 0 50
 * start Newton near the bias
 * From zero, the operating point of one extraction once converged to a false
 * solution with RFIN at kilovolts, so the gate lines start near their bias.
+* The servos' nodes of benches/bias_nodeset.inc stay out: KLU, which this
+* deck uses, stopped on them with "KLU mode cannot create a new element".
 .nodeset v(rfin)=0.65 v(xdut.vg1)=0.65 v(xdut.vg2)=0.6 v(xdut.vb)=0.6
 
 .control

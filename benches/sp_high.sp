@@ -26,9 +26,7 @@ VP1 P1 0 dc 0 ac 1 portnum 1 z0 50
 VP2 P2 0 dc 0 ac 1 portnum 2 z0 50
 
 * start Newton near the bias
-* From zero, the operating point of one extraction once converged to a false
-* solution with RFIN at kilovolts, so the gate lines start near their bias.
-.nodeset v(rfin)=0.65 v(xdut.vg1)=0.65 v(xdut.vg2)=0.6 v(xdut.vb)=0.6
+.include "$ROOT/benches/bias_nodeset.inc"
 
 .control
 set num_threads=1

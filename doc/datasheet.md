@@ -305,4 +305,4 @@ Every figure above names one of these runs. They simulate the core as Magic extr
 | O | `make overload` (records/overload.md) | capacitance | 2026-12-25 | 4c662da |
 | M | `make model-records` (doc/model_records.md) | capacitance | 2026-12-25 | 8272e5e |
 
-Run S was made on the circuits, layout script, benches and model of the commit that holds this datasheet. Run P was made on commit 7361dab, which holds the same circuits, layout, benches and model; the commit after it adds one wiring term to the layout script's printed budget and moves a comment, and draws the same layout. Runs C, O and M were made before commit 7740a95 redrew the core's wiring and widened the peaking switch, and run M with the model's earlier fit from the stage schematics. None of them has been rerun since.
+Run S was made on the circuits, layout script, benches and model of the commit that holds this datasheet. Run P was made on commit 7361dab, which holds the same circuits, layout and model. Since then the layout script prints one more wiring term and draws the same layout, and the two-port and noise benches start Newton from benches/bias_nodeset.inc, which moved no figure of sp_high, sp_low and noise by more than 0.002 dB in a `signoff sim` of all their runs. Runs C, O and M were made before commit 7740a95 redrew the core's wiring and widened the peaking switch, and run M with the model's earlier fit from the stage schematics. None of them has been rerun since.

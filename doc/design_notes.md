@@ -412,6 +412,12 @@ On the split of 9.85 and 6.45 units, `signoff sim` of the gain benches with 20 s
 
 A first step of 0.1 unit off the fixed sink (9.75 and 6.55) lowered both extremes by about 0.09 dB and put the least at 4.482 dB, under the window. The split is now 9.81 and 6.49 units, with the sum, and so the high range and M1's current, unchanged: the same runs read the greatest at 7.463 dB and the least at 4.534 dB, about 0.035 dB inside each edge. The low range has no more room in band until its ripple comes down.
 
+## Cost of the rows in band under mismatch
+
+The CI run on commit 8470b87 met all 44 rows of antler_step, but `make test` took 176.8 CPU-minutes, over the 150 that a 2-core machine allows in CI. The gain benches ran 480 times in place of 300, and every bench in that run took 25 to 60% longer than in the run on fe1bca0 (120.2 CPU-minutes), chain and loop included, so the machine was slower too. A gain run cost 5.1 s of CPU, of which 0.95 s read the netlist, 0.5 s swept the band and 3.6 s found the operating point, because Newton failed from zero on most decks and went to gmin stepping.
+
+benches/bias_nodeset.inc now starts Newton at the typical operating point of the servos' nodes as well as RFIN and the gate lines, rounded to 10 mV. On the op alone of the 586 two-port, gain and noise decks of that run, gmin stepping fell from 457 decks to 44, and the wall time of all 592 decks (the 6 compression decks among them) on 8 cores from 433 to 158 s, and no operating point left its bias. A `signoff sim` of sp_high, sp_low and noise at every point then read within 0.002 dB of the CI run. The compression bench keeps the short nodeset, because KLU stopped on the servos' nodes with "KLU mode cannot create a new element".
+
 ## Transient start on the RANGE source
 
 A CI run of commit 5878a71 on another machine failed antler_step's spec check. The part of its output that was kept shows the notes and the stretch rows but not the failed row, and its figures differ from the run on 06e14f0 here by up to 0.0006 dB, within the run-to-run spread of the extraction. `.ci/run` now repeats the failed lines of `make test` after signoff/pending, so that the end of the output names them.
