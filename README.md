@@ -28,69 +28,73 @@ The input stage (M1) is matched at RFIN, and the output stage (M2) at RFOUT. M2 
 
 ## Results
 
-Every figure below comes from the sign-off run that the CI script made on 2026-12-26 in a fresh clone with an empty HOME, on commit 1fc0890 (signoff 1.6c). `make test` took 1084 s on 8 cores and 114.8 CPU-minutes, with 244 unit tests passed and none failed and the kit's antenna deck clean on the core. The verdicts were SIGNOFF PASS for antler_core and SIGNOFF OPEN for antler_step, whose one open item is the planted fault rd_digit_swap, which no row catches since the model is fitted to the extracted chain (signoff/pending).
+Every figure below comes from the sign-off run that the CI script made on 2026-12-26 in a fresh clone with an empty HOME, on commit 25cdb40 (signoff 1.6c). `make test` took 1343 s on 8 cores and 140.3 CPU-minutes, with 250 unit tests passed and none failed and the kit's antenna deck clean on the core. The verdicts were SIGNOFF PASS for antler_core and SIGNOFF OPEN for antler_step, whose one open item is the planted fault rd_digit_swap, which no row catches since the model is fitted to the extracted chain (signoff/pending).
 
 Both configurations simulate the drawn core as Magic extracts it with its wiring resistance, and the replica bias and decap as their schematics, which is why signoff words each status of antler_step "on the schematic". Every bench feeds the chip's VDD pin through a bond wire of 1 nH and 0.1 ohm. Rows with a sweep run -40, 27 and 125 C at 1.08, 1.2 and 1.32 V (or the ends named in the row) at the tt, slow and fast corners, and mismatch rows take 20 fixed-seed samples. The last column gives each row's worst value with the core extracted with capacitance only, from a `signoff run --only spec` of commit 50afce1 with `parasitics = "rc"` taken out, so that you can see what the wiring resistance costs. That commit holds the same layout and model, its input servo split the alpha sinks 9.85 and 6.45 units in place of today's 9.81 and 6.49 (about 0.04 dB more gain in the low range), and its benches start their operating point without the nodeset that 14fcdee added. The rows on the gain in band under mismatch came later and have no value there. There the compression row has no value, because five of its six transients stopped with "timestep too small" on that netlist. abstol has been 100 pA since 1fc0890, and with it those six transients finish (design notes, "Transient start on the RANGE source"). The last eight rows judge the core alone, in signoff/antler_core.toml. Magic names and orders the nodes of the resistance extraction differently on every run, so repeated runs differ in the fourth digit.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Worst on capacitance only |
 |---|---|---|---|---|---|---|---|---|
-| High-range S21 at 100 MHz | at least 10.5, at most 13.5 | 11.317 | dB | fast temp=-40 vdd=1.08 | 11.317 | 12.493 | met on the schematic | 13.114 |
-| Low-range S21 at 100 MHz | at least 4.5, at most 7.5 | 6.9527 | dB | fast temp=-40 vdd=1.32 | 5.9242 | 6.9527 | met on the schematic | 7.5469 |
-| High-range S21 at 100 MHz, every mismatch sample | at least 10.5, at most 13.5 | 12.369 | dB | tt sample 13 | 11.818 | 12.369 | met on the schematic | 13.034 |
-| Low-range S21 at 100 MHz, every mismatch sample | at least 4.5, at most 7.5 | 6.9291 | dB | tt sample 11 | 6.2251 | 6.9291 | met on the schematic | 7.399 |
-| High-range -3 dB bandwidth | at least 2.5 | 2.7848 | GHz | slow temp=125 vdd=1.2 | 2.7848 | 4.9195 | met on the schematic | 2.9716 |
-| Low-range -3 dB bandwidth | at least 2.5 | 3.7779 | GHz | slow temp=125 vdd=1.08 | 3.7779 | 5.3388 | met on the schematic | 4.0372 |
-| High-range -3 dB bandwidth, stretch | at least 4 | 2.7848 | GHz | slow temp=125 vdd=1.2 | 2.7848 | 4.9195 | missed on the schematic (stretch) | 2.9716 |
-| Low-range -3 dB bandwidth, stretch | at least 4 | 3.7779 | GHz | slow temp=125 vdd=1.08 | 3.7779 | 5.3388 | missed on the schematic (stretch) | 4.0372 |
-| High-range S11, 100 MHz to 2 GHz | at most -10 | -10.863 | dB | slow temp=125 vdd=1.08 | -16.247 | -10.863 | met on the schematic | -10.935 |
-| High-range S22, 100 MHz to 2 GHz | at most -10 | -11.573 | dB | slow temp=125 vdd=1.32 | -14.269 | -11.573 | met on the schematic | -11.375 |
-| Low-range S11, 100 MHz to 2 GHz | at most -10 | -10.469 | dB | fast temp=-40 vdd=1.32 | -15.649 | -10.469 | met on the schematic | -9.9531 |
-| Low-range S22, 100 MHz to 2 GHz | at most -10 | -11.359 | dB | slow temp=125 vdd=1.32 | -14.343 | -11.359 | met on the schematic | -11.235 |
-| High-range Rollett K, 10 MHz to 30 GHz | at least 1 | 3.529 |  | slow temp=-40 vdd=1.32 | 3.529 | 4.2764 | met on the schematic | 3.2695 |
+| High-range S21 at 100 MHz | at least 10.5, at most 13.5 | 11.315 | dB | fast temp=-40 vdd=1.08 | 11.315 | 12.49 | met on the schematic | 13.114 |
+| Low-range S21 at 100 MHz | at least 4.5, at most 7.5 | 6.93 | dB | fast temp=-40 vdd=1.32 | 5.8946 | 6.93 | met on the schematic | 7.5469 |
+| High-range S21 at 100 MHz, every mismatch sample | at least 10.5, at most 13.5 | 12.366 | dB | tt sample 13 | 11.814 | 12.366 | met on the schematic | 13.034 |
+| Low-range S21 at 100 MHz, every mismatch sample | at least 4.5, at most 7.5 | 6.9033 | dB | tt sample 11 | 6.195 | 6.9033 | met on the schematic | 7.399 |
+| High-range -3 dB bandwidth | at least 2.5 | 2.7841 | GHz | slow temp=125 vdd=1.2 | 2.7841 | 4.9179 | met on the schematic | 2.9716 |
+| Low-range -3 dB bandwidth | at least 2.5 | 3.7684 | GHz | slow temp=125 vdd=1.08 | 3.7684 | 5.3202 | met on the schematic | 4.0372 |
+| High-range -3 dB bandwidth, stretch | at least 4 | 2.7841 | GHz | slow temp=125 vdd=1.2 | 2.7841 | 4.9179 | missed on the schematic (stretch) | 2.9716 |
+| Low-range -3 dB bandwidth, stretch | at least 4 | 3.7684 | GHz | slow temp=125 vdd=1.08 | 3.7684 | 5.3202 | missed on the schematic (stretch) | 4.0372 |
+| High-range S11, 100 MHz to 2 GHz | at most -10 | -10.859 | dB | slow temp=125 vdd=1.08 | -16.247 | -10.859 | met on the schematic | -10.935 |
+| High-range S22, 100 MHz to 2 GHz | at most -10 | -11.575 | dB | slow temp=125 vdd=1.32 | -14.271 | -11.575 | met on the schematic | -11.375 |
+| Low-range S11, 100 MHz to 2 GHz | at most -10 | -10.495 | dB | fast temp=-40 vdd=1.32 | -15.652 | -10.495 | met on the schematic | -9.9531 |
+| Low-range S22, 100 MHz to 2 GHz | at most -10 | -11.375 | dB | slow temp=125 vdd=1.32 | -14.345 | -11.375 | met on the schematic | -11.235 |
+| High-range Rollett K, 10 MHz to 30 GHz | at least 1 | 3.5295 |  | slow temp=-40 vdd=1.32 | 3.5295 | 4.2763 | met on the schematic | 3.2695 |
 | High-range mu, 10 MHz to 30 GHz | at least 1 | 1.0606 |  | slow temp=125 vdd=1.08 | 1.0606 | 1.0789 | met on the schematic | 1.0233 |
-| Low-range Rollett K, 10 MHz to 30 GHz | at least 1 | 5.0693 |  | slow temp=-40 vdd=1.32 | 5.0693 | 6.0167 | met on the schematic | 4.738 |
-| Low-range mu, 10 MHz to 30 GHz | at least 1 | 1.0662 |  | slow temp=125 vdd=1.08 | 1.0662 | 1.0863 | met on the schematic | 1.0284 |
-| High-range noise figure at 1 GHz, from .noise | at most 6.5 | 6.2563 | dB | fast temp=125 vdd=1.08 | 4.4348 | 6.2563 | met on the schematic | 5.8947 |
-| High-range output 1 dB compression at 500 MHz, from a transient | at least -8 | -0.13408 | dBm | slow temp=125 vdd=1.08 | -0.13408 | 3.2489 | met on the schematic |  |
-| Supply current at 1.2 V and 27 C | at most 30 | 26.763 | mA | tt | 26.763 | 26.763 | met on the schematic | 27.72 |
-| High-range gain of the whole circuit in a transient, typical corner | at least 10.5, at most 13.5 | 12.033 | dB | tt | 12.033 | 12.033 | met on the schematic | 12.677 |
-| Low-range gain of the whole circuit in a transient, typical corner | at least 4.5, at most 7.5 | 6.5136 | dB | tt | 6.5136 | 6.5136 | met on the schematic | 6.9719 |
-| High-range gain of the whole circuit in a transient after a supply ramp | at least 10.5, at most 13.5 | 11.313 | dB | fast temp=-40 vdd=1.08 | 11.313 | 12.299 | met on the schematic | 13.006 |
-| Low-range gain of the whole circuit in a transient after a supply ramp | at least 4.5, at most 7.5 | 6.9464 | dB | fast temp=-40 vdd=1.32 | 5.9171 | 6.9464 | met on the schematic | 7.5406 |
-| Bias settling after a 10 us supply ramp, on the supply current and the RFIN bias | at most 20 | 16.406 | us | slow temp=-40 vdd=1.08 | 10.632 | 16.406 | met on the schematic | 16.468 |
-| Phase margin of each replica servo loop | at least 60 | 70.167 | deg | slow temp=-40 vdd=1.32 | 70.167 | 102.99 | met on the schematic | 70.175 |
-| Model S21 at 100 MHz against the transistors, both ranges | at most 0.5 | 0.16819 | dB | slow | 0.10184 | 0.16819 | met on the schematic | 0.1714 |
-| Model OIP3, high range, stretch | at least 5 | 10.739 | dBm | slow | 10.739 | 15.128 | met on the schematic (stretch) | 10.992 |
+| Low-range Rollett K, 10 MHz to 30 GHz | at least 1 | 5.0829 |  | slow temp=-40 vdd=1.32 | 5.0829 | 6.0296 | met on the schematic | 4.738 |
+| Low-range mu, 10 MHz to 30 GHz | at least 1 | 1.0661 |  | slow temp=125 vdd=1.08 | 1.0661 | 1.0863 | met on the schematic | 1.0284 |
+| High-range noise figure at 1 GHz, from .noise | at most 6.5 | 6.2583 | dB | fast temp=125 vdd=1.08 | 4.4364 | 6.2583 | met on the schematic | 5.8947 |
+| High-range output 1 dB compression at 500 MHz, from a transient | at least -8 | -0.13836 | dBm | slow temp=125 vdd=1.08 | -0.13836 | 3.2474 | met on the schematic |  |
+| Supply current at 1.2 V and 27 C | at most 30 | 26.748 | mA | tt | 26.748 | 26.748 | met on the schematic | 27.72 |
+| High-range gain of the whole circuit in a transient, typical corner | at least 10.5, at most 13.5 | 12.03 | dB | tt | 12.03 | 12.03 | met on the schematic | 12.677 |
+| Low-range gain of the whole circuit in a transient, typical corner | at least 4.5, at most 7.5 | 6.4862 | dB | tt | 6.4862 | 6.4862 | met on the schematic | 6.9719 |
+| High-range gain of the whole circuit in a transient after a supply ramp | at least 10.5, at most 13.5 | 11.311 | dB | fast temp=-40 vdd=1.08 | 11.311 | 12.296 | met on the schematic | 13.006 |
+| Low-range gain of the whole circuit in a transient after a supply ramp | at least 4.5, at most 7.5 | 6.9237 | dB | fast temp=-40 vdd=1.32 | 5.8875 | 6.9237 | met on the schematic | 7.5406 |
+| Bias settling after a 10 us supply ramp, on the supply current and the RFIN bias | at most 20 | 16.407 | us | slow temp=-40 vdd=1.08 | 10.632 | 16.407 | met on the schematic | 16.468 |
+| Phase margin of each replica servo loop | at least 60 | 70.167 | deg | slow temp=-40 vdd=1.32 | 70.167 | 102.84 | met on the schematic | 70.175 |
+| Model S21 at 100 MHz against the transistors, both ranges | at most 0.5 | 0.16806 | dB | slow | 0.10176 | 0.16806 | met on the schematic | 0.1714 |
+| Model OIP3, high range, stretch | at least 5 | 10.735 | dBm | slow | 10.735 | 15.122 | met on the schematic (stretch) | 10.992 |
 | Crossings of the opened input-stage servo, high range | at least 1, at most 1 | 1 |  | tt temp=-40 vdd=1.08 | 1 | 1 | met on the schematic | 1 |
 | Crossings of the opened input-stage servo, low range | at least 1, at most 1 | 1 |  | tt temp=-40 vdd=1.08 | 1 | 1 | met on the schematic | 1 |
 | Crossings of the opened output-stage servo | at least 1, at most 1 | 1 |  | tt temp=-40 vdd=1.08 | 1 | 1 | met on the schematic | 1 |
 | Crossings of the opened input-stage servo, high range, every mismatch sample | at least 1, at most 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic | 1 |
 | Crossings of the opened input-stage servo, low range, every mismatch sample | at least 1, at most 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic | 1 |
 | Crossings of the opened output-stage servo, every mismatch sample | at least 1, at most 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic | 1 |
-| High-range S21 at 100 MHz, every mismatch sample at every corner, 1.08 V | at least 10.5, at most 13.5 | 11.103 | dB | fast temp=-40 vdd=1.08 sample 5 | 11.103 | 12.277 | met on the schematic | 12.969 |
-| High-range S21 at 100 MHz, every mismatch sample at every corner, -40 C and 1.32 V | at least 10.5, at most 13.5 | 12.644 | dB | slow temp=-40 vdd=1.32 sample 11 | 11.589 | 12.644 | met on the schematic | 13.369 |
-| Low-range S21 at 100 MHz, every mismatch sample at every corner, 125 C and 1.08 V | at least 4.5, at most 7.5 | 6.5277 | dB | fast temp=125 vdd=1.08 sample 14 | 5.6161 | 6.5277 | met on the schematic | 6.8913 |
-| Low-range S21 at 100 MHz, every mismatch sample at every corner, -40 C and 1.32 V | at least 4.5, at most 7.5 | 7.3267 | dB | fast temp=-40 vdd=1.32 sample 11 | 6.3842 | 7.3267 | met on the schematic | 7.933 |
-| Supply current at 1.2 V and 27 C, every mismatch sample, from a quiet transient | at most 30 | 28.601 | mA | tt sample 11 | 25.934 | 28.601 | met on the schematic | 29.662 |
-| Model OIP3 against the transistors' two-tone intercept | at most 0.5 | 0.059767 | dB | slow | 0.02254 | 0.059767 | met on the schematic | 0.062299 |
-| High-range S21 at 1 GHz, stretch | at least 10.5, at most 13.5 | 13.017 | dB | slow temp=27 vdd=1.32 | 11.461 | 13.017 | met on the schematic (stretch) | 13.503 |
-| Low-range S21 at 1 GHz, stretch | at least 4.5, at most 7.5 | 7.1349 | dB | slow temp=125 vdd=1.32 | 5.1264 | 7.1349 | met on the schematic (stretch) | 7.3981 |
-| High-range smallest S21 from 100 MHz to 1 GHz | at least 10.5 | 11.063 | dB | fast temp=-40 vdd=1.08 | 11.063 | 12.493 | met on the schematic | 11.848 |
-| High-range largest S21 from 100 MHz to 1 GHz | at most 13.5 | 13.017 | dB | slow temp=27 vdd=1.32 | 11.461 | 13.017 | met on the schematic | 13.503 |
-| Low-range smallest S21 from 100 MHz to 1 GHz | at least 4.5 | 5.0084 | dB | fast temp=-40 vdd=1.08 | 5.0084 | 6.3005 | met on the schematic | 5.6295 |
-| Low-range largest S21 from 100 MHz to 1 GHz | at most 7.5 | 7.1349 | dB | slow temp=125 vdd=1.32 | 6.1756 | 7.1349 | met on the schematic | 7.5469 |
-| High-range S21 ripple from 100 MHz to 1 GHz, stretch | at most 0.7 | 0.58924 | dB | slow temp=-40 vdd=1.08 | 0.34849 | 0.58924 | met on the schematic (stretch) | 0.45782 |
-| Low-range S21 ripple from 100 MHz to 1 GHz, stretch | at most 0.7 | 1.5764 | dB | fast temp=-40 vdd=1.08 | 0.5793 | 1.5764 | missed on the schematic (stretch) | 1.5433 |
-| High-range S21 at 100 MHz, drawn core extracted | at least 10.5, at most 13.5 | 11.78 | dB | fast | 11.78 | 12.04 | met |  |
-| Low-range S21 at 100 MHz, drawn core extracted with wiring resistance | at least 4.5, at most 7.5 | 6.9527 | dB | fast | 5.9242 | 6.9527 | met |  |
-| High-range -3 dB bandwidth, drawn core extracted with wiring resistance | at least 2.5 | 2.7869 | GHz | slow | 2.7869 | 4.9192 | met |  |
-| Low-range -3 dB bandwidth, drawn core extracted with wiring resistance | at least 2.5 | 3.7778 | GHz | slow | 3.7778 | 5.3384 | met |  |
-| High-range S11, 100 MHz to 2 GHz, drawn core extracted with wiring resistance | at most -10 | -10.863 | dB | slow | -15.851 | -10.863 | met |  |
-| Low-range S11, 100 MHz to 2 GHz, drawn core extracted with wiring resistance | at most -10 | -10.469 | dB | fast | -14.411 | -10.469 | met |  |
-| High-range S22, 100 MHz to 2 GHz, drawn core extracted with wiring resistance | at most -10 | -11.642 | dB | slow | -14.103 | -11.642 | met |  |
-| Low-range S22, 100 MHz to 2 GHz, drawn core extracted with wiring resistance | at most -10 | -11.523 | dB | slow | -14.095 | -11.523 | met |  |
+| High-range S21 at 100 MHz, every mismatch sample at every corner, 1.08 V | at least 10.5, at most 13.5 | 11.101 | dB | fast temp=-40 vdd=1.08 sample 5 | 11.101 | 12.274 | met on the schematic | 12.969 |
+| High-range S21 at 100 MHz, every mismatch sample at every corner, -40 C and 1.32 V | at least 10.5, at most 13.5 | 12.642 | dB | slow temp=-40 vdd=1.32 sample 11 | 11.585 | 12.642 | met on the schematic | 13.369 |
+| Low-range S21 at 100 MHz, every mismatch sample at every corner, 125 C and 1.08 V | at least 4.5, at most 7.5 | 6.5038 | dB | fast temp=125 vdd=1.08 sample 14 | 5.5837 | 6.5038 | met on the schematic | 6.8913 |
+| Low-range S21 at 100 MHz, every mismatch sample at every corner, -40 C and 1.32 V | at least 4.5, at most 7.5 | 7.3054 | dB | fast temp=-40 vdd=1.32 sample 11 | 6.353 | 7.3054 | met on the schematic | 7.933 |
+| High-range smallest S21 from 100 MHz to 1 GHz, every mismatch sample at every corner, 1.08 V | at least 10.5 | 10.814 | dB | fast temp=-40 vdd=1.08 sample 5 | 10.814 | 12.273 | met on the schematic |  |
+| High-range largest S21 from 100 MHz to 1 GHz, every mismatch sample at every corner, 1.32 V | at most 13.5 | 13.385 | dB | slow temp=27 vdd=1.32 sample 13 | 11.698 | 13.385 | met on the schematic |  |
+| Low-range smallest S21 from 100 MHz to 1 GHz, every mismatch sample at every corner, 1.08 V | at least 4.5 | 4.5342 | dB | fast temp=-40 vdd=1.08 sample 6 | 4.5342 | 6.2895 | met on the schematic |  |
+| Low-range largest S21 from 100 MHz to 1 GHz, every mismatch sample at every corner, 1.32 V | at most 7.5 | 7.4629 | dB | slow temp=125 vdd=1.32 sample 14 | 6.353 | 7.4629 | met on the schematic |  |
+| Supply current at 1.2 V and 27 C, every mismatch sample, from a quiet transient | at most 30 | 28.585 | mA | tt sample 11 | 25.92 | 28.585 | met on the schematic | 29.662 |
+| Model OIP3 against the transistors' two-tone intercept | at most 0.5 | 0.059777 | dB | slow | 0.022548 | 0.059777 | met on the schematic | 0.062299 |
+| High-range S21 at 1 GHz, stretch | at least 10.5, at most 13.5 | 13.013 | dB | slow temp=27 vdd=1.32 | 11.458 | 13.013 | met on the schematic (stretch) | 13.503 |
+| Low-range S21 at 1 GHz, stretch | at least 4.5, at most 7.5 | 7.0983 | dB | slow temp=125 vdd=1.32 | 5.0948 | 7.0983 | met on the schematic (stretch) | 7.3981 |
+| High-range smallest S21 from 100 MHz to 1 GHz | at least 10.5 | 11.061 | dB | fast temp=-40 vdd=1.08 | 11.061 | 12.49 | met on the schematic | 11.848 |
+| High-range largest S21 from 100 MHz to 1 GHz | at most 13.5 | 13.013 | dB | slow temp=27 vdd=1.32 | 11.458 | 13.013 | met on the schematic | 13.503 |
+| Low-range smallest S21 from 100 MHz to 1 GHz | at least 4.5 | 4.9778 | dB | fast temp=-40 vdd=1.08 | 4.9778 | 6.2674 | met on the schematic | 5.6295 |
+| Low-range largest S21 from 100 MHz to 1 GHz | at most 7.5 | 7.0983 | dB | slow temp=125 vdd=1.32 | 6.1498 | 7.0983 | met on the schematic | 7.5469 |
+| High-range S21 ripple from 100 MHz to 1 GHz, stretch | at most 0.7 | 0.58858 | dB | slow temp=-40 vdd=1.08 | 0.34788 | 0.58858 | met on the schematic (stretch) | 0.45782 |
+| Low-range S21 ripple from 100 MHz to 1 GHz, stretch | at most 0.7 | 1.5852 | dB | fast temp=-40 vdd=1.08 | 0.58295 | 1.5852 | missed on the schematic (stretch) | 1.5433 |
+| High-range S21 at 100 MHz, drawn core extracted | at least 10.5, at most 13.5 | 11.777 | dB | fast | 11.777 | 12.037 | met |  |
+| Low-range S21 at 100 MHz, drawn core extracted with wiring resistance | at least 4.5, at most 7.5 | 6.93 | dB | fast | 5.8946 | 6.93 | met |  |
+| High-range -3 dB bandwidth, drawn core extracted with wiring resistance | at least 2.5 | 2.7861 | GHz | slow | 2.7861 | 4.9179 | met |  |
+| Low-range -3 dB bandwidth, drawn core extracted with wiring resistance | at least 2.5 | 3.7684 | GHz | slow | 3.7684 | 5.3204 | met |  |
+| High-range S11, 100 MHz to 2 GHz, drawn core extracted with wiring resistance | at most -10 | -10.859 | dB | slow | -15.849 | -10.859 | met |  |
+| Low-range S11, 100 MHz to 2 GHz, drawn core extracted with wiring resistance | at most -10 | -10.495 | dB | fast | -14.436 | -10.495 | met |  |
+| High-range S22, 100 MHz to 2 GHz, drawn core extracted with wiring resistance | at most -10 | -11.646 | dB | slow | -14.106 | -11.646 | met |  |
+| Low-range S22, 100 MHz to 2 GHz, drawn core extracted with wiring resistance | at most -10 | -11.54 | dB | slow | -14.108 | -11.54 | met |  |
 
-Every binding row is met on the resistance extraction, and so are the project's own rows on the gain from 100 MHz to 1 GHz: 11.06 to 13.02 dB in the high range and 5.01 to 7.13 dB in the low range. The thinnest margins are the low range's mismatch samples at fast, -40 C and 1.32 V (7.33 dB against 7.5 dB), the low range's S11 at fast, -40 C and 1.32 V (-10.47 dB against -10 dB), the high range's largest gain in band at slow, 27 C and 1.32 V (13.02 dB against 13.5 dB) and the low range's largest gain in band at slow, 125 C and 1.32 V (7.13 dB against 7.5 dB). Three stretch rows are missed: both bandwidth rows (2.78 and 3.78 GHz against 4 GHz) and the low range's ripple in band (1.58 dB against 0.7 dB at fast, -40 C and 1.08 V). The capacitance-only column shows why the wiring must be judged. There the gain reads about 0.6 dB higher, and the low range misses its 7.5 dB edge at 100 MHz, in band and in its mismatch samples, its S11 reads -9.95 dB and the high range's largest gain in band 13.50 dB, while on resistance the same design holds every row.
+Every binding row is met on the resistance extraction, and so are the project's own rows on the gain from 100 MHz to 1 GHz: 11.06 to 13.01 dB in the high range and 4.98 to 7.10 dB in the low range, and 10.81 to 13.39 dB and 4.53 to 7.46 dB for every mismatch sample at every corner. The thinnest margins are the low range's gain in band under mismatch (4.53 dB at fast, -40 C and 1.08 V, and 7.46 dB at slow, 125 C and 1.32 V, each about 0.035 dB inside its edge), the high range's under mismatch (13.39 dB at slow, 27 C and 1.32 V against 13.5 dB), the low range's mismatch samples at 100 MHz at fast, -40 C and 1.32 V (7.31 dB against 7.5 dB) and the low range's S11 at fast, -40 C and 1.32 V (-10.49 dB against -10 dB). Three stretch rows are missed, and signoff/pending lists them: both bandwidth rows (2.78 and 3.77 GHz against 4 GHz) and the low range's ripple in band (1.59 dB against 0.7 dB at fast, -40 C and 1.08 V). The capacitance-only column shows why the wiring must be judged. There the gain reads about 0.6 dB higher, and the low range misses its 7.5 dB edge at 100 MHz, in band and in its mismatch samples, its S11 reads -9.95 dB and the high range's largest gain in band 13.50 dB, while on resistance the same design holds every row.
 
 ## Running
 

@@ -5,11 +5,11 @@ antler-step is a 50-ohm broadband gain block for the IF and baseband strip of a 
 ## Features
 
 - 12.04 dB (high range) or 6.52 dB (low range) at 100 MHz, typical
-- 11.06 to 13.02 dB (high range) and 5.01 to 7.13 dB (low range) from 100 MHz to 1 GHz over corners, supply and temperature
+- 11.06 to 13.01 dB (high range) and 4.98 to 7.10 dB (low range) from 100 MHz to 1 GHz over corners, supply and temperature, and 10.81 to 13.39 dB and 4.53 to 7.46 dB for every mismatch sample at every corner
 - -3 dB bandwidth of at least 2.78 GHz in both ranges at every corner
 - S11 and S22 at most -10.4 dB from 100 MHz to 2 GHz
 - Noise figure of 6.26 dB at 1 GHz at most over corners, supply and temperature
-- Output 1 dB compression of -0.13 dBm at 500 MHz at the slow corner, from a 12 ns transient
+- Output 1 dB compression of -0.14 dBm at 500 MHz at the slow corner, from a 12 ns transient
 - 26.8 mA from 1.2 V at 27 C, choke-fed output stage included
 - Unconditionally stable (K and mu above 1) from 10 MHz to 30 GHz
 - Drawn core of 530.8 x 554.2 um, the replica bias and decap not yet drawn
@@ -80,7 +80,7 @@ The supply reaches the output strongly, because stage 1's drain load returns to 
 |---|---|---|
 | Supply | 1.08 to 1.32 V. No run covers a higher supply. | |
 | Temperature | -40 to 125 C | |
-| Largest supply current | 40.92 mA (fast, -40 C, 1.32 V, high range) | S |
+| Largest supply current | 40.89 mA (fast, -40 C, 1.32 V, high range) | S |
 | Largest burst after which the gain is within 0.1 dB 0.1 us later | -10 dBm available for 100 ns (high range, tt). A 1 us burst at -10 dBm leaves 0.36 dB. | O |
 | Recovery after a 0 dBm burst of 100 ns | within 0.5 dB from 0.05 us, within 0.1 dB from 1 us (high range) and 2 us (low range) | O |
 | Recovery after a 0 dBm burst of 1 us | up to 1.44 dB (high range) and 1.69 dB (low range) high at 0.1 to 0.2 us, within 0.5 dB from 2 us and within 0.1 dB from 5 us (1 us and 2 us at fast) | O |
@@ -95,9 +95,9 @@ Current of one instance in the high range, VDD plus the choke, 30 us after a 10 
 
 | Corner | -40 C, 1.08 V | -40 C, 1.32 V | 27 C, 1.2 V | 125 C, 1.08 V | 125 C, 1.32 V |
 |---|---|---|---|---|---|
-| tt | 31.42 mA | 33.34 mA | 26.76 mA | 22.49 mA | 23.81 mA |
-| slow | 25.43 mA | 27.20 mA | | 18.50 mA | 19.57 mA |
-| fast | 38.81 mA | 40.92 mA | | 27.48 mA | 29.62 mA |
+| tt | 31.40 mA | 33.32 mA | 26.75 mA | 22.48 mA | 23.80 mA |
+| slow | 25.42 mA | 27.18 mA | | 18.49 mA | 19.56 mA |
+| fast | 38.78 mA | 40.89 mA | | 27.46 mA | 29.61 mA |
 
 The corners are those of the sign-off. The slow corner combines ss transistors with worst-case resistors and caps, and the fast corner ff transistors with best-case ones.
 
@@ -124,40 +124,42 @@ Minimum, typical and maximum over the tt, slow and fast corners, each at -40, 27
 | Parameter | Conditions | Min | Typ | Max | Unit |
 |---|---|---|---|---|---|
 | Gain, high range | S21 at 100 MHz | 11.32 | 12.04 | 12.49 | dB |
-| Gain, high range | S21 at 1 GHz | 11.46 | 12.49 | 13.02 | dB |
-| Gain, low range | S21 at 100 MHz | 5.92 | 6.52 | 6.95 | dB |
-| Gain, low range | S21 at 1 GHz | 5.13 | 6.35 | 7.13 | dB |
+| Gain, high range | S21 at 1 GHz | 11.46 | 12.49 | 13.01 | dB |
+| Gain, low range | S21 at 100 MHz | 5.89 | 6.49 | 6.93 | dB |
+| Gain, low range | S21 at 1 GHz | 5.09 | 6.31 | 7.10 | dB |
 | Gain, high range | least S21 from 100 MHz to 1 GHz | 11.06 | 12.03 | 12.49 | dB |
-| Gain, high range | greatest S21 from 100 MHz to 1 GHz | 11.46 | 12.49 | 13.02 | dB |
+| Gain, high range | greatest S21 from 100 MHz to 1 GHz | 11.46 | 12.49 | 13.01 | dB |
 | Gain ripple, high range | greatest less least S21, 100 MHz to 1 GHz | 0.35 | 0.46 | 0.59 | dB |
-| Gain, low range | least S21 from 100 MHz to 1 GHz | 5.01 | 5.90 | 6.30 | dB |
-| Gain, low range | greatest S21 from 100 MHz to 1 GHz | 6.18 | 6.52 | 7.13 | dB |
-| Gain ripple, low range | greatest less least S21, 100 MHz to 1 GHz | 0.58 | 0.62 | 1.58 | dB |
-| Gain, high range, mismatch | 20 samples, tt, 1.2 V, 27 C | 11.82 | | 12.37 | dB |
-| Gain, low range, mismatch | 20 samples, tt, 1.2 V, 27 C | 6.23 | | 6.93 | dB |
+| Gain, low range | least S21 from 100 MHz to 1 GHz | 4.98 | 5.87 | 6.27 | dB |
+| Gain, low range | greatest S21 from 100 MHz to 1 GHz | 6.15 | 6.49 | 7.10 | dB |
+| Gain ripple, low range | greatest less least S21, 100 MHz to 1 GHz | 0.58 | 0.63 | 1.59 | dB |
+| Gain, high range, mismatch | 20 samples, tt, 1.2 V, 27 C | 11.81 | | 12.37 | dB |
+| Gain, low range, mismatch | 20 samples, tt, 1.2 V, 27 C | 6.19 | | 6.90 | dB |
 | Gain, high range, mismatch | 20 samples at every corner, 1.08 V at -40 and 125 C, and -40 C at 1.32 V | 11.10 | | 12.64 | dB |
-| Gain, low range, mismatch | 20 samples at every corner, 125 C at 1.08 V and -40 C at 1.32 V | 5.62 | | 7.33 | dB |
-| -3 dB bandwidth, high range | from S21 at 100 MHz | 2.785 | 3.800 | 4.919 | GHz |
-| -3 dB bandwidth, low range | from S21 at 100 MHz | 3.778 | 4.721 | 5.339 | GHz |
+| Gain, low range, mismatch | 20 samples at every corner, 125 C at 1.08 V and -40 C at 1.32 V | 5.58 | | 7.31 | dB |
+| Gain in band, low range, mismatch | 20 samples at every corner, least and greatest S21 from 100 MHz to 1 GHz, 1.08 and 1.32 V at -40 and 125 C | 4.53 | | 7.46 | dB |
+| Gain in band, high range, mismatch | 20 samples at every corner, least and greatest S21 from 100 MHz to 1 GHz, 1.08 V at -40 and 125 C, and 1.32 V at -40 and 27 C | 10.81 | | 13.39 | dB |
+| -3 dB bandwidth, high range | from S21 at 100 MHz | 2.784 | 3.799 | 4.918 | GHz |
+| -3 dB bandwidth, low range | from S21 at 100 MHz | 3.768 | 4.707 | 5.320 | GHz |
 | S11, high range | worst from 100 MHz to 2 GHz | -16.25 | -15.85 | -10.86 | dB |
-| S22, high range | worst from 100 MHz to 2 GHz | -14.27 | -14.10 | -11.57 | dB |
-| S11, low range | worst from 100 MHz to 2 GHz | -15.65 | -14.41 | -10.47 | dB |
-| S22, low range | worst from 100 MHz to 2 GHz | -14.34 | -14.10 | -11.36 | dB |
+| S22, high range | worst from 100 MHz to 2 GHz | -14.27 | -14.11 | -11.57 | dB |
+| S11, low range | worst from 100 MHz to 2 GHz | -15.65 | -14.44 | -10.49 | dB |
+| S22, low range | worst from 100 MHz to 2 GHz | -14.34 | -14.11 | -11.38 | dB |
 | Rollett K, high range | least from 10 MHz to 30 GHz | 3.53 | 3.82 | 4.28 | |
 | mu, high range | least from 10 MHz to 30 GHz | 1.061 | 1.069 | 1.079 | |
-| Rollett K, low range | least from 10 MHz to 30 GHz | 5.07 | 5.47 | 6.02 | |
+| Rollett K, low range | least from 10 MHz to 30 GHz | 5.08 | 5.48 | 6.03 | |
 | mu, low range | least from 10 MHz to 30 GHz | 1.066 | 1.075 | 1.086 | |
-| Noise figure, high range | 1 GHz, -40 and 125 C, 1.08 and 1.32 V | 4.43 | | 6.26 | dB |
-| Output 1 dB compression, high range | 500 MHz, -40 and 125 C, 1.08 V | -0.13 | | 3.25 | dBm |
-| Output third-order intercept, high range | 500 and 520 MHz, tt, slow and fast at their own supply and temperature | 10.80 | 12.66 | 15.15 | dBm |
-| Supply current | tt, 1.2 V, 27 C, high range | | 26.76 | | mA |
-| Supply current, mismatch | 20 samples, tt, 1.2 V, 27 C | 25.93 | | 28.60 | mA |
+| Noise figure, high range | 1 GHz, -40 and 125 C, 1.08 and 1.32 V | 4.44 | | 6.26 | dB |
+| Output 1 dB compression, high range | 500 MHz, -40 and 125 C, 1.08 V | -0.14 | | 3.25 | dBm |
+| Output third-order intercept, high range | 500 and 520 MHz, tt, slow and fast at their own supply and temperature | 10.79 | 12.66 | 15.14 | dBm |
+| Supply current | tt, 1.2 V, 27 C, high range | | 26.75 | | mA |
+| Supply current, mismatch | 20 samples, tt, 1.2 V, 27 C | 25.92 | | 28.58 | mA |
 | Gain in a transient, high range | 100 MHz tone after a supply ramp, -40 and 125 C, 1.08 and 1.32 V | 11.31 | 12.03 | 12.30 | dB |
-| Gain in a transient, low range | as above | 5.92 | 6.51 | 6.95 | dB |
+| Gain in a transient, low range | as above | 5.89 | 6.49 | 6.92 | dB |
 | Bias settling | after a 10 us supply ramp, -40 and 125 C, 1.08 and 1.32 V | 10.63 | | 16.41 | us |
-| Servo phase margin | each servo, -40 and 125 C, 1.08 and 1.32 V | 70.2 | | 103.0 | deg |
+| Servo phase margin | each servo, -40 and 125 C, 1.08 and 1.32 V | 70.2 | | 102.8 | deg |
 
-Both ranges hold their windows from 100 MHz to 1 GHz at every corner, supply and temperature point. The high range varies by at most 0.59 dB within one point. The low range varies by up to 1.58 dB at fast and -40 C, where the switched R_F1 leg's coupling corner still lifts 100 MHz (at 1.08 V it falls from 6.58 dB at 100 MHz to 5.01 dB near 500 MHz), and by 0.58 to 1.04 dB elsewhere.
+Both ranges hold their windows from 100 MHz to 1 GHz at every corner, supply and temperature point. The high range varies by at most 0.59 dB within one point. The low range varies by up to 1.59 dB at fast and -40 C, where the switched R_F1 leg's coupling corner still lifts 100 MHz (at 1.08 V it falls from 6.56 dB at 100 MHz to 4.98 dB in band), and by 0.58 to 1.05 dB elsewhere. Under mismatch the low range uses all but about 0.07 dB of its 3 dB window in band.
 
 The capacitance-only extraction of the same layout reads about 0.6 dB more gain (a `signoff run --only spec` of commit 50afce1 without the wiring resistance, whose input servo split its alpha sinks 9.85 and 6.45 units in place of today's 9.81 and 6.49), and there the low range reaches 7.55 dB at fast, -40 C and 1.32 V, over its window. A simulation of the core without its wiring resistance overstates it.
 
@@ -186,11 +188,11 @@ Every binding row is met. Three stretch rows are missed, none of which gates the
 
 | Row | Target | Worst | Where |
 |---|---|---|---|
-| -3 dB bandwidth, high range, stretch | at least 4 GHz | 2.785 GHz | slow, 125 C, 1.2 V |
-| -3 dB bandwidth, low range, stretch | at least 4 GHz | 3.255 GHz | slow, 125 C, 1.08 V |
-| S21 ripple from 100 MHz to 1 GHz, low range, stretch | at most 0.7 dB | 1.58 dB | fast, -40 C, 1.08 V |
+| -3 dB bandwidth, high range, stretch | at least 4 GHz | 2.784 GHz | slow, 125 C, 1.2 V |
+| -3 dB bandwidth, low range, stretch | at least 4 GHz | 3.768 GHz | slow, 125 C, 1.08 V |
+| S21 ripple from 100 MHz to 1 GHz, low range, stretch | at most 0.7 dB | 1.59 dB | fast, -40 C, 1.08 V |
 
-The stretch rows on the model's intercept (at least +5 dBm, +10.74 dBm at the slow corner), on the gain at 1 GHz and on the high range's ripple (at most 0.7 dB, 0.59 dB) are met.
+The stretch rows on the model's intercept (at least +5 dBm, +10.73 dBm at the slow corner), on the gain at 1 GHz and on the high range's ripple (at most 0.7 dB, 0.59 dB) are met.
 
 ## Typical curves
 
@@ -241,31 +243,31 @@ Fitted by the model bench of run S at each corner, at the corner's own supply an
 
 | Parameter | Unit | tt | slow | fast |
 |---|---|---|---|---|
-| r_in_high | ohm | 46.64 | 65.24 | 34.24 |
-| r_out_high | ohm | 51.81 | 70.01 | 38.17 |
-| gain_high | V/V | 8.795 | 8.797 | 8.549 |
+| r_in_high | ohm | 46.65 | 65.26 | 34.26 |
+| r_out_high | ohm | 51.80 | 70.00 | 38.16 |
+| gain_high | V/V | 8.789 | 8.792 | 8.543 |
 | shelf_high | V/V | 3.443 | 2.805 | 4.213 |
 | f_shelf_high | MHz | 31.90 | 18.51 | 48.44 |
 | couple_high | V/V | 0.873 | 0.890 | 0.892 |
-| f_couple_high | MHz | 140.82 | 192.02 | 206.85 |
-| f_pole_high | GHz | 4.265 | 3.363 | 5.455 |
+| f_couple_high | MHz | 140.85 | 192.06 | 206.98 |
+| f_pole_high | GHz | 4.265 | 3.363 | 5.454 |
 | q_pole_high | | 0.582 | 0.570 | 0.608 |
-| r_in_low | ohm | 40.98 | 57.05 | 30.11 |
-| r_out_low | ohm | 51.29 | 69.96 | 37.45 |
-| gain_low | V/V | 4.409 | 4.523 | 4.315 |
-| shelf_low | V/V | 1.999 | 3.469 | 2.867 |
-| f_shelf_low | MHz | 8.24 | 28.63 | 6.54 |
-| leg_low | V/V | 3.257 | 0.951 | 4.533 |
-| f_leg_low | MHz | 44.56 | 285.36 | 68.96 |
-| f_pole_low | GHz | 5.110 | 3.910 | 6.448 |
-| q_pole_low | | 0.639 | 0.604 | 0.692 |
-| v_sat | V | 1.383 | 1.316 | 1.595 |
-| Model S21 at 100 MHz, high range | dB | 11.94 | 11.64 | 11.93 |
-| Transistor S21 at 100 MHz, high range | dB | 12.04 | 11.81 | 11.78 |
-| Model S21 at 100 MHz, low range | dB | 6.55 | 5.96 | 6.95 |
-| Transistor S21 at 100 MHz, low range | dB | 6.52 | 5.92 | 6.95 |
-| Model OIP3, high range | dBm | 12.62 | 10.74 | 15.13 |
-| Transistor OIP3, high range | dBm | 12.66 | 10.80 | 15.15 |
+| r_in_low | ohm | 41.07 | 57.18 | 30.17 |
+| r_out_low | ohm | 51.24 | 69.89 | 37.42 |
+| gain_low | V/V | 4.385 | 4.498 | 4.292 |
+| shelf_low | V/V | 1.980 | 3.473 | 2.729 |
+| f_shelf_low | MHz | 8.48 | 28.68 | 6.65 |
+| leg_low | V/V | 3.231 | 0.952 | 4.526 |
+| f_leg_low | MHz | 44.69 | 285.56 | 69.12 |
+| f_pole_low | GHz | 5.105 | 3.906 | 6.443 |
+| q_pole_low | | 0.638 | 0.604 | 0.691 |
+| v_sat | V | 1.382 | 1.315 | 1.594 |
+| Model S21 at 100 MHz, high range | dB | 11.93 | 11.64 | 11.93 |
+| Transistor S21 at 100 MHz, high range | dB | 12.04 | 11.80 | 11.78 |
+| Model S21 at 100 MHz, low range | dB | 6.52 | 5.93 | 6.92 |
+| Transistor S21 at 100 MHz, low range | dB | 6.49 | 5.89 | 6.93 |
+| Model OIP3, high range | dBm | 12.61 | 10.73 | 15.12 |
+| Transistor OIP3, high range | dBm | 12.66 | 10.79 | 15.14 |
 
 The two tones of the intercept bench start in antiphase, so that their switch-on carries almost no energy below 100 MHz. Started in phase, as in the resistance record of commit 8cae827, the shelves' decaying response leaked into the product bins and read the transistors' intercept low, by 0.95 dB at fast (13.14 against 14.10 dBm). A 150 ns run with the tones in phase and the first 100 ns left out gave 14.04 dBm there.
 
@@ -279,10 +281,10 @@ pre_osdi build/model/antler_step.osdi
 .endc
 
 NAMP VDD VSS RFIN RFOUT RANGE antler_tt
-.model antler_tt antler_step_model r_in_high=46.64 r_out_high=51.81 gain_high=8.795
-+ shelf_high=3.443 f_shelf_high=31.90e6 couple_high=0.873 f_couple_high=140.82e6
-+ f_pole_high=4.265e9 q_pole_high=0.582 r_in_low=40.98 r_out_low=51.29 gain_low=4.409
-+ shelf_low=1.999 f_shelf_low=8.24e6 leg_low=3.257 f_leg_low=44.56e6 f_pole_low=5.110e9 q_pole_low=0.639 v_sat=1.383
+.model antler_tt antler_step_model r_in_high=46.65 r_out_high=51.80 gain_high=8.789
++ shelf_high=3.443 f_shelf_high=31.90e6 couple_high=0.873 f_couple_high=140.85e6
++ f_pole_high=4.265e9 q_pole_high=0.582 r_in_low=41.07 r_out_low=51.24 gain_low=4.385
++ shelf_low=1.980 f_shelf_low=8.48e6 leg_low=3.231 f_leg_low=44.69e6 f_pole_low=5.105e9 q_pole_low=0.638 v_sat=1.382
 ```
 
 Keep the board's DC blocks and choke around the model as in the application circuit, because RFOUT returns its current to VDD.
@@ -299,7 +301,7 @@ Every figure above names one of these runs. They simulate the core as Magic extr
 
 | Run | What | Extraction | Date | Commit |
 |---|---|---|---|---|
-| S | `signoff run` on both configurations, by the CI script in a fresh clone | resistance | 2026-12-26 | 1fc0890 |
+| S | `signoff run` on both configurations, by the CI script in a fresh clone | resistance | 2026-12-26 | 25cdb40 |
 | P | `make datasheet`: two-port, compression and swept noise benches at tt, slow and fast, and the layout plot | resistance | 2026-12-26 | 7361dab |
 | C | `make crossings` (records/crossings.md) | capacitance | 2026-12-25 | af00708 |
 | O | `make overload` (records/overload.md) | capacitance | 2026-12-25 | 4c662da |
