@@ -137,8 +137,8 @@ Minimum, typical and maximum over the tt, slow and fast corners, each at -40, 27
 | Gain, low range, mismatch | 20 samples, tt, 1.2 V, 27 C | 6.19 | | 6.90 | dB |
 | Gain, high range, mismatch | 20 samples at every corner, 1.08 V at -40 and 125 C, and -40 C at 1.32 V | 11.10 | | 12.64 | dB |
 | Gain, low range, mismatch | 20 samples at every corner, 125 C at 1.08 V and -40 C at 1.32 V | 5.58 | | 7.31 | dB |
-| Gain in band, low range, mismatch | 20 samples at every corner, least and greatest S21 from 100 MHz to 1 GHz, 1.08 and 1.32 V at -40 and 125 C | 4.53 | | 7.46 | dB |
 | Gain in band, high range, mismatch | 20 samples at every corner, least and greatest S21 from 100 MHz to 1 GHz, 1.08 V at -40 and 125 C, and 1.32 V at -40 and 27 C | 10.81 | | 13.39 | dB |
+| Gain in band, low range, mismatch | 20 samples at every corner, least and greatest S21 from 100 MHz to 1 GHz, 1.08 and 1.32 V at -40 and 125 C | 4.53 | | 7.46 | dB |
 | -3 dB bandwidth, high range | from S21 at 100 MHz | 2.784 | 3.799 | 4.918 | GHz |
 | -3 dB bandwidth, low range | from S21 at 100 MHz | 3.768 | 4.707 | 5.320 | GHz |
 | S11, high range | worst from 100 MHz to 2 GHz | -16.25 | -15.85 | -10.86 | dB |
