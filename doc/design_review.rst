@@ -267,3 +267,8 @@ The plan for a flat gain in band inside the whole block's MIM was read for fault
      - Likely miss
      - Every bench feeds VDD through a bond wire of 1 nH and 0.1 ohm. A damped MOS decap of 290 pF, thirty times the VB cap, sits in the block. No peaking cap returns through VDD. The datasheet states the supply-to-output coupling.
      - ``bw_high``, ``bw_low``, ``k_high``, ``k_low``, ``mu_high`` and ``mu_low`` with the supply connection, and the supply_coupling record
+   * - P5
+     - No largest output level, though RFOUT swings above the supply, and VSS taken as ideal, though 0.2 nH of ground return fails K, mu and S11 at fast.
+     - Documentation
+     - The datasheet states both.
+     - The datasheet (runs G and L)

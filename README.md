@@ -30,7 +30,7 @@ The input stage (M1) is matched at RFIN, and the output stage (M2) at RFOUT. M2 
 
 Every figure below comes from the sign-off run that the CI script made on 2026-12-26 in a fresh clone with an empty HOME, on commit 25cdb40 (signoff 1.6c). `make test` took 1343 s on 8 cores and 140.3 CPU-minutes, with 250 unit tests passed and none failed and the kit's antenna deck clean on the core. The verdicts were SIGNOFF PASS for antler_core and SIGNOFF OPEN for antler_step, whose one open item is the planted fault rd_digit_swap, which no row catches since the model is fitted to the extracted chain (signoff/pending).
 
-Both configurations simulate the drawn core as Magic extracts it with its wiring resistance, and the replica bias and decap as their schematics, which is why signoff words each status of antler_step "on the schematic". Every bench feeds the chip's VDD pin through a bond wire of 1 nH and 0.1 ohm. Rows with a sweep run -40, 27 and 125 C at 1.08, 1.2 and 1.32 V (or the ends named in the row) at the tt, slow and fast corners, and mismatch rows take 20 fixed-seed samples. The last column gives each row's worst value with the core extracted with capacitance only, from a `signoff run --only spec` of commit 50afce1 with `parasitics = "rc"` taken out, so that you can see what the wiring resistance costs. That commit holds the same layout and model, its input servo split the alpha sinks 9.85 and 6.45 units in place of today's 9.81 and 6.49 (about 0.04 dB more gain in the low range), and its benches start their operating point without the nodeset that 14fcdee added. The rows on the gain in band under mismatch came later and have no value there. There the compression row has no value, because five of its six transients stopped with "timestep too small" on that netlist. abstol has been 100 pA since 1fc0890, and with it those six transients finish (design notes, "Transient start on the RANGE source"). The last eight rows judge the core alone, in signoff/antler_core.toml. Magic names and orders the nodes of the resistance extraction differently on every run, so repeated runs differ in the fourth digit.
+Both configurations simulate the drawn core as Magic extracts it with its wiring resistance, and the replica bias and decap as their schematics, which is why signoff words each status of antler_step "on the schematic". Every bench feeds the chip's VDD pin through a bond wire of 1 nH and 0.1 ohm, and ties VSS to the ports' ground, so the stability and match rows hold only with a ground return of at most 0.095 nH (the datasheet's application circuit). Rows with a sweep run -40, 27 and 125 C at 1.08, 1.2 and 1.32 V (or the ends named in the row) at the tt, slow and fast corners, and mismatch rows take 20 fixed-seed samples. The last column gives each row's worst value with the core extracted with capacitance only, from a `signoff run --only spec` of commit 50afce1 with `parasitics = "rc"` taken out, so that you can see what the wiring resistance costs. That commit holds the same layout and model, its input servo split the alpha sinks 9.85 and 6.45 units in place of today's 9.81 and 6.49 (about 0.04 dB more gain in the low range), and its benches start their operating point without the nodeset that 14fcdee added. The rows on the gain in band under mismatch came later and have no value there. There the compression row has no value, because five of its six transients stopped with "timestep too small" on that netlist. abstol has been 100 pA since 1fc0890, and with it those six transients finish (design notes, "Transient start on the RANGE source"). The last eight rows judge the core alone, in signoff/antler_core.toml. Magic names and orders the nodes of the resistance extraction differently on every run, so repeated runs differ in the fourth digit.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Worst on capacitance only |
 |---|---|---|---|---|---|---|---|---|

@@ -11,7 +11,7 @@ antler-step is a 50-ohm broadband gain block for the IF and baseband strip of a 
 - Noise figure of 6.26 dB at 1 GHz at most over corners, supply and temperature
 - Output 1 dB compression of -0.14 dBm at 500 MHz at the slow corner, from a 12 ns transient
 - 26.8 mA from 1.2 V at 27 C, choke-fed output stage included
-- Unconditionally stable (K and mu above 1) from 10 MHz to 30 GHz
+- Unconditionally stable (K and mu above 1) from 10 MHz to 30 GHz with a ground return of at most 0.095 nH
 - Drawn core of 530.8 x 554.2 um, the replica bias and decap not yet drawn
 - Verilog-A model for system simulation
 
@@ -50,7 +50,7 @@ The input stage (M1) is matched at RFIN, and the output stage (M2) at RFOUT. RAN
                        |                    |
  50 ohm source --||-- RFIN  antler-step  RFOUT --+--||-- 50 ohm load
                 470 pF         |   |                  10 nF
-                             RANGE VSS (down-bonded to the paddle)
+                             RANGE VSS (to the board's ground, at most 0.095 nH)
 ```
 
 | Part | Value | Purpose |
@@ -59,8 +59,11 @@ The input stage (M1) is matched at RFIN, and the output stage (M2) at RFOUT. RAN
 | Output DC block | 10 nF | |
 | VDD bond wire | 1 nH, 0.1 ohm | the benches' supply connection; the block's own decap holds VDD above about 300 MHz |
 | Output choke | 1 uH, 0.5 ohm series, Q of 30 at 100 MHz, rated for M2's DC current (12.46 mA typical, 18.71 mA at most, at fast, -40 C and 1.32 V) | feeds the output stage, whose drain sits at the supply |
+| Ground return | at most 0.095 nH from VSS to the board's ground, which the ports and the supply share | keeps K and mu above 1 and S11 and S22 at most -10 dB in both ranges at every corner (run G) |
 
-The benches of this datasheet use exactly these parts, and take VSS as ideal.
+The benches of this datasheet use exactly these parts and take VSS as ideal, except run G, which adds the ground return's inductance.
+
+The input and output currents both return through VSS, so the ground return's inductance feeds the output back to the input. The low range's S11 is the first row to go: at fast, -40 C and 1.32 V it reads -10.02 dB with 0.095 nH and -9.99 dB with 0.1 nH. The high range's K and mu stay above 1 up to 0.17 nH and fall below it from 0.18 nH at the same corner, with their least value near 6 GHz. A ground return of a few down-bonds (0.2 nH) therefore fails K, mu and S11 at the fast corner, with K at 0.82 and mu at 0.89 in the high range and S11 at -9.59 dB in the low range (fast, -40 C, 1.32 V). Any ground inductance also lowers K at the slow corner near 30 GHz, to 1.02 with 0.095 nH and 1.006 with 0.2 nH. Keep the ground return at most 0.095 nH, and put your package's ground model into your own simulation.
 
 The supply reaches the output strongly, because stage 1's drain load returns to VDD and stage 2 amplifies what it picks up, and below about 20 MHz the choke adds its own share. From the board supply to a 50 ohm load the coupling is -6.3 to -6.5 dB at 100 MHz at tt (-7.7 to -7.8 dB at slow and -5.2 to -5.7 dB at fast, both ranges), -15.3 to -18.1 dB at 1 GHz, and at its worst -1.1 to -6.0 dB at 10 MHz (benches/supply_coupling.sp, a hand run of `signoff sim` at tt, slow and fast on commit 7361dab with the same layout as run P). Filter the board supply that feeds VDD and the choke so that its noise and ripple, raised by these figures, stay below your signal floor. Their choke is an ideal 1 uH inductor with a series and a parallel resistor, so it has no self-resonance. A real choke turns capacitive above its self-resonant frequency and then loads RFOUT, so choose one whose impedance stays well above 50 ohm over the band you use and check it in your own simulation with the choke's measured model. A larger input block slows the start-up, because RFIN charges through the gate feed. Tie RANGE to VDD or VSS. It is a static input, and the gain is not specified while it changes.
 
@@ -69,7 +72,7 @@ The supply reaches the output strongly, because stage 1's drain load returns to 
 | Pin | Type | Description |
 |---|---|---|
 | VDD | supply | 1.08 to 1.32 V, through a bond wire of about 1 nH |
-| VSS | ground | |
+| VSS | ground | The stability and match figures need a ground return of at most 0.095 nH to the board's ground of RFIN, RFOUT and the supply (see Application circuit). |
 | RFIN | RF input | 50 ohm, DC at about 0.63 V in the high range and 0.60 V in the low range, block on the board |
 | RFOUT | RF output | 50 ohm, DC at the supply through the choke, block on the board |
 | RANGE | static input | VDD selects 12 dB, VSS selects 6 dB |
@@ -80,14 +83,19 @@ The supply reaches the output strongly, because stage 1's drain load returns to 
 |---|---|---|
 | Supply | 1.08 to 1.32 V. No run covers a higher supply. | |
 | Temperature | -40 to 125 C | |
+| Largest output level | -1.1 dBm into 50 ohm (0.28 V peak) at a 1.32 V supply, +2.0 dBm (0.40 V peak) at 1.2 V and +4.3 dBm (0.52 V peak) at 1.08 V | by hand |
 | Largest supply current | 40.89 mA (fast, -40 C, 1.32 V, high range) | S |
-| Largest burst after which the gain is within 0.1 dB 0.1 us later | -10 dBm available for 100 ns (high range, tt). A 1 us burst at -10 dBm leaves 0.36 dB. | O |
-| Recovery after a 0 dBm burst of 100 ns | within 0.5 dB from 0.05 us, within 0.1 dB from 1 us (high range) and 2 us (low range) | O |
-| Recovery after a 0 dBm burst of 1 us | up to 1.44 dB (high range) and 1.69 dB (low range) high at 0.1 to 0.2 us, within 0.5 dB from 2 us and within 0.1 dB from 5 us (1 us and 2 us at fast) | O |
+| Largest burst after which the gain is within 0.1 dB 0.1 us later | -10 dBm available for 100 ns (high range, tt). A 1 us burst at -10 dBm leaves 0.36 dB. Within the rating at 1.2 V. | O |
+| Recovery after a 0 dBm burst of 100 ns | within 0.5 dB from 0.05 us, within 0.1 dB from 1 us (high range) and 2 us (low range). Beyond the rating in the high range. | O |
+| Recovery after a 0 dBm burst of 1 us | up to 1.44 dB (high range) and 1.69 dB (low range) high at 0.1 to 0.2 us, within 0.5 dB from 2 us and within 0.1 dB from 5 us (1 us and 2 us at fast). Beyond the rating in the high range. | O |
+
+RFOUT sits at the supply through the choke and swings above it by the output amplitude, and the kit rates every terminal pair of the sg13_lv devices at 1.6 V (VDS_MAX, VDB_MAX and VGD_MAX). The largest output level is the level at which RFOUT's peak reaches that rating, worked out by hand: at 1.32 V the amplitude may reach 1.6 - 1.32 = 0.28 V, which delivers 0.28² / (2 · 50 ohm) = 0.78 mW (-1.1 dBm) to the load. At the greatest gain from 100 MHz to 1 GHz (13.01 dB in the high range and 7.10 dB in the low range) that is -14.1 dBm and -8.2 dBm available at RFIN, and below 100 MHz the gain rises, so less input reaches it. The compression row is judged at 1.08 V, where its 1 dB compression points (-0.14 to 3.25 dBm) lie inside the +4.3 dBm allowed there. At 1.32 V they lie at +0.37 to +4.12 dBm, above the largest output level, so at the top of the supply the rating, not compression, sets the largest output (run L).
+
+A burst that drives the output past the largest output level exceeds the rating, so its recovery figures describe an overload beyond it, not allowed use. At 500 MHz, tt, 27 C and 1.2 V, a -10 dBm burst gives +1.4 dBm out in the high range, and a 0 dBm burst gives +5.1 dBm in the high range and +1.0 dBm in the low range (run L). The 0 dBm bursts of the high range therefore exceed the rating, and so does the record's fast corner at -40 C and 1.32 V (+7.3 dBm). The -10 dBm burst and the low range's 0 dBm burst stay within the rating at 1.2 V and pass it at 1.32 V.
 
 Size your supply for the largest current, not the typical one. The replica loop raises Gm to hold Gm·R when the resistors come out low, so the current follows the resistor corner and the temperature.
 
-A large input drives both stages off their bias, and the AC-coupled nodes keep part of that shift after the input has gone. Most of the error comes from the charge that C_C leaves on the M2 gate, which drains through its gate feed R_G2. Longer bursts leave a larger error, because the M2 gate recharges through R_G2 for longer while the stage-1 drain sits low, and the drain's return then lifts it further. If your system must hold its gain within 0.1 dB right after a blocker, keep the input below -10 dBm or allow 5 us after a 1 us burst at 0 dBm. records/overload.md lists the error against time for each run.
+A large input drives both stages off their bias, and the AC-coupled nodes keep part of that shift after the input has gone. Most of the error comes from the charge that C_C leaves on the M2 gate, which drains through its gate feed R_G2. Longer bursts leave a larger error, because the M2 gate recharges through R_G2 for longer while the stage-1 drain sits low, and the drain's return then lifts it further. If your system must hold its gain within 0.1 dB right after a blocker, keep the blocker within the largest output level at your supply. Within it, the record holds the high range at -10 dBm and the low range at 0 dBm, both at 1.2 V. records/overload.md lists the error against time for each run.
 
 ### Supply current at every corner
 
@@ -206,7 +214,7 @@ The stretch rows on the model's intercept (at least +5 dBm, +10.73 dBm at the sl
 
 ![Compression at 500 MHz](compression.png)
 
-Output power against available input power at 500 MHz in the high range at the three corners, each level a 12 ns transient (run P), on the core with its wiring resistance. The circles mark the 1 dB compression points.
+Output power against available input power at 500 MHz in the high range at the three corners, each level a 12 ns transient (run P), on the core with its wiring resistance. The circles mark the 1 dB compression points. Output levels above the largest output level of the operating limits at each corner's supply exceed the kit's device rating.
 
 ![Noise figure](noise.png)
 
@@ -306,5 +314,7 @@ Every figure above names one of these runs. They simulate the core as Magic extr
 | C | `make crossings` (records/crossings.md) | capacitance | 2026-12-25 | af00708 |
 | O | `make overload` (records/overload.md) | capacitance | 2026-12-25 | 4c662da |
 | M | `make model-records` (doc/model_records.md) | capacitance | 2026-12-25 | 8272e5e |
+| L | `signoff sim` of the compression bench by hand at tt, slow and fast, -40, 27 and 125 C and 1.08, 1.2 and 1.32 V, as it stands and on a copy that steps the available input through -40, -10 and 0 dBm in both ranges, without mismatch samples | resistance | 2026-12-26 | 741337b |
+| G | `signoff sim` of sp_high and sp_low by hand, on a copy of their decks that joins the chip's VSS to the ports' ground through a series inductance, swept over 16 values from 0 to 0.2 nH (in 5 pH steps from 75 to 100 pH), at tt, slow and fast, -40, 27 and 125 C and 1.08, 1.2 and 1.32 V, without mismatch samples | resistance | 2026-12-26 | 741337b |
 
-Run S was made on the circuits, layout script, benches and model of the commit that holds this datasheet. Run P was made on commit 7361dab, which holds the same circuits, layout and model. Since then the layout script prints one more wiring term and draws the same layout, and the two-port and noise benches start Newton from benches/bias_nodeset.inc, which moved no figure of sp_high, sp_low and noise by more than 0.002 dB in a `signoff sim` of all their runs. Runs C, O and M were made before commit 7740a95 redrew the core's wiring and widened the peaking switch, and run M with the model's earlier fit from the stage schematics. None of them has been rerun since.
+Run S was made on the circuits, layout script, benches and model of the commit that holds this datasheet. Run P was made on commit 7361dab, which holds the same circuits, layout and model. Since then the layout script prints one more wiring term and draws the same layout, and the two-port and noise benches start Newton from benches/bias_nodeset.inc, which moved no figure of sp_high, sp_low and noise by more than 0.002 dB in a `signoff sim` of all their runs. Runs L and G were made on commit 741337b, whose circuits, layout, benches and model are those of this datasheet. With no inductance its K, mu, S11 and S22 agree with run S within 0.0003 and 0.003 dB. Runs C, O and M were made before commit 7740a95 redrew the core's wiring and widened the peaking switch, and run M with the model's earlier fit from the stage schematics. None of them has been rerun since.
