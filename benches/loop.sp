@@ -53,29 +53,82 @@ II_OUT 0 G_OUT dc 0 ac 0
 + i(VI_IN_HIGH) i(VI_IN_LOW) i(VI_OUT)
 
 * start Newton near the bias
-* From zero, the operating point of one extraction once converged to a false
-* solution with RFIN at kilovolts, so the gate lines start near their bias.
-.nodeset v(g_in_high)=0.65 v(g_out)=0.6 v(vbh)=0.6 v(g_in_low)=0.65 v(vg2l)=0.6 v(vbl)=0.6
+* These are the typical operating point (tt, 1.2 V, 27 C) moved 30% of the
+* way to that of slow, -40 C and 1.08 V, rounded to 10 mV, from hand runs of
+* this deck with `op`. From the gate lines alone, and at slow, -40 C and
+* 1.08 V from the typical point too, Newton failed and fell back to gmin
+* stepping, which tripled each operating point and took the bench past its
+* 6 minutes on a loaded machine. Newton releases them, so they do not hold
+* the answer. The range switches' own nodes follow RANGE and are left out.
+
+* gate lines and references
+.nodeset v(rfinh)=0.66 v(g_in_high)=0.66 v(g_out)=0.62 v(vbh)=0.38 v(refh)=0.43
+.nodeset v(rfinl)=0.64 v(g_in_low)=0.64 v(vg2l)=0.62 v(vbl)=0.46 v(refl)=0.43
+* high-range servos
+.nodeset v(xinh.da)=0.56 v(xinh.db)=0.57 v(xinh.ga)=0.57 v(xinh.gb)=0.75
+.nodeset v(xinh.pr)=0.62 v(xinh.t1)=0.71 v(xinh.t3)=0.61 v(xinh.sa)=0.01 v(xinh.sb)=0.05 v(xinh.sc)=0.02
+.nodeset v(xinh.vbd)=0.38 v(xinh.bsd)=1.09 v(xinh.xota.d)=0.47 v(xinh.xota.t)=0.17
+.nodeset v(xouth.da)=0.59 v(xouth.db)=0.60 v(xouth.ga)=0.53 v(xouth.gb)=0.72
+.nodeset v(xouth.pr)=0.62 v(xouth.t1)=0.67 v(xouth.t3)=0.58 v(xouth.sa)=0.01 v(xouth.sb)=0.05 v(xouth.xota.d)=0.47 v(xouth.xota.t)=0.20
+* low-range servos
+.nodeset v(xinl.da)=0.60 v(xinl.db)=0.62 v(xinl.ga)=0.54 v(xinl.gb)=0.74
+.nodeset v(xinl.pr)=0.62 v(xinl.t1)=0.69 v(xinl.t3)=0.59 v(xinl.sa)=0.02 v(xinl.sb)=0.07 v(xinl.sc)=0.04
+.nodeset v(xinl.vbd)=0.46 v(xinl.bsd)=1.11 v(xinl.xota.d)=0.46 v(xinl.xota.t)=0.21
+.nodeset v(xoutl.da)=0.59 v(xoutl.db)=0.60 v(xoutl.ga)=0.53 v(xoutl.gb)=0.72
+.nodeset v(xoutl.pr)=0.62 v(xoutl.t1)=0.67 v(xoutl.t3)=0.58 v(xoutl.sa)=0.01 v(xoutl.sb)=0.05 v(xoutl.xota.d)=0.47 v(xoutl.xota.t)=0.20
 
 .control
 set num_threads=1
 
+* inject voltage, then current, at both input-stage breaks together
+* The two halves meet only at the ideal supply, so neither sees the other's
+* injection. Every ac run solves the operating point again, so fewer runs
+* save most of the bench's time.
+alter vi_in_high acmag = 1
+alter vi_in_low acmag = 1
+ac dec 20 10 1e10
+let tv_in_high = -v(o_in_high) / v(g_in_high)
+let tv_in_low = -v(o_in_low) / v(g_in_low)
+set voltage_in = $curplot
+alter vi_in_high acmag = 0
+alter vi_in_low acmag = 0
+
+alter ii_in_high acmag = 1
+alter ii_in_low acmag = 1
+ac dec 20 10 1e10
+let ti_in_high = i(vi_in_high) / (1 - i(vi_in_high))
+let ti_in_low = i(vi_in_low) / (1 - i(vi_in_low))
+set current_in = $curplot
+alter ii_in_high acmag = 0
+alter ii_in_low acmag = 0
+
+* inject voltage, then current, at the output-stage break
+alter vi_out acmag = 1
+ac dec 20 10 1e10
+let tv_out = -v(o_out) / v(g_out)
+set voltage_out = $curplot
+alter vi_out acmag = 0
+
+alter ii_out acmag = 1
+ac dec 20 10 1e10
+let ti_out = i(vi_out) / (1 - i(vi_out))
+alter ii_out acmag = 0
+
+* gather the other runs in this last one
+let tv_in_high = {$voltage_in}.tv_in_high
+let tv_in_low = {$voltage_in}.tv_in_low
+let ti_in_high = {$current_in}.ti_in_high
+let ti_in_low = {$current_in}.ti_in_low
+let tv_out = {$voltage_out}.tv_out
+
+* combine and find each margin
+let ugf_hz = 0
+let pm_deg = 0
 foreach loop in_high in_low out
-  * inject voltage
-  alter vi_$loop acmag = 1
-  ac dec 20 10 1e10
-  let tv = -v(o_$loop) / v(g_$loop)
-  set voltage_plot = $curplot
-  alter vi_$loop acmag = 0
-
-  * inject current
-  alter ii_$loop acmag = 1
-  ac dec 20 10 1e10
-  let ti = i(vi_$loop) / (1 - i(vi_$loop))
-  alter ii_$loop acmag = 0
-
-  * combine and find the margin
-  let tv = {$voltage_plot}.tv
+  * A failed measure keeps the last loop's value, so clear it first
+  unlet ugf_hz pm_deg
+  let tv = tv_$loop
+  let ti = ti_$loop
   let t = (tv * ti - 1) / (tv + ti + 2)
   let t_mag = mag(t)
   let t_phase = 180 + cph(t) * 180 / pi

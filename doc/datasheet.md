@@ -63,7 +63,7 @@ The input stage (M1) is matched at RFIN, and the output stage (M2) at RFOUT. RAN
 
 The benches of this datasheet use exactly these parts and take VSS as ideal, except run G, which adds the ground return's inductance.
 
-The input and output currents both return through VSS, so the ground return's inductance feeds the output back to the input. The low range's S11 is the first row to go: at fast, -40 C and 1.32 V it reads -10.02 dB with 0.095 nH and -9.99 dB with 0.1 nH. The high range's K and mu stay above 1 up to 0.17 nH and fall below it from 0.18 nH at the same corner, with their least value near 6 GHz. A ground return of a few down-bonds (0.2 nH) therefore fails K, mu and S11 at the fast corner, with K at 0.82 and mu at 0.89 in the high range and S11 at -9.59 dB in the low range (fast, -40 C, 1.32 V). Any ground inductance also lowers K at the slow corner near 30 GHz, to 1.02 with 0.095 nH and 1.006 with 0.2 nH. Keep the ground return at most 0.095 nH, and put your package's ground model into your own simulation.
+The input and output currents both return through VSS, so the ground return's inductance feeds the output back to the input. The low range's S11 is the first row to go. At fast, -40 C and 1.32 V it reads -10.02 dB with 0.095 nH and -9.99 dB with 0.1 nH. The high range's K and mu stay above 1 up to 0.17 nH and fall below it from 0.18 nH at the same corner, with their least value near 6 GHz. A ground return of a few down-bonds (0.2 nH) therefore fails K, mu and S11 at the fast corner, with K at 0.82 and mu at 0.89 in the high range and S11 at -9.59 dB in the low range (fast, -40 C, 1.32 V). Any ground inductance also lowers K at the slow corner near 30 GHz, to 1.02 with 0.095 nH and 1.006 with 0.2 nH. Keep the ground return at most 0.095 nH, and put your package's ground model into your own simulation.
 
 The supply reaches the output strongly, because stage 1's drain load returns to VDD and stage 2 amplifies what it picks up, and below about 20 MHz the choke adds its own share. From the board supply to a 50 ohm load the coupling is -6.3 to -6.5 dB at 100 MHz at tt (-7.7 to -7.8 dB at slow and -5.2 to -5.7 dB at fast, both ranges), -15.3 to -18.1 dB at 1 GHz, and at its worst -1.1 to -6.0 dB at 10 MHz (benches/supply_coupling.sp, a hand run of `signoff sim` at tt, slow and fast on commit 7361dab with the same layout as run P). Filter the board supply that feeds VDD and the choke so that its noise and ripple, raised by these figures, stay below your signal floor. Their choke is an ideal 1 uH inductor with a series and a parallel resistor, so it has no self-resonance. A real choke turns capacitive above its self-resonant frequency and then loads RFOUT, so choose one whose impedance stays well above 50 ohm over the band you use and check it in your own simulation with the choke's measured model. A larger input block slows the start-up, because RFIN charges through the gate feed. Tie RANGE to VDD or VSS. It is a static input, and the gain is not specified while it changes.
 
@@ -89,7 +89,7 @@ The supply reaches the output strongly, because stage 1's drain load returns to 
 | Recovery after a 0 dBm burst of 100 ns | within 0.5 dB from 0.05 us, within 0.1 dB from 1 us (high range) and 2 us (low range). Beyond the rating in the high range. | O |
 | Recovery after a 0 dBm burst of 1 us | up to 1.44 dB (high range) and 1.69 dB (low range) high at 0.1 to 0.2 us, within 0.5 dB from 2 us and within 0.1 dB from 5 us (1 us and 2 us at fast). Beyond the rating in the high range. | O |
 
-RFOUT sits at the supply through the choke and swings above it by the output amplitude, and the kit rates every terminal pair of the sg13_lv devices at 1.6 V (VDS_MAX, VDB_MAX and VGD_MAX). The largest output level is the level at which RFOUT's peak reaches that rating, worked out by hand: at 1.32 V the amplitude may reach 1.6 - 1.32 = 0.28 V, which delivers 0.28² / (2 · 50 ohm) = 0.78 mW (-1.1 dBm) to the load. At the greatest gain from 100 MHz to 1 GHz (13.01 dB in the high range and 7.10 dB in the low range) that is -14.1 dBm and -8.2 dBm available at RFIN, and below 100 MHz the gain rises, so less input reaches it. The compression row is judged at 1.08 V, where its 1 dB compression points (-0.14 to 3.25 dBm) lie inside the +4.3 dBm allowed there. At 1.32 V they lie at +0.37 to +4.12 dBm, above the largest output level, so at the top of the supply the rating, not compression, sets the largest output (run L).
+RFOUT sits at the supply through the choke and swings above it by the output amplitude, and the kit rates every terminal pair of the sg13_lv devices at 1.6 V (VDS_MAX, VDB_MAX and VGD_MAX). The largest output level is the level at which RFOUT's peak reaches that rating, and it is worked out by hand. At 1.32 V the amplitude may reach 1.6 - 1.32 = 0.28 V, which delivers 0.28² / (2 · 50 ohm) = 0.78 mW (-1.1 dBm) to the load. At the greatest gain from 100 MHz to 1 GHz (13.01 dB in the high range and 7.10 dB in the low range) that is -14.1 dBm and -8.2 dBm available at RFIN, and below 100 MHz the gain rises, so less input reaches it. The compression row is judged at 1.08 V, where its 1 dB compression points (-0.14 to 3.25 dBm) lie inside the +4.3 dBm allowed there. At 1.32 V they lie at +0.37 to +4.12 dBm, above the largest output level, so at the top of the supply the rating, not compression, sets the largest output (run L).
 
 A burst that drives the output past the largest output level exceeds the rating, so its recovery figures describe an overload beyond it, not allowed use. At 500 MHz, tt, 27 C and 1.2 V, a -10 dBm burst gives +1.4 dBm out in the high range, and a 0 dBm burst gives +5.1 dBm in the high range and +1.0 dBm in the low range (run L). The 0 dBm bursts of the high range therefore exceed the rating, and so does the record's fast corner at -40 C and 1.32 V (+7.3 dBm). The -10 dBm burst and the low range's 0 dBm burst stay within the rating at 1.2 V and pass it at 1.32 V.
 

@@ -428,6 +428,12 @@ Scratch runs here then looked for a failure that a different extraction or machi
 
 The one failure that could be brought out was the compression bench's. On the capacitance-only extraction five of its six runs stopped with "timestep too small" at 0.5 to 1.6 ps, with ngspice naming the branch of VRANGE, at levels that changed from run to run. The RANGE source carries almost no current at the start of a transient, so the convergence test on its branch current comes down to abstol (1 pA), which is below the rounding of that branch. Without KLU the same runs still stopped. Feeding RANGE through 1 kohm, or abstol at 100 pA, let every run finish. abstol is now 100 pA in antler_step's configuration, because the application circuit stays as it is. With it the six compression runs on the capacitance-only extraction finish (op1db 0.144 to 3.879 dBm), and on the resistance extraction's decks op1db moved by at most 0.0005 dB (-0.1342 dBm at slow, 125 C and 1.08 V, against -0.1337), inside the spread that the shufflings alone give. Every figure of the configuration is read from node voltages or from a supply current in milliamperes. The CI run on commit 1fc0890, in a fresh clone, met all 40 rows of antler_step with it, and `make test` took 114.8 CPU-minutes.
 
+## Servo loop bench past its time-out
+
+The fresh-clone CI run on commit 40312aa failed antler_step's spec check with one run of the loop bench, at slow, -40 C and 1.32 V, still unfinished after the bench's 6 minutes. The other eleven runs had taken 139 to 298 s, and the same run alone took 172 s, so a loaded machine was enough to pass the limit. The repeated lines at the end of `.ci/run` named only the open fault, because they picked up `fail` items and not `error` items. They now pick up both.
+
+Each `ac` command solves the operating point again, and the deck ran six of them. With only the gate lines set, Newton failed at most corners and fell back to gmin stepping, about 20 s of each 31 s run at that corner. The deck now sets the servos' nodes too, at the typical operating point moved 30% toward that of slow, -40 C and 1.08 V, where Newton still failed from the typical point. It also drives the two input-stage breaks together, since the two halves meet only at the ideal supply, which leaves four `ac` runs. A `signoff sim` of the loop bench at its twelve points on 8 cores then read the same margins, 70.167 to 102.84 deg, took 57 to 83 s a run in place of 139 to 298 s, and needed no gmin stepping.
+
 ## Verification
 
 The benches are plain ngspice decks that take their supply from {vdd} and their corner, temperature and cells from signoff. Each includes the application circuit of benches/application.inc, which feeds the chip's VDD pin through a bond wire.
