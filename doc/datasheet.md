@@ -317,4 +317,4 @@ Every figure above names one of these runs. They simulate the core as Magic extr
 | L | `signoff sim` of the compression bench by hand at tt, slow and fast, -40, 27 and 125 C and 1.08, 1.2 and 1.32 V, as it stands and on a copy that steps the available input through -40, -10 and 0 dBm in both ranges, without mismatch samples | resistance | 2026-12-26 | 741337b |
 | G | `signoff sim` of sp_high and sp_low by hand, on a copy of their decks that joins the chip's VSS to the ports' ground through a series inductance, swept over 16 values from 0 to 0.2 nH (in 5 pH steps from 75 to 100 pH), at tt, slow and fast, -40, 27 and 125 C and 1.08, 1.2 and 1.32 V, without mismatch samples | resistance | 2026-12-26 | 741337b |
 
-Run S was made on the circuits, layout script, benches and model of the commit that holds this datasheet. Run P was made on commit 7361dab, which holds the same circuits, layout and model. Since then the layout script prints one more wiring term and draws the same layout, and the two-port and noise benches start Newton from benches/bias_nodeset.inc, which moved no figure of sp_high, sp_low and noise by more than 0.002 dB in a `signoff sim` of all their runs. Runs L and G were made on commit 741337b, whose circuits, layout, benches and model are those of this datasheet. With no inductance its K, mu, S11 and S22 agree with run S within 0.0003 and 0.003 dB. Runs C, O and M were made before commit 7740a95 redrew the core's wiring and widened the peaking switch, and run M with the model's earlier fit from the stage schematics. None of them has been rerun since.
+Run S was made on the circuits, layout script and model of the commit that holds this datasheet. Since then the servo loop bench starts its servos near their bias and drives both input-stage breaks in one run, and the CI run on commit 036d243 read the same phase margins with it (70.17 to 102.8 deg), and its worst, least and greatest figures of every row lie within 0.0003 GHz, 0.002 dB and 0.0002 (K and mu) of run S's. Run P was made on commit 7361dab, which holds the same circuits, layout and model. Since then the layout script prints one more wiring term and draws the same layout, and the two-port and noise benches start Newton from benches/bias_nodeset.inc, which moved no figure of sp_high, sp_low and noise by more than 0.002 dB in a `signoff sim` of all their runs. Runs L and G were made on commit 741337b, whose circuits, layout, benches and model are those of this datasheet. With no inductance its K, mu, S11 and S22 agree with run S within 0.0003 and 0.003 dB. Runs C, O and M were made before commit 7740a95 redrew the core's wiring and widened the peaking switch, and run M with the model's earlier fit from the stage schematics. None of them has been rerun since.
