@@ -86,16 +86,16 @@ The supply reaches the output strongly, because stage 1's drain load returns to 
 | Largest output level | -1.1 dBm into 50 ohm (0.28 V peak) at a 1.32 V supply, +2.0 dBm (0.40 V peak) at 1.2 V and +4.3 dBm (0.52 V peak) at 1.08 V | by hand |
 | Largest supply current | 40.89 mA (fast, -40 C, 1.32 V, high range) | S |
 | Largest burst after which the gain is within 0.1 dB 0.1 us later | -10 dBm available for 100 ns (high range, tt). A 1 us burst at -10 dBm leaves 0.36 dB. Within the rating at 1.2 V. | O |
-| Recovery after a 0 dBm burst of 100 ns | within 0.5 dB from 0.05 us, within 0.1 dB from 1 us (high range) and 2 us (low range). Beyond the rating in the high range. | O |
-| Recovery after a 0 dBm burst of 1 us | up to 1.44 dB (high range) and 1.69 dB (low range) high at 0.1 to 0.2 us, within 0.5 dB from 2 us and within 0.1 dB from 5 us (1 us and 2 us at fast). Beyond the rating in the high range. | O |
+| Recovery after a 0 dBm burst of 100 ns | within 0.5 dB from 0.05 us, within 0.1 dB from 1 us (high range) and 2 us (low range). Beyond the rating in the high range at tt and fast. | O |
+| Recovery after a 0 dBm burst of 1 us | up to 1.44 dB (high range) and 1.69 dB (low range) high at 0.1 to 0.2 us, within 0.5 dB from 2 us and within 0.1 dB from 5 us (1 us and 2 us at fast). Beyond the rating in the high range at tt and fast. | O |
 
 RFOUT sits at the supply through the choke and swings above it by the output amplitude, and the kit rates every terminal pair of the sg13_lv devices at 1.6 V (VDS_MAX, VDB_MAX and VGD_MAX). The largest output level is the level at which RFOUT's peak reaches that rating, and it is worked out by hand. At 1.32 V the amplitude may reach 1.6 - 1.32 = 0.28 V, which delivers 0.28² / (2 · 50 ohm) = 0.78 mW (-1.1 dBm) to the load. At the greatest gain from 100 MHz to 1 GHz (13.01 dB in the high range and 7.10 dB in the low range) that is -14.1 dBm and -8.2 dBm available at RFIN, and below 100 MHz the gain rises, so less input reaches it. The compression row is judged at 1.08 V, where its 1 dB compression points (-0.14 to 3.25 dBm) lie inside the +4.3 dBm allowed there. At 1.32 V they lie at +0.37 to +4.12 dBm, above the largest output level, so at the top of the supply the rating, not compression, sets the largest output (run L).
 
-A burst that drives the output past the largest output level exceeds the rating, so its recovery figures describe an overload beyond it, not allowed use. At 500 MHz, tt, 27 C and 1.2 V, a -10 dBm burst gives +1.4 dBm out in the high range, and a 0 dBm burst gives +5.1 dBm in the high range and +1.0 dBm in the low range (run L). The 0 dBm bursts of the high range therefore exceed the rating, and so does the record's fast corner at -40 C and 1.32 V (+7.3 dBm). The -10 dBm burst and the low range's 0 dBm burst stay within the rating at 1.2 V and pass it at 1.32 V.
+A burst that drives the output past the largest output level exceeds the rating, so its recovery figures describe an overload beyond it, not allowed use. At 500 MHz, tt, 27 C and 1.2 V, a -10 dBm burst gives +1.4 dBm out in the high range, and a 0 dBm burst gives +5.1 dBm in the high range and +1.0 dBm in the low range (run L). The 0 dBm bursts of the high range therefore exceed the rating at tt, and so does the record's fast corner at -40 C and 1.32 V (+7.3 dBm), while its slow corner at 125 C and 1.08 V gives +3.2 dBm, within the +4.3 dBm there. The -10 dBm burst and the low range's 0 dBm burst stay within the rating at 1.2 V and pass it at 1.32 V.
 
 Size your supply for the largest current, not the typical one. The replica loop raises Gm to hold Gm·R when the resistors come out low, so the current follows the resistor corner and the temperature.
 
-A large input drives both stages off their bias, and the AC-coupled nodes keep part of that shift after the input has gone. Most of the error comes from the charge that C_C leaves on the M2 gate, which drains through its gate feed R_G2. Longer bursts leave a larger error, because the M2 gate recharges through R_G2 for longer while the stage-1 drain sits low, and the drain's return then lifts it further. If your system must hold its gain within 0.1 dB right after a blocker, keep the blocker within the largest output level at your supply. Within it, the record holds the high range at -10 dBm and the low range at 0 dBm, both at 1.2 V. records/overload.md lists the error against time for each run.
+A large input drives both stages off their bias, and the AC-coupled nodes keep part of that shift after the input has gone. Most of the error comes from the charge that C_C leaves on the M2 gate, which drains through its gate feed R_G2. Longer bursts leave a larger error, because the M2 gate recharges through R_G2 for longer while the stage-1 drain sits low, and the drain's return then lifts it further. If your system must hold its gain within 0.1 dB right after a blocker, keep the blocker within the largest output level at your supply. Within it, the record holds the high range at -10 dBm and the low range at 0 dBm at tt and 1.2 V, and the high range at 0 dBm at slow and 1.08 V. records/overload.md lists the error against time for each run.
 
 ### Supply current at every corner
 
