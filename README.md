@@ -28,7 +28,7 @@ The input stage (M1) is matched at RFIN, and the output stage (M2) at RFOUT. M2 
 
 ## Results
 
-Every figure below comes from the sign-off run that the CI script made on 2026-12-26 in a fresh clone with an empty HOME, on commit 036d243 (signoff 1.6c). `make test` took 1635 s on 8 cores and 163.6 CPU-minutes, with 250 unit tests passed and none failed and the kit's antenna deck clean on the core. That is over the 150 CPU-minutes that a 2-core CI machine allows (signoff/pending). The benches of commit 741337b took 183.7 CPU-minutes in a fresh-clone run of the CI script here just before, against 124.0 in the earlier CI run on that commit, so the figure follows the machine's speed, which was about 1.5 times lower for this run. The verdicts were SIGNOFF PASS for antler_core and SIGNOFF OPEN for antler_step, whose one open item is the planted fault rd_digit_swap, which no row catches since the model is fitted to the extracted chain (signoff/pending).
+Every figure below comes from the sign-off run that the CI script made on 2026-12-26 in a fresh clone with an empty HOME, on commit ac7d76c (signoff 1.6c). `make test` took 2089 s on 8 cores and 192.9 CPU-minutes, with 250 unit tests passed and none failed and the kit's antenna deck clean on the core. That is over the 150 CPU-minutes that a 2-core CI machine allows (signoff/pending). The same benches took 163.6 CPU-minutes in the CI run on commit 036d243 an hour earlier, and the benches of commit 741337b, before the loop bench was shortened, took 183.7 here and 124.0 in the earlier CI run on that commit, so the figure follows the machine's speed. The verdicts were SIGNOFF PASS for antler_core and SIGNOFF OPEN for antler_step, whose one open item is the planted fault rd_digit_swap, which no row catches since the model is fitted to the extracted chain (signoff/pending).
 
 Both configurations simulate the drawn core as Magic extracts it with its wiring resistance, and the replica bias and decap as their schematics, which is why signoff words each status of antler_step "on the schematic". Every bench feeds the chip's VDD pin through a bond wire of 1 nH and 0.1 ohm, and ties VSS to the ports' ground, so the stability and match rows hold only with a ground return of at most 0.095 nH (the datasheet's application circuit). Rows with a sweep run -40, 27 and 125 C at 1.08, 1.2 and 1.32 V (or the ends named in the row) at the tt, slow and fast corners, and mismatch rows take 20 fixed-seed samples. The last column gives each row's worst value with the core extracted with capacitance only, from a `signoff run --only spec` of commit 50afce1 with `parasitics = "rc"` taken out, so that you can see what the wiring resistance costs. That commit holds the same layout and model, its input servo split the alpha sinks 9.85 and 6.45 units in place of today's 9.81 and 6.49 (about 0.04 dB more gain in the low range), and its benches start their operating point without the nodeset that 14fcdee added. The rows on the gain in band under mismatch came later and have no value there. There the compression row has no value, because five of its six transients stopped with "timestep too small" on that netlist. abstol has been 100 pA since 1fc0890, and with it those six transients finish (design notes, "Transient start on the RANGE source"). The last eight rows judge the core alone, in signoff/antler_core.toml. Magic names and orders the nodes of the resistance extraction differently on every run, so repeated runs differ in the fourth digit.
 
@@ -87,12 +87,12 @@ Both configurations simulate the drawn core as Magic extracts it with its wiring
 | Low-range S21 ripple from 100 MHz to 1 GHz, stretch | at most 0.7 | 1.5852 | dB | fast temp=-40 vdd=1.08 | 0.58296 | 1.5852 | missed on the schematic (stretch) | 1.5433 |
 | High-range S21 at 100 MHz, drawn core extracted | at least 10.5, at most 13.5 | 11.777 | dB | fast | 11.777 | 12.037 | met |  |
 | Low-range S21 at 100 MHz, drawn core extracted with wiring resistance | at least 4.5, at most 7.5 | 6.93 | dB | fast | 5.8946 | 6.93 | met |  |
-| High-range -3 dB bandwidth, drawn core extracted with wiring resistance | at least 2.5 | 2.7862 | GHz | slow | 2.7862 | 4.9181 | met |  |
-| Low-range -3 dB bandwidth, drawn core extracted with wiring resistance | at least 2.5 | 3.7684 | GHz | slow | 3.7684 | 5.3205 | met |  |
-| High-range S11, 100 MHz to 2 GHz, drawn core extracted with wiring resistance | at most -10 | -10.859 | dB | slow | -15.849 | -10.859 | met |  |
-| Low-range S11, 100 MHz to 2 GHz, drawn core extracted with wiring resistance | at most -10 | -10.495 | dB | fast | -14.436 | -10.495 | met |  |
-| High-range S22, 100 MHz to 2 GHz, drawn core extracted with wiring resistance | at most -10 | -11.646 | dB | slow | -14.106 | -11.646 | met |  |
-| Low-range S22, 100 MHz to 2 GHz, drawn core extracted with wiring resistance | at most -10 | -11.54 | dB | slow | -14.108 | -11.54 | met |  |
+| High-range -3 dB bandwidth, drawn core extracted with wiring resistance | at least 2.5 | 2.7861 | GHz | slow | 2.7861 | 4.9177 | met |  |
+| Low-range -3 dB bandwidth, drawn core extracted with wiring resistance | at least 2.5 | 3.7684 | GHz | slow | 3.7684 | 5.3199 | met |  |
+| High-range S11, 100 MHz to 2 GHz, drawn core extracted with wiring resistance | at most -10 | -10.859 | dB | slow | -15.848 | -10.859 | met |  |
+| Low-range S11, 100 MHz to 2 GHz, drawn core extracted with wiring resistance | at most -10 | -10.495 | dB | fast | -14.435 | -10.495 | met |  |
+| High-range S22, 100 MHz to 2 GHz, drawn core extracted with wiring resistance | at most -10 | -11.644 | dB | slow | -14.104 | -11.644 | met |  |
+| Low-range S22, 100 MHz to 2 GHz, drawn core extracted with wiring resistance | at most -10 | -11.538 | dB | slow | -14.106 | -11.538 | met |  |
 
 Every binding row is met on the resistance extraction, and so are the project's own rows on the gain from 100 MHz to 1 GHz: 11.06 to 13.01 dB in the high range and 4.98 to 7.10 dB in the low range, and 10.81 to 13.39 dB and 4.53 to 7.46 dB for every mismatch sample at every corner. The thinnest margins are the low range's gain in band under mismatch (4.53 dB at fast, -40 C and 1.08 V, and 7.46 dB at slow, 125 C and 1.32 V, each about 0.035 dB inside its edge), the high range's under mismatch (13.39 dB at slow, 27 C and 1.32 V against 13.5 dB), the low range's mismatch samples at 100 MHz at fast, -40 C and 1.32 V (7.31 dB against 7.5 dB) and the low range's S11 at fast, -40 C and 1.32 V (-10.49 dB against -10 dB). Three stretch rows are missed, and signoff/pending lists them: both bandwidth rows (2.78 and 3.77 GHz against 4 GHz) and the low range's ripple in band (1.59 dB against 0.7 dB at fast, -40 C and 1.08 V). The capacitance-only column shows why the wiring must be judged. There the gain reads about 0.6 dB higher, and the low range misses its 7.5 dB edge at 100 MHz, in band and in its mismatch samples, its S11 reads -9.95 dB and the high range's largest gain in band 13.50 dB, while on resistance the same design holds every row.
 
