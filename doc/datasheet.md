@@ -89,7 +89,7 @@ The supply reaches the output strongly, because stage 1's drain load returns to 
 | Recovery after a 0 dBm burst of 100 ns | within 0.5 dB from 0.05 us, within 0.1 dB from 1 us (high range) and 2 us (low range). Beyond the rating in the high range at tt and fast. | O |
 | Recovery after a 0 dBm burst of 1 us | up to 1.44 dB (high range) and 1.69 dB (low range) high at 0.1 to 0.2 us, within 0.5 dB from 2 us and within 0.1 dB from 5 us (1 us and 2 us at fast). Beyond the rating in the high range at tt and fast. | O |
 
-RFOUT sits at the supply through the choke and swings above it by the output amplitude, and the kit rates every terminal pair of the sg13_lv devices at 1.6 V (VDS_MAX, VDB_MAX and VGD_MAX). The largest output level is the level at which RFOUT's peak reaches that rating, and it is worked out by hand. At 1.32 V the amplitude may reach 1.6 - 1.32 = 0.28 V, which delivers 0.28² / (2 · 50 ohm) = 0.78 mW (-1.1 dBm) to the load. At the greatest gain from 100 MHz to 1 GHz (13.01 dB in the high range and 7.10 dB in the low range) that is -14.1 dBm and -8.2 dBm available at RFIN, and below 100 MHz the gain rises, so less input reaches it. The compression row is judged at 1.08 V, where its 1 dB compression points (-0.14 to 3.25 dBm) lie inside the +4.3 dBm allowed there. At 1.32 V they lie at +0.37 to +4.12 dBm, above the largest output level, so at the top of the supply the rating, not compression, sets the largest output (run L).
+RFOUT sits at the supply through the choke and swings above it by the output amplitude, and the kit rates every terminal pair of the sg13_lv devices at 1.6 V (VDS_MAX, VDB_MAX and VGD_MAX). The largest output level is the level at which RFOUT's peak reaches that rating with a sine at RFOUT, and it is worked out by hand. Near compression the harmonics can raise the peak above that of the sine, and run L reads the fundamental only. At 1.32 V the amplitude may reach 1.6 - 1.32 = 0.28 V, which delivers 0.28² / (2 · 50 ohm) = 0.78 mW (-1.1 dBm) to the load. At the greatest gain from 100 MHz to 1 GHz (13.01 dB in the high range and 7.10 dB in the low range) that is -14.1 dBm and -8.2 dBm available at RFIN, and below 100 MHz the gain rises, so less input reaches it. The compression row is judged at 1.08 V, where its 1 dB compression points (-0.14 to 3.25 dBm) lie inside the +4.3 dBm allowed there. At 1.32 V they lie at +0.37 to +4.12 dBm, above the largest output level, so at the top of the supply the rating, not compression, sets the largest output (run L).
 
 A burst that drives the output past the largest output level exceeds the rating, so its recovery figures describe an overload beyond it, not allowed use. At 500 MHz, tt, 27 C and 1.2 V, a -10 dBm burst gives +1.4 dBm out in the high range, and a 0 dBm burst gives +5.1 dBm in the high range and +1.0 dBm in the low range (run L). The 0 dBm bursts of the high range therefore exceed the rating at tt, and so does the record's fast corner at -40 C and 1.32 V (+7.3 dBm), while its slow corner at 125 C and 1.08 V gives +3.2 dBm, within the +4.3 dBm there. The -10 dBm burst and the low range's 0 dBm burst stay within the rating at 1.2 V and pass it at 1.32 V.
 
@@ -317,4 +317,4 @@ Every figure above names one of these runs. They simulate the core as Magic extr
 | L | `signoff sim` of the compression bench by hand at tt, slow and fast, -40, 27 and 125 C and 1.08, 1.2 and 1.32 V, as it stands and on a copy that steps the available input through -40, -10 and 0 dBm in both ranges, without mismatch samples | resistance | 2026-12-26 | 741337b |
 | G | `signoff sim` of sp_high and sp_low by hand, on a copy of their decks that joins the chip's VSS to the ports' ground through a series inductance, swept over 16 values from 0 to 0.2 nH (in 5 pH steps from 75 to 100 pH), at tt, slow and fast, -40, 27 and 125 C and 1.08, 1.2 and 1.32 V, without mismatch samples | resistance | 2026-12-26 | 741337b |
 
-Run S was made on the circuits, layout script and model of the commit that holds this datasheet. Since then the servo loop bench starts its servos near their bias and drives both input-stage breaks in one run, and the CI run on commit 036d243 read the same phase margins with it (70.17 to 102.8 deg), and its worst, least and greatest figures of every row lie within 0.0003 GHz, 0.002 dB and 0.0002 (K and mu) of run S's. Run P was made on commit 7361dab, which holds the same circuits, layout and model. Since then the layout script prints one more wiring term and draws the same layout, and the two-port and noise benches start Newton from benches/bias_nodeset.inc, which moved no figure of sp_high, sp_low and noise by more than 0.002 dB in a `signoff sim` of all their runs. Runs L and G were made on commit 741337b, whose circuits, layout, benches and model are those of this datasheet. With no inductance its K, mu, S11 and S22 agree with run S within 0.0003 and 0.003 dB. Runs C, O and M were made before commit 7740a95 redrew the core's wiring and widened the peaking switch, and run M with the model's earlier fit from the stage schematics. None of them has been rerun since.
+Run S was made on the circuits, layout script and model of the commit that holds this datasheet. Since then the servo loop bench starts its servos near their bias and drives both input-stage breaks in one run, and the CI run on commit 036d243 read the same phase margins with it (70.17 to 102.8 deg), and its worst, least and greatest figures of every row lie within 0.0003 GHz, 0.002 dB and 0.0002 (K and mu) of run S's. Run P was made on commit 7361dab, which holds the same circuits, layout and model. Since then the layout script prints one more wiring term and draws the same layout, and the two-port and noise benches start Newton from benches/bias_nodeset.inc, which moved no figure of sp_high, sp_low and noise by more than 0.002 dB in a `signoff sim` of all their runs. Runs L and G were made on commit 741337b, whose circuits, layout, model, compression bench and two-port benches are those of this datasheet. With no inductance run G's K, mu, S11 and S22 agree with run S within 0.0003 and 0.003 dB. Runs C, O and M were made before commit 7740a95 redrew the core's wiring and widened the peaking switch, and run M with the model's earlier fit from the stage schematics. None of them has been rerun since.
