@@ -28,9 +28,9 @@ The input stage (M1) is matched at RFIN, and the output stage (M2) at RFOUT. M2 
 
 ## Results
 
-Every figure below comes from the sign-off run that the CI script made on 2026-12-26 in a fresh clone with an empty HOME, on commit ac7d76c (signoff 1.6c). `make test` took 2089 s on 8 cores and 192.9 CPU-minutes, with 250 unit tests passed and none failed and the kit's antenna deck clean on the core. That is over the 150 CPU-minutes that a 2-core CI machine allows (signoff/pending). The same benches took 163.6 CPU-minutes in the CI run on commit 036d243 an hour earlier, and the benches of commit 741337b, before the loop bench was shortened, took 183.7 here and 124.0 in the earlier CI run on that commit, so the figure follows the machine's speed. The verdicts were SIGNOFF PASS for antler_core and SIGNOFF OPEN for antler_step, whose one open item is the planted fault rd_digit_swap, which no row catches since the model is fitted to the extracted chain (signoff/pending).
+Every figure below comes from the sign-off run that the CI script made on 2026-12-26 in a fresh clone with an empty HOME, on commit 9ceed66 (signoff 1.6c). `make test` took 2363 s on 8 cores and 222.4 CPU-minutes, with 250 unit tests passed and none failed and the kit's antenna deck clean on the core. That is over the 150 CPU-minutes that a 2-core CI machine allows (signoff/pending). The same benches took 163.6 and 192.9 CPU-minutes in the CI runs on commits 036d243 and ac7d76c earlier that day, and the benches of commit 741337b, before the loop bench was shortened, took 183.7 here and 124.0 in the earlier CI run on that commit, so the figure follows the machine's speed. The verdicts were SIGNOFF PASS for antler_core and SIGNOFF OPEN for antler_step, whose one open item is the planted fault rd_digit_swap, which no row catches since the model is fitted to the extracted chain (signoff/pending).
 
-Both configurations simulate the drawn core as Magic extracts it with its wiring resistance, and the replica bias and decap as their schematics, which is why signoff words each status of antler_step "on the schematic". Every bench feeds the chip's VDD pin through a bond wire of 1 nH and 0.1 ohm, and ties VSS to the ports' ground, so the stability and match rows hold only with a ground return of at most 0.095 nH (the datasheet's application circuit). Rows with a sweep run -40, 27 and 125 C at 1.08, 1.2 and 1.32 V (or the ends named in the row) at the tt, slow and fast corners, and mismatch rows take 20 fixed-seed samples. The last column gives each row's worst value with the core extracted with capacitance only, from a `signoff run --only spec` of commit 50afce1 with `parasitics = "rc"` taken out, so that you can see what the wiring resistance costs. That commit holds the same layout and model, its input servo split the alpha sinks 9.85 and 6.45 units in place of today's 9.81 and 6.49 (about 0.04 dB more gain in the low range), and its benches start their operating point without the nodeset that 14fcdee added. The rows on the gain in band under mismatch came later and have no value there. There the compression row has no value, because five of its six transients stopped with "timestep too small" on that netlist. abstol has been 100 pA since 1fc0890, and with it those six transients finish (design notes, "Transient start on the RANGE source"). The last eight rows judge the core alone, in signoff/antler_core.toml. Magic names and orders the nodes of the resistance extraction differently on every run, so repeated runs differ in the fourth digit.
+Both configurations simulate the drawn core as Magic extracts it with its wiring resistance, and the replica bias and decap as their schematics, which is why signoff words each status of antler_step "on the schematic". Every bench feeds the chip's VDD pin through a bond wire of 1 nH and 0.1 ohm, and ties VSS to the ports' ground, so the stability and match rows hold only with a ground return of at most 0.095 nH (the datasheet's application circuit). Rows with a sweep run -40, 27 and 125 C at 1.08, 1.2 and 1.32 V (or the ends named in the row) at the tt, slow and fast corners, and mismatch rows take 20 fixed-seed samples. The last column gives each row's worst value with the core extracted with capacitance only, from a `signoff run --only spec` of commit 50afce1 with `parasitics = "rc"` taken out, so that you can see what the wiring resistance costs. That commit holds the same layout and model, its input servo split the alpha sinks 9.85 and 6.45 units in place of today's 9.81 and 6.49 (about 0.04 dB more gain in the low range), and its benches start their operating point without the nodeset that 14fcdee added. The rows on the gain in band under mismatch came later and have no value there. There the compression row has no value, because five of its six transients stopped with "timestep too small" on that netlist. abstol has been 100 pA since 1fc0890, and with it those six transients finish (design notes, "Transient start on the RANGE source"). The last eight rows judge the core alone, in signoff/antler_core.toml. Magic names and orders the nodes of the resistance extraction differently on every run, and its count of wiring resistors varied from 8,186 to 8,203 in runs here, so repeated runs differ in the fourth significant digit. Between the CI runs on ac7d76c and 9ceed66, which hold the same circuits, layout and benches, mu moved by up to 0.006 and the bandwidth by up to 0.009 GHz.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Worst on capacitance only |
 |---|---|---|---|---|---|---|---|---|
@@ -38,20 +38,20 @@ Both configurations simulate the drawn core as Magic extracts it with its wiring
 | Low-range S21 at 100 MHz | at least 4.5, at most 7.5 | 6.93 | dB | fast temp=-40 vdd=1.32 | 5.8946 | 6.93 | met on the schematic | 7.5469 |
 | High-range S21 at 100 MHz, every mismatch sample | at least 10.5, at most 13.5 | 12.366 | dB | tt sample 13 | 11.814 | 12.366 | met on the schematic | 13.034 |
 | Low-range S21 at 100 MHz, every mismatch sample | at least 4.5, at most 7.5 | 6.9033 | dB | tt sample 11 | 6.195 | 6.9033 | met on the schematic | 7.399 |
-| High-range -3 dB bandwidth | at least 2.5 | 2.784 | GHz | slow temp=125 vdd=1.2 | 2.784 | 4.9176 | met on the schematic | 2.9716 |
-| Low-range -3 dB bandwidth | at least 2.5 | 3.7683 | GHz | slow temp=125 vdd=1.08 | 3.7683 | 5.3199 | met on the schematic | 4.0372 |
-| High-range -3 dB bandwidth, stretch | at least 4 | 2.784 | GHz | slow temp=125 vdd=1.2 | 2.784 | 4.9176 | missed on the schematic (stretch) | 2.9716 |
-| Low-range -3 dB bandwidth, stretch | at least 4 | 3.7683 | GHz | slow temp=125 vdd=1.08 | 3.7683 | 5.3199 | missed on the schematic (stretch) | 4.0372 |
-| High-range S11, 100 MHz to 2 GHz | at most -10 | -10.859 | dB | slow temp=125 vdd=1.08 | -16.247 | -10.859 | met on the schematic | -10.935 |
-| High-range S22, 100 MHz to 2 GHz | at most -10 | -11.574 | dB | slow temp=125 vdd=1.32 | -14.269 | -11.574 | met on the schematic | -11.375 |
-| Low-range S11, 100 MHz to 2 GHz | at most -10 | -10.495 | dB | fast temp=-40 vdd=1.32 | -15.653 | -10.495 | met on the schematic | -9.9531 |
-| Low-range S22, 100 MHz to 2 GHz | at most -10 | -11.375 | dB | slow temp=125 vdd=1.32 | -14.343 | -11.375 | met on the schematic | -11.235 |
-| High-range Rollett K, 10 MHz to 30 GHz | at least 1 | 3.5295 |  | slow temp=-40 vdd=1.32 | 3.5295 | 4.2763 | met on the schematic | 3.2695 |
-| High-range mu, 10 MHz to 30 GHz | at least 1 | 1.0607 |  | slow temp=125 vdd=1.08 | 1.0607 | 1.079 | met on the schematic | 1.0233 |
-| Low-range Rollett K, 10 MHz to 30 GHz | at least 1 | 5.0829 |  | slow temp=-40 vdd=1.32 | 5.0829 | 6.0296 | met on the schematic | 4.738 |
-| Low-range mu, 10 MHz to 30 GHz | at least 1 | 1.0663 |  | slow temp=125 vdd=1.08 | 1.0663 | 1.0864 | met on the schematic | 1.0284 |
-| High-range noise figure at 1 GHz, from .noise | at most 6.5 | 6.2583 | dB | fast temp=125 vdd=1.08 | 4.4365 | 6.2583 | met on the schematic | 5.8947 |
-| High-range output 1 dB compression at 500 MHz, from a transient | at least -8 | -0.13841 | dBm | slow temp=125 vdd=1.08 | -0.13841 | 3.2475 | met on the schematic |  |
+| High-range -3 dB bandwidth | at least 2.5 | 2.7822 | GHz | slow temp=125 vdd=1.2 | 2.7822 | 4.9113 | met on the schematic | 2.9716 |
+| Low-range -3 dB bandwidth | at least 2.5 | 3.7651 | GHz | slow temp=125 vdd=1.08 | 3.7651 | 5.3107 | met on the schematic | 4.0372 |
+| High-range -3 dB bandwidth, stretch | at least 4 | 2.7822 | GHz | slow temp=125 vdd=1.2 | 2.7822 | 4.9113 | missed on the schematic (stretch) | 2.9716 |
+| Low-range -3 dB bandwidth, stretch | at least 4 | 3.7651 | GHz | slow temp=125 vdd=1.08 | 3.7651 | 5.3107 | missed on the schematic (stretch) | 4.0372 |
+| High-range S11, 100 MHz to 2 GHz | at most -10 | -10.873 | dB | slow temp=125 vdd=1.08 | -16.268 | -10.873 | met on the schematic | -10.935 |
+| High-range S22, 100 MHz to 2 GHz | at most -10 | -11.574 | dB | slow temp=125 vdd=1.32 | -14.267 | -11.574 | met on the schematic | -11.375 |
+| Low-range S11, 100 MHz to 2 GHz | at most -10 | -10.496 | dB | fast temp=-40 vdd=1.32 | -15.662 | -10.496 | met on the schematic | -9.9531 |
+| Low-range S22, 100 MHz to 2 GHz | at most -10 | -11.375 | dB | slow temp=125 vdd=1.32 | -14.34 | -11.375 | met on the schematic | -11.235 |
+| High-range Rollett K, 10 MHz to 30 GHz | at least 1 | 3.5296 |  | slow temp=-40 vdd=1.32 | 3.5296 | 4.2765 | met on the schematic | 3.2695 |
+| High-range mu, 10 MHz to 30 GHz | at least 1 | 1.0664 |  | slow temp=125 vdd=1.08 | 1.0664 | 1.0846 | met on the schematic | 1.0233 |
+| Low-range Rollett K, 10 MHz to 30 GHz | at least 1 | 5.0834 |  | slow temp=-40 vdd=1.32 | 5.0834 | 6.0299 | met on the schematic | 4.738 |
+| Low-range mu, 10 MHz to 30 GHz | at least 1 | 1.0714 |  | slow temp=125 vdd=1.08 | 1.0714 | 1.0915 | met on the schematic | 1.0284 |
+| High-range noise figure at 1 GHz, from .noise | at most 6.5 | 6.2585 | dB | fast temp=125 vdd=1.08 | 4.4366 | 6.2585 | met on the schematic | 5.8947 |
+| High-range output 1 dB compression at 500 MHz, from a transient | at least -8 | -0.13837 | dBm | slow temp=125 vdd=1.08 | -0.13837 | 3.2474 | met on the schematic |  |
 | Supply current at 1.2 V and 27 C | at most 30 | 26.748 | mA | tt | 26.748 | 26.748 | met on the schematic | 27.72 |
 | High-range gain of the whole circuit in a transient, typical corner | at least 10.5, at most 13.5 | 12.03 | dB | tt | 12.03 | 12.03 | met on the schematic | 12.677 |
 | Low-range gain of the whole circuit in a transient, typical corner | at least 4.5, at most 7.5 | 6.4861 | dB | tt | 6.4861 | 6.4861 | met on the schematic | 6.9719 |
@@ -59,7 +59,7 @@ Both configurations simulate the drawn core as Magic extracts it with its wiring
 | Low-range gain of the whole circuit in a transient after a supply ramp | at least 4.5, at most 7.5 | 6.9237 | dB | fast temp=-40 vdd=1.32 | 5.8874 | 6.9237 | met on the schematic | 7.5406 |
 | Bias settling after a 10 us supply ramp, on the supply current and the RFIN bias | at most 20 | 16.407 | us | slow temp=-40 vdd=1.08 | 10.632 | 16.407 | met on the schematic | 16.468 |
 | Phase margin of each replica servo loop | at least 60 | 70.167 | deg | slow temp=-40 vdd=1.32 | 70.167 | 102.84 | met on the schematic | 70.175 |
-| Model S21 at 100 MHz against the transistors, both ranges | at most 0.5 | 0.16807 | dB | slow | 0.10176 | 0.16807 | met on the schematic | 0.1714 |
+| Model S21 at 100 MHz against the transistors, both ranges | at most 0.5 | 0.168 | dB | slow | 0.10172 | 0.168 | met on the schematic | 0.1714 |
 | Model OIP3, high range, stretch | at least 5 | 10.735 | dBm | slow | 10.735 | 15.122 | met on the schematic (stretch) | 10.992 |
 | Crossings of the opened input-stage servo, high range | at least 1, at most 1 | 1 |  | tt temp=-40 vdd=1.08 | 1 | 1 | met on the schematic | 1 |
 | Crossings of the opened input-stage servo, low range | at least 1, at most 1 | 1 |  | tt temp=-40 vdd=1.08 | 1 | 1 | met on the schematic | 1 |
@@ -73,18 +73,18 @@ Both configurations simulate the drawn core as Magic extracts it with its wiring
 | Low-range S21 at 100 MHz, every mismatch sample at every corner, -40 C and 1.32 V | at least 4.5, at most 7.5 | 7.3054 | dB | fast temp=-40 vdd=1.32 sample 11 | 6.353 | 7.3054 | met on the schematic | 7.933 |
 | High-range smallest S21 from 100 MHz to 1 GHz, every mismatch sample at every corner, 1.08 V | at least 10.5 | 10.814 | dB | fast temp=-40 vdd=1.08 sample 5 | 10.814 | 12.273 | met on the schematic |  |
 | High-range largest S21 from 100 MHz to 1 GHz, every mismatch sample at every corner, 1.32 V | at most 13.5 | 13.385 | dB | slow temp=27 vdd=1.32 sample 13 | 11.698 | 13.385 | met on the schematic |  |
-| Low-range smallest S21 from 100 MHz to 1 GHz, every mismatch sample at every corner, 1.08 V | at least 4.5 | 4.5342 | dB | fast temp=-40 vdd=1.08 sample 6 | 4.5342 | 6.2895 | met on the schematic |  |
-| Low-range largest S21 from 100 MHz to 1 GHz, every mismatch sample at every corner, 1.32 V | at most 7.5 | 7.4629 | dB | slow temp=125 vdd=1.32 sample 14 | 6.353 | 7.4629 | met on the schematic |  |
+| Low-range smallest S21 from 100 MHz to 1 GHz, every mismatch sample at every corner, 1.08 V | at least 4.5 | 4.5341 | dB | fast temp=-40 vdd=1.08 sample 6 | 4.5341 | 6.2895 | met on the schematic |  |
+| Low-range largest S21 from 100 MHz to 1 GHz, every mismatch sample at every corner, 1.32 V | at most 7.5 | 7.4622 | dB | slow temp=125 vdd=1.32 sample 14 | 6.353 | 7.4622 | met on the schematic |  |
 | Supply current at 1.2 V and 27 C, every mismatch sample, from a quiet transient | at most 30 | 28.585 | mA | tt sample 11 | 25.92 | 28.585 | met on the schematic | 29.662 |
-| Model OIP3 against the transistors' two-tone intercept | at most 0.5 | 0.059779 | dB | slow | 0.022549 | 0.059779 | met on the schematic | 0.062299 |
-| High-range S21 at 1 GHz, stretch | at least 10.5, at most 13.5 | 13.013 | dB | slow temp=27 vdd=1.32 | 11.458 | 13.013 | met on the schematic (stretch) | 13.503 |
-| Low-range S21 at 1 GHz, stretch | at least 4.5, at most 7.5 | 7.0982 | dB | slow temp=125 vdd=1.32 | 5.0947 | 7.0982 | met on the schematic (stretch) | 7.3981 |
+| Model OIP3 against the transistors' two-tone intercept | at most 0.5 | 0.059842 | dB | slow | 0.02252 | 0.059842 | met on the schematic | 0.062299 |
+| High-range S21 at 1 GHz, stretch | at least 10.5, at most 13.5 | 13.012 | dB | slow temp=27 vdd=1.32 | 11.457 | 13.012 | met on the schematic (stretch) | 13.503 |
+| Low-range S21 at 1 GHz, stretch | at least 4.5, at most 7.5 | 7.0976 | dB | slow temp=125 vdd=1.32 | 5.0943 | 7.0976 | met on the schematic (stretch) | 7.3981 |
 | High-range smallest S21 from 100 MHz to 1 GHz | at least 10.5 | 11.061 | dB | fast temp=-40 vdd=1.08 | 11.061 | 12.49 | met on the schematic | 11.848 |
-| High-range largest S21 from 100 MHz to 1 GHz | at most 13.5 | 13.013 | dB | slow temp=27 vdd=1.32 | 11.458 | 13.013 | met on the schematic | 13.503 |
-| Low-range smallest S21 from 100 MHz to 1 GHz | at least 4.5 | 4.9778 | dB | fast temp=-40 vdd=1.08 | 4.9778 | 6.2674 | met on the schematic | 5.6295 |
-| Low-range largest S21 from 100 MHz to 1 GHz | at most 7.5 | 7.0982 | dB | slow temp=125 vdd=1.32 | 6.1497 | 7.0982 | met on the schematic | 7.5469 |
-| High-range S21 ripple from 100 MHz to 1 GHz, stretch | at most 0.7 | 0.58853 | dB | slow temp=-40 vdd=1.08 | 0.34784 | 0.58853 | met on the schematic (stretch) | 0.45782 |
-| Low-range S21 ripple from 100 MHz to 1 GHz, stretch | at most 0.7 | 1.5852 | dB | fast temp=-40 vdd=1.08 | 0.58296 | 1.5852 | missed on the schematic (stretch) | 1.5433 |
+| High-range largest S21 from 100 MHz to 1 GHz | at most 13.5 | 13.012 | dB | slow temp=27 vdd=1.32 | 11.457 | 13.012 | met on the schematic | 13.503 |
+| Low-range smallest S21 from 100 MHz to 1 GHz | at least 4.5 | 4.9777 | dB | fast temp=-40 vdd=1.08 | 4.9777 | 6.2673 | met on the schematic | 5.6295 |
+| Low-range largest S21 from 100 MHz to 1 GHz | at most 7.5 | 7.0976 | dB | slow temp=125 vdd=1.32 | 6.1497 | 7.0976 | met on the schematic | 7.5469 |
+| High-range S21 ripple from 100 MHz to 1 GHz, stretch | at most 0.7 | 0.58797 | dB | slow temp=-40 vdd=1.08 | 0.34728 | 0.58797 | met on the schematic (stretch) | 0.45782 |
+| Low-range S21 ripple from 100 MHz to 1 GHz, stretch | at most 0.7 | 1.5853 | dB | fast temp=-40 vdd=1.08 | 0.58301 | 1.5853 | missed on the schematic (stretch) | 1.5433 |
 | High-range S21 at 100 MHz, drawn core extracted | at least 10.5, at most 13.5 | 11.777 | dB | fast | 11.777 | 12.037 | met |  |
 | Low-range S21 at 100 MHz, drawn core extracted with wiring resistance | at least 4.5, at most 7.5 | 6.93 | dB | fast | 5.8946 | 6.93 | met |  |
 | High-range -3 dB bandwidth, drawn core extracted with wiring resistance | at least 2.5 | 2.7861 | GHz | slow | 2.7861 | 4.9177 | met |  |
